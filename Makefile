@@ -1,0 +1,28 @@
+CARGO ?= cargo
+EMESIZER := target/release/emesizer
+SPEC := specs/dac11.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all program views test rust-test signoff clean
+
+all: views
+
+program:
+	$(CARGO) build --release --locked
+
+views: program
+	$(EMESIZER) build $(SPEC)
+
+rust-test:
+	$(CARGO) test --release --locked
+
+signoff: views
+	@set -e; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+test: views rust-test signoff
+
+clean:
+	rm -rf build

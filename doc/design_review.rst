@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice before the blocks were built. The tables below list every finding, the test or
+run of this repository that covers it, and for each finding that no test covers yet, the part of which issue
+will build that test. Issues are named by their titles.
+
+First review
+------------
+
+Findings of the plan's review (Design review of the first plan).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - finding
+     - covered by
+   * - 1
+     - The unit device was sized at the typical corner only. At ff and -40 C the planned 1.5 um by 8 um
+       device misses both the DNL and the INL limit.
+     - Not built yet. The issue "Pelgrom fit from the kit's Monte Carlo, corner-aware sizing of the unit
+       device, and the prediction proof" (parts Sizing at the binding corners and The proof) builds it. The bias
+       point of the cell is already simulated at all three binding corners by ``emesizer build``
+       (``build/sizing/bias.md``), but no sigma is evaluated there yet.
+   * - 2
+     - A sigma estimated from about 126 residuals scatters by 6.4%, so a yield margin of a few percent is not
+       a margin.
+     - Not built yet. The estimator test of the same issue (part Checks on the checks) and the loop tests of
+       the issue "Segmentation arithmetic, gradient-cancelling placement and the behavioural linearity loop"
+       (part The loop) build it.
+   * - 3
+     - The behavioural loop re-drew only unary currents, so a shorted 2R shunt went uncaught.
+     - Not built yet. The loop tests with a shorted shunt and a halved cell (issue "Segmentation arithmetic,
+       gradient-cancelling placement and the behavioural linearity loop", part The loop), then the faults
+       ``short_2r`` and ``unary_w_halved`` on the matrix.
+   * - 4
+     - A binary branch on one site cannot cancel a linear gradient.
+     - In part. Every source of ``dac_cell`` is a pair of U (test
+       ``cells::dac_cell::tests::every_source_device_has_the_unit_geometry``). The gradient test of the
+       placement (same issue as finding 3, part Placement) is not built yet.
+   * - 5
+     - One cascode per cell put unary and binary sources at different drain voltages.
+     - In part. ``dac_cell`` has one cascode for each pair of U (MC1 and MC2), and the reference branch has a
+       cascode at the same current density as the cell cascodes, so that the reference U works at the drain
+       voltage of the cell U. The dc bench comparing the current per U of a unary cell and a binary branch is
+       built by the issue "The binary segment: rppd R-2R ladders and binary branches, signed off beside the
+       unary cell".
+   * - 6
+     - The ladder nodes sit below VREF, down to 22 mV with all four branches on.
+     - Not built yet. The same binary segment issue sizes R for at most 20 mV and adds the dc point with all
+       four branches on.
+   * - 7
+     - CI did not close within its budget.
+     - In part. ``.ci/run`` prints the time of each stage. The matrix stages do not exist yet.
+   * - 8
+     - A comparator sized to exactly 5 mV passes the two 30-sample offset rows in only about 40% of seeds.
+     - Not built yet. The comparator is not drawn (pending row ``comparator:*``).
+   * - 9
+     - The prediction test compared with only 40 ratios, and its middle geometry could not catch the
+       sqrt(WL) fault.
+     - Not built yet. ``make proof`` and the fault ``pelgrom_sqrt_wl`` (issue "Pelgrom fit from the kit's
+       Monte Carlo, corner-aware sizing of the unit device, and the prediction proof", part The proof).
+
+Second review
+-------------
+
+Cases found by a second reading of the plan and the specification, with nothing simulated. Each holds for
+the plan as written. None of the parts that they concern is built yet, so no run could show them here. Each
+rule below is also named in the pending row of its part, and the part must meet it when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - case
+     - rule for the part
+   * - 1
+     - A binary branch at a wrong current escapes every linearity row. The loop uses the branch's DUMP
+       current only to divide its ladder current, so a missing U in the 8 LSB branch still reads a weight of
+       1.0, and every virtual chip draws the branch around its correct value. The DAC is then non-monotonic
+       at the 7 to 8 carry while the dnl, inl and carry_agreement rows pass.
+     - The loop compares the DUMP current of each binary branch with half the fitted unary current at its
+       sites, and keeps any deviation beyond 5 branch sigma as a fixed error of the chip, as for unary cells.
+       A loop test with one U of the 8 LSB branch missing must fail the dnl limit. Pending row
+       ``emesizer:linearity``.
+   * - 2
+     - Self-test can pass a cell at half current. No bench sets TEST or joins the matrix to the comparator,
+       and the plan gives no load, window factor or smallest error to detect. With a 2.6 uA cell and a
+       10 kohm load, a good cell drops 26 mV and a half cell 13 mV, which lies inside the 15 mV offset spread
+       that the comparator rows allow. A swapped TSEL or a test switch that never releases DUMP would pass
+       every row as well.
+     - The self-test part states the smallest cell error it must detect, sizes the load and the window from
+       it and the comparator's 15 mV spread, and adds a bench of the extracted matrix with the comparator
+       that runs a good, a low and a high cell at both TSEL values. Pending row ``emesizer:selftest``.
+   * - 3
+     - The comparator benches drive its inputs from ideal sources, but in use one input is DUMP (about
+       500 fF, over 134 switches) and the other the reference load (about 50 fF). A clock kick of 5 fC then
+       moves the two inputs by 10 mV and 100 mV, which decays with about 4 ns against a 1 ns decision, so
+       good cells are judged wrong while the offset and decision rows pass.
+     - The reference node is loaded to match DUMP, and the offset and decision benches drive both inputs
+       through the self-test load resistances and the extracted node capacitances. Pending row
+       ``comparator:*``.

@@ -1,0 +1,43 @@
+pub mod build;
+pub mod cells;
+pub mod kit;
+pub mod layout;
+pub mod ngspice;
+pub mod spec;
+pub mod spice;
+pub mod views;
+
+use std::fmt;
+use std::path::Path;
+
+#[derive(Debug)]
+pub enum Error {
+    Spec(String),
+    Kit(String),
+    Tool(String),
+    Design(String),
+    Simulation(String),
+    Io(String),
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Error::Spec(m) => write!(f, "specification: {m}"),
+            Error::Kit(m) => write!(f, "kit: {m}"),
+            Error::Tool(m) => write!(f, "tool: {m}"),
+            Error::Design(m) => write!(f, "design: {m}"),
+            Error::Simulation(m) => write!(f, "simulation: {m}"),
+            Error::Io(m) => write!(f, "{m}"),
+        }
+    }
+}
+
+impl std::error::Error for Error {}
+
+pub fn write_file(path: &Path, bytes: &[u8]) -> Result<(), Error> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|e| Error::Io(format!("cannot create {}: {e}", parent.display())))?;
+    }
+    std::fs::write(path, bytes).map_err(|e| Error::Io(format!("cannot write {}: {e}", path.display())))
+}

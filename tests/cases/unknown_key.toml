@@ -1,0 +1,57 @@
+# dac11 with one key that the specification does not know
+kit = "ihp-sg13g2"
+bits = 11
+unary_bits = 6
+binary_bits = 4
+channels = 2
+# binary branch current, two unit devices; 8 LSB
+unit_current = "4 uA"
+supply = "1.2 V"
+supply_judged = "1.08 V"
+output_low = "0.5 V"
+
+[yield]
+dnl = "0.5 LSB"
+dnl_yield = "99 %"
+inl = "1.0 LSB"
+inl_yield = "95 %"
+# mean plus and minus three sigma
+gain_mismatch = "1 %"
+
+[comparator]
+offset_sigma = "5 mV"
+decision_time = "1 ns"
+decision_overdrive = "10 mV"
+
+# fixed sizes until the sizing step traces them
+[sizes.unit]
+w = "1.5 um"
+l = "8 um"
+stack = 1
+
+[sizes.cascode]
+w = "4 um"
+l = "0.5 um"
+
+[sizes.switch]
+w = "2 um"
+l = "0.13 um"
+
+[sizes.logic]
+nmos_w = "0.5 um"
+pmos_w = "1 um"
+l = "0.13 um"
+
+# pmos mirror fingers of the cascode bias; the copy passes copy/diode of the current
+[sizes.bias]
+mirror_w = "1 um"
+mirror_l = "1 um"
+diode_fingers = 8
+copy_fingers = 7
+
+[sizes.bias.vbc_diode]
+w = "0.7 um"
+l = "2 um"
+
+[sizes.unit_extra]
+w = "1 um"

@@ -1,0 +1,36 @@
+# emesizer
+
+emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with the StrongARM comparator that self-tests them. One Rust program reads a typed specification (`specs/dac11.toml`) and writes every view of every cell from one typed cell description: the SPICE subcircuit, the GDS and the rendered testbenches. The first release is the dual 11-bit sign-magnitude DAC of the reference paper (Dual 11-Bit Current-Steering D/A Converter for the Transmission of I-Q Encoded Information), with 63 unary cells and 4 binary branches per channel.
+
+## Commands
+
+On a fresh machine:
+
+| command | does |
+|---|---|
+| `make` | builds the program and writes every view under `build/` |
+| `make test` | runs the Rust tests, the project's own checks and `signoff run` on every configuration in `signoff/` |
+
+`emesizer build SPEC [--out DIR]` is the step that `make` runs. It stops before writing anything when the specification, the kit or ngspice is missing or wrong, and a build that fails part way leaves the output folder as it was.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Rust (cargo) | the program |
+| ngspice | bias points and benches, always with `PDK=ihp-sg13g2` and the kit's `.spiceinit` |
+| the IHP SG13G2 kit under `$PDK_ROOT` | models, layout rules |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
+
+Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `build` |
+| `specs/` | typed specifications |
+| `benches/` | testbench sources, rendered into `build/benches/` |
+| `signoff/` | sign-off configurations, the locked limits (copied with `rsync -rl --exclude pending ../shared/lock/ .`, never edited) and `pending` |
+| `tests/` | integration tests and `cases/` (inputs the project writes) |
+| `doc/` | design notes and `design_review.rst` |
