@@ -3,6 +3,8 @@ pub mod cells;
 pub mod kit;
 pub mod layout;
 pub mod ngspice;
+pub mod placement;
+pub mod segment;
 pub mod spec;
 pub mod spice;
 pub mod views;
