@@ -3,7 +3,7 @@ EMESIZER := target/release/emesizer
 SPEC := specs/dac11.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all program views test rust-test signoff clean
+.PHONY: all program views test rust-test signoff bench clean
 
 all: views
 
@@ -23,6 +23,9 @@ signoff: views
 	done
 
 test: views rust-test signoff
+
+bench:
+	$(CARGO) run --release --locked --example linearity_benchmark
 
 clean:
 	rm -rf build

@@ -27,19 +27,23 @@ Findings of the plan's review (Design review of the first plan).
    * - 2
      - A sigma estimated from about 126 residuals scatters by 6.4%, so a yield margin of a few percent is not
        a margin.
-     - Not built yet. The estimator test of the same issue (part Checks on the checks) and the loop tests of
-       the issue "Segmentation arithmetic, gradient-cancelling placement and the behavioural linearity loop"
-       (part The loop) build it.
+     - In part. The loop takes the plain sigma with n - p in the denominator
+       (``linearity::tests::known_sigma_is_recovered``: 20 synthetic chips of known sigma give a mean ratio
+       within 4.5% of 1 and each within 25%; ``linearity::tests::percentiles_follow_the_sigma``). The sizing
+       margin of 1.2 in sigma is set by the issue "Pelgrom fit from the kit's Monte Carlo, corner-aware
+       sizing of the unit device, and the prediction proof", not built yet.
    * - 3
      - The behavioural loop re-drew only unary currents, so a shorted 2R shunt went uncaught.
-     - Not built yet. The loop tests with a shorted shunt and a halved cell (issue "Segmentation arithmetic,
-       gradient-cancelling placement and the behavioural linearity loop", part The loop), then the faults
-       ``short_2r`` and ``unary_w_halved`` on the matrix.
+     - In part. The loop keeps the measured ladder weights and any residual beyond 5 sigma as fixed errors
+       (``linearity::tests::a_shorted_four_lsb_shunt_fails_inl``, ``a_half_current_cell_fails_dnl`` and
+       ``outliers_just_past_five_sigma``). The faults ``short_2r`` and ``unary_w_halved`` on the matrix are
+       not planted yet, because the matrix is not drawn.
    * - 4
      - A binary branch on one site cannot cancel a linear gradient.
-     - In part. Every source of ``dac_cell`` is a pair of U (test
-       ``cells::dac_cell::tests::every_source_device_has_the_unit_geometry``). The gradient test of the
-       placement (same issue as finding 3, part Placement) is not built yet.
+     - Every source of ``dac_cell`` is a pair of U
+       (``cells::dac_cell::tests::every_source_device_has_the_unit_geometry``), and every pair of the matrix
+       placement sits at p and -p (``placement::tests::linear_gradients_cancel_in_both_channels_and_their_difference``:
+       20 random linear gradients leave at most 1e-9 of full scale at every code of A, of B and of A minus B).
    * - 5
      - One cascode per cell put unary and binary sources at different drain voltages.
      - In part. ``dac_cell`` has one cascode for each pair of U (MC1 and MC2), and the reference branch has a
@@ -68,7 +72,8 @@ Second review
 
 Cases found by a second reading of the plan and the specification, with nothing simulated. Each holds for
 the plan as written. None of the parts that they concern is built yet, so no run could show them here. Each
-rule below is also named in the pending row of its part, and the part must meet it when it is built.
+rule below is also named in the pending row of its part, and the part must meet it when it is built. The
+first case concerns the loop, which is built now and meets its rule.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +89,11 @@ rule below is also named in the pending row of its part, and the part must meet 
        at the 7 to 8 carry while the dnl, inl and carry_agreement rows pass.
      - The loop compares the DUMP current of each binary branch with half the fitted unary current at its
        sites, and keeps any deviation beyond 5 branch sigma as a fixed error of the chip, as for unary cells.
-       A loop test with one U of the 8 LSB branch missing must fail the dnl limit. Pending row
-       ``emesizer:linearity``.
+       Built: ``linearity::tests::a_branch_missing_one_unit_fails_dnl`` halves the DUMP and ladder
+       currents of the 8 LSB branch, and the loop keeps the branch as a fixed error and gives a dnl_p99
+       above the 0.5 LSB limit. On the fixture ``tests/cases/linearity/sample.txt`` with that branch of
+       channel A halved, ``emesizer linearity`` gave dnl_p99 4.36 LSB and inl_p95 4.14 LSB, against 0.43
+       and 0.87 LSB on the fixture itself.
    * - 2
      - Self-test can pass a cell at half current. No bench sets TEST or joins the matrix to the comparator,
        and the plan gives no load, window factor or smallest error to detect. With a 2.6 uA cell and a

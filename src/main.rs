@@ -3,6 +3,9 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   emesizer build SPEC [--out DIR]   write every view of the cells and the benches (default DIR: build)
+  emesizer linearity [FILE] [--spec SPEC] [--chips N] [--seed N]
+                                    the behavioural loop on one sample's cell currents
+                                    (default FILE: $SIGNOFF_DIR/linearity.txt, SPEC: specs/dac11.toml)
   emesizer help";
 
 fn run(args: &[String]) -> Result<(), String> {
@@ -22,6 +25,34 @@ fn run(args: &[String]) -> Result<(), String> {
             let spec = spec.ok_or_else(|| format!("build needs a specification file\n{USAGE}"))?;
             let report = emesizer::build::build(&spec, &out).map_err(|e| e.to_string())?;
             print!("{report}");
+            Ok(())
+        }
+        Some("linearity") => {
+            let mut file = None;
+            let mut spec = PathBuf::from("specs/dac11.toml");
+            let mut settings = emesizer::linearity::Settings::default();
+            let mut rest = args[1..].iter();
+            while let Some(arg) = rest.next() {
+                let mut value = |flag: &str| rest.next().cloned().ok_or(format!("{flag} needs a value"));
+                match arg.as_str() {
+                    "--spec" => spec = value("--spec")?.into(),
+                    "--chips" => settings.chips = value("--chips")?.parse().map_err(|_| "--chips needs a count")?,
+                    "--seed" => settings.seed = value("--seed")?.parse().map_err(|_| "--seed needs a number")?,
+                    flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
+                    path if file.is_none() => file = Some(PathBuf::from(path)),
+                    extra => return Err(format!("unexpected argument {extra}\n{USAGE}")),
+                }
+            }
+            let file = match file {
+                Some(file) => file,
+                None => PathBuf::from(std::env::var("SIGNOFF_DIR").map_err(|_| "linearity needs a FILE or SIGNOFF_DIR")?).join("linearity.txt"),
+            };
+            let spec = emesizer::spec::read(&spec).map_err(|e| e.to_string())?;
+            let seg = emesizer::segment::Segmentation::from_spec(&spec).map_err(|e| e.to_string())?;
+            let text = std::fs::read_to_string(&file).map_err(|e| format!("cannot read {}: {e}", file.display()))?;
+            let sample = emesizer::linearity::Sample::parse(&text, &seg).map_err(|e| format!("{}: {e}", file.display()))?;
+            let figures = emesizer::linearity::evaluate(&seg, &sample, settings).map_err(|e| e.to_string())?;
+            print!("{}", figures.report());
             Ok(())
         }
         Some("help") | Some("--help") | Some("-h") => {

@@ -11,7 +11,9 @@ On a fresh machine:
 | `make` | builds the program and writes every view under `build/` |
 | `make test` | runs the Rust tests, the project's own checks and `signoff run` on every configuration in `signoff/` |
 
-`emesizer build SPEC [--out DIR]` is the step that `make` runs. It stops before writing anything when the specification, the kit or ngspice is missing or wrong, and a build that fails part way leaves the output folder as it was.
+`make bench` times the behavioural linearity loop on 10,000 virtual chips. It is a benchmark, not a test.
+
+`emesizer build SPEC [--out DIR]` is the step that `make` runs. `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. It stops before writing anything when the specification, the kit or ngspice is missing or wrong, and a build that fails part way leaves the output folder as it was.
 
 ## Tools
 
@@ -28,7 +30,8 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` 
 
 | path | holds |
 |---|---|
-| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `build` |
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `build`, `segment`, `placement`, `linearity`, `random` |
+| `examples/` | the loop benchmark and the generator of the loop's fixture |
 | `specs/` | typed specifications |
 | `benches/` | testbench sources, rendered into `build/benches/` |
 | `signoff/` | sign-off configurations, the locked limits (copied with `rsync -rl --exclude pending ../shared/lock/ .`, never edited) and `pending` |
