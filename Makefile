@@ -3,15 +3,27 @@ EMESIZER := target/release/emesizer
 SPEC := specs/dac11.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all program views test rust-test signoff bench clean
+.PHONY: all program fit sizing views proof test rust-test signoff bench clean
 
 all: views
 
 program:
 	$(CARGO) build --release --locked
 
-views: program
+fit: program
+	$(EMESIZER) fit
+
+sizing: fit build/sizing/dac11.toml
+
+# the sizing reruns only when the specification, the fit or the program changed
+build/sizing/dac11.toml: $(SPEC) build/fit/pelgrom.toml $(EMESIZER)
+	$(EMESIZER) size $(SPEC)
+
+views: sizing
 	$(EMESIZER) build $(SPEC)
+
+proof: fit
+	$(EMESIZER) proof
 
 rust-test:
 	$(CARGO) test --release --locked
@@ -22,10 +34,11 @@ signoff: views
 		signoff run $$config; \
 	done
 
-test: views rust-test signoff
+test: views rust-test proof signoff
 
 bench:
 	$(CARGO) run --release --locked --example linearity_benchmark
+	$(CARGO) run --release --locked --example mc_benchmark
 
 clean:
 	rm -rf build

@@ -20,18 +20,20 @@ Findings of the plan's review (Design review of the first plan).
    * - 1
      - The unit device was sized at the typical corner only. At ff and -40 C the planned 1.5 um by 8 um
        device misses both the DNL and the INL limit.
-     - Not built yet. The issue "Pelgrom fit from the kit's Monte Carlo, corner-aware sizing of the unit
-       device, and the prediction proof" (parts Sizing at the binding corners and The proof) builds it. The bias
-       point of the cell is already simulated at all three binding corners by ``emesizer build``
-       (``build/sizing/bias.md``), but no sigma is evaluated there yet.
+     - ``emesizer size`` takes the operating point of U at tt, ss_hot and ff_cold, evaluates the branch
+       sigma at each and sizes at the worst, which is ff_cold, with the dW and dL terms included; stack depths of
+       one to three are compared (``build/sizing/trace.md``). The chosen unit is run in Monte Carlo at ff_cold
+       (150 pairs, 300 instances) and its measured sigma printed beside the prediction. The dnl and inl rows at
+       ff_cold wait for the matrix (pending row ``dac_matrix:*``).
    * - 2
      - A sigma estimated from about 126 residuals scatters by 6.4%, so a yield margin of a few percent is not
        a margin.
-     - In part. The loop takes the plain sigma with n - p in the denominator
+     - The loop takes the plain sigma with n - p in the denominator
        (``linearity::tests::known_sigma_is_recovered``: 20 synthetic chips of known sigma give a mean ratio
-       within 4.5% of 1 and each within 25%; ``linearity::tests::percentiles_follow_the_sigma``). The sizing
-       margin of 1.2 in sigma is set by the issue "Pelgrom fit from the kit's Monte Carlo, corner-aware
-       sizing of the unit device, and the prediction proof", not built yet.
+       within 4.5% of 1 and each within 25%; ``linearity::tests::percentiles_follow_the_sigma``), as do the
+       fit's estimators (``mismatch::tests::sigma_recovers_a_known_spread``,
+       ``the_fit_scatter_divides_by_n_less_p``). The sizing sets its target in sigma, the loop's limit divided
+       by 1.2 (``sizing::tests::the_target_follows_the_loop``).
    * - 3
      - The behavioural loop re-drew only unary currents, so a shorted 2R shunt went uncaught.
      - In part. The loop keeps the measured ladder weights and any residual beyond 5 sigma as fixed errors
@@ -64,8 +66,27 @@ Findings of the plan's review (Design review of the first plan).
    * - 9
      - The prediction test compared with only 40 ratios, and its middle geometry could not catch the
        sqrt(WL) fault.
-     - Not built yet. ``make proof`` and the fault ``pelgrom_sqrt_wl`` (issue "Pelgrom fit from the kit's
-       Monte Carlo, corner-aware sizing of the unit device, and the prediction proof", part The proof).
+     - ``make proof`` runs 40 Monte Carlo runs of 25 pairs on each of 0.4 by 0.4 um, 4 by 5 um and 10 by 10 um
+       in two fingers (``mismatch::tests::the_proof_rule_at_its_edges``), and the fault ``pelgrom_sqrt_wl`` of
+       ``signoff/dac_cell.toml`` must make it fail.
+
+Findings of the characterisation
+--------------------------------
+
+The plan's mismatch model has the strong-inversion VT term 4 A_VT^2 / (W L Vov^2). Fitted at tt over overdrives
+of 0.1 to 0.3 V, it gave an A_VT of 3.67 mV um for the NMOS pair, against 5.52 mV um that the kit's own
+per-instance VT sigma implies, and residuals of +9.7% at 0.2 V against -2% at 0.1 and 0.3 V. At ff and -40 C,
+where the sizing binds, the real gm/ID at 0.1 V lies much nearer 2/Vov than at tt, so the Monte Carlo check of
+the sized unit measured a branch sigma of 0.751% where 0.623% was predicted: the sizing margin of 1.2 was gone.
+The VT term was therefore changed to (gm/ID)^2 A_VT^2 / (W L), with gm/ID from the operating point of the same
+device at the same bias, in the fit, the prediction, the proof and the sizing. The strong-inversion form is its
+special case gm/ID = 2/Vov. With it the fit gives A_VT = 5.53 mV um (NMOS) and 3.12 mV um (PMOS), as the kit
+implies, with residuals of about 1% at every overdrive, and the check of the sized unit at ff and -40 C
+agrees with its prediction within its sampling scatter. The beta term of the fit is then below the sampling
+scatter of 400 pairs a point and comes out negative within 3 standard errors, so the fit drops it
+(``mismatch::tests::an_unresolved_beta_term_is_dropped``). At the sized unit it would add about 0.3% of sigma.
+The figures of this section come from ``emesizer fit`` and ``emesizer size`` runs during that change; the
+current ones are in ``build/fit/report.md`` and ``build/sizing/trace.md``.
 
 Second review
 -------------

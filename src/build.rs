@@ -9,10 +9,11 @@ use std::path::{Path, PathBuf};
 use crate::cells::{dac_cell, Library};
 use crate::kit::Kit;
 use crate::ngspice::{self, Corner, CORNERS};
+use crate::sizing::Unit;
 use crate::spec::{self, Spec};
 use crate::{views, Error};
 
-const VIEWS: [&str; 4] = ["spice", "gds", "benches", "sizing"];
+const VIEWS: [&str; 4] = ["spice", "gds", "benches", "bias"];
 
 /// Replaces every `@name@` of a bench source; an unknown or unreplaced name fails.
 pub fn render(source: &str, values: &[(&str, String)]) -> Result<String, Error> {
@@ -33,55 +34,41 @@ pub fn render(source: &str, values: &[(&str, String)]) -> Result<String, Error> 
     Ok(text)
 }
 
-fn bias_deck(netlist: &Path, spec: &Spec, corner: &Corner) -> String {
-    format!(
-        "dac_cell bias point at {name}, OUTP at the lowest output voltage\n\
-         .lib cornerMOSlv.lib {section}\n\
-         .temp {temp}\n\
-         .include {netlist}\n\
-         vdd VDD 0 {vdd}\nvss VSS 0 0\niref VDD IREF {iref:e}\nvt T 0 {vdd}\nvs S 0 {vdd}\n\
-         voutp OUTP 0 {low}\nvoutn OUTN 0 {vdd}\nvdump DUMP 0 {vdd}\n\
-         xdut OUTP OUTN DUMP T S IREF VDD VSS dac_cell\n\
-         .control\nset num_threads=1\nop\n\
+fn bias_deck(netlist: &Path, spec: &Spec, unit: &Unit, corner: &Corner) -> String {
+    let title = format!("dac_cell bias point at {}, OUTP at the lowest output voltage", corner.name);
+    let mut deck = dac_cell::deck_head(&title, netlist, corner, spec.supply_judged, unit.current, spec.output_low);
+    deck.push_str(
+        ".control\nset num_threads=1\nop\n\
          echo \"vbn = $&v(iref)\"\necho \"vbc = $&v(xdut.vbc)\"\necho \"src1 = $&v(xdut.src1)\"\n\
          echo \"ref = $&v(xdut.ref)\"\necho \"x = $&v(xdut.x)\"\nlet cell_ua = -i(voutp)*1e6\necho \"cell_ua = $&cell_ua\"\n\
          .endc\n.end\n",
-        name = corner.name,
-        section = corner.section,
-        temp = corner.temp,
-        netlist = netlist.display(),
-        vdd = spec.supply_judged,
-        iref = spec.u_current(),
-        low = spec.output_low,
-    )
+    );
+    deck
 }
 
 const BIAS_FIGURES: [&str; 6] = ["vbn", "vbc", "src1", "ref", "x", "cell_ua"];
 
-fn bias_report(kit: &Kit, ngspice_path: &Path, staging: &Path, spec: &Spec) -> Result<String, Error> {
+fn bias_report(kit: &Kit, ngspice_path: &Path, staging: &Path, spec: &Spec, unit: &Unit) -> Result<String, Error> {
     let netlist = std::fs::canonicalize(staging.join("spice/dac_cell.spice"))
         .map_err(|e| Error::Io(format!("cannot find the staged netlist: {e}")))?;
-    let results: Vec<Result<_, Error>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = CORNERS
-            .iter()
-            .map(|corner| {
-                let folder = staging.join("sizing/runs").join(format!("bias_{}", corner.name));
-                let deck = bias_deck(&netlist, spec, corner);
-                scope.spawn(move || {
-                    let output = ngspice::run(kit, ngspice_path, &folder, &deck)?;
-                    ngspice::figures(&output, &BIAS_FIGURES)
-                })
-            })
-            .collect();
-        handles.into_iter().map(|h| h.join().unwrap_or_else(|_| Err(Error::Simulation("a bias run panicked".into())))).collect()
-    });
+    let jobs: Vec<_> = CORNERS
+        .iter()
+        .map(|corner| {
+            let folder = staging.join("bias/runs").join(corner.name);
+            let deck = bias_deck(&netlist, spec, unit, corner);
+            move || -> Result<_, Error> {
+                let output = ngspice::run(kit, ngspice_path, &folder, &deck)?;
+                ngspice::figures(&output, &BIAS_FIGURES)
+            }
+        })
+        .collect();
+    let results = crate::pool::run(crate::pool::threads()?, jobs)?;
     let mut text = String::from(
         "# dac_cell bias point\n\nSchematic operating point from `emesizer build`, OUTP at the lowest output voltage, \
          OUTN and DUMP at VDD. SRC1 is the drain of the first pair of U and REF the drain of the reference U.\n\n\
          | corner | VBN (V) | VBC (V) | SRC1 (V) | REF (V) | X (V) | cell current (uA) |\n|---|---|---|---|---|---|---|\n",
     );
-    for (corner, result) in CORNERS.iter().zip(results) {
-        let f = result?;
+    for (corner, f) in CORNERS.iter().zip(results) {
         writeln!(
             text,
             "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} |",
@@ -92,20 +79,20 @@ fn bias_report(kit: &Kit, ngspice_path: &Path, staging: &Path, spec: &Spec) -> R
     Ok(text)
 }
 
-fn stage(spec: &Spec, kit: &Kit, ngspice_path: &Path, staging: &Path) -> Result<String, Error> {
+fn stage(spec: &Spec, unit: &Unit, kit: &Kit, ngspice_path: &Path, staging: &Path) -> Result<String, Error> {
     let mut library = Library::default();
-    library.add(dac_cell::describe(spec)?)?;
+    library.add(dac_cell::describe(spec, unit)?)?;
     library.check(dac_cell::NAME)?;
     views::write_spice(&library, dac_cell::NAME, &staging.join("spice/dac_cell.spice"))?;
     views::write_gds(&library, dac_cell::NAME, &staging.join("gds/dac_cell.gds"))?;
 
     let source = Path::new("benches/dc.sp");
     let text = std::fs::read_to_string(source).map_err(|e| Error::Io(format!("cannot read {}: {e}", source.display())))?;
-    let values = [("iref", format!("{:e}", spec.u_current())), ("vout_low", format!("{}", spec.output_low))];
+    let values = [("iref", format!("{:e}", unit.current)), ("vout_low", format!("{}", spec.output_low))];
     crate::write_file(&staging.join("benches/dc.sp"), render(&text, &values)?.as_bytes())?;
 
-    let report = bias_report(kit, ngspice_path, staging, spec)?;
-    crate::write_file(&staging.join("sizing/bias.md"), report.as_bytes())?;
+    let report = bias_report(kit, ngspice_path, staging, spec, unit)?;
+    crate::write_file(&staging.join("bias/bias.md"), report.as_bytes())?;
     Ok(report)
 }
 
@@ -125,10 +112,11 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let spec = spec::read(spec_path)?;
     let kit = Kit::from_env(&spec.kit)?;
     let ngspice_path = ngspice::find_ngspice()?;
+    let unit = Unit::read(&out.join("sizing/dac11.toml"))?;
 
     let created_out = !out.exists();
     let staging: PathBuf = out.join(format!(".staging-{}", std::process::id()));
-    let result = stage(&spec, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
+    let result = stage(&spec, &unit, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
     let _ = std::fs::remove_dir_all(&staging);
     if result.is_err() && created_out {
         let _ = std::fs::remove_dir(out);

@@ -1,12 +1,16 @@
 pub mod build;
 pub mod cells;
+pub mod gmid;
 pub mod kit;
 pub mod layout;
 pub mod linearity;
+pub mod mismatch;
 pub mod ngspice;
 pub mod placement;
+pub mod pool;
 pub mod random;
 pub mod segment;
+pub mod sizing;
 pub mod spec;
 pub mod spice;
 pub mod views;

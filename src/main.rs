@@ -6,23 +6,34 @@ const USAGE: &str = "usage:
   emesizer linearity [FILE] [--spec SPEC] [--chips N] [--seed N]
                                     the behavioural loop on one sample's cell currents
                                     (default FILE: $SIGNOFF_DIR/linearity.txt, SPEC: specs/dac11.toml)
+  emesizer fit [--out DIR]          Pelgrom coefficients from the kit's Monte Carlo (default DIR: build)
+  emesizer predict --device nmos|pmos --w W --l L (--vov V | --vgs V | --id I) [--corner C] [--stack N]
+                                    predicted sigma of the current ratio of a pair
+  emesizer proof [--out DIR]        predicted against measured sigma on three geometries outside the fit
+  emesizer size SPEC [--out DIR]    size the unit device at the binding corners, with its trace
   emesizer help";
+
+/// SPEC [--out DIR], the arguments of build and size.
+fn spec_and_out(command: &str, args: &[String]) -> Result<(PathBuf, PathBuf), String> {
+    let mut spec = None;
+    let mut out = PathBuf::from("build");
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        match arg.as_str() {
+            "--out" => out = rest.next().ok_or("--out needs a folder")?.into(),
+            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
+            path if spec.is_none() => spec = Some(PathBuf::from(path)),
+            extra => return Err(format!("unexpected argument {extra}\n{USAGE}")),
+        }
+    }
+    let spec = spec.ok_or_else(|| format!("{command} needs a specification file\n{USAGE}"))?;
+    Ok((spec, out))
+}
 
 fn run(args: &[String]) -> Result<(), String> {
     match args.first().map(String::as_str) {
         Some("build") => {
-            let mut spec = None;
-            let mut out = PathBuf::from("build");
-            let mut rest = args[1..].iter();
-            while let Some(arg) = rest.next() {
-                match arg.as_str() {
-                    "--out" => out = rest.next().ok_or("--out needs a folder")?.into(),
-                    flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
-                    path if spec.is_none() => spec = Some(PathBuf::from(path)),
-                    extra => return Err(format!("unexpected argument {extra}\n{USAGE}")),
-                }
-            }
-            let spec = spec.ok_or_else(|| format!("build needs a specification file\n{USAGE}"))?;
+            let (spec, out) = spec_and_out("build", &args[1..])?;
             let report = emesizer::build::build(&spec, &out).map_err(|e| e.to_string())?;
             print!("{report}");
             Ok(())
@@ -55,6 +66,15 @@ fn run(args: &[String]) -> Result<(), String> {
             print!("{}", figures.report());
             Ok(())
         }
+        Some("size") => {
+            let (spec, out) = spec_and_out("size", &args[1..])?;
+            let trace = emesizer::sizing::size(&spec, &out).map_err(|e| e.to_string())?;
+            print!("{trace}");
+            Ok(())
+        }
+        Some("fit") => emesizer::mismatch::commands::fit(&args[1..]),
+        Some("predict") => emesizer::mismatch::commands::predict(&args[1..]),
+        Some("proof") => emesizer::mismatch::commands::proof(&args[1..]),
         Some("help") | Some("--help") | Some("-h") => {
             println!("{USAGE}");
             Ok(())

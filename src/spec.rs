@@ -130,7 +130,6 @@ struct RawBias {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawSizes {
-    unit: RawDevice,
     cascode: RawDevice,
     switch: RawDevice,
     logic: RawLogic,
@@ -147,7 +146,6 @@ pub struct Size {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Sizes {
-    pub unit: Size,
     pub cascode: Size,
     pub switch: Size,
     pub logic_nmos: Size,
@@ -165,8 +163,8 @@ pub struct Spec {
     pub unary_bits: u32,
     pub binary_bits: u32,
     pub channels: u32,
-    /// binary branch current (two U), amperes
-    pub unit_current: f64,
+    /// binary branch current (two U), amperes, or None where the sizing chooses it
+    pub unit_current: Option<f64>,
     pub supply: f64,
     pub supply_judged: f64,
     pub output_low: f64,
@@ -181,12 +179,6 @@ pub struct Spec {
     pub sizes: Sizes,
 }
 
-impl Spec {
-    /// Current of one unit device U, half a binary branch.
-    pub fn u_current(&self) -> f64 {
-        self.unit_current / 2.0
-    }
-}
 
 struct Reader {
     errors: Vec<String>,
@@ -195,7 +187,8 @@ struct Reader {
 impl Reader {
     fn quantity(&mut self, key: &str, text: &str, unit: Unit, min: f64, max: f64) -> f64 {
         match parse_quantity(text, unit) {
-            Ok(value) if value >= min && value <= max => value,
+            // a prefix such as "100 ns" can land one rounding step past the bound
+            Ok(value) if value >= min * (1.0 - 1e-12) && value <= max * (1.0 + 1e-12) => value,
             Ok(value) => {
                 self.errors.push(format!("{key} = {value:e} {} is outside {min:e} to {max:e}", unit.symbol()));
                 value
@@ -246,7 +239,10 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
         r.errors.push(format!("bits = {bits} must be the sign plus unary_bits plus binary_bits ({})", unary_bits + binary_bits + 1));
     }
     let channels = r.integer("channels", raw.channels, 1, 2);
-    let unit_current = r.quantity("unit_current", &raw.unit_current, Unit::Ampere, 0.1e-6, 50e-6);
+    let unit_current = match raw.unit_current.trim() {
+        "sized" => None,
+        text => Some(r.quantity("unit_current", text, Unit::Ampere, 0.2e-6, 16e-6)),
+    };
     let supply = r.quantity("supply", &raw.supply, Unit::Volt, 1.0, 1.5);
     let supply_judged = r.quantity("supply_judged", &raw.supply_judged, Unit::Volt, 1.0, 1.5);
     let output_low = r.quantity("output_low", &raw.output_low, Unit::Volt, 0.2, 1.0);
@@ -264,7 +260,6 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
     let decision_time = r.quantity("comparator.decision_time", &c.decision_time, Unit::Second, 10e-12, 100e-9);
     let decision_overdrive = r.quantity("comparator.decision_overdrive", &c.decision_overdrive, Unit::Volt, 0.1e-3, 100e-3);
     let s = &raw.sizes;
-    let unit = r.device("sizes.unit", &s.unit);
     let cascode = r.device("sizes.cascode", &s.cascode);
     let switch = r.device("sizes.switch", &s.switch);
     let logic_l = r.length_nm("sizes.logic.l", &s.logic.l, 0.13, 10.0);
@@ -291,7 +286,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
         return Err(Error::Spec(format!("{origin}:\n  {}", r.errors.join("\n  "))));
     }
     let kit = raw.kit;
-    let sizes = Sizes { unit, cascode, switch, logic_nmos, logic_pmos, mirror, diode_fingers, copy_fingers, vbc_diode };
+    let sizes = Sizes { cascode, switch, logic_nmos, logic_pmos, mirror, diode_fingers, copy_fingers, vbc_diode };
     Ok(Spec {
         kit,
         bits,
@@ -339,9 +334,11 @@ mod tests {
     fn the_release_specification_reads() {
         let spec = parse(DAC11, "dac11").unwrap();
         assert_eq!(spec.bits, 11);
-        assert_eq!(spec.sizes.unit, Size { w_nm: 1500, l_nm: 8000, stack: 1 });
+        assert_eq!(spec.sizes.cascode, Size { w_nm: 4000, l_nm: 500, stack: 1 });
         assert!((spec.supply_judged - 1.08).abs() < 1e-12);
-        assert!((spec.u_current() - 2e-6).abs() < 1e-15);
+        assert_eq!(spec.unit_current, None);
+        let fixed = parse(&with("unit_current = \"sized\"", "unit_current = \"2.6 uA\""), "fixed").unwrap();
+        assert!((fixed.unit_current.unwrap() - 2.6e-6).abs() < 1e-15);
     }
 
     #[test]
@@ -360,7 +357,7 @@ mod tests {
     fn an_unknown_key_is_named() {
         let err = error(&format!("{DAC11}\nspeed = 3\n"));
         assert!(err.contains("unknown field `speed`"), "{err}");
-        let err = error(&with("[sizes.unit]", "[sizes.unit]\nfingers = 2"));
+        let err = error(&with("[sizes.cascode]", "[sizes.cascode]\nfingers = 2"));
         assert!(err.contains("unknown field `fingers`"), "{err}");
     }
 
@@ -377,17 +374,88 @@ mod tests {
         assert!(err.contains("must be given in V"), "{err}");
     }
 
+    /// The release specification with one key set, by its dotted path.
+    fn set(path: &str, value: toml::Value) -> String {
+        let mut table: toml::Table = DAC11.parse().unwrap();
+        let mut keys: Vec<&str> = path.split('.').collect();
+        let last = keys.pop().unwrap();
+        let mut at = &mut table;
+        for key in keys {
+            at = at.get_mut(key).and_then(|v| v.as_table_mut()).unwrap_or_else(|| panic!("no table {key} in {path}"));
+        }
+        assert!(at.contains_key(last), "no key {path}");
+        at.insert(last.to_string(), value);
+        toml::to_string(&table).unwrap()
+    }
+
+    fn text(value: &str) -> toml::Value {
+        toml::Value::String(value.to_string())
+    }
+
     #[test]
-    fn values_just_past_a_range_are_refused() {
-        let err = error(&with("l = \"8 um\"", "l = \"10.01 um\""));
-        assert!(err.contains("sizes.unit.l"), "{err}");
-        assert!(parse(&with("l = \"8 um\"", "l = \"10 um\""), "test").is_ok());
-        let err = error(&with("l = \"0.13 um\"", "l = \"0.12 um\""));
-        assert!(err.contains("sizes.switch.l"), "{err}");
-        let err = error(&with("stack = 1", "stack = 4"));
-        assert!(err.contains("sizes.unit.stack = 4"), "{err}");
-        let err = error(&with("w = \"1.5 um\"", "w = \"1.505 um\""));
+    fn values_just_past_each_range_are_refused() {
+        // key, a value just below its range, just above it, and both edges
+        let quantities = [
+            ("unit_current", "0.199 uA", "16.01 uA", "0.2 uA", "16 uA"),
+            ("supply", "0.999 V", "1.501 V", "1.08 V", "1.5 V"),
+            ("supply_judged", "0.999 V", "1.501 V", "1.0 V", "1.2 V"),
+            ("output_low", "0.199 V", "1.001 V", "0.2 V", "1.0 V"),
+            ("yield.dnl", "0.009 LSB", "4.001 LSB", "0.01 LSB", "4 LSB"),
+            ("yield.dnl_yield", "49.9 %", "99.991 %", "50 %", "99.99 %"),
+            ("yield.inl", "0.009 LSB", "8.001 LSB", "0.01 LSB", "8 LSB"),
+            ("yield.inl_yield", "49.9 %", "99.991 %", "50 %", "99.99 %"),
+            ("yield.gain_mismatch", "0.009 %", "10.001 %", "0.01 %", "10 %"),
+            ("comparator.offset_sigma", "0.099 mV", "50.01 mV", "0.1 mV", "50 mV"),
+            ("comparator.decision_time", "9.9 ps", "100.1 ns", "10 ps", "100 ns"),
+            ("comparator.decision_overdrive", "0.099 mV", "100.1 mV", "0.1 mV", "100 mV"),
+            ("sizes.cascode.w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
+            ("sizes.cascode.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
+            ("sizes.switch.w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
+            ("sizes.switch.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
+            ("sizes.logic.nmos_w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
+            ("sizes.logic.pmos_w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
+            ("sizes.logic.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
+            ("sizes.bias.mirror_w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
+            ("sizes.bias.mirror_l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
+            ("sizes.bias.vbc_diode.w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
+            ("sizes.bias.vbc_diode.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
+        ];
+        for (key, below, above, low, high) in quantities {
+            for past in [below, above] {
+                let err = error(&set(key, text(past)));
+                assert!(err.contains(key) && err.contains("outside"), "{key} = {past}: {err}");
+            }
+            for edge in [low, high] {
+                assert!(parse(&set(key, text(edge)), "edge").is_ok(), "{key} = {edge} is refused");
+            }
+        }
+        let integers = [
+            ("channels", 0, 3, 1, 2),
+            ("sizes.bias.diode_fingers", 0, 17, 8, 16),
+            ("sizes.bias.copy_fingers", 0, 17, 1, 7),
+        ];
+        for (key, below, above, low, high) in integers {
+            for past in [below, above] {
+                let err = error(&set(key, toml::Value::Integer(past)));
+                assert!(err.contains(&format!("{key} = {past} is outside")), "{key} = {past}: {err}");
+            }
+            for edge in [low, high] {
+                assert!(parse(&set(key, toml::Value::Integer(edge)), "edge").is_ok(), "{key} = {edge} is refused");
+            }
+        }
+        // the bit counts are also tied by the sign plus magnitude rule
+        for (key, past) in [("bits", 3), ("bits", 17), ("unary_bits", 0), ("unary_bits", 9), ("binary_bits", 0), ("binary_bits", 7)] {
+            let err = error(&set(key, toml::Value::Integer(past)));
+            assert!(err.contains(&format!("{key} = {past} is outside")), "{key} = {past}: {err}");
+        }
+        let err = error(&with("[sizes.cascode]", "[sizes.cascode]\nstack = 2"));
+        assert!(err.contains("sizes.cascode.stack must be 1"), "{err}");
+        let err = error(&set("sizes.bias.copy_fingers", toml::Value::Integer(8)));
+        assert!(err.contains("fewer than diode_fingers"), "{err}");
+        let err = error(&set("sizes.switch.w", text("1.505 um")));
         assert!(err.contains("10 nm grid"), "{err}");
+        let err = error(&set("supply_judged", text("1.3 V")));
+        assert!(err.contains("must not exceed supply"), "{err}");
     }
 
     #[test]

@@ -26,11 +26,27 @@ fn build(spec: &str, out: &Path, env: &[(&str, Option<&str>)]) -> Output {
     command.output().expect("emesizer runs")
 }
 
+/// An output folder that holds only a sizing, as `emesizer size` leaves it.
+fn sized(name: &str) -> PathBuf {
+    let out = scratch(name);
+    std::fs::create_dir_all(out.join("sizing")).unwrap();
+    std::fs::copy(root().join("tests/cases/sizing/probe_unit.toml"), out.join("sizing/dac11.toml")).unwrap();
+    out
+}
+
+fn entries(out: &Path) -> Vec<String> {
+    let mut names: Vec<String> = std::fs::read_dir(out).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+    names.sort();
+    names
+}
+
+/// The build failed with `message` and left nothing but the sizing.
 fn refused(output: &Output, message: &str, out: &Path) {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "the build passed: {stderr}");
     assert!(stderr.contains(message), "expected '{message}' in: {stderr}");
-    assert!(!out.exists(), "{} was left behind", out.display());
+    assert_eq!(entries(out), ["sizing"], "the build left more behind");
+    std::fs::remove_dir_all(out).unwrap();
 }
 
 fn pdk_root() -> String {
@@ -43,20 +59,20 @@ fn path_with(folder: &str) -> String {
 
 #[test]
 fn missing_pdk_root() {
-    let out = scratch("no-pdk-root");
+    let out = sized("no-pdk-root");
     refused(&build("specs/dac11.toml", &out, &[("PDK_ROOT", None)]), "PDK_ROOT is not set", &out);
 }
 
 #[test]
 fn missing_kit_folder() {
-    let out = scratch("no-kit-folder");
+    let out = sized("no-kit-folder");
     let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some("/nonexistent-pdk"))]);
     refused(&output, "kit folder /nonexistent-pdk/ihp-sg13g2 is missing", &out);
 }
 
 #[test]
 fn wrong_kit_name() {
-    let out = scratch("nokit");
+    let out = sized("nokit");
     let root = pdk_root();
     let output = build("tests/cases/nokit.toml", &out, &[("PDK_ROOT", Some(&root))]);
     refused(&output, "kit 'nokit' is not supported", &out);
@@ -64,7 +80,7 @@ fn wrong_kit_name() {
 
 #[test]
 fn missing_ngspice() {
-    let out = scratch("no-ngspice");
+    let out = sized("no-ngspice");
     let root = pdk_root();
     let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some("/nonexistent-bin"))]);
     refused(&output, "ngspice is not on PATH", &out);
@@ -72,7 +88,7 @@ fn missing_ngspice() {
 
 #[test]
 fn unknown_key_in_the_specification() {
-    let out = scratch("unknown-key");
+    let out = sized("unknown-key");
     let root = pdk_root();
     let output = build("tests/cases/unknown_key.toml", &out, &[("PDK_ROOT", Some(&root))]);
     refused(&output, "unknown field `unit_extra`", &out);
@@ -80,13 +96,26 @@ fn unknown_key_in_the_specification() {
 
 #[test]
 fn missing_specification() {
-    let out = scratch("no-spec");
+    let out = sized("no-spec");
     refused(&build("specs/none.toml", &out, &[]), "cannot read the specification specs/none.toml", &out);
 }
 
 #[test]
+fn missing_sizing() {
+    let out = scratch("no-sizing");
+    std::fs::create_dir_all(&out).unwrap();
+    let root = pdk_root();
+    let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root))]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success());
+    assert!(stderr.contains("run emesizer size first"), "{stderr}");
+    assert!(entries(&out).is_empty(), "the build left {:?}", entries(&out));
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
 fn failing_ngspice_leaves_no_views() {
-    let out = scratch("failing-ngspice");
+    let out = sized("failing-ngspice");
     let root = pdk_root();
     let path = path_with("tests/cases/failing-ngspice");
     let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
@@ -95,7 +124,7 @@ fn failing_ngspice_leaves_no_views() {
 
 #[test]
 fn garbled_ngspice_output_leaves_no_views() {
-    let out = scratch("garbled-ngspice");
+    let out = sized("garbled-ngspice");
     let root = pdk_root();
     let path = path_with("tests/cases/garbled-ngspice");
     let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
@@ -104,7 +133,7 @@ fn garbled_ngspice_output_leaves_no_views() {
 
 #[test]
 fn a_failed_build_keeps_the_views_already_there() {
-    let out = scratch("keeps-views");
+    let out = sized("keeps-views");
     std::fs::create_dir_all(out.join("gds")).unwrap();
     std::fs::write(out.join("gds/dac_cell.gds"), b"earlier").unwrap();
     let root = pdk_root();
@@ -112,7 +141,6 @@ fn a_failed_build_keeps_the_views_already_there() {
     let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
     assert!(!output.status.success());
     assert_eq!(std::fs::read(out.join("gds/dac_cell.gds")).unwrap(), b"earlier");
-    let entries: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name()).collect();
-    assert_eq!(entries, ["gds"], "the build left {entries:?}");
+    assert_eq!(entries(&out), ["gds", "sizing"], "the build left more behind");
     std::fs::remove_dir_all(&out).unwrap();
 }

@@ -74,7 +74,7 @@ fn the_same_description_gives_the_same_gds_bytes() {
     let twice: Vec<Vec<u8>> = (0..2)
         .map(|_| {
             let mut library = Library::default();
-            library.add(dac_cell::describe(&spec).unwrap()).unwrap();
+            library.add(dac_cell::describe(&spec, &dac_cell::PROBE_UNIT).unwrap()).unwrap();
             views::gds_bytes(&library, dac_cell::NAME).unwrap()
         })
         .collect();

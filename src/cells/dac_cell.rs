@@ -4,6 +4,7 @@
 
 use crate::cells::{Cell, Device, DeviceKind, Geometry};
 use crate::layout::row;
+use crate::sizing::Unit;
 use crate::spec::{Size, Spec};
 use crate::Error;
 
@@ -22,9 +23,9 @@ fn pmos(name: &str, size: Geometry, d: &str, g: &str, s: &str) -> Device {
     Device::mos(name, DeviceKind::Pmos, size, d, g, s, "VDD")
 }
 
-pub fn describe(spec: &Spec) -> Result<Cell, Error> {
+pub fn describe(spec: &Spec, chosen: &Unit) -> Result<Cell, Error> {
     let sizes = &spec.sizes;
-    let unit = geometry(sizes.unit);
+    let unit = Geometry { w_nm: chosen.w_nm, l_nm: chosen.l_nm, fingers: 1, stack: chosen.stack };
     let cascode = geometry(sizes.cascode);
     let switch = geometry(sizes.switch);
     let logic_n = geometry(sizes.logic_nmos);
@@ -77,6 +78,26 @@ pub fn describe(spec: &Spec) -> Result<Cell, Error> {
     Ok(cell)
 }
 
+/// The head of a schematic deck around the cell at one corner: models,
+/// temperature, the netlist, supplies, IREF and the cell steered to OUTP with
+/// OUTP at `outp` volts and OUTN and DUMP at VDD.
+pub fn deck_head(title: &str, netlist: &std::path::Path, corner: &crate::ngspice::Corner, vdd: f64, iref: f64, outp: f64) -> String {
+    format!(
+        "{title}\n.lib cornerMOSlv.lib {section}\n.temp {temp}\n.include {netlist}\n\
+         vdd VDD 0 {vdd}\nvss VSS 0 0\niref VDD IREF {iref:e}\nvt T 0 {vdd}\nvs S 0 {vdd}\n\
+         voutp OUTP 0 {outp}\nvoutn OUTN 0 {vdd}\nvdump DUMP 0 {vdd}\n\
+         xdut {ports} {NAME}\n",
+        section = corner.section,
+        temp = corner.temp,
+        netlist = netlist.display(),
+        ports = PORTS.join(" "),
+    )
+}
+
+/// The unit of the plan's headroom probe, for tests that need a cell before
+/// any sizing has run.
+pub const PROBE_UNIT: Unit = Unit { stack: 1, w_nm: 1500, l_nm: 8000, current: 2e-6 };
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -84,11 +105,11 @@ mod tests {
     #[test]
     fn every_source_device_has_the_unit_geometry() {
         let spec = crate::spec::parse(include_str!("../../specs/dac11.toml"), "dac11").unwrap();
-        let cell = describe(&spec).unwrap();
+        let cell = describe(&spec, &PROBE_UNIT).unwrap();
         let sources: Vec<_> = cell.devices.iter().filter(|d| d.name.starts_with("MU")).collect();
         assert_eq!(sources.len(), 5);
         for device in sources {
-            assert_eq!((device.geometry.w_nm, device.geometry.l_nm), (1500, 8000), "{}", device.name);
+            assert_eq!((device.geometry.w_nm, device.geometry.l_nm, device.geometry.stack), (1500, 8000, 1), "{}", device.name);
         }
         let cascode = cell.device("MC1").unwrap().geometry;
         let reference = cell.device("MCR").unwrap().geometry;

@@ -74,8 +74,18 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
         let mut run = 0;
         for device in group.iter() {
             let width = drawing(device)?.activ.width();
+            if width + 2 * DEVICE_GAP > 2 * TIE_REACH {
+                return Err(Error::Design(format!("{} is {width} nm long, more than two ties can serve", device.name)));
+            }
             if width + DEVICE_GAP > TIE_REACH {
-                return Err(Error::Design(format!("{} is {width} nm long, more than one tie can serve", device.name)));
+                // a long device gets a tie on each side, each serving its half
+                if run > 0 {
+                    row.push(new_tie(kind, net));
+                }
+                row.push((*device).clone());
+                row.push(new_tie(kind, net));
+                run = 0;
+                continue;
             }
             if run + DEVICE_GAP + width > TIE_REACH {
                 row.push(new_tie(kind, net));
@@ -122,4 +132,54 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
     cell.shapes.extend(wires);
     cell.labels.extend(labels);
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::Geometry;
+
+    fn row_of(lengths: &[i64]) -> Vec<String> {
+        let mut cell = Cell::new("probe", &["D", "G", "VSS"]);
+        for (k, &l) in lengths.iter().enumerate() {
+            cell.devices.push(Device::mos(&format!("M{k}"), DeviceKind::Nmos, Geometry::new(1000, l), "D", "G", "VSS", "VSS"));
+        }
+        let order: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
+        build(&mut cell, &order.iter().map(String::as_str).collect::<Vec<_>>()).unwrap();
+        let mut left: std::collections::BTreeMap<String, i64> = std::collections::BTreeMap::new();
+        for shape in cell.shapes.iter().filter(|s| s.layer == crate::kit::layers::ACTIV) {
+            let name = shape.device.clone().unwrap();
+            let x = left.entry(name).or_insert(shape.rect.x0);
+            *x = (*x).min(shape.rect.x0);
+        }
+        let mut placed: Vec<(i64, String)> = left.into_iter().map(|(name, x)| (x, name)).collect();
+        placed.sort();
+        placed.into_iter().map(|(_, name)| if name.starts_with("TIE") { "tie".to_string() } else { name }).collect()
+    }
+
+    #[test]
+    fn short_devices_share_a_tie() {
+        assert_eq!(row_of(&[1000, 1000, 1000]), ["tie", "M0", "M1", "M2", "tie"]);
+    }
+
+    #[test]
+    fn a_tie_is_added_before_the_reach_runs_out() {
+        // each device is 0.68 + 7 um long with a 0.36 um gap: two take 16.08 um of the 18 um reach, a third would not fit
+        assert_eq!(row_of(&[7000, 7000, 7000]), ["tie", "M0", "M1", "tie", "M2", "tie"]);
+        // at 0.68 + 8 um two already take 18.08 um
+        assert_eq!(row_of(&[8000, 8000]), ["tie", "M0", "tie", "M1", "tie"]);
+    }
+
+    #[test]
+    fn a_long_device_gets_a_tie_on_each_side() {
+        assert_eq!(row_of(&[1000, 20_000, 1000]), ["tie", "M0", "tie", "M1", "tie", "M2", "tie"]);
+    }
+
+    #[test]
+    fn a_device_too_long_for_two_ties_is_refused() {
+        let mut cell = Cell::new("probe", &["D", "G", "VSS"]);
+        cell.devices.push(Device::mos("M0", DeviceKind::Nmos, Geometry { w_nm: 1000, l_nm: 10_000, fingers: 4, stack: 1 }, "D", "G", "VSS", "VSS"));
+        let err = build(&mut cell, &["M0"]).unwrap_err().to_string();
+        assert!(err.contains("more than two ties can serve"), "{err}");
+    }
 }

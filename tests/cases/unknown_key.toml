@@ -4,8 +4,8 @@ bits = 11
 unary_bits = 6
 binary_bits = 4
 channels = 2
-# binary branch current, two unit devices; 8 LSB
-unit_current = "4 uA"
+# binary branch current, two unit devices, 8 LSB: "sized" lets the sizing choose it
+unit_current = "sized"
 supply = "1.2 V"
 supply_judged = "1.08 V"
 output_low = "0.5 V"
@@ -23,12 +23,7 @@ offset_sigma = "5 mV"
 decision_time = "1 ns"
 decision_overdrive = "10 mV"
 
-# fixed sizes until the sizing step traces them
-[sizes.unit]
-w = "1.5 um"
-l = "8 um"
-stack = 1
-
+# the unit device is sized by emesizer size; these are fixed
 [sizes.cascode]
 w = "4 um"
 l = "0.5 um"

@@ -1,0 +1,204 @@
+//! Operating points of single devices and stacks from ngspice. The current
+//! bias is found by a DC sweep of the gate, then the point is simulated with
+//! the gate held there; gm and gds are taken by small steps of the gate and
+//! the drain, so that they hold for a whole stack as well as for one device.
+
+use std::path::Path;
+
+use crate::kit::{models, Kit};
+use crate::ngspice::{self, Corner};
+use crate::Error;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum DeviceType {
+    Nmos,
+    Pmos,
+}
+
+impl DeviceType {
+    pub fn model(self) -> &'static str {
+        match self {
+            DeviceType::Nmos => models::NMOS_LV,
+            DeviceType::Pmos => models::PMOS_LV,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            DeviceType::Nmos => "nmos",
+            DeviceType::Pmos => "pmos",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Bias {
+    /// gate-source voltage, magnitude
+    Vgs(f64),
+    /// drain current, magnitude
+    Current(f64),
+}
+
+/// A device or stack of `stack` devices in series with one gate, each W by L
+/// (metres) with `fingers` fingers.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Device {
+    pub kind: DeviceType,
+    pub w: f64,
+    pub l: f64,
+    pub fingers: u32,
+    pub stack: u32,
+}
+
+/// Magnitudes, in volts, amperes and siemens. `vt` and `vdsat` are those of
+/// the device at the source end of the stack.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OperatingPoint {
+    pub vgs: f64,
+    pub vds: f64,
+    pub id: f64,
+    pub vt: f64,
+    pub gm: f64,
+    pub gds: f64,
+    pub vdsat: f64,
+}
+
+impl OperatingPoint {
+    pub fn vov(&self) -> f64 {
+        self.vgs - self.vt
+    }
+
+    pub fn gm_over_id(&self) -> f64 {
+        self.gm / self.id
+    }
+}
+
+/// The device lines of a stack between `drain`, `gate` and `source`, bulk at
+/// `bulk`, named `prefix` 1, 2 and on from the source end.
+pub fn stack_lines(device: &Device, prefix: &str, drain: &str, gate: &str, source: &str, bulk: &str) -> String {
+    let mut text = String::new();
+    for k in 1..=device.stack {
+        let below = if k == 1 { source.to_string() } else { format!("{prefix}_{}", k - 1) };
+        let above = if k == device.stack { drain.to_string() } else { format!("{prefix}_{k}") };
+        text.push_str(&format!(
+            "x{prefix}{k} {above} {gate} {below} {bulk} {} w={:e} l={:e} ng={}\n",
+            device.kind.model(),
+            device.w,
+            device.l,
+            device.fingers
+        ));
+    }
+    text
+}
+
+const STEP_GATE: f64 = 1e-3;
+const STEP_DRAIN: f64 = 10e-3;
+
+fn deck(device: &Device, bias: Bias, vds: f64, corner: &Corner) -> String {
+    let sign = if device.kind == DeviceType::Nmos { 1.0 } else { -1.0 };
+    let model = device.kind.model();
+    // pmos: source and bulk at the supply node, gate and drain below it
+    let (source, supply) = if sign > 0.0 { ("0", "") } else { ("s", "vs s 0 1.2\n") };
+    let gate_of = |v: f64| if sign > 0.0 { v } else { 1.2 - v };
+    let drain = gate_of(vds);
+    let mut text = format!(
+        "operating point of {} w={:e} l={:e} stack {}\n.lib cornerMOSlv.lib {}\n.temp {}\n{supply}vg g 0 {}\nvd d 0 {drain}\n",
+        model,
+        device.w,
+        device.l,
+        device.stack,
+        corner.section,
+        corner.temp,
+        gate_of(0.6),
+    );
+    text.push_str(&stack_lines(device, "m", "d", "g", source, source));
+    // vgs lives in the const plot, which every later analysis can read
+    text.push_str(".control\nset num_threads=1\n");
+    match bias {
+        Bias::Vgs(v) => text.push_str(&format!("let vgs = {v}\n")),
+        Bias::Current(i) => {
+            // sweep the gate magnitude 0 to 1.2 V and find the current
+            let (from, to, step) = if sign > 0.0 { (0.0, 1.2, 5e-4) } else { (1.2, 0.0, -5e-4) };
+            text.push_str(&format!(
+                "dc vg {from} {to} {step}\nlet id = abs(i(vd))\nmeas dc vgate find v(g) when id={i:e}\n\
+                 set vgate_value = \"$&vgate\"\nsetplot const\nlet vgs = {}\n",
+                if sign > 0.0 { "$vgate_value".to_string() } else { "1.2 - $vgate_value".to_string() }
+            ));
+        }
+    }
+    let gate = |offset: &str| if sign > 0.0 { format!("vgs{offset}") } else { format!("1.2 - (vgs{offset})") };
+    let drain_at = |offset: f64| gate_of(vds + offset);
+    text.push_str(&format!(
+        "alter vg dc = {}\nop\necho \"id = $&i(vd)\"\necho \"vt = $&@n.xm1.n{model}[vth]\"\necho \"vdsat = $&@n.xm1.n{model}[vdss]\"\n\
+         echo \"vgs = $&vgs\"\n\
+         alter vg dc = {}\nop\necho \"id_gate_up = $&i(vd)\"\n\
+         alter vg dc = {}\nop\necho \"id_gate_down = $&i(vd)\"\n\
+         alter vg dc = {}\nalter vd dc = {}\nop\necho \"id_drain_up = $&i(vd)\"\n\
+         alter vd dc = {}\nop\necho \"id_drain_down = $&i(vd)\"\n.endc\n.end\n",
+        gate(""),
+        gate(&format!(" + {STEP_GATE}")),
+        gate(&format!(" - {STEP_GATE}")),
+        gate(""),
+        drain_at(STEP_DRAIN),
+        drain_at(-STEP_DRAIN),
+    ));
+    text
+}
+
+const FIGURES: [&str; 8] = ["id", "vt", "vdsat", "vgs", "id_gate_up", "id_gate_down", "id_drain_up", "id_drain_down"];
+
+/// Reads the figures of an operating-point deck into magnitudes.
+pub fn parse(output: &str, vds: f64) -> Result<OperatingPoint, Error> {
+    let f = ngspice::figures(output, &FIGURES)?;
+    let id = f["id"].abs();
+    if id <= 0.0 {
+        return Err(Error::Simulation("the device carries no current".into()));
+    }
+    let gm = (f["id_gate_up"].abs() - f["id_gate_down"].abs()) / (2.0 * STEP_GATE);
+    let gds = (f["id_drain_up"].abs() - f["id_drain_down"].abs()) / (2.0 * STEP_DRAIN);
+    Ok(OperatingPoint { vgs: f["vgs"].abs(), vds, id, vt: f["vt"].abs(), gm, gds, vdsat: f["vdsat"].abs() })
+}
+
+pub fn operating_point(
+    kit: &Kit,
+    ngspice_path: &Path,
+    folder: &Path,
+    device: &Device,
+    bias: Bias,
+    vds: f64,
+    corner: &Corner,
+) -> Result<OperatingPoint, Error> {
+    let output = ngspice::run(kit, ngspice_path, folder, &deck(device, bias, vds, corner))?;
+    parse(&output, vds).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const OUTPUT: &str = "id = -2.0E-06\nvt = 0.2\nvdsat = 0.26\nvgs = 0.5\nid_gate_up = -2.02E-06\nid_gate_down = -1.98E-06\nid_drain_up = -2.0001E-06\nid_drain_down = -1.9999E-06\n";
+
+    #[test]
+    fn small_steps_give_gm_and_gds() {
+        let op = parse(OUTPUT, 0.4).unwrap();
+        assert_eq!(op.id, 2e-6);
+        assert!((op.gm - 2e-5).abs() < 1e-12, "{}", op.gm);
+        assert!((op.gds - 1e-8).abs() < 1e-14, "{}", op.gds);
+        assert!((op.gm_over_id() - 10.0).abs() < 1e-6);
+        assert!((op.vov() - 0.3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_missing_or_dead_point_fails() {
+        assert!(parse(&OUTPUT.replace("vt = 0.2\n", ""), 0.4).is_err());
+        assert!(parse(&OUTPUT.replace("id = -2.0E-06", "id = 0"), 0.4).is_err());
+        assert!(parse(&OUTPUT.replace("vgs = 0.5", "vgs = "), 0.4).is_err());
+    }
+
+    #[test]
+    fn a_stack_is_a_chain_from_the_source() {
+        let device = Device { kind: DeviceType::Nmos, w: 1.5e-6, l: 8e-6, fingers: 1, stack: 2 };
+        let lines = stack_lines(&device, "m", "d", "g", "0", "0");
+        assert_eq!(lines, "xm1 m_1 g 0 0 sg13_lv_nmos w=1.5e-6 l=8e-6 ng=1\nxm2 d g m_1 0 sg13_lv_nmos w=1.5e-6 l=8e-6 ng=1\n");
+    }
+}

@@ -1,0 +1,1927 @@
+//! Mismatch of device pairs from the kit's Monte Carlo models, and the Pelgrom
+//! fit that every sigma of the program comes from.
+//!
+//! The kit draws delvto, factuo, W and L of every instance on its own, so one
+//! netlist of many pairs gives a whole sample set from one ngspice run. The
+//! variance of the pair current ratio is fitted against 1/(WL) and
+//! (gm/ID)^2/(WL), after the kit's fixed dW and dL terms are taken off, by
+//! least squares with no intercept. gm/ID is that of a nominal operating point
+//! of the same device at the run's bias, the same figure that every prediction
+//! takes, and the strong-inversion 4/Vov^2 is its special case gm/ID = 2/Vov.
+//! Every point is weighted by the inverse square of its measured variance, so
+//! that it counts by its relative error.
+//!
+//! ngspice 45 draws `agauss` from `.options seed=N` in the netlist. A
+//! `set rndseed` in the control block comes after the parameters have been
+//! drawn and changes nothing, so every deck carries the option.
+
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+use sha2::{Digest, Sha256};
+
+use crate::Error;
+use crate::gmid::{self, Bias, Device, DeviceType, OperatingPoint};
+use crate::kit::{KIT_NAME, Kit};
+use crate::ngspice::{self, CORNERS, Corner};
+use crate::pool;
+
+/// Source and bulk of the pmos decks.
+const SUPPLY: f64 = 1.2;
+/// Drain-source voltage magnitude of every Monte Carlo run.
+pub const VDS: f64 = 0.6;
+/// Gate voltage magnitude of the operating point that gives VT.
+pub const VT_GATE: f64 = 0.6;
+
+// fit plan
+pub const FIT_CORNER: &str = "tt";
+pub const FIT_SIZES: [f64; 3] = [0.6e-6, 2.4e-6, 10e-6];
+pub const FIT_OVERDRIVES: [f64; 3] = [0.1, 0.2, 0.3];
+pub const FIT_PAIRS: usize = 400;
+pub const FIT_SEED: u64 = 1000;
+
+// proof plan
+pub const PROOF_OVERDRIVE: f64 = 0.2;
+pub const PROOF_RUNS: usize = 40;
+pub const PROOF_PAIRS: usize = 25;
+pub const PROOF_SEED: u64 = 5000;
+/// Predicted over measured sigma must lie in this closed interval.
+pub const PROOF_LOW: f64 = 0.75;
+pub const PROOF_HIGH: f64 = 1.25;
+
+/// Size range of the kit's models per device, in metres (W per finger).
+pub const MODEL_W: (f64, f64) = (0.15e-6, 10e-6);
+pub const MODEL_L: (f64, f64) = (0.13e-6, 10e-6);
+
+const KIT_MISMATCH: &str = "sg13g2_moslv_mismatch.lib";
+const KIT_MODELS: [&str; 5] =
+    ["cornerMOSlv.lib", KIT_MISMATCH, "sg13g2_moslv_mod_mismatch.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"];
+
+pub const FORMULA: &str = "sigma(I1/I2)^2 = A_beta^2 / (W nL) + (gm/ID)^2 A_VT^2 / (W nL) + 2 (sigma_dW / W)^2 / n + 2 (sigma_dL / L)^2 / n";
+
+/// Pelgrom coefficients of one device type, for the current ratio of a pair.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Coefficients {
+    /// V m: sigma of the pair's VT difference is a_vt / sqrt(W L)
+    pub a_vt: f64,
+    /// m: sigma of the pair's relative beta difference is a_beta / sqrt(W L),
+    /// zero when the fit could not resolve it
+    pub a_beta: f64,
+    /// m: sigma of one device's W and L
+    pub sigma_dw: f64,
+    pub sigma_dl: f64,
+}
+
+/// Sizes (metres) and overdrives (volts) that a fit has seen.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Range {
+    pub w: (f64, f64),
+    pub l: (f64, f64),
+    pub vov: (f64, f64),
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Fit {
+    pub nmos: Coefficients,
+    pub pmos: Coefficients,
+    pub corner: String,
+    pub range: Range,
+    /// W and L of every fitted geometry, metres
+    pub geometries: Vec<(f64, f64)>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFit {
+    corner: String,
+    range: RawRange,
+    nmos: RawCoefficients,
+    pmos: RawCoefficients,
+    geometry: Vec<RawGeometry>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawRange {
+    w_min_um: f64,
+    w_max_um: f64,
+    l_min_um: f64,
+    l_max_um: f64,
+    vov_min_v: f64,
+    vov_max_v: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawCoefficients {
+    a_vt_mv_um: f64,
+    a_beta_pct_um: f64,
+    sigma_dw_nm: f64,
+    sigma_dl_nm: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawGeometry {
+    w_um: f64,
+    l_um: f64,
+}
+
+fn positive(name: &str, value: f64) -> Result<f64, String> {
+    if value.is_finite() && value > 0.0 { Ok(value) } else { Err(format!("{name} must be a positive number, not {value}")) }
+}
+
+fn non_negative(name: &str, value: f64) -> Result<f64, String> {
+    if value.is_finite() && value >= 0.0 { Ok(value) } else { Err(format!("{name} must be zero or a positive number, not {value}")) }
+}
+
+fn interval(name: &str, low: f64, high: f64) -> Result<(f64, f64), String> {
+    positive(&format!("{name}_min"), low)?;
+    positive(&format!("{name}_max"), high)?;
+    if low < high { Ok((low, high)) } else { Err(format!("{name}_min ({low}) must lie below {name}_max ({high})")) }
+}
+
+impl RawCoefficients {
+    fn coefficients(&self, kind: &str) -> Result<Coefficients, String> {
+        Ok(Coefficients {
+            a_vt: positive(&format!("{kind}.a_vt_mv_um"), self.a_vt_mv_um)? / 1e9,
+            a_beta: non_negative(&format!("{kind}.a_beta_pct_um"), self.a_beta_pct_um)? / 1e8,
+            sigma_dw: positive(&format!("{kind}.sigma_dw_nm"), self.sigma_dw_nm)? / 1e9,
+            sigma_dl: positive(&format!("{kind}.sigma_dl_nm"), self.sigma_dl_nm)? / 1e9,
+        })
+    }
+}
+
+impl Fit {
+    pub fn read(path: &Path) -> Result<Fit, Error> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|e| Error::Design(format!("cannot read the fit {} ({e}): run `emesizer fit` to write it", path.display())))?;
+        Fit::parse(&text)
+            .map_err(|e| Error::Design(format!("{}: {e}: run `emesizer fit` to write it again", path.display())))
+    }
+
+    pub fn parse(text: &str) -> Result<Fit, String> {
+        let raw: RawFit = toml::from_str(text).map_err(|e| e.to_string().trim().to_string())?;
+        if !CORNERS.iter().any(|c| c.name == raw.corner) {
+            return Err(format!("corner '{}' is not one of the kit's corners", raw.corner));
+        }
+        let r = &raw.range;
+        let range = Range {
+            w: interval("range.w", r.w_min_um / 1e6, r.w_max_um / 1e6)?,
+            l: interval("range.l", r.l_min_um / 1e6, r.l_max_um / 1e6)?,
+            vov: interval("range.vov", r.vov_min_v, r.vov_max_v)?,
+        };
+        if raw.geometry.is_empty() {
+            return Err("the fit lists no geometry".into());
+        }
+        let mut geometries = Vec::new();
+        for g in &raw.geometry {
+            let w = positive("geometry.w_um", g.w_um)? / 1e6;
+            let l = positive("geometry.l_um", g.l_um)? / 1e6;
+            let inside = |value: f64, (low, high): (f64, f64)| value >= low * (1.0 - 1e-9) && value <= high * (1.0 + 1e-9);
+            if !inside(w, range.w) || !inside(l, range.l) {
+                return Err(format!("geometry {} um by {} um lies outside the fitted range", g.w_um, g.l_um));
+            }
+            geometries.push((w, l));
+        }
+        Ok(Fit {
+            nmos: raw.nmos.coefficients("nmos")?,
+            pmos: raw.pmos.coefficients("pmos")?,
+            corner: raw.corner,
+            range,
+            geometries,
+        })
+    }
+
+    pub fn to_toml(&self) -> String {
+        let mut text = String::new();
+        writeln!(text, "# Pelgrom coefficients of the pair current ratio, written by emesizer fit from ngspice Monte Carlo on {KIT_NAME}.").unwrap();
+        writeln!(text, "# {FORMULA}").unwrap();
+        writeln!(text, "corner = \"{}\"\n", self.corner).unwrap();
+        writeln!(text, "[range]").unwrap();
+        writeln!(text, "w_min_um = {:?}\nw_max_um = {:?}", um(self.range.w.0), um(self.range.w.1)).unwrap();
+        writeln!(text, "l_min_um = {:?}\nl_max_um = {:?}", um(self.range.l.0), um(self.range.l.1)).unwrap();
+        writeln!(text, "vov_min_v = {:?}\nvov_max_v = {:?}", self.range.vov.0, self.range.vov.1).unwrap();
+        for (name, c) in [("nmos", &self.nmos), ("pmos", &self.pmos)] {
+            writeln!(text, "\n[{name}]").unwrap();
+            writeln!(text, "a_vt_mv_um = {:?}", c.a_vt * 1e9).unwrap();
+            writeln!(text, "a_beta_pct_um = {:?}", c.a_beta * 1e8).unwrap();
+            writeln!(text, "sigma_dw_nm = {:?}", c.sigma_dw * 1e9).unwrap();
+            writeln!(text, "sigma_dl_nm = {:?}", c.sigma_dl * 1e9).unwrap();
+        }
+        for (w, l) in &self.geometries {
+            writeln!(text, "\n[[geometry]]\nw_um = {:?}\nl_um = {:?}", um(*w), um(*l)).unwrap();
+        }
+        text
+    }
+
+    pub fn coefficients(&self, kind: DeviceType) -> &Coefficients {
+        match kind {
+            DeviceType::Nmos => &self.nmos,
+            DeviceType::Pmos => &self.pmos,
+        }
+    }
+}
+
+/// Metres in micrometres, rounded to the nanometre.
+fn um(metres: f64) -> f64 {
+    (metres * 1e9).round() / 1e3
+}
+
+/// The four variance terms of the ratio of a pair: beta, VT, dW and dL. A
+/// stack of n devices counts as one device of length nL, with the gm/ID of
+/// the whole stack, and its dW and dL terms are n independent draws (the kit
+/// draws them per instance), so both shrink by 1/n.
+pub fn ratio_terms(c: &Coefficients, device: &Device, gm_over_id: f64) -> [f64; 4] {
+    let n = device.stack as f64;
+    let area = device.w * device.l * n;
+    [
+        c.a_beta.powi(2) / area,
+        gm_over_id.powi(2) * c.a_vt.powi(2) / area,
+        2.0 * (c.sigma_dw / device.w).powi(2) / n,
+        2.0 * (c.sigma_dl / device.l).powi(2) / n,
+    ]
+}
+
+/// Sigma of I1 / I2 of a pair of equal devices biased at `gm_over_id` (1/V).
+pub fn ratio_sigma(c: &Coefficients, device: &Device, gm_over_id: f64) -> f64 {
+    ratio_terms(c, device, gm_over_id).iter().sum::<f64>().sqrt()
+}
+
+/// gm/ID of an operating point, refused unless it is a positive number.
+pub fn usable_gm_over_id(op: &OperatingPoint) -> Result<f64, Error> {
+    let gm_over_id = op.gm_over_id();
+    if gm_over_id.is_finite() && gm_over_id > 0.0 {
+        Ok(gm_over_id)
+    } else {
+        Err(Error::Simulation(format!(
+            "the operating point at VGS = {:.4} V gives gm/ID = {gm_over_id} 1/V, and the VT term needs a positive gm/ID",
+            op.vgs
+        )))
+    }
+}
+
+/// Plain sample sigma, n - 1 in the denominator; NaN below two values.
+pub fn sigma(values: &[f64]) -> f64 {
+    if values.len() < 2 {
+        return f64::NAN;
+    }
+    let n = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / n;
+    (values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt()
+}
+
+/// Relative scatter of a sigma estimated from `count` normal values.
+pub fn sigma_scatter(count: usize) -> f64 {
+    1.0 / (2.0 * (count as f64 - 1.0)).sqrt()
+}
+
+// monte carlo
+
+/// Current and VT magnitudes of every instance of one run.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sample {
+    pub currents: Vec<f64>,
+    pub vts: Vec<f64>,
+}
+
+/// The ratios I1 / I2 of a run of pairs, with the mean VT and current of all
+/// its instances.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MonteCarlo {
+    pub ratios: Vec<f64>,
+    pub vt: f64,
+    pub id: f64,
+}
+
+fn instance(k: usize) -> String {
+    format!("m{k}s")
+}
+
+/// A deck of `instances` devices at one gate voltage, each drain on its own
+/// source, with the corner's mismatch section and a fixed seed.
+pub fn sample_deck(device: &Device, vgs: f64, vds: f64, corner: &Corner, instances: usize, seed: u64) -> String {
+    let nmos = device.kind == DeviceType::Nmos;
+    let node = |magnitude: f64| if nmos { magnitude } else { SUPPLY - magnitude };
+    let source = if nmos { "0" } else { "s" };
+    let model = device.kind.model();
+    let mut text = format!(
+        "monte carlo of {instances} instances of {model} w={:e} l={:e} ng={} stack {}\n.lib cornerMOSlv.lib {}_mismatch\n\
+         .options seed={seed}\n.temp {}\n",
+        device.w, device.l, device.fingers, device.stack, corner.section, corner.temp
+    );
+    if !nmos {
+        writeln!(text, "vs s 0 {SUPPLY}").unwrap();
+    }
+    writeln!(text, "vg g 0 {}", node(vgs)).unwrap();
+    for k in 1..=instances {
+        writeln!(text, "vd{k} d{k} 0 {}", node(vds)).unwrap();
+        text.push_str(&gmid::stack_lines(device, &instance(k), &format!("d{k}"), "g", source, source));
+    }
+    text.push_str(".control\nset num_threads=1\nop\n");
+    for k in 1..=instances {
+        writeln!(text, "echo \"i{k} = $&i(vd{k})\"\necho \"vt{k} = $&@n.x{}1.n{model}[vth]\"", instance(k)).unwrap();
+    }
+    text.push_str(".endc\n.end\n");
+    text
+}
+
+pub fn parse_sample(output: &str, instances: usize) -> Result<Sample, Error> {
+    let names: Vec<String> = (1..=instances).flat_map(|k| [format!("i{k}"), format!("vt{k}")]).collect();
+    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+    let found = ngspice::figures(output, &wanted)?;
+    let first_sign = found["i1"].signum();
+    let mut sample = Sample { currents: Vec::with_capacity(instances), vts: Vec::with_capacity(instances) };
+    for k in 1..=instances {
+        let current = found[&format!("i{k}")];
+        if current == 0.0 || current.signum() != first_sign {
+            return Err(Error::Simulation(format!("instance {k} carries {current} A, unlike instance 1")));
+        }
+        sample.currents.push(current.abs());
+        sample.vts.push(found[&format!("vt{k}")].abs());
+    }
+    Ok(sample)
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn sample(
+    kit: &Kit,
+    ngspice: &Path,
+    folder: &Path,
+    device: &Device,
+    vgs: f64,
+    vds: f64,
+    corner: &Corner,
+    instances: usize,
+    seed: u64,
+) -> Result<Sample, Error> {
+    if instances == 0 {
+        return Err(Error::Design("a Monte Carlo run needs at least one instance".into()));
+    }
+    let output = ngspice::run(kit, ngspice, folder, &sample_deck(device, vgs, vds, corner, instances, seed))?;
+    parse_sample(&output, instances).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
+}
+
+impl MonteCarlo {
+    /// Pairs instances 1 and 2, 3 and 4 and on.
+    pub fn from_sample(sample: &Sample) -> MonteCarlo {
+        let count = sample.currents.len() as f64;
+        MonteCarlo {
+            ratios: sample.currents.chunks_exact(2).map(|pair| pair[0] / pair[1]).collect(),
+            vt: sample.vts.iter().sum::<f64>() / count,
+            id: sample.currents.iter().sum::<f64>() / count,
+        }
+    }
+}
+
+/// A run of `pairs` independent pairs, with the mean VT and current.
+#[allow(clippy::too_many_arguments)]
+pub fn run_pairs(
+    kit: &Kit,
+    ngspice: &Path,
+    folder: &Path,
+    device: &Device,
+    vgs: f64,
+    vds: f64,
+    corner: &Corner,
+    pairs: usize,
+    seed: u64,
+) -> Result<MonteCarlo, Error> {
+    Ok(MonteCarlo::from_sample(&sample(kit, ngspice, folder, device, vgs, vds, corner, 2 * pairs, seed)?))
+}
+
+/// The current ratios of `pairs` independent pairs from one ngspice run.
+#[allow(clippy::too_many_arguments)]
+pub fn monte_carlo(
+    kit: &Kit,
+    ngspice: &Path,
+    folder: &Path,
+    device: &Device,
+    vgs: f64,
+    vds: f64,
+    corner: &Corner,
+    pairs: usize,
+    seed: u64,
+) -> Result<Vec<f64>, Error> {
+    Ok(run_pairs(kit, ngspice, folder, device, vgs, vds, corner, pairs, seed)?.ratios)
+}
+
+// kit parameters
+
+/// The value of `.param NAME = VALUE` in a kit file, which must be given
+/// exactly once as a plain number.
+pub fn kit_parameter(text: &str, name: &str) -> Result<f64, Error> {
+    let mut found = None;
+    for line in text.lines() {
+        let Some(rest) = line.trim().strip_prefix(".param") else { continue };
+        let Some((key, value)) = rest.split_once('=') else { continue };
+        if key.trim() != name {
+            continue;
+        }
+        let value = value.trim();
+        let number: f64 =
+            value.parse().map_err(|_| Error::Kit(format!("kit parameter {name} is not a plain number: '{value}'")))?;
+        if !number.is_finite() || number <= 0.0 {
+            return Err(Error::Kit(format!("kit parameter {name} is {value}, not a positive sigma")));
+        }
+        if found.replace(number).is_some() {
+            return Err(Error::Kit(format!("kit parameter {name} is set twice")));
+        }
+    }
+    found.ok_or_else(|| Error::Kit(format!("kit parameter {name} is missing")))
+}
+
+pub fn kit_parameter_names(kind: DeviceType) -> [String; 2] {
+    let prefix = format!("sg13g2_lv_{}", kind.name());
+    [format!("{prefix}_dw_mm"), format!("{prefix}_dl_mm")]
+}
+
+/// sigma_dW and sigma_dL of one device type, from the kit's mismatch file.
+pub fn kit_sigmas(kit: &Kit, kind: DeviceType) -> Result<(f64, f64), Error> {
+    let path = kit.models().join(KIT_MISMATCH);
+    let text = std::fs::read_to_string(&path).map_err(|e| Error::Kit(format!("cannot read {}: {e}", path.display())))?;
+    let [dw, dl] = kit_parameter_names(kind);
+    let named = |name: &str| kit_parameter(&text, name).map_err(|e| Error::Kit(format!("{}: {e}", path.display())));
+    Ok((named(&dw)?, named(&dl)?))
+}
+
+// regression
+
+/// One measured sigma of the ratio of a pair of single devices, with the
+/// gm/ID (1/V) of the nominal device at the same bias.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub w: f64,
+    pub l: f64,
+    pub vgs: f64,
+    pub vt: f64,
+    pub gm_over_id: f64,
+    pub sigma: f64,
+}
+
+impl Point {
+    pub fn vov(&self) -> f64 {
+        self.vgs - self.vt
+    }
+
+    fn fixed(&self, sigma_dw: f64, sigma_dl: f64) -> f64 {
+        2.0 * (sigma_dw / self.w).powi(2) + 2.0 * (sigma_dl / self.l).powi(2)
+    }
+
+    fn regressors(&self) -> [f64; 2] {
+        let area = self.w * self.l;
+        [1.0 / area, self.gm_over_id.powi(2) / area]
+    }
+}
+
+/// Two-coefficient A_beta^2 that falls below zero by no more than this many
+/// of its standard errors is taken as a beta term too small to resolve.
+pub const BETA_RESOLUTION: f64 = 3.0;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Regression {
+    pub a_beta_squared: f64,
+    pub a_vt_squared: f64,
+    /// of (a_beta_squared, a_vt_squared)
+    pub covariance: [[f64; 2]; 2],
+    /// relative RMS deviation of the measured variances from the fit, n - p in the denominator
+    pub scatter: f64,
+    pub dof: usize,
+    /// the two-coefficient A_beta^2 and its standard error, m^2, when the
+    /// beta term was dropped and A_VT fitted alone
+    pub dropped_beta: Option<(f64, f64)>,
+}
+
+impl Regression {
+    pub fn a_vt(&self) -> f64 {
+        self.a_vt_squared.sqrt()
+    }
+
+    pub fn a_beta(&self) -> f64 {
+        self.a_beta_squared.sqrt()
+    }
+
+    /// Standard errors of A_VT and of A_beta, the second none when the beta
+    /// term was dropped.
+    pub fn errors(&self) -> (f64, Option<f64>) {
+        let beta = self.dropped_beta.is_none().then(|| self.covariance[0][0].sqrt() / (2.0 * self.a_beta()));
+        (self.covariance[1][1].sqrt() / (2.0 * self.a_vt()), beta)
+    }
+}
+
+/// Whether a negative A_beta^2 lies within BETA_RESOLUTION standard errors
+/// of zero.
+pub fn beta_unresolved(a_beta_squared: f64, error: f64) -> bool {
+    a_beta_squared < 0.0 && a_beta_squared >= -BETA_RESOLUTION * error
+}
+
+/// Variance of the relative deviations of the measured variances from a fit.
+fn deviation_variance(points: &[Point], coefficients: [f64; 2], sigma_dw: f64, sigma_dl: f64, dof: usize) -> f64 {
+    let squares: f64 = points
+        .iter()
+        .map(|p| {
+            let x = p.regressors();
+            let fitted = coefficients[0] * x[0] + coefficients[1] * x[1] + p.fixed(sigma_dw, sigma_dl);
+            ((p.sigma.powi(2) - fitted) / p.sigma.powi(2)).powi(2)
+        })
+        .sum();
+    squares / dof as f64
+}
+
+/// Weighted least squares of variance less the dW and dL terms against
+/// 1/(WL) and (gm/ID)^2/(WL), with no intercept. A negative A_beta^2 within
+/// BETA_RESOLUTION standard errors of zero drops the beta term, and A_VT is
+/// fitted alone.
+pub fn regress(points: &[Point], sigma_dw: f64, sigma_dl: f64) -> Result<Regression, Error> {
+    const PARAMETERS: usize = 2;
+    if points.len() <= PARAMETERS {
+        return Err(Error::Design(format!("a fit of {PARAMETERS} coefficients needs more than {PARAMETERS} points, not {}", points.len())));
+    }
+    for p in points {
+        if !(p.sigma.is_finite() && p.sigma > 0.0 && p.w > 0.0 && p.l > 0.0 && p.gm_over_id.is_finite() && p.gm_over_id > 0.0) {
+            return Err(Error::Design(format!(
+                "point W = {} um, L = {} um, Vov = {} V has sigma {} and gm/ID {} 1/V, which cannot be fitted",
+                um(p.w),
+                um(p.l),
+                p.vov(),
+                p.sigma,
+                p.gm_over_id
+            )));
+        }
+    }
+
+    // normal equations
+    let mut normal = [[0.0; 2]; 2];
+    let mut right = [0.0; 2];
+    for p in points {
+        let weight = p.sigma.powi(-4);
+        let x = p.regressors();
+        let y = p.sigma.powi(2) - p.fixed(sigma_dw, sigma_dl);
+        for i in 0..2 {
+            right[i] += weight * x[i] * y;
+            for j in 0..2 {
+                normal[i][j] += weight * x[i] * x[j];
+            }
+        }
+    }
+    let determinant = normal[0][0] * normal[1][1] - normal[0][1] * normal[1][0];
+    if determinant.is_nan() || determinant <= 1e-9 * normal[0][0] * normal[1][1] {
+        return Err(Error::Design(
+            "the points cannot tell the beta term from the VT term: they need more than one overdrive, so that gm/ID differs".into(),
+        ));
+    }
+    let inverse = [
+        [normal[1][1] / determinant, -normal[0][1] / determinant],
+        [-normal[1][0] / determinant, normal[0][0] / determinant],
+    ];
+    let a_beta_squared = inverse[0][0] * right[0] + inverse[0][1] * right[1];
+    let a_vt_squared = inverse[1][0] * right[0] + inverse[1][1] * right[1];
+    let dof = points.len() - PARAMETERS;
+    let variance = deviation_variance(points, [a_beta_squared, a_vt_squared], sigma_dw, sigma_dl, dof);
+    let covariance = [[inverse[0][0] * variance, inverse[0][1] * variance], [inverse[1][0] * variance, inverse[1][1] * variance]];
+    let beta_error = covariance[0][0].sqrt();
+    if a_vt_squared > 0.0 && beta_unresolved(a_beta_squared, beta_error) {
+        // VT term alone
+        let vt_alone = right[1] / normal[1][1];
+        if vt_alone.is_nan() || vt_alone <= 0.0 {
+            return Err(Error::Design(format!(
+                "the beta term is too small to resolve, and the VT term alone gives A_VT^2 = {vt_alone:e} V^2 m^2, which must be positive"
+            )));
+        }
+        let dof = points.len() - 1;
+        let variance = deviation_variance(points, [0.0, vt_alone], sigma_dw, sigma_dl, dof);
+        return Ok(Regression {
+            a_beta_squared: 0.0,
+            a_vt_squared: vt_alone,
+            covariance: [[0.0, 0.0], [0.0, variance / normal[1][1]]],
+            scatter: variance.sqrt(),
+            dof,
+            dropped_beta: Some((a_beta_squared, beta_error)),
+        });
+    }
+    if !(a_beta_squared > 0.0 && a_vt_squared > 0.0) {
+        return Err(Error::Design(format!(
+            "the fit gives A_beta^2 = {a_beta_squared:e} ± {beta_error:e} m^2 and A_VT^2 = {a_vt_squared:e} V^2 m^2: both must be \
+             positive, or A_beta^2 at most {BETA_RESOLUTION} standard errors below zero"
+        )));
+    }
+    Ok(Regression { a_beta_squared, a_vt_squared, covariance, scatter: variance.sqrt(), dof, dropped_beta: None })
+}
+
+/// Measured over fitted sigma, less one.
+pub fn residual(c: &Coefficients, p: &Point) -> f64 {
+    let device = Device { kind: DeviceType::Nmos, w: p.w, l: p.l, fingers: 1, stack: 1 };
+    p.sigma / ratio_sigma(c, &device, p.gm_over_id) - 1.0
+}
+
+/// The residual of largest magnitude, with its sign.
+pub fn worst_residual(residuals: &[f64]) -> f64 {
+    residuals.iter().copied().fold(0.0, |worst, r| if r.abs() > worst.abs() || r.is_nan() { r } else { worst })
+}
+
+// plans
+
+fn corner_named(name: &str) -> Result<&'static Corner, Error> {
+    CORNERS.iter().find(|c| c.name == name).ok_or_else(|| {
+        Error::Spec(format!("unknown corner '{name}': use one of {}", CORNERS.iter().map(|c| c.name).collect::<Vec<_>>().join(", ")))
+    })
+}
+
+fn geometry_name(device: &Device) -> String {
+    let mut name = format!("{}_w{}_l{}", device.kind.name(), um(device.w), um(device.l));
+    if device.fingers > 1 {
+        write!(name, "_ng{}", device.fingers).unwrap();
+    }
+    if device.stack > 1 {
+        write!(name, "_stack{}", device.stack).unwrap();
+    }
+    name
+}
+
+fn fit_geometries() -> Vec<Device> {
+    let mut geometries = Vec::new();
+    for kind in [DeviceType::Nmos, DeviceType::Pmos] {
+        for w in FIT_SIZES {
+            for l in FIT_SIZES {
+                geometries.push(Device { kind, w, l, fingers: 1, stack: 1 });
+            }
+        }
+    }
+    geometries
+}
+
+/// Every Monte Carlo run of the fit: geometry index, overdrive and seed.
+fn fit_runs() -> Vec<(usize, f64, u64)> {
+    let mut runs = Vec::new();
+    for index in 0..fit_geometries().len() {
+        for vov in FIT_OVERDRIVES {
+            runs.push((index, vov, FIT_SEED + runs.len() as u64));
+        }
+    }
+    runs
+}
+
+fn plan_text() -> String {
+    format!(
+        "corner {FIT_CORNER} sizes {FIT_SIZES:?} overdrives {FIT_OVERDRIVES:?} pairs {FIT_PAIRS} seed {FIT_SEED} vds {VDS} vt gate {VT_GATE}"
+    )
+}
+
+pub fn tools() -> Result<(Kit, PathBuf), Error> {
+    Ok((Kit::from_env(KIT_NAME)?, ngspice::find_ngspice()?))
+}
+
+// fit
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|b| format!("{b:02x}")).collect()
+}
+
+/// Hash of everything the fit depends on. The decks are hashed with the gate
+/// at zero, because the gate follows from an operating point, whose code and
+/// model files are hashed as well.
+pub fn fit_inputs_hash(kit: &Kit, ngspice_path: &Path) -> Result<String, Error> {
+    let mut hasher = Sha256::new();
+    let mut part = |label: &str, bytes: &[u8]| {
+        hasher.update(label.as_bytes());
+        hasher.update((bytes.len() as u64).to_le_bytes());
+        hasher.update(bytes);
+    };
+    part("plan", plan_text().as_bytes());
+    let corner = corner_named(FIT_CORNER)?;
+    let geometries = fit_geometries();
+    for (index, _, seed) in fit_runs() {
+        part("deck", sample_deck(&geometries[index], 0.0, VDS, corner, 2 * FIT_PAIRS, seed).as_bytes());
+    }
+    let ngspice_folder = kit.root.join("libs.tech/ngspice");
+    let mut files: Vec<PathBuf> = KIT_MODELS.iter().map(|name| kit.models().join(name)).collect();
+    files.push(kit.spiceinit());
+    files.push(ngspice_folder.join("osdi/psp103.osdi"));
+    files.push(ngspice_path.to_path_buf());
+    for file in files {
+        let bytes = std::fs::read(&file).map_err(|e| Error::Kit(format!("cannot read {} for the fit's hash: {e}", file.display())))?;
+        part(&file.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default(), &bytes);
+    }
+    part("code", include_str!("mismatch.rs").as_bytes());
+    part("code", include_str!("gmid.rs").as_bytes());
+    part("code", include_str!("ngspice.rs").as_bytes());
+    Ok(hex(&hasher.finalize()))
+}
+
+pub struct DeviceFit {
+    pub kind: DeviceType,
+    pub coefficients: Coefficients,
+    pub regression: Regression,
+    pub points: Vec<Point>,
+}
+
+impl DeviceFit {
+    pub fn residuals(&self) -> Vec<f64> {
+        self.points.iter().map(|p| residual(&self.coefficients, p)).collect()
+    }
+}
+
+pub enum FitOutcome {
+    Cached(Fit),
+    Fresh(Fit, Vec<DeviceFit>),
+}
+
+/// Runs the fit into `out`/fit, or keeps the one there when its inputs are
+/// unchanged.
+pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
+    let (kit, ngspice_path) = tools()?;
+    let folder = out.join("fit");
+    let hash_file = folder.join("inputs.sha256");
+    let toml_file = folder.join("pelgrom.toml");
+    let report_file = folder.join("report.md");
+    let hash = fit_inputs_hash(&kit, &ngspice_path)?;
+    if std::fs::read_to_string(&hash_file).is_ok_and(|stored| stored.trim() == hash)
+        && report_file.is_file()
+        && let Ok(fit) = Fit::read(&toml_file)
+    {
+        return Ok(FitOutcome::Cached(fit));
+    }
+    if hash_file.exists() {
+        std::fs::remove_file(&hash_file).map_err(|e| Error::Io(format!("cannot remove {}: {e}", hash_file.display())))?;
+    }
+
+    let threads = pool::threads()?;
+    let corner = corner_named(FIT_CORNER)?;
+    let geometries = fit_geometries();
+    let runs_folder = folder.join("runs");
+
+    // operating points
+    let jobs: Vec<_> = geometries
+        .iter()
+        .map(|device| {
+            let place = runs_folder.join(geometry_name(device)).join("op");
+            let (kit, ngspice_path) = (&kit, &ngspice_path);
+            move || gmid::operating_point(kit, ngspice_path, &place, device, Bias::Vgs(VT_GATE), VDS, corner)
+        })
+        .collect();
+    let operating_points: Vec<OperatingPoint> = pool::run(threads, jobs)?;
+
+    // monte carlo, with gm/ID of the nominal device at the same bias
+    let jobs: Vec<_> = fit_runs()
+        .into_iter()
+        .map(|(index, vov, seed)| {
+            let device = geometries[index];
+            let vgs = operating_points[index].vt + vov;
+            let place = runs_folder.join(geometry_name(&device));
+            let (kit, ngspice_path) = (&kit, &ngspice_path);
+            move || {
+                let bias = gmid::operating_point(kit, ngspice_path, &place.join(format!("vov{vov}_op")), &device, Bias::Vgs(vgs), VDS, corner)?;
+                let gm_over_id = usable_gm_over_id(&bias)?;
+                let mc = run_pairs(kit, ngspice_path, &place.join(format!("vov{vov}")), &device, vgs, VDS, corner, FIT_PAIRS, seed)?;
+                Ok((device.kind, Point { w: device.w, l: device.l, vgs, vt: mc.vt, gm_over_id, sigma: sigma(&mc.ratios) }))
+            }
+        })
+        .collect();
+    let measured: Vec<(DeviceType, Point)> = pool::run(threads, jobs)?;
+
+    let mut fits = Vec::new();
+    for kind in [DeviceType::Nmos, DeviceType::Pmos] {
+        let (sigma_dw, sigma_dl) = kit_sigmas(&kit, kind)?;
+        let points: Vec<Point> = measured.iter().filter(|(k, _)| *k == kind).map(|(_, p)| *p).collect();
+        let regression = regress(&points, sigma_dw, sigma_dl)
+            .map_err(|e| Error::Design(format!("{} fit: {e}", kind.name())))?;
+        let coefficients = Coefficients { a_vt: regression.a_vt(), a_beta: regression.a_beta(), sigma_dw, sigma_dl };
+        fits.push(DeviceFit { kind, coefficients, regression, points });
+    }
+    let vovs: Vec<f64> = measured.iter().map(|(_, p)| p.vov()).collect();
+    let fit = Fit {
+        nmos: fits[0].coefficients,
+        pmos: fits[1].coefficients,
+        corner: FIT_CORNER.to_string(),
+        range: Range {
+            w: (FIT_SIZES[0], FIT_SIZES[FIT_SIZES.len() - 1]),
+            l: (FIT_SIZES[0], FIT_SIZES[FIT_SIZES.len() - 1]),
+            vov: (
+                (vovs.iter().copied().fold(f64::INFINITY, f64::min) * 1e3).round() / 1e3,
+                (vovs.iter().copied().fold(0.0, f64::max) * 1e3).round() / 1e3,
+            ),
+        },
+        geometries: FIT_SIZES.iter().flat_map(|&w| FIT_SIZES.iter().map(move |&l| (w, l))).collect(),
+    };
+
+    // the hash goes last, so that an interrupted fit is never taken as done
+    crate::write_file(&toml_file, fit.to_toml().as_bytes())?;
+    crate::write_file(&report_file, fit_report(&fit, &fits, corner).as_bytes())?;
+    crate::write_file(&hash_file, format!("{hash}\n").as_bytes())?;
+    Ok(FitOutcome::Fresh(fit, fits))
+}
+
+/// The planned overdrive nearest to a measured one.
+fn nearest_overdrive(vov: f64) -> f64 {
+    FIT_OVERDRIVES.iter().copied().fold(f64::NAN, |best, v| if best.is_nan() || (v - vov).abs() < (best - vov).abs() { v } else { best })
+}
+
+pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
+    let mut text = String::new();
+    writeln!(text, "# Pelgrom fit\n").unwrap();
+    writeln!(
+        text,
+        "The coefficients were fitted by `emesizer fit` from ngspice Monte Carlo on the {KIT_NAME} kit at {} ({} C), with the \
+         kit's section {}_mismatch. Every point is one run of {FIT_PAIRS} independent pairs at |VDS| = {VDS} V, with |VGS| set \
+         {} V above the VT of an operating point of the same geometry. The overdrive of a point is VGS less the mean VT of the \
+         run's own instances. The gm/ID of a point is that of a nominal operating point of the same geometry at the run's VGS \
+         and VDS, with gm taken by steps of the gate, exactly as a prediction takes it.\n",
+        fit.corner,
+        corner.temp,
+        corner.section,
+        FIT_OVERDRIVES.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", "),
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "The variance of the pair current ratio is fitted as\n\n    \
+         sigma(I1/I2)^2 = A_beta^2 / (W L) + (gm/ID)^2 A_VT^2 / (W L) + 2 (sigma_dW / W)^2 + 2 (sigma_dL / L)^2\n\n\
+         by least squares with no intercept, after the dW and dL terms are taken off. Each point is weighted by the inverse \
+         square of its measured variance. sigma_dW and sigma_dL are the kit's parameters {} of {KIT_MISMATCH}. The \
+         strong-inversion form 4 A_VT^2 / (W L Vov^2) is the special case gm/ID = 2 / Vov. A stack of n devices is predicted \
+         as one device of length nL, with the gm/ID of the whole stack and the dW and dL terms divided by n:\n\n    {FORMULA}\n",
+        [DeviceType::Nmos, DeviceType::Pmos].iter().flat_map(|&k| kit_parameter_names(k)).collect::<Vec<_>>().join(", ")
+    )
+    .unwrap();
+
+    writeln!(text, "## Coefficients\n").unwrap();
+    writeln!(text, "| device | A_VT (mV um) | A_beta (% um) | sigma_dW (nm) | sigma_dL (nm) | scatter (%) | worst residual (%) |").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|").unwrap();
+    for f in fits {
+        let (error_vt, error_beta) = f.regression.errors();
+        let c = &f.coefficients;
+        let beta = match error_beta {
+            Some(error) => format!("{:.3} ± {:.3}", c.a_beta * 1e8, error * 1e8),
+            None => "0, dropped".to_string(),
+        };
+        writeln!(
+            text,
+            "| {} | {:.3} ± {:.3} | {beta} | {:.1} | {:.1} | {:.1} | {:+.1} |",
+            f.kind.model(),
+            c.a_vt * 1e9,
+            error_vt * 1e9,
+            c.sigma_dw * 1e9,
+            c.sigma_dl * 1e9,
+            f.regression.scatter * 100.0,
+            worst_residual(&f.residuals()) * 100.0
+        )
+        .unwrap();
+    }
+    let degrees: Vec<String> = fits.iter().map(|f| format!("{} for {}", f.regression.dof, f.kind.name())).collect();
+    writeln!(
+        text,
+        "\nThe scatter is the RMS relative deviation of the measured variances from the fit, with n - p degrees of freedom \
+         ({}), and the ± figures are standard errors from it. Sampling alone gives a scatter of {:.1} % in variance, \
+         or {:.1} % in sigma, for {FIT_PAIRS} pairs. A residual is measured over fitted sigma, less one.\n",
+        degrees.join(", "),
+        200.0 * sigma_scatter(FIT_PAIRS),
+        100.0 * sigma_scatter(FIT_PAIRS)
+    )
+    .unwrap();
+    for f in fits {
+        if let Some((estimate, error)) = f.regression.dropped_beta {
+            writeln!(
+                text,
+                "The two-coefficient fit of {} gives A_beta^2 = {:.3} ± {:.3} (% um)^2, below zero by less than \
+                 {BETA_RESOLUTION} standard errors, so the beta term is too small to resolve against the VT term with \
+                 {FIT_PAIRS} pairs a point. It is dropped (A_beta = 0), and A_VT is fitted alone.\n",
+                f.kind.model(),
+                estimate * 1e16,
+                error * 1e16
+            )
+            .unwrap();
+        }
+    }
+
+    writeln!(text, "## Residuals by overdrive\n").unwrap();
+    writeln!(
+        text,
+        "The mean residual at each planned overdrive shows what the VT term, with the gm/ID of the operating point, leaves \
+         unexplained across the fitted range. The mean gm/ID of the points is given beside 2 / Vov, its square-law value.\n"
+    )
+    .unwrap();
+    writeln!(text, "| device | Vov (V) | mean residual (%) | mean gm/ID (1/V) | 2 / Vov (1/V) |\n|---|---|---|---|---|").unwrap();
+    for f in fits {
+        let residuals = f.residuals();
+        for planned in FIT_OVERDRIVES {
+            let near: Vec<(&Point, f64)> =
+                f.points.iter().zip(residuals.iter().copied()).filter(|(p, _)| nearest_overdrive(p.vov()) == planned).collect();
+            let count = near.len() as f64;
+            writeln!(
+                text,
+                "| {} | {planned} | {:+.1} | {:.2} | {:.2} |",
+                f.kind.model(),
+                100.0 * near.iter().map(|(_, r)| r).sum::<f64>() / count,
+                near.iter().map(|(p, _)| p.gm_over_id).sum::<f64>() / count,
+                2.0 / planned
+            )
+            .unwrap();
+        }
+    }
+    writeln!(text).unwrap();
+
+    for f in fits {
+        writeln!(text, "## Points of {}\n", f.kind.model()).unwrap();
+        writeln!(
+            text,
+            "| W (um) | L (um) | VGS (V) | VT (V) | Vov (V) | gm/ID (1/V) | measured sigma (%) | fitted sigma (%) | residual (%) |"
+        )
+        .unwrap();
+        writeln!(text, "|---|---|---|---|---|---|---|---|---|").unwrap();
+        for (p, r) in f.points.iter().zip(f.residuals()) {
+            writeln!(
+                text,
+                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {:.3} | {:.3} | {:+.1} |",
+                um(p.w),
+                um(p.l),
+                p.vgs,
+                p.vt,
+                p.vov(),
+                p.gm_over_id,
+                p.sigma * 100.0,
+                p.sigma / (1.0 + r) * 100.0,
+                r * 100.0
+            )
+            .unwrap();
+        }
+        writeln!(text).unwrap();
+    }
+    text
+}
+
+// proof
+
+pub struct ProofGeometry {
+    pub name: &'static str,
+    pub device: Device,
+}
+
+pub fn proof_geometries() -> [ProofGeometry; 3] {
+    let nmos = |w: f64, l: f64, fingers: u32| Device { kind: DeviceType::Nmos, w, l, fingers, stack: 1 };
+    [
+        ProofGeometry { name: "n0u4x0u4", device: nmos(0.4e-6, 0.4e-6, 1) },
+        ProofGeometry { name: "n4ux5u", device: nmos(4e-6, 5e-6, 1) },
+        ProofGeometry { name: "n10ux10u_ng2", device: nmos(10e-6, 10e-6, 2) },
+    ]
+}
+
+/// The rule of the proof: predicted over measured sigma from 0.75 to 1.25,
+/// both ends included.
+pub fn proof_holds(ratio: f64) -> bool {
+    (PROOF_LOW..=PROOF_HIGH).contains(&ratio)
+}
+
+/// Every geometry whose ratio breaks the rule, or none.
+pub fn proof_verdict(ratios: &[(String, f64)]) -> Result<(), String> {
+    let misses: Vec<String> =
+        ratios.iter().filter(|(_, ratio)| !proof_holds(*ratio)).map(|(name, ratio)| format!("{name} ({ratio:.3})")).collect();
+    if ratios.is_empty() {
+        return Err("proof fails: no geometry was measured".into());
+    }
+    if misses.is_empty() {
+        Ok(())
+    } else {
+        Err(format!(
+            "proof fails: predicted over measured sigma lies outside {PROOF_LOW} to {PROOF_HIGH} on {}",
+            misses.join(", ")
+        ))
+    }
+}
+
+pub struct ProofRow {
+    pub name: &'static str,
+    pub device: Device,
+    /// VT of the operating point at VT_GATE
+    pub vt: f64,
+    /// operating point at VGS = vt + PROOF_OVERDRIVE
+    pub op: OperatingPoint,
+    /// mean VT of the runs' instances
+    pub runs_vt: f64,
+    pub measured: f64,
+    pub predicted: f64,
+    pub count: usize,
+}
+
+impl ProofRow {
+    pub fn ratio(&self) -> f64 {
+        self.predicted / self.measured
+    }
+}
+
+pub fn run_proof(out: &Path) -> Result<Vec<ProofRow>, Error> {
+    let fit = Fit::read(&out.join("fit/pelgrom.toml"))?;
+    let (kit, ngspice_path) = tools()?;
+    let threads = pool::threads()?;
+    let corner = corner_named(&fit.corner)?;
+    let folder = out.join("proof/runs");
+    let geometries = proof_geometries();
+
+    // operating points
+    let jobs: Vec<_> = geometries
+        .iter()
+        .map(|g| {
+            let place = folder.join(g.name).join("op");
+            let (kit, ngspice_path) = (&kit, &ngspice_path);
+            move || -> Result<(f64, OperatingPoint), Error> {
+                let vt = gmid::operating_point(kit, ngspice_path, &place.join("vt"), &g.device, Bias::Vgs(VT_GATE), VDS, corner)?.vt;
+                let bias = Bias::Vgs(vt + PROOF_OVERDRIVE);
+                Ok((vt, gmid::operating_point(kit, ngspice_path, &place.join("bias"), &g.device, bias, VDS, corner)?))
+            }
+        })
+        .collect();
+    let points: Vec<(f64, OperatingPoint)> = pool::run(threads, jobs)?;
+
+    // monte carlo
+    let mut jobs = Vec::new();
+    for (index, g) in geometries.iter().enumerate() {
+        let vgs = points[index].1.vgs;
+        for run in 0..PROOF_RUNS {
+            let seed = PROOF_SEED + (index * PROOF_RUNS + run) as u64;
+            let place = folder.join(g.name).join(format!("run{run:02}"));
+            let (kit, ngspice_path) = (&kit, &ngspice_path);
+            jobs.push(move || run_pairs(kit, ngspice_path, &place, &g.device, vgs, VDS, corner, PROOF_PAIRS, seed));
+        }
+    }
+    let runs: Vec<MonteCarlo> = pool::run(threads, jobs)?;
+
+    let mut rows = Vec::new();
+    for (index, (g, chunk)) in geometries.iter().zip(runs.chunks(PROOF_RUNS)).enumerate() {
+        let ratios: Vec<f64> = chunk.iter().flat_map(|mc| mc.ratios.iter().copied()).collect();
+        let (vt, op) = points[index];
+        rows.push(ProofRow {
+            name: g.name,
+            device: g.device,
+            vt,
+            op,
+            runs_vt: chunk.iter().map(|mc| mc.vt).sum::<f64>() / chunk.len() as f64,
+            measured: sigma(&ratios),
+            predicted: ratio_sigma(fit.coefficients(g.device.kind), &g.device, usable_gm_over_id(&op)?),
+            count: ratios.len(),
+        });
+    }
+    Ok(rows)
+}
+
+pub fn proof_report(rows: &[ProofRow]) -> String {
+    let mut text = String::new();
+    writeln!(text, "# Proof of the Pelgrom fit\n").unwrap();
+    let count = rows.first().map(|r| r.count).unwrap_or(0);
+    writeln!(
+        text,
+        "The fit predicts the sigma of the pair current ratio on three nmos geometries that it has not seen. Each geometry \
+         was run {PROOF_RUNS} times in ngspice with {PROOF_PAIRS} independent pairs a run ({count} ratios, seeds from \
+         {PROOF_SEED} on), at VGS = VT + {PROOF_OVERDRIVE} V with VT from an operating point of the geometry at VGS = \
+         {VT_GATE} V, and at VDS = {VDS} V. The prediction takes gm/ID from the operating point of the geometry at that VGS, \
+         in {FORMULA}. The prediction holds when predicted over measured sigma lies from {PROOF_LOW} to {PROOF_HIGH}, both ends \
+         included. A sigma measured on {count} ratios scatters by {:.1} % from sampling alone.\n",
+        100.0 * sigma_scatter(count)
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "| geometry | W (um) | L (um) | fingers | VGS (V) | VT (V) | Vov (V) | gm/ID (1/V) | mean VT of the runs (V) | measured sigma (%) | predicted sigma (%) | predicted / measured | verdict |"
+    )
+    .unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    for r in rows {
+        writeln!(
+            text,
+            "| {} | {} | {} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {:.4} | {:.3} | {:.3} | {:.3} | {} |",
+            r.name,
+            um(r.device.w),
+            um(r.device.l),
+            r.device.fingers,
+            r.op.vgs,
+            r.vt,
+            r.op.vgs - r.vt,
+            r.op.gm_over_id(),
+            r.runs_vt,
+            r.measured * 100.0,
+            r.predicted * 100.0,
+            r.ratio(),
+            if proof_holds(r.ratio()) { "holds" } else { "misses" }
+        )
+        .unwrap();
+    }
+    text
+}
+
+// predict
+
+/// A number with an optional SI prefix and unit symbol ("2u", "2um", "0.55",
+/// "200mV", "1.5e-6").
+pub fn parse_value(text: &str, symbol: &str) -> Result<f64, String> {
+    let trimmed = text.trim();
+    let split = trimmed
+        .find(|c: char| !(c.is_ascii_digit() || matches!(c, '.' | '-' | '+' | 'e' | 'E')))
+        .unwrap_or(trimmed.len());
+    let (number, suffix) = trimmed.split_at(split);
+    let value: f64 = number.parse().map_err(|_| format!("'{text}' is not a number"))?;
+    let scale = |prefix: &str| match prefix {
+        "" => Some(1.0),
+        "m" => Some(1e-3),
+        "u" => Some(1e-6),
+        "n" => Some(1e-9),
+        "p" => Some(1e-12),
+        "f" => Some(1e-15),
+        _ => None,
+    };
+    let factor = scale(suffix)
+        .or_else(|| suffix.strip_suffix(symbol).and_then(scale))
+        .ok_or_else(|| format!("'{text}' has an unknown suffix '{suffix}' (use a prefix f, p, n, u or m, and {symbol})"))?;
+    let value = value * factor;
+    if value.is_finite() { Ok(value) } else { Err(format!("'{text}' is not a finite number")) }
+}
+
+/// Refuses a device outside the model's range: W per finger from 0.15 um to
+/// 10 um, L from 0.13 um to 10 um. Sizes are compared in picometres, so that
+/// a value at an end is taken.
+pub fn check_size(device: &Device) -> Result<(), Error> {
+    if device.fingers == 0 || device.stack == 0 {
+        return Err(Error::Spec("a device needs at least one finger and a stack of at least one".into()));
+    }
+    let picometres = |metres: f64| (metres * 1e12).round() as i64;
+    let inside = |value: f64, (low, high): (f64, f64)| (picometres(low)..=picometres(high)).contains(&picometres(value));
+    let finger = device.w / device.fingers as f64;
+    if !inside(finger, MODEL_W) {
+        return Err(Error::Spec(format!(
+            "W = {} um per finger lies outside the model's range of {} um to {} um",
+            finger * 1e6,
+            MODEL_W.0 * 1e6,
+            MODEL_W.1 * 1e6
+        )));
+    }
+    if !inside(device.l, MODEL_L) {
+        return Err(Error::Spec(format!(
+            "L = {} um per device lies outside the model's range of {} um to {} um",
+            device.l * 1e6,
+            MODEL_L.0 * 1e6,
+            MODEL_L.1 * 1e6
+        )));
+    }
+    Ok(())
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Given {
+    Overdrive(f64),
+    Bias(Bias),
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Request {
+    pub device: Device,
+    pub given: Given,
+    pub corner: &'static Corner,
+    pub fit: PathBuf,
+    pub out: PathBuf,
+}
+
+pub fn parse_request(args: &[String]) -> Result<Request, String> {
+    let mut kind = None;
+    let (mut w, mut l) = (None, None);
+    let mut given = Vec::new();
+    let mut corner = corner_named("tt").map_err(|e| e.to_string())?;
+    let mut stack = 1;
+    let mut fit = PathBuf::from("build/fit/pelgrom.toml");
+    let mut out = PathBuf::from("build");
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        let value = rest.next().ok_or_else(|| format!("{flag} needs a value"))?;
+        match flag.as_str() {
+            "--device" => {
+                kind = Some(match value.as_str() {
+                    "nmos" => DeviceType::Nmos,
+                    "pmos" => DeviceType::Pmos,
+                    other => return Err(format!("--device must be nmos or pmos, not '{other}'")),
+                })
+            }
+            "--w" => w = Some(parse_value(value, "m")?),
+            "--l" => l = Some(parse_value(value, "m")?),
+            "--vov" => given.push(Given::Overdrive(parse_value(value, "V")?)),
+            "--vgs" => given.push(Given::Bias(Bias::Vgs(parse_value(value, "V")?))),
+            "--id" => given.push(Given::Bias(Bias::Current(parse_value(value, "A")?))),
+            "--corner" => corner = corner_named(value).map_err(|e| e.to_string())?,
+            "--stack" => stack = value.parse().ok().filter(|&n: &u32| n >= 1).ok_or("--stack needs a count of at least 1")?,
+            "--fit" => fit = value.into(),
+            "--out" => out = value.into(),
+            other => return Err(format!("unknown option {other}")),
+        }
+    }
+    let kind = kind.ok_or("predict needs --device nmos or --device pmos")?;
+    let (Some(w), Some(l)) = (w, l) else { return Err("predict needs --w and --l".into()) };
+    let [given] = given[..] else { return Err("predict needs exactly one of --vov, --vgs and --id".into()) };
+    let value = match given {
+        Given::Overdrive(v) | Given::Bias(Bias::Vgs(v)) | Given::Bias(Bias::Current(v)) => v,
+    };
+    if value.is_nan() || value <= 0.0 {
+        return Err("the bias (--vov, --vgs or --id) must be positive".into());
+    }
+    Ok(Request { device: Device { kind, w, l, fingers: 1, stack }, given, corner, fit, out })
+}
+
+pub struct Prediction {
+    pub op: OperatingPoint,
+    pub vov: f64,
+    pub gm_over_id: f64,
+    pub sigma: f64,
+    pub terms: [f64; 4],
+}
+
+pub fn predict(request: &Request, fit: &Fit) -> Result<Prediction, Error> {
+    check_size(&request.device)?;
+    let (kit, ngspice_path) = tools()?;
+    let folder = request.out.join("predict").join(format!("{}_{}", geometry_name(&request.device), request.corner.name));
+    let op = |name: &str, bias: Bias| {
+        gmid::operating_point(&kit, &ngspice_path, &folder.join(name), &request.device, bias, VDS, request.corner)
+    };
+    let (op, vov) = match request.given {
+        Given::Overdrive(vov) => {
+            let vt = op("vt", Bias::Vgs(VT_GATE))?.vt;
+            (op("op", Bias::Vgs(vt + vov))?, vov)
+        }
+        Given::Bias(bias) => {
+            let point = op("op", bias)?;
+            (point, point.vov())
+        }
+    };
+    let gm_over_id = usable_gm_over_id(&op)?;
+    let c = fit.coefficients(request.device.kind);
+    Ok(Prediction {
+        op,
+        vov,
+        gm_over_id,
+        sigma: ratio_sigma(c, &request.device, gm_over_id),
+        terms: ratio_terms(c, &request.device, gm_over_id),
+    })
+}
+
+pub fn prediction_text(request: &Request, fit: &Fit, p: &Prediction) -> String {
+    let d = &request.device;
+    let c = fit.coefficients(d.kind);
+    let mut text = String::new();
+    writeln!(text, "device = {}\nw_um = {}\nl_um = {}\nstack = {}\ncorner = {}", d.kind.model(), um(d.w), um(d.l), d.stack, request.corner.name).unwrap();
+    writeln!(text, "vgs_v = {:.4}\nvt_v = {:.4}\nvov_v = {:.4}\nid_ua = {:.4}", p.op.vgs, p.op.vt, p.vov, p.op.id * 1e6).unwrap();
+    writeln!(text, "gm_over_id_per_v = {:.4}", p.gm_over_id).unwrap();
+    writeln!(text, "sigma_ratio_pct = {:.4}", p.sigma * 100.0).unwrap();
+    for (name, term) in ["beta", "vt", "dw", "dl"].iter().zip(p.terms) {
+        writeln!(text, "sigma_{name}_term_pct = {:.4}", term.sqrt() * 100.0).unwrap();
+    }
+    writeln!(text, "formula: {FORMULA}, n = {}, gm/ID of the whole stack", d.stack).unwrap();
+    writeln!(
+        text,
+        "coefficients: A_VT = {:.3} mV um, A_beta = {:.3} % um, sigma_dW = {:.1} nm, sigma_dL = {:.1} nm ({})",
+        c.a_vt * 1e9,
+        c.a_beta * 1e8,
+        c.sigma_dw * 1e9,
+        c.sigma_dl * 1e9,
+        request.fit.display()
+    )
+    .unwrap();
+    let source = match request.given {
+        Given::Overdrive(_) => format!("VT from an operating point at VGS = {VT_GATE} V, then the point at VGS = VT + Vov"),
+        Given::Bias(Bias::Vgs(_)) => "the operating point at the given VGS".to_string(),
+        Given::Bias(Bias::Current(_)) => "the operating point at the given current".to_string(),
+    };
+    writeln!(
+        text,
+        "operating point: {source}, |VDS| = {VDS} V, at {} ({} C), gm/ID with gm by steps of the gate",
+        request.corner.name, request.corner.temp
+    )
+    .unwrap();
+    if request.corner.name != fit.corner {
+        writeln!(text, "note: the coefficients were fitted at {}, and only the operating point is taken at {}", fit.corner, request.corner.name).unwrap();
+    }
+    let inside = |value: f64, (low, high): (f64, f64)| value >= low * (1.0 - 1e-9) && value <= high * (1.0 + 1e-9);
+    let length = d.l * d.stack as f64;
+    if !inside(d.w, fit.range.w) || !inside(length, fit.range.l) || !inside(p.vov, fit.range.vov) {
+        writeln!(
+            text,
+            "note: the point lies outside the fitted range (W from {} um to {} um, nL from {} um to {} um, Vov from {} V to {} V), so the prediction is an extrapolation",
+            um(fit.range.w.0),
+            um(fit.range.w.1),
+            um(fit.range.l.0),
+            um(fit.range.l.1),
+            fit.range.vov.0,
+            fit.range.vov.1
+        )
+        .unwrap();
+    }
+    text
+}
+
+pub mod commands {
+    use std::path::PathBuf;
+
+    use super::*;
+
+    fn out_folder(args: &[String]) -> Result<PathBuf, String> {
+        let mut out = PathBuf::from("build");
+        let mut rest = args.iter();
+        while let Some(arg) = rest.next() {
+            match arg.as_str() {
+                "--out" => out = rest.next().ok_or("--out needs a folder")?.into(),
+                other => return Err(format!("unknown argument {other}")),
+            }
+        }
+        Ok(out)
+    }
+
+    fn coefficient_lines(fit: &Fit) -> String {
+        let mut text = String::new();
+        for (name, c) in [("nmos", &fit.nmos), ("pmos", &fit.pmos)] {
+            writeln!(text, "a_vt_{name}_mv_um = {:.4}\na_beta_{name}_pct_um = {:.4}", c.a_vt * 1e9, c.a_beta * 1e8).unwrap();
+        }
+        text
+    }
+
+    pub fn fit(args: &[String]) -> Result<(), String> {
+        let out = out_folder(args)?;
+        match run_fit(&out).map_err(|e| e.to_string())? {
+            FitOutcome::Cached(fit) => {
+                println!("the fit's inputs are unchanged, so the runs are skipped ({})", out.join("fit/inputs.sha256").display());
+                print!("{}", coefficient_lines(&fit));
+            }
+            FitOutcome::Fresh(fit, fits) => {
+                print!("{}", coefficient_lines(&fit));
+                for f in &fits {
+                    let name = f.kind.name();
+                    let (error_vt, error_beta) = f.regression.errors();
+                    println!("a_vt_{name}_error_mv_um = {:.4}", error_vt * 1e9);
+                    match (error_beta, f.regression.dropped_beta) {
+                        (Some(error), _) => println!("a_beta_{name}_error_pct_um = {:.4}", error * 1e8),
+                        (None, Some((estimate, error))) => {
+                            println!("beta_term_{name} = dropped, two-coefficient A_beta^2 = {:.4} ± {:.4} (% um)^2", estimate * 1e16, error * 1e16)
+                        }
+                        (None, None) => {}
+                    }
+                    println!("worst_residual_{name}_pct = {:.2}", worst_residual(&f.residuals()) * 100.0);
+                }
+                println!("report: {}", out.join("fit/report.md").display());
+            }
+        }
+        Ok(())
+    }
+
+    pub fn predict(args: &[String]) -> Result<(), String> {
+        let request = parse_request(args)?;
+        check_size(&request.device).map_err(|e| e.to_string())?;
+        let fit = Fit::read(&request.fit).map_err(|e| e.to_string())?;
+        let prediction = super::predict(&request, &fit).map_err(|e| e.to_string())?;
+        print!("{}", prediction_text(&request, &fit, &prediction));
+        Ok(())
+    }
+
+    pub fn proof(args: &[String]) -> Result<(), String> {
+        let out = out_folder(args)?;
+        let rows = run_proof(&out).map_err(|e| e.to_string())?;
+        let report = out.join("proof/report.md");
+        crate::write_file(&report, proof_report(&rows).as_bytes()).map_err(|e| e.to_string())?;
+        for r in &rows {
+            println!("predicted_over_measured_{} = {:.4}", r.name, r.ratio());
+        }
+        println!("report: {}", report.display());
+        proof_verdict(&rows.iter().map(|r| (r.name.to_string(), r.ratio())).collect::<Vec<_>>())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::random::Random;
+
+    const KNOWN: Coefficients = Coefficients { a_vt: 5e-9, a_beta: 1e-8, sigma_dw: 4e-9, sigma_dl: 2e-9 };
+
+    fn nmos(w: f64, l: f64) -> Device {
+        Device { kind: DeviceType::Nmos, w, l, fingers: 1, stack: 1 }
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("emesizer-mismatch-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    /// gm/ID of a device in moderate inversion, well below 2 / Vov at low
+    /// overdrive, so that a fit on 4 / Vov^2 would miss the coefficients.
+    fn moderate_gm_over_id(vov: f64) -> f64 {
+        2.0 / (vov + 0.05)
+    }
+
+    /// Points of the fit plan with sigmas made from `c`, each variance scaled
+    /// by 1 + `noise` times a normal draw.
+    fn synthetic(c: &Coefficients, sizes: &[f64], overdrives: &[f64], noise: f64, random: &mut Random) -> Vec<Point> {
+        let mut points = Vec::new();
+        for &w in sizes {
+            for &l in sizes {
+                for &vov in overdrives {
+                    let gm_over_id = moderate_gm_over_id(vov);
+                    let variance = ratio_sigma(c, &nmos(w, l), gm_over_id).powi(2) * (1.0 + noise * random.normal());
+                    points.push(Point { w, l, vgs: 0.25 + vov, vt: 0.25, gm_over_id, sigma: variance.sqrt() });
+                }
+            }
+        }
+        points
+    }
+
+    // sigma estimator
+
+    #[test]
+    fn sigma_recovers_a_known_spread() {
+        let mut random = Random::new(3);
+        let count = 20_000;
+        let values: Vec<f64> = (0..count).map(|_| 1.0 + 0.03 * random.normal()).collect();
+        // relative scatter of the estimate 1 / sqrt(2 (n - 1)) = 0.5 %
+        let found = sigma(&values);
+        assert!((found / 0.03 - 1.0).abs() < 4.0 * sigma_scatter(count), "{found}");
+    }
+
+    #[test]
+    fn sigma_divides_by_n_less_one() {
+        // with n = 4 a divisor of n would give 3/4 of the variance
+        let mut random = Random::new(4);
+        let trials = 50_000;
+        let mean_variance = (0..trials)
+            .map(|_| sigma(&(0..4).map(|_| 2.0 * random.normal()).collect::<Vec<_>>()).powi(2))
+            .sum::<f64>()
+            / trials as f64;
+        // scatter of the mean sqrt(2 / 3) 4 / sqrt(50000) = 0.015, 0.4 %
+        assert!((mean_variance / 4.0 - 1.0).abs() < 0.015, "{mean_variance}");
+    }
+
+    #[test]
+    fn sigma_needs_two_values() {
+        assert!(sigma(&[]).is_nan());
+        assert!(sigma(&[1.0]).is_nan());
+        assert_eq!(sigma(&[1.0, 3.0]), 2f64.sqrt());
+    }
+
+    // regression
+
+    #[test]
+    fn the_fit_recovers_exact_coefficients() {
+        let points = synthetic(&KNOWN, &FIT_SIZES, &FIT_OVERDRIVES, 0.0, &mut Random::new(1));
+        let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+        assert!((fit.a_vt() / KNOWN.a_vt - 1.0).abs() < 1e-9, "{}", fit.a_vt());
+        assert!((fit.a_beta() / KNOWN.a_beta - 1.0).abs() < 1e-9, "{}", fit.a_beta());
+        assert!(fit.scatter < 1e-9);
+        assert_eq!(fit.dof, 25);
+
+        // every point's own gm/ID is used, not 2 / Vov
+        let square_law: Vec<Point> = points.iter().map(|p| Point { gm_over_id: 2.0 / p.vov(), ..*p }).collect();
+        let bent = regress(&square_law, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+        assert!((bent.a_vt() / KNOWN.a_vt - 1.0).abs() > 0.1, "{}", bent.a_vt());
+        assert!(residual(&KNOWN, &points[0]).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_fit_recovers_coefficients_through_noise() {
+        let points = synthetic(&KNOWN, &FIT_SIZES, &FIT_OVERDRIVES, 0.05, &mut Random::new(2));
+        let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+        let (error_vt, error_beta) = fit.errors();
+        let error_beta = error_beta.expect("the beta term is resolved");
+        assert!(fit.dropped_beta.is_none());
+        assert!((fit.a_vt() - KNOWN.a_vt).abs() < 4.0 * error_vt, "{} ± {error_vt}", fit.a_vt());
+        assert!((fit.a_beta() - KNOWN.a_beta).abs() < 4.0 * error_beta, "{} ± {error_beta}", fit.a_beta());
+        // 5 % noise on 25 degrees of freedom scatters by 5 % / sqrt(50) = 0.7 %
+        assert!((0.03..0.07).contains(&fit.scatter), "{}", fit.scatter);
+    }
+
+    #[test]
+    fn an_unresolved_beta_term_is_dropped() {
+        // a beta term of about 1 % of the variance under 5 % noise: about half
+        // the seeds draw a negative two-coefficient A_beta^2, and A_VT must
+        // come out right either way
+        let faint = Coefficients { a_beta: 0.2e-8, ..KNOWN };
+        let mut dropped = 0;
+        for seed in 1..=20 {
+            let points = synthetic(&faint, &FIT_SIZES, &FIT_OVERDRIVES, 0.05, &mut Random::new(seed));
+            let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+            let (error_vt, _) = fit.errors();
+            assert!((fit.a_vt() - KNOWN.a_vt).abs() < 4.0 * error_vt, "seed {seed}: {} ± {error_vt}", fit.a_vt());
+            dropped += fit.dropped_beta.is_some() as usize;
+        }
+        assert!((5..=15).contains(&dropped), "{dropped}");
+
+        let points = synthetic(&faint, &FIT_SIZES, &FIT_OVERDRIVES, 0.05, &mut Random::new(2));
+        let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+        let (estimate, error) = fit.dropped_beta.expect("the beta term is dropped");
+        assert!(estimate < 0.0 && estimate >= -BETA_RESOLUTION * error, "{estimate} ± {error}");
+        assert_eq!((fit.a_beta(), fit.dof), (0.0, 26));
+        let (error_vt, error_beta) = fit.errors();
+        assert!(error_beta.is_none());
+        assert!((fit.a_vt() - KNOWN.a_vt).abs() < 4.0 * error_vt, "{} ± {error_vt}", fit.a_vt());
+
+        // the VT term alone is the weighted least squares of the VT regressor
+        let (top, bottom) = points.iter().fold((0.0, 0.0), |(top, bottom), p| {
+            let x = p.regressors()[1];
+            let y = p.sigma.powi(2) - p.fixed(KNOWN.sigma_dw, KNOWN.sigma_dl);
+            (top + x * y / p.sigma.powi(4), bottom + x * x / p.sigma.powi(4))
+        });
+        assert!((fit.a_vt_squared / (top / bottom) - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_beta_resolution_at_its_edges() {
+        assert!(beta_unresolved(-1e-20, 1.0));
+        assert!(beta_unresolved(-2.999, 1.0));
+        assert!(beta_unresolved(-3.0, 1.0));
+        assert!(!beta_unresolved(-3.001, 1.0));
+        assert!(!beta_unresolved(0.0, 1.0));
+        assert!(!beta_unresolved(0.5, 1.0));
+        assert!(!beta_unresolved(f64::NAN, 1.0));
+        assert!(!beta_unresolved(-1.0, f64::NAN));
+    }
+
+    #[test]
+    fn the_fit_scatter_divides_by_n_less_p() {
+        // eight points and two coefficients: a divisor of n would give 6/8 of the variance
+        let mut random = Random::new(5);
+        let trials = 4_000;
+        let noise: f64 = 0.02;
+        let mean_square = (0..trials)
+            .map(|_| {
+                let points = synthetic(&KNOWN, &[0.6e-6, 10e-6], &[0.1, 0.3], noise, &mut random);
+                assert_eq!(points.len(), 8);
+                regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap().scatter.powi(2)
+            })
+            .sum::<f64>()
+            / trials as f64;
+        // scatter of the mean sqrt(2 / 6) / sqrt(4000) = 0.9 %
+        assert!((mean_square / noise.powi(2) - 1.0).abs() < 0.06, "{}", mean_square / noise.powi(2));
+    }
+
+    #[test]
+    fn the_fit_refuses_what_it_cannot_decide() {
+        let good = synthetic(&KNOWN, &FIT_SIZES, &FIT_OVERDRIVES, 0.0, &mut Random::new(1));
+        let err = regress(&good[..2], KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap_err().to_string();
+        assert!(err.contains("more than 2 points"), "{err}");
+
+        let one_overdrive = synthetic(&KNOWN, &FIT_SIZES, &[0.2], 0.0, &mut Random::new(1));
+        let err = regress(&one_overdrive, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap_err().to_string();
+        assert!(err.contains("more than one overdrive"), "{err}");
+
+        let mut broken = good.clone();
+        broken[4].sigma = f64::NAN;
+        assert!(regress(&broken, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap_err().to_string().contains("cannot be fitted"));
+        broken[4].sigma = 0.0;
+        assert!(regress(&broken, KNOWN.sigma_dw, KNOWN.sigma_dl).is_err());
+        for gm_over_id in [0.0, -1.0, f64::NAN, f64::INFINITY] {
+            let mut broken = good.clone();
+            broken[4].gm_over_id = gm_over_id;
+            let err = regress(&broken, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap_err().to_string();
+            assert!(err.contains("gm/ID") && err.contains("cannot be fitted"), "{gm_over_id}: {err}");
+        }
+
+        // sigmas below the dW and dL terms alone leave a negative coefficient
+        let tiny = Coefficients { a_vt: 1e-12, a_beta: 1e-12, ..KNOWN };
+        let below = synthetic(&tiny, &FIT_SIZES, &FIT_OVERDRIVES, 0.0, &mut Random::new(1));
+        let err = regress(&below, 2.0 * KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap_err().to_string();
+        assert!(err.contains("must be positive"), "{err}");
+    }
+
+    // prediction
+
+    #[test]
+    fn a_prediction_worked_by_hand() {
+        // A_VT = 5 mV um, A_beta = 1 % um, sigma_dW = 4 nm, sigma_dL = 2 nm,
+        // W = 2 um, L = 3 um (WL = 6e-12 m^2), gm/ID = 12.5 /V:
+        //   A_beta^2 / WL             = 1e-16 / 6e-12                = 1.6667e-5
+        //   (gm/ID)^2 A_VT^2 / WL     = 156.25 * 2.5e-17 / 6e-12     = 6.5104e-4
+        //   2 (sigma_dW / W)^2        = 2 (2e-3)^2                   = 8.0000e-6
+        //   2 (sigma_dL / L)^2        = 2 (6.6667e-4)^2              = 8.8889e-7
+        //   sum 6.7660e-4, sigma = 0.026011
+        // gm/ID doubled would give 0.051, WL doubled 0.019
+        let single = ratio_sigma(&KNOWN, &nmos(2e-6, 3e-6), 12.5);
+        assert!((single / 0.026011 - 1.0).abs() < 1e-4, "{single}");
+        let terms = ratio_terms(&KNOWN, &nmos(2e-6, 3e-6), 12.5);
+        assert!((terms[1] / 6.5104e-4 - 1.0).abs() < 1e-4, "{terms:?}");
+
+        // square law: gm/ID = 2 / Vov = 10 /V at Vov = 0.2 V gives 4 A_VT^2 / (WL Vov^2)
+        //   1e-16 / (6e-12 * 0.04) = 4.1667e-4, sum 4.4222e-4, sigma = 0.021029
+        let square_law = ratio_sigma(&KNOWN, &nmos(2e-6, 3e-6), 2.0 / 0.2);
+        assert!((square_law / 0.021029 - 1.0).abs() < 1e-4, "{square_law}");
+
+        // a stack of two is one device of length 6 um at the gm/ID of the
+        // whole stack, its dW and dL terms halved:
+        //   8.3333e-6 + 3.2552e-4 + 4.0000e-6 + 4.4444e-7 = 3.3830e-4, sigma = 0.018393
+        let stack = Device { stack: 2, ..nmos(2e-6, 3e-6) };
+        let stacked = ratio_sigma(&KNOWN, &stack, 12.5);
+        assert!((stacked / 0.018393 - 1.0).abs() < 1e-4, "{stacked}");
+    }
+
+    fn point_with(gm: f64, id: f64) -> OperatingPoint {
+        OperatingPoint { vgs: 0.3, vds: 0.6, id, vt: 0.2, gm, gds: 1e-9, vdsat: 0.1 }
+    }
+
+    #[test]
+    fn gm_over_id_must_be_positive() {
+        assert_eq!(usable_gm_over_id(&point_with(1.0, 0.0625)).unwrap(), 16.0);
+        assert!(usable_gm_over_id(&point_with(1e-20, 2e-6)).is_ok());
+        let err = usable_gm_over_id(&point_with(0.0, 2e-6)).unwrap_err().to_string();
+        assert!(err.contains("positive gm/ID"), "{err}");
+        assert!(usable_gm_over_id(&point_with(-1e-20, 2e-6)).is_err());
+        assert!(usable_gm_over_id(&point_with(f64::NAN, 2e-6)).is_err());
+        assert!(usable_gm_over_id(&point_with(2e-5, 0.0)).is_err());
+    }
+
+    #[test]
+    fn a_prediction_prints_vov_vt_and_gm_over_id() {
+        let fit = example_fit();
+        let args: Vec<String> = "--device nmos --w 2u --l 10u --stack 2 --vov 0.1 --corner ff_cold".split_whitespace().map(String::from).collect();
+        let request = parse_request(&args).unwrap();
+        let op = OperatingPoint { vgs: 0.307, vds: VDS, id: 0.28e-6, vt: 0.2054, gm: 16.57 * 0.28e-6, gds: 1e-9, vdsat: 0.128 };
+        let gm_over_id = usable_gm_over_id(&op).unwrap();
+        let c = fit.coefficients(DeviceType::Nmos);
+        let prediction =
+            Prediction { op, vov: 0.1, gm_over_id, sigma: ratio_sigma(c, &request.device, gm_over_id), terms: ratio_terms(c, &request.device, gm_over_id) };
+        let text = prediction_text(&request, &fit, &prediction);
+        for line in ["vt_v = 0.2054\n", "vov_v = 0.1000\n", "gm_over_id_per_v = 16.5700\n", "(gm/ID)^2 A_VT^2 / (W nL)", "n = 2"] {
+            assert!(text.contains(line), "{line}: {text}");
+        }
+        assert!(text.contains(&format!("sigma_ratio_pct = {:.4}\n", prediction.sigma * 100.0)), "{text}");
+        assert!(text.contains("fitted at tt") && text.contains("extrapolation"), "{text}");
+    }
+
+    #[test]
+    fn the_worst_residual_is_the_largest_either_way() {
+        assert_eq!(worst_residual(&[0.1, -0.3]), -0.3);
+        assert_eq!(worst_residual(&[-0.3, 0.1]), -0.3);
+        assert_eq!(worst_residual(&[0.2, -0.05]), 0.2);
+        assert_eq!(worst_residual(&[-0.05, 0.2]), 0.2);
+        assert!(worst_residual(&[0.1, f64::NAN, 0.3]).is_nan());
+    }
+
+    #[test]
+    fn the_nearest_overdrive_is_taken() {
+        assert_eq!(nearest_overdrive(0.1003), 0.1);
+        assert_eq!(nearest_overdrive(0.1997), 0.2);
+        assert_eq!(nearest_overdrive(0.31), 0.3);
+    }
+
+    // proof
+
+    #[test]
+    fn the_proof_rule_at_its_edges() {
+        assert!(!proof_holds(0.7499));
+        assert!(proof_holds(0.75));
+        assert!(proof_holds(1.0));
+        assert!(proof_holds(1.25));
+        assert!(!proof_holds(1.2501));
+        assert!(!proof_holds(f64::NAN));
+        assert!(!proof_holds(f64::INFINITY));
+    }
+
+    #[test]
+    fn the_verdict_names_every_miss_in_either_order() {
+        let rows = |values: &[(&str, f64)]| values.iter().map(|(n, v)| (n.to_string(), *v)).collect::<Vec<_>>();
+        assert!(proof_verdict(&rows(&[("a", 0.9), ("b", 1.1), ("c", 1.0)])).is_ok());
+        let first = proof_verdict(&rows(&[("a", 0.5), ("b", 1.0), ("c", 1.0)])).unwrap_err();
+        let last = proof_verdict(&rows(&[("a", 1.0), ("b", 1.0), ("c", 1.3)])).unwrap_err();
+        assert!(first.starts_with("proof fails") && first.contains("a (0.500)"), "{first}");
+        assert!(last.contains("c (1.300)") && !last.contains("a ("), "{last}");
+        assert!(proof_verdict(&[]).is_err());
+        assert!(proof_verdict(&rows(&[("a", f64::NAN)])).is_err());
+    }
+
+    // fit file
+
+    fn example_fit() -> Fit {
+        Fit {
+            nmos: Coefficients { a_vt: 3.6e-9, a_beta: 2.7e-8, sigma_dw: 4e-9, sigma_dl: 2e-9 },
+            pmos: Coefficients { a_vt: 2.1e-9, a_beta: 1.4e-8, sigma_dw: 4e-9, sigma_dl: 2e-9 },
+            corner: "tt".into(),
+            range: Range { w: (0.6e-6, 10e-6), l: (0.6e-6, 10e-6), vov: (0.1, 0.3) },
+            geometries: vec![(0.6e-6, 0.6e-6), (10e-6, 2.4e-6)],
+        }
+    }
+
+    #[test]
+    fn the_fit_file_reads_back() {
+        let fit = example_fit();
+        let back = Fit::parse(&fit.to_toml()).unwrap();
+        assert!((back.nmos.a_vt / fit.nmos.a_vt - 1.0).abs() < 1e-12);
+        assert!((back.pmos.a_beta / fit.pmos.a_beta - 1.0).abs() < 1e-12);
+        assert_eq!(back.range, fit.range);
+        assert_eq!(back.geometries, fit.geometries);
+        assert_eq!(back.coefficients(DeviceType::Pmos).sigma_dl, 2e-9);
+    }
+
+    #[test]
+    fn a_dropped_beta_term_reads_back_and_a_negative_one_fails() {
+        let mut fit = example_fit();
+        fit.pmos.a_beta = 0.0;
+        let text = fit.to_toml();
+        assert_eq!(Fit::parse(&text).unwrap().pmos.a_beta, 0.0);
+        let below = text.replace("a_beta_pct_um = 0.0", "a_beta_pct_um = -1e-9");
+        assert_ne!(below, text);
+        let err = Fit::parse(&below).unwrap_err();
+        assert!(err.contains("pmos.a_beta_pct_um must be zero or a positive number"), "{err}");
+    }
+
+    #[test]
+    fn a_missing_or_garbled_fit_fails() {
+        let folder = scratch("fit-file");
+        let err = Fit::read(&folder.join("pelgrom.toml")).unwrap_err().to_string();
+        assert!(err.contains("run `emesizer fit`"), "{err}");
+
+        let text = example_fit().to_toml();
+        let broken = [
+            text.replace("a_vt_mv_um = 3.6", "a_vt_mv_um = -3.6"),
+            text.replace("a_beta_pct_um = 1.4", "a_beta_pct_um = \"1.4\""),
+            text.replace("sigma_dl_nm = 2.0\n\n[pmos]", "\n[pmos]"),
+            text.replace("corner = \"tt\"", "corner = \"typical\""),
+            text.replace("[range]", "[range]\nextra_um = 1.0"),
+            text.replace("vov_max_v = 0.3", "vov_max_v = 0.05"),
+            text.replace("w_um = 10.0", "w_um = 12.0"),
+            text[..text.len() / 2].to_string(),
+            "not toml at all".to_string(),
+        ];
+        for (index, bad) in broken.iter().enumerate() {
+            assert_ne!(bad, &text, "case {index} changed nothing");
+            assert!(Fit::parse(bad).is_err(), "case {index} was read: {bad}");
+        }
+        let path = folder.join("garbled.toml");
+        std::fs::write(&path, &broken[0]).unwrap();
+        let err = Fit::read(&path).unwrap_err().to_string();
+        assert!(err.contains("garbled.toml") && err.contains("a_vt_mv_um"), "{err}");
+    }
+
+    // kit parameters
+
+    #[test]
+    fn a_kit_parameter_is_read_strictly() {
+        let text = ".param sg13g2_lv_nmos_dw_mm      = 4e-9\n.param sg13g2_lv_nmos_dl_mm = 2e-9\n";
+        assert_eq!(kit_parameter(text, "sg13g2_lv_nmos_dw_mm").unwrap(), 4e-9);
+        assert_eq!(kit_parameter(text, "sg13g2_lv_nmos_dl_mm").unwrap(), 2e-9);
+        assert!(kit_parameter(text, "sg13g2_lv_pmos_dw_mm").unwrap_err().to_string().contains("missing"));
+        assert!(kit_parameter(&format!("{text}{text}"), "sg13g2_lv_nmos_dw_mm").unwrap_err().to_string().contains("twice"));
+        assert!(kit_parameter(".param sg13g2_lv_nmos_dw_mm = 4n\n", "sg13g2_lv_nmos_dw_mm").is_err());
+        assert!(kit_parameter(".param sg13g2_lv_nmos_dw_mm = 0\n", "sg13g2_lv_nmos_dw_mm").is_err());
+    }
+
+    #[test]
+    fn the_kit_gives_its_dw_and_dl_sigmas() {
+        let kit = Kit::from_env(KIT_NAME).expect("the kit is needed for this test");
+        for kind in [DeviceType::Nmos, DeviceType::Pmos] {
+            let (dw, dl) = kit_sigmas(&kit, kind).unwrap();
+            assert!(dw > 0.0 && dw < 1e-7 && dl > 0.0 && dl < 1e-7, "{dw} {dl}");
+        }
+    }
+
+    // monte carlo output
+
+    fn output(currents: &[&str], vts: &[&str]) -> String {
+        let mut text = String::from("Circuit: monte carlo\n");
+        for (k, (i, vt)) in currents.iter().zip(vts).enumerate() {
+            text.push_str(&format!("i{} = {i}\nvt{} = {vt}\n", k + 1, k + 1));
+        }
+        text
+    }
+
+    #[test]
+    fn a_run_is_read_into_ratios() {
+        let sample = parse_sample(&output(&["-2.0E-06", "-1.0E-06", "-3E-06", "-3E-06"], &["0.25", "0.27", "0.26", "0.26"]), 4).unwrap();
+        let mc = MonteCarlo::from_sample(&sample);
+        assert_eq!(mc.ratios, vec![2.0, 1.0]);
+        assert!((mc.vt - 0.26).abs() < 1e-12);
+        assert!((mc.id - 2.25e-6).abs() < 1e-18);
+    }
+
+    #[test]
+    fn a_garbled_truncated_or_failed_run_fails() {
+        let good = output(&["-2.0E-06", "-1.0E-06"], &["0.25", "0.27"]);
+        assert!(parse_sample(&good, 2).is_ok());
+        let truncated = &good[..good.rfind("vt2").unwrap()];
+        assert!(parse_sample(truncated, 2).unwrap_err().to_string().contains("no figure vt2"));
+        assert!(parse_sample(&good.replace("-1.0E-06", ""), 2).unwrap_err().to_string().contains("no number"));
+        assert!(parse_sample(&good.replace("-1.0E-06", "-1.0E-0x6"), 2).is_err());
+        let unconverged = format!("Error: no convergence in the operating point\n{good}");
+        assert!(parse_sample(&unconverged, 2).unwrap_err().to_string().contains("no convergence"));
+        assert!(parse_sample(&good.replace("-1.0E-06", "0"), 2).unwrap_err().to_string().contains("instance 2"));
+        assert!(parse_sample(&good.replace("-1.0E-06", "1.0E-06"), 2).unwrap_err().to_string().contains("unlike instance 1"));
+        assert!(parse_sample(&good, 3).is_err());
+    }
+
+    #[test]
+    fn the_deck_holds_its_seed_section_and_one_thread() {
+        let corner = corner_named("ss_hot").unwrap();
+        let device = Device { kind: DeviceType::Pmos, w: 1e-6, l: 2e-6, fingers: 2, stack: 2 };
+        let deck = sample_deck(&device, 0.5, 0.6, corner, 2, 77);
+        assert!(deck.contains(".lib cornerMOSlv.lib mos_ss_mismatch\n"), "{deck}");
+        assert!(deck.contains(".options seed=77\n") && deck.contains("set num_threads=1\n") && deck.contains(".temp 125\n"));
+        // pmos: gate and drains below the 1.2 V source
+        assert!(deck.contains("vs s 0 1.2\nvg g 0 0.7\nvd1 d1 0 0.6"), "{deck}");
+        assert!(deck.contains("xm2s1 m2s_1 g s s sg13_lv_pmos w=1e-6 l=2e-6 ng=2\nxm2s2 d2 g m2s_1 s sg13_lv_pmos"), "{deck}");
+        assert!(deck.contains("echo \"vt2 = $&@n.xm2s1.nsg13_lv_pmos[vth]\""), "{deck}");
+    }
+
+    // ngspice stand-ins
+
+    fn stand_in_kit() -> Kit {
+        let root = scratch("kit").join(KIT_NAME);
+        std::fs::create_dir_all(root.join("libs.tech/ngspice")).unwrap();
+        std::fs::write(root.join("libs.tech/ngspice/.spiceinit"), "* stand-in\n").unwrap();
+        Kit { root }
+    }
+
+    fn stand_in(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name).join("ngspice")
+    }
+
+    #[test]
+    fn a_failing_garbled_or_missing_ngspice_fails() {
+        let kit = stand_in_kit();
+        let folder = scratch("stand-in");
+        let corner = corner_named("tt").unwrap();
+        let device = nmos(1e-6, 1e-6);
+        let run = |program: &Path, place: &str| monte_carlo(&kit, program, &folder.join(place), &device, 0.5, VDS, corner, 2, 1);
+        let err = run(&stand_in("failing-ngspice"), "failing").unwrap_err().to_string();
+        assert!(err.contains("ngspice failed") && err.contains("unknown subckt"), "{err}");
+        let err = run(&stand_in("garbled-ngspice"), "garbled").unwrap_err().to_string();
+        assert!(err.contains("no figure i1"), "{err}");
+        let err = run(Path::new("/nonexistent/ngspice"), "missing").unwrap_err().to_string();
+        assert!(err.contains("cannot start /nonexistent/ngspice"), "{err}");
+        let err = ngspice::find_program("ngspice", Some("/nonexistent")).unwrap_err().to_string();
+        assert!(err.contains("ngspice is not on PATH"), "{err}");
+    }
+
+    // the kit itself
+
+    #[test]
+    fn the_seed_option_repeats_and_another_seed_differs() {
+        let (kit, ngspice_path) = tools().expect("the kit and ngspice are needed for this test");
+        let folder = scratch("seed");
+        let corner = corner_named("tt").unwrap();
+        let device = nmos(1e-6, 1e-6);
+        let run = |name: &str, seed: u64| sample(&kit, &ngspice_path, &folder.join(name), &device, 0.5, VDS, corner, 4, seed).unwrap();
+        let first = run("first", 11);
+        let again = run("again", 11);
+        let other = run("other", 12);
+        assert_eq!(first, again);
+        assert!(first.currents.iter().zip(&other.currents).all(|(a, b)| a != b), "{first:?} {other:?}");
+        // every instance draws its own mismatch
+        assert!(first.currents.windows(2).all(|pair| pair[0] != pair[1]), "{first:?}");
+    }
+
+    // predict
+
+    #[test]
+    fn values_take_prefixes_and_units() {
+        assert_eq!(parse_value("2u", "m").unwrap(), 2e-6);
+        assert_eq!(parse_value("2um", "m").unwrap(), 2e-6);
+        assert_eq!(parse_value("1.5e-6", "m").unwrap(), 1.5e-6);
+        assert_eq!(parse_value("0.55", "V").unwrap(), 0.55);
+        assert_eq!(parse_value("200mV", "V").unwrap(), 0.2);
+        assert_eq!(parse_value("2uA", "A").unwrap(), 2e-6);
+        for bad in ["", "u", "2x", "2 uu", "2uV", "nan", "1e999"] {
+            assert!(parse_value(bad, "A").is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn the_model_range_at_its_edges() {
+        let size = |w: &str, l: &str| check_size(&nmos(parse_value(w, "m").unwrap(), parse_value(l, "m").unwrap()));
+        assert!(size("0.15u", "0.13u").is_ok());
+        assert!(size("10u", "10u").is_ok());
+        let err = size("0.149u", "1u").unwrap_err().to_string();
+        assert!(err.contains("0.15 um to 10 um"), "{err}");
+        assert!(size("10.01u", "1u").is_err());
+        let err = size("1u", "0.129u").unwrap_err().to_string();
+        assert!(err.contains("0.13 um to 10 um"), "{err}");
+        assert!(size("1u", "10.01u").is_err());
+        // W is per finger
+        assert!(check_size(&Device { fingers: 2, ..nmos(20e-6, 1e-6) }).is_ok());
+        assert!(check_size(&Device { fingers: 2, ..nmos(0.29e-6, 1e-6) }).is_err());
+        assert!(check_size(&Device { stack: 0, ..nmos(1e-6, 1e-6) }).is_err());
+    }
+
+    #[test]
+    fn a_request_is_read_strictly() {
+        let args = |text: &str| text.split_whitespace().map(String::from).collect::<Vec<_>>();
+        let request = parse_request(&args("--device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold --stack 2")).unwrap();
+        assert_eq!(request.device, Device { kind: DeviceType::Nmos, w: 2e-6, l: 3e-6, fingers: 1, stack: 2 });
+        assert_eq!(request.given, Given::Overdrive(0.2));
+        assert_eq!(request.corner.name, "ff_cold");
+        assert_eq!(request.fit, PathBuf::from("build/fit/pelgrom.toml"));
+        let request = parse_request(&args("--device pmos --w 2u --l 3u --id 2u")).unwrap();
+        assert_eq!(request.given, Given::Bias(Bias::Current(2e-6)));
+        assert_eq!(request.corner.name, "tt");
+        for bad in [
+            "--w 2u --l 3u --vov 0.2",
+            "--device nmos --l 3u --vov 0.2",
+            "--device nmos --w 2u --l 3u",
+            "--device nmos --w 2u --l 3u --vov 0.2 --vgs 0.5",
+            "--device nmos --w 2u --l 3u --vov -0.2",
+            "--device nmos --w 2u --l 3u --vov 0.2 --corner typical",
+            "--device nmos --w 2u --l 3u --vov 0.2 --stack 0",
+            "--device nmos --w 2u --l 3u --vov 0.2 --stack",
+            "--device bjt --w 2u --l 3u --vov 0.2",
+            "--device nmos --w 2u --l 3u --vov 0.2 --width 3u",
+        ] {
+            assert!(parse_request(&args(bad)).is_err(), "{bad}");
+        }
+    }
+}

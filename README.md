@@ -11,9 +11,21 @@ On a fresh machine:
 | `make` | builds the program and writes every view under `build/` |
 | `make test` | runs the Rust tests, the project's own checks and `signoff run` on every configuration in `signoff/` |
 
-`make bench` times the behavioural linearity loop on 10,000 virtual chips. It is a benchmark, not a test.
+`make bench` times the behavioural linearity loop on 10,000 virtual chips and compares one Monte Carlo netlist of 40 instances with 40 separate runs. It is a benchmark, not a test.
 
-`emesizer build SPEC [--out DIR]` is the step that `make` runs. `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. It stops before writing anything when the specification, the kit or ngspice is missing or wrong, and a build that fails part way leaves the output folder as it was.
+`make` runs these steps of the program in order, each writing under `build/`:
+
+| step | command | writes |
+|---|---|---|
+| characterise mismatch | `emesizer fit` | `fit/pelgrom.toml`, `fit/report.md` |
+| size the unit device | `emesizer size specs/dac11.toml` | `sizing/dac11.toml`, `sizing/trace.md` |
+| generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/`, `benches/`, `bias/bias.md` |
+
+The fit caches on the hash of its inputs, and the sizing reruns only when the specification, the fit or the program changed. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way.
+
+`make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point. `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`.
+
+Parallel ngspice runs share one worker pool of `EMESIZER_JOBS` threads (default: the number of cores), each run with one thread and a fixed seed.
 
 ## Tools
 
@@ -30,10 +42,10 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` 
 
 | path | holds |
 |---|---|
-| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `build`, `segment`, `placement`, `linearity`, `random` |
-| `examples/` | the loop benchmark and the generator of the loop's fixture |
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `build`, `segment`, `placement`, `linearity`, `random` |
+| `examples/` | the benchmarks and the generator of the loop's fixture |
 | `specs/` | typed specifications |
 | `benches/` | testbench sources, rendered into `build/benches/` |
 | `signoff/` | sign-off configurations, the locked limits (copied with `rsync -rl --exclude pending ../shared/lock/ .`, never edited) and `pending` |
-| `tests/` | integration tests and `cases/` (inputs the project writes) |
+| `tests/` | integration tests, `cases/` (inputs the project writes) and `faults/` (deliberate test bugs that signoff plants in a copy) |
 | `doc/` | design notes and `design_review.rst` |
