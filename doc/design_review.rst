@@ -48,15 +48,16 @@ Findings of the plan's review (Design review of the first plan).
        20 random linear gradients leave at most 1e-9 of full scale at every code of A, of B and of A minus B).
    * - 5
      - One cascode per cell put unary and binary sources at different drain voltages.
-     - In part. ``dac_cell`` has one cascode for each pair of U (MC1 and MC2), and the reference branch has a
-       cascode at the same current density as the cell cascodes, so that the reference U works at the drain
-       voltage of the cell U. The dc bench comparing the current per U of a unary cell and a binary branch is
-       built by the issue "The binary segment: rppd R-2R ladders and binary branches, signed off beside the
-       unary cell".
+     - Every pair of U has its own cascode, in ``dac_cell`` (MC1 and MC2) and in each branch of ``dac_binary``,
+       both built from the same parts. The dc bench prints ``per_u_mismatch_pct``, the current per U of the
+       8 LSB branch at the output against that of a unary cell at the same output voltage, and
+       ``tests/binary_bench.rs`` requires it within 0.1% on the schematic.
    * - 6
      - The ladder nodes sit below VREF, down to 22 mV with all four branches on.
-     - Not built yet. The same binary segment issue sizes R for at most 20 mV and adds the dc point with all
-       four branches on.
+     - ``emesizer size`` sizes the unit R so that the deepest node (N2, 1.1875 I_b R by hand) sits at most
+       20 mV below VREF at wcs and 125 C, with a margin of 1.25, and checks the hand figures against an
+       operating point of the ladder (``build/sizing/trace.md``). The dc bench runs all four branches on
+       together as well as each alone, prints ``ladder_drop_mv``, and its worst droop is the compliance row.
    * - 7
      - CI did not close within its budget.
      - In part. ``.ci/run`` prints the time of each stage. The matrix stages do not exist yet.

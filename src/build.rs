@@ -6,7 +6,7 @@
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::cells::{dac_cell, Library};
+use crate::cells::{dac_binary, dac_cell, Library};
 use crate::kit::Kit;
 use crate::ngspice::{self, Corner, CORNERS};
 use crate::sizing::Unit;
@@ -32,6 +32,82 @@ pub fn render(source: &str, values: &[(&str, String)]) -> Result<String, Error> 
         }
     }
     Ok(text)
+}
+
+const CONFIGURATIONS: [(&str, &[usize]); 5] = [("b0", &[0]), ("b1", &[1]), ("b2", &[2]), ("b3", &[3]), ("all", &[0, 1, 2, 3])];
+const OUTPUTS: [(&str, bool, &str); 2] = [("p", true, "vbp"), ("n", false, "vbn")];
+
+/// The control steps of the dc bench for the binary segment: every branch
+/// alone and all four together, to each output, at both output levels.
+pub fn binary_steps(branches: usize) -> String {
+    let level = |value: &str| format!("alter vbp dc = {value}\nalter vbn dc = {value}\nalter vref dc = {value}\n");
+    let mut text = format!("* all branches to DUMP, outputs and VREF at the lowest output voltage\n{}op\nset dump_none = \"$&i(vbd)\"\n", level("$low"));
+    for (name, bits) in CONFIGURATIONS {
+        for (output, positive, source) in OUTPUTS {
+            text.push_str(&format!("* {name} to OUT{}\n", output.to_uppercase()));
+            for bit in 0..branches {
+                text.push_str(&format!("alter vb{bit} dc = {}\n", if bits.contains(&bit) { "$high" } else { "0" }));
+            }
+            text.push_str(&format!("alter vsb dc = {}\n", if positive { "$high" } else { "0" }));
+            text.push_str(&level("$high"));
+            text.push_str(&format!("op\nset {name}_{output}_high = \"$&i({source})\"\n"));
+            text.push_str(&level("$low"));
+            text.push_str(&format!("op\nset {name}_{output}_low = \"$&i({source})\"\n"));
+            if positive && bits.len() == 1 {
+                text.push_str(&format!("set {name}_dump = \"$&i(vbd)\"\n"));
+            }
+            if positive && bits.len() == branches {
+                text.push_str("set vref_all = \"$&v(vref)\"\n");
+                for node in 1..branches {
+                    text.push_str(&format!("set node{node}_all = \"$&v(xbin.p{node})\"\n"));
+                }
+            }
+        }
+    }
+    text
+}
+
+/// The figures of the binary segment, worked out in the last plot.
+pub fn binary_figures(branches: usize) -> String {
+    let mut text = String::new();
+    let mut first = true;
+    for (name, _) in CONFIGURATIONS {
+        for (output, _, _) in OUTPUTS {
+            let droop = format!("droop_{name}_{output}");
+            text.push_str(&format!("let {droop} = 100*abs(${name}_{output}_high - ${name}_{output}_low)/abs(${name}_{output}_high)\n"));
+            if first {
+                text.push_str(&format!("let droop_binary = {droop}\n"));
+                first = false;
+            } else {
+                text.push_str(&format!("if {droop} > droop_binary\n  let droop_binary = {droop}\nend\n"));
+            }
+        }
+    }
+    for bit in 0..branches {
+        text.push_str(&format!(
+            "let weight_b{bit} = $b{bit}_p_low/($dump_none - $b{bit}_dump)\necho \"weight_b{bit} = $&weight_b{bit}\"\n"
+        ));
+    }
+    for node in 1..branches {
+        text.push_str(&format!("let drop_{node} = 1000*($vref_all - $node{node}_all)\n"));
+    }
+    text.push_str("let ladder_drop = drop_1\n");
+    for node in 2..branches {
+        text.push_str(&format!("if drop_{node} > ladder_drop\n  let ladder_drop = drop_{node}\nend\n"));
+    }
+    text.push_str("echo \"ladder_drop_mv = $&ladder_drop\"\n");
+    text
+}
+
+/// The dc bench for both cells, rendered from its source.
+pub fn dc_bench(source: &str, spec: &Spec, unit: &Unit) -> Result<String, Error> {
+    let values = [
+        ("iref", format!("{:e}", unit.current)),
+        ("vout_low", format!("{}", spec.output_low)),
+        ("binary_steps", binary_steps(dac_binary::BRANCHES)),
+        ("binary_figures", binary_figures(dac_binary::BRANCHES)),
+    ];
+    render(source, &values)
 }
 
 fn bias_deck(netlist: &Path, spec: &Spec, unit: &Unit, corner: &Corner) -> String {
@@ -79,17 +155,19 @@ fn bias_report(kit: &Kit, ngspice_path: &Path, staging: &Path, spec: &Spec, unit
     Ok(text)
 }
 
-fn stage(spec: &Spec, unit: &Unit, kit: &Kit, ngspice_path: &Path, staging: &Path) -> Result<String, Error> {
+fn stage(spec: &Spec, unit: &Unit, resistor: dac_binary::Resistor, kit: &Kit, ngspice_path: &Path, staging: &Path) -> Result<String, Error> {
     let mut library = Library::default();
     library.add(dac_cell::describe(spec, unit)?)?;
-    library.check(dac_cell::NAME)?;
-    views::write_spice(&library, dac_cell::NAME, &staging.join("spice/dac_cell.spice"))?;
-    views::write_gds(&library, dac_cell::NAME, &staging.join("gds/dac_cell.gds"))?;
+    library.add(dac_binary::describe(spec, unit, resistor)?)?;
+    for cell in [dac_cell::NAME, dac_binary::NAME] {
+        library.check(cell)?;
+        views::write_spice(&library, cell, &staging.join(format!("spice/{cell}.spice")))?;
+        views::write_gds(&library, cell, &staging.join(format!("gds/{cell}.gds")))?;
+    }
 
     let source = Path::new("benches/dc.sp");
     let text = std::fs::read_to_string(source).map_err(|e| Error::Io(format!("cannot read {}: {e}", source.display())))?;
-    let values = [("iref", format!("{:e}", unit.current)), ("vout_low", format!("{}", spec.output_low))];
-    crate::write_file(&staging.join("benches/dc.sp"), render(&text, &values)?.as_bytes())?;
+    crate::write_file(&staging.join("benches/dc.sp"), dc_bench(&text, spec, unit)?.as_bytes())?;
 
     let report = bias_report(kit, ngspice_path, staging, spec, unit)?;
     crate::write_file(&staging.join("bias/bias.md"), report.as_bytes())?;
@@ -112,11 +190,12 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let spec = spec::read(spec_path)?;
     let kit = Kit::from_env(&spec.kit)?;
     let ngspice_path = ngspice::find_ngspice()?;
-    let unit = Unit::read(&out.join("sizing/dac11.toml"))?;
+    let (unit, ladder) = crate::sizing::read_sizing(&out.join("sizing/dac11.toml"))?;
+    let resistor = dac_binary::Resistor { w_nm: ladder.w_nm, l_nm: ladder.l_nm };
 
     let created_out = !out.exists();
     let staging: PathBuf = out.join(format!(".staging-{}", std::process::id()));
-    let result = stage(&spec, &unit, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
+    let result = stage(&spec, &unit, resistor, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
     let _ = std::fs::remove_dir_all(&staging);
     if result.is_err() && created_out {
         let _ = std::fs::remove_dir(out);

@@ -11,12 +11,14 @@
 //! current whose predicted sigma meets the target at the worst corner is then
 //! found by bisection, and the headroom is checked on the cell itself at ss and
 //! 125 C. The depth with the lowest current whose headroom holds is chosen.
+//! The unit resistor of the R-2R ladder is then sized for the chosen branch
+//! current at the wcs resistor corner and 125 C.
 
 use std::fmt::Write;
 use std::path::Path;
 
 use crate::gmid::{self, Bias, Device, DeviceType, OperatingPoint};
-use crate::kit::Kit;
+use crate::kit::{models, rules, Kit};
 use crate::linearity::{percentile, worst_of_chip};
 use crate::mismatch::{self, Coefficients};
 use crate::ngspice::{Corner, CORNERS};
@@ -47,6 +49,28 @@ pub const BISECTION_STEPS: usize = 10;
 pub const CHECK_PAIRS: usize = 150;
 pub const CHECK_SEED: u64 = 17;
 
+/// Drops of N0 to N3 below VREF, in I_b R, with all four branches on.
+pub const LADDER_COEFFICIENTS: [f64; 4] = [0.0, 0.875, 1.1875, 1.09375];
+/// Output current in I_b with all four branches on (1 + 1/2 + 1/4 + 1/8).
+pub const LADDER_OUTPUT: f64 = 1.875;
+/// Factor between the largest R of the drop rule and the unit R.
+pub const LADDER_MARGIN: f64 = 1.25;
+/// Largest relative difference between the ladder's operating point and the hand calculation.
+pub const LADDER_AGREEMENT: f64 = 0.01;
+/// Lengths of the two rppd runs that the sheet and end resistance are fitted on.
+pub const FIT_LENGTHS_NM: [i64; 2] = [10_000, 50_000];
+/// The rppd model file sets no size range, so the range is that of the kit's
+/// device parameters (rppd_minL, rppd_maxL and rppd_maxW in sg13g2_tech.json).
+pub const RPPD_MIN_LENGTH_NM: i64 = 500;
+pub const RPPD_MAX_LENGTH_NM: i64 = 1_000_000;
+pub const RPPD_MAX_WIDTH_NM: i64 = 1_000_000;
+
+pub const RESISTOR_CORNERS: [Corner; 3] = [
+    Corner { name: "tt", section: "res_typ", temp: 27.0 },
+    Corner { name: "ss_hot", section: "res_wcs", temp: 125.0 },
+    Corner { name: "ff_cold", section: "res_bcs", temp: -40.0 },
+];
+
 /// The chosen unit device, as `emesizer size` writes it and `emesizer build` reads it.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Unit {
@@ -66,10 +90,93 @@ struct RawUnit {
     current: String,
 }
 
+/// The unit resistor of the R-2R ladder, an rppd with its body on the substrate.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Ladder {
+    pub w_nm: i64,
+    pub l_nm: i64,
+}
+
+#[derive(serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawLadder {
+    w: String,
+    l: String,
+}
+
 #[derive(serde::Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawSizing {
     unit: RawUnit,
+    ladder: Option<RawLadder>,
+}
+
+/// Nanometres of a length on the 10 nm grid between `low` and `high` nm.
+fn grid_length(text: &str, low: i64, high: i64) -> Result<i64, String> {
+    use crate::spec::{parse_quantity, Unit as Quantity};
+    let metres = parse_quantity(text, Quantity::Metre)?;
+    let steps = metres * 1e8;
+    let nm = steps.round() as i64 * 10;
+    if (steps - steps.round()).abs() > 1e-6 || !(low..=high).contains(&nm) {
+        return Err(format!("{text} is off the 10 nm grid or outside {} um to {} um", low as f64 / 1000.0, high as f64 / 1000.0));
+    }
+    Ok(nm)
+}
+
+/// Reads the unit table and, where present, the ladder table of a sizing file.
+fn parse_tables(text: &str, origin: &str) -> Result<(Unit, Option<Ladder>), Error> {
+    use crate::spec::{parse_quantity, Unit as Quantity};
+    let raw: RawSizing = toml::from_str(text).map_err(|e| Error::Design(format!("{origin}: {}", e.to_string().trim())))?;
+    let bad = |key: &str, reason: String| Error::Design(format!("{origin}: {key}: {reason}"));
+    let r = &raw.unit;
+    let current = parse_quantity(&r.current, Quantity::Ampere).map_err(|e| bad("unit.current", e))?;
+    if !(0.05e-6..=10e-6).contains(&current) {
+        return Err(bad("unit.current", format!("{} is outside 0.05 uA to 10 uA", r.current)));
+    }
+    if !(1..=MAX_STACK).contains(&r.stack) {
+        return Err(bad("unit.stack", format!("{} is outside 1 to {MAX_STACK}", r.stack)));
+    }
+    let unit = Unit {
+        stack: r.stack,
+        w_nm: grid_length(&r.w, 130, 10_000).map_err(|e| bad("unit.w", e))?,
+        l_nm: grid_length(&r.l, 130, 10_000).map_err(|e| bad("unit.l", e))?,
+        current,
+    };
+    let ladder = match &raw.ladder {
+        Some(l) => Some(Ladder {
+            w_nm: grid_length(&l.w, rules::RPPD_A_WIDTH, RPPD_MAX_WIDTH_NM).map_err(|e| bad("ladder.w", e))?,
+            l_nm: grid_length(&l.l, RPPD_MIN_LENGTH_NM, RPPD_MAX_LENGTH_NM).map_err(|e| bad("ladder.l", e))?,
+        }),
+        None => None,
+    };
+    Ok((unit, ladder))
+}
+
+fn read_text(path: &Path) -> Result<String, Error> {
+    std::fs::read_to_string(path)
+        .map_err(|e| Error::Design(format!("cannot read the sizing {}: {e} (run emesizer size first)", path.display())))
+}
+
+/// The unit device and the ladder resistor of a sizing file, both required.
+pub fn parse_sizing(text: &str, origin: &str) -> Result<(Unit, Ladder), Error> {
+    let (unit, ladder) = parse_tables(text, origin)?;
+    let ladder = ladder.ok_or_else(|| Error::Design(format!("{origin}: ladder: the table [ladder] is missing (run emesizer size again)")))?;
+    Ok((unit, ladder))
+}
+
+pub fn read_sizing(path: &Path) -> Result<(Unit, Ladder), Error> {
+    parse_sizing(&read_text(path)?, &path.display().to_string())
+}
+
+/// The whole sizing file, [unit] and [ladder].
+pub fn sizing_toml(unit: &Unit, ladder: &Ladder) -> String {
+    format!("{}\n{}", unit.to_toml(), ladder.to_toml())
+}
+
+impl Ladder {
+    pub fn to_toml(&self) -> String {
+        format!("[ladder]\nw = \"{} um\"\nl = \"{} um\"\n", self.w_nm as f64 / 1000.0, self.l_nm as f64 / 1000.0)
+    }
 }
 
 impl Unit {
@@ -83,33 +190,13 @@ impl Unit {
         )
     }
 
+    /// The unit table of a sizing file, with or without its ladder table.
     pub fn parse(text: &str, origin: &str) -> Result<Unit, Error> {
-        use crate::spec::{parse_quantity, Unit as Quantity};
-        let raw: RawSizing = toml::from_str(text).map_err(|e| Error::Design(format!("{origin}: {}", e.to_string().trim())))?;
-        let bad = |key: &str, reason: String| Error::Design(format!("{origin}: unit.{key}: {reason}"));
-        let length = |key: &str, text: &str| -> Result<i64, Error> {
-            let metres = parse_quantity(text, Quantity::Metre).map_err(|e| bad(key, e))?;
-            let nm = (metres * 1e9).round() as i64;
-            if !(130..=10_000).contains(&nm) || nm % 10 != 0 {
-                return Err(bad(key, format!("{text} is off the 10 nm grid or outside 0.13 um to 10 um")));
-            }
-            Ok(nm)
-        };
-        let r = &raw.unit;
-        let current = parse_quantity(&r.current, Quantity::Ampere).map_err(|e| bad("current", e))?;
-        if !(0.05e-6..=10e-6).contains(&current) {
-            return Err(bad("current", format!("{} is outside 0.05 uA to 10 uA", r.current)));
-        }
-        if !(1..=MAX_STACK).contains(&r.stack) {
-            return Err(bad("stack", format!("{} is outside 1 to {MAX_STACK}", r.stack)));
-        }
-        Ok(Unit { stack: r.stack, w_nm: length("w", &r.w)?, l_nm: length("l", &r.l)?, current })
+        Ok(parse_tables(text, origin)?.0)
     }
 
     pub fn read(path: &Path) -> Result<Unit, Error> {
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| Error::Design(format!("cannot read the sizing {}: {e} (run emesizer size first)", path.display())))?;
-        Unit::parse(&text, &path.display().to_string())
+        Unit::parse(&read_text(path)?, &path.display().to_string())
     }
 }
 
@@ -385,6 +472,416 @@ fn unit_of(candidate: &Candidate) -> Unit {
     }
 }
 
+/// Node drops below VREF of a ladder of unit `resistance` with all four
+/// branches of `branch_current` on, N0 to N3.
+pub fn hand_drops(resistance: f64, branch_current: f64) -> [f64; 4] {
+    LADDER_COEFFICIENTS.map(|k| k * branch_current * resistance)
+}
+
+/// Index and drop of the deepest node.
+pub fn deepest(drops: &[f64]) -> Result<(usize, f64), Error> {
+    if drops.iter().any(|d| !d.is_finite()) {
+        return Err(Error::Simulation(format!("a ladder node drop is not a number: {drops:?}")));
+    }
+    drops
+        .iter()
+        .copied()
+        .enumerate()
+        .max_by(|a, b| a.1.total_cmp(&b.1))
+        .ok_or_else(|| Error::Simulation("the ladder has no node drops".into()))
+}
+
+/// Refuses a deepest node more than LADDER_DROP below VREF, or not below it.
+pub fn check_drop(drop: f64) -> Result<(), Error> {
+    if !(drop > 0.0) {
+        return Err(Error::Design(format!("the deepest ladder node sits {drop:e} V from VREF, not below it")));
+    }
+    if drop > LADDER_DROP {
+        return Err(Error::Design(format!(
+            "the deepest ladder node sits {:.3} mV below VREF, more than {} mV",
+            drop * 1e3,
+            LADDER_DROP * 1e3
+        )));
+    }
+    Ok(())
+}
+
+/// Relative difference of a simulated figure from its hand value, refused beyond LADDER_AGREEMENT.
+pub fn check_agreement(name: &str, simulated: f64, hand: f64) -> Result<f64, Error> {
+    if !(hand.abs() > 0.0) || !hand.is_finite() || !simulated.is_finite() {
+        return Err(Error::Simulation(format!("{name}: cannot compare {simulated:e} with the hand value {hand:e}")));
+    }
+    let difference = (simulated - hand) / hand;
+    if difference.abs() > LADDER_AGREEMENT {
+        return Err(Error::Design(format!(
+            "{name}: the ladder's operating point gives {simulated:e} against {hand:e} by hand, {:.3} % apart (at most {} %)",
+            difference * 100.0,
+            LADDER_AGREEMENT * 100.0
+        )));
+    }
+    Ok(difference)
+}
+
+/// Largest unit R of the drop rule, LADDER_DROP / (k_max I_b).
+pub fn largest_resistance(branch_current: f64) -> Result<f64, Error> {
+    let (_, k_max) = deepest(&LADDER_COEFFICIENTS)?;
+    if !(branch_current > 0.0) {
+        return Err(Error::Design(format!("the branch current {branch_current:e} A is not positive")));
+    }
+    Ok(LADDER_DROP / (k_max * branch_current))
+}
+
+/// R = sheet l / w + ends, with `sheet` per drawn square.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ResistorFit {
+    pub sheet: f64,
+    pub ends: f64,
+}
+
+impl ResistorFit {
+    pub fn resistance(&self, width: f64, length: f64) -> f64 {
+        self.sheet * length / width + self.ends
+    }
+}
+
+/// The line through two (length, resistance) points of one width, in metres and ohms.
+pub fn fit_resistor(width: f64, first: (f64, f64), second: (f64, f64)) -> Result<ResistorFit, Error> {
+    let ((l1, r1), (l2, r2)) = (first, second);
+    if ![width, l1, r1, l2, r2].iter().all(|v| v.is_finite()) || !(width > 0.0) || l1 == l2 {
+        return Err(Error::Simulation(format!("cannot fit a resistor on W = {width:e} through ({l1:e}, {r1:e}) and ({l2:e}, {r2:e})")));
+    }
+    let sheet = width * (r2 - r1) / (l2 - l1);
+    let ends = r1 - sheet * l1 / width;
+    if !(sheet > 0.0) || ends < 0.0 {
+        return Err(Error::Simulation(format!("the resistor fit gives R_sheet = {sheet:e} ohm and R_ends = {ends:e} ohm")));
+    }
+    Ok(ResistorFit { sheet, ends })
+}
+
+/// Longest length on the 10 nm grid whose fitted R does not exceed `target`,
+/// and whether the kit's longest rppd stopped it.
+pub fn length_for(fit: &ResistorFit, width_nm: i64, target: f64) -> Result<(i64, bool), Error> {
+    let exact_nm = (target - fit.ends) * width_nm as f64 / fit.sheet;
+    if !exact_nm.is_finite() {
+        return Err(Error::Design(format!("no rppd length for R = {target:e} ohm")));
+    }
+    let nm = (exact_nm / 10.0).floor() as i64 * 10;
+    if nm > RPPD_MAX_LENGTH_NM {
+        return Ok((RPPD_MAX_LENGTH_NM, true));
+    }
+    if nm < RPPD_MIN_LENGTH_NM {
+        return Err(Error::Design(format!(
+            "R = {target:.1} ohm needs an rppd {:.3} um long at W = {} um, shorter than the kit's {} um",
+            exact_nm / 1000.0,
+            width_nm as f64 / 1000.0,
+            RPPD_MIN_LENGTH_NM as f64 / 1000.0
+        )));
+    }
+    Ok((nm, false))
+}
+
+fn rppd_line(name: &str, from: &str, to: &str, ladder: &Ladder) -> String {
+    format!("x{name} {from} {to} 0 {} w={}e-9 l={}e-9\n", models::RPPD, ladder.w_nm, ladder.l_nm)
+}
+
+fn resistor_head(title: &str, corner: &Corner) -> String {
+    format!("{title}\n.lib cornerRES.lib {}\n.temp {}\n", corner.section, corner.temp)
+}
+
+/// One unit with one end at VREF and `current` drawn from the other.
+fn resistor_deck(ladder: &Ladder, corner: &Corner, current: f64, vref: f64) -> String {
+    let title = format!("rppd w = {} um, l = {} um at {}", ladder.w_nm as f64 / 1000.0, ladder.l_nm as f64 / 1000.0, corner.name);
+    let mut deck = resistor_head(&title, corner);
+    deck.push_str(&format!("vtop top 0 {vref}\n"));
+    deck.push_str(&rppd_line("unit", "top", "bottom", ladder));
+    deck.push_str(&format!(
+        "isink bottom 0 {current:e}\n.control\nset num_threads=1\nop\nlet resistance = (v(top) - v(bottom)) / (-i(vtop))\n\
+         echo \"resistance = $&resistance\"\n.endc\n.end\n"
+    ));
+    deck
+}
+
+/// The whole ladder with all four branches on as ideal sinks and N0 held at VREF.
+fn ladder_deck(ladder: &Ladder, corner: &Corner, current: f64, vref: f64) -> String {
+    let mut deck = resistor_head(&format!("R-2R ladder with all four branches on at {}", corner.name), corner);
+    deck.push_str(&format!("vref vref 0 {vref}\nvout n0 0 {vref}\n"));
+    for k in 1..4 {
+        deck.push_str(&rppd_line(&format!("series{k}"), &format!("n{}", k - 1), &format!("n{k}"), ladder));
+    }
+    for k in 0..4 {
+        deck.push_str(&rppd_line(&format!("shunt{k}a"), "vref", &format!("s{k}"), ladder));
+        deck.push_str(&rppd_line(&format!("shunt{k}b"), &format!("s{k}"), &format!("n{k}"), ladder));
+    }
+    deck.push_str(&rppd_line("terminationa", "vref", "t", ladder));
+    deck.push_str(&rppd_line("terminationb", "t", "n3", ladder));
+    for k in 0..4 {
+        deck.push_str(&format!("ibranch{k} n{k} 0 {current:e}\n"));
+    }
+    deck.push_str(".control\nset num_threads=1\nop\n");
+    for k in 0..4 {
+        deck.push_str(&format!("let drop{k} = v(vref) - v(n{k})\necho \"drop{k} = $&drop{k}\"\n"));
+    }
+    deck.push_str("let output = -i(vout)\necho \"output = $&output\"\n.endc\n.end\n");
+    deck
+}
+
+fn resistance(context: &Context, tag: &str, ladder: &Ladder, corner: &Corner, current: f64, vref: f64) -> Result<f64, Error> {
+    let folder = context.folder.join(tag);
+    let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &resistor_deck(ladder, corner, current, vref))?;
+    let value = crate::ngspice::figures(&output, &["resistance"]).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))?["resistance"];
+    if !(value > 0.0) {
+        return Err(Error::Simulation(format!("{}: the rppd reads {value} ohm", folder.display())));
+    }
+    Ok(value)
+}
+
+/// Simulated node drops N0 to N3 and output current of the whole ladder.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct LadderPoint {
+    pub drops: [f64; 4],
+    pub output: f64,
+}
+
+fn ladder_point(context: &Context, tag: &str, ladder: &Ladder, corner: &Corner, current: f64, vref: f64) -> Result<LadderPoint, Error> {
+    let folder = context.folder.join(tag);
+    let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &ladder_deck(ladder, corner, current, vref))?;
+    let f = crate::ngspice::figures(&output, &["drop0", "drop1", "drop2", "drop3", "output"])
+        .map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))?;
+    Ok(LadderPoint { drops: [f["drop0"], f["drop1"], f["drop2"], f["drop3"]], output: f["output"] })
+}
+
+#[derive(Clone, Debug)]
+pub struct LadderCorner {
+    pub corner: Corner,
+    pub resistance: f64,
+    pub hand: [f64; 4],
+    pub simulated: LadderPoint,
+    /// largest relative difference of the simulated drops of N1 to N3 and the output from the hand values
+    pub difference: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct LadderSizing {
+    pub ladder: Ladder,
+    pub branch_current: f64,
+    pub vref: f64,
+    pub largest: f64,
+    pub target: f64,
+    /// (length in nm, simulated R) at ss_hot
+    pub points: [(i64, f64); 2],
+    pub fit: ResistorFit,
+    pub stopped_at_range: bool,
+    pub corners: Vec<LadderCorner>,
+}
+
+/// Sizes the unit R of the ladder for the branches of `unit`: fit at ss_hot,
+/// then the chosen unit and the whole ladder at every resistor corner.
+pub fn size_ladder(context: &Context, spec: &Spec, unit: &Unit) -> Result<LadderSizing, Error> {
+    let branch_current = 2.0 * unit.current;
+    let vref = spec.output_low;
+    let largest = largest_resistance(branch_current)?;
+    let target = largest / LADDER_MARGIN;
+    let ss = RESISTOR_CORNERS.iter().find(|c| c.name == "ss_hot").expect("ss_hot resistor corner");
+    let width_nm = rules::RPPD_A_WIDTH;
+    let width = width_nm as f64 * 1e-9;
+
+    // fit at the corner of the rule
+    let jobs: Vec<_> = FIT_LENGTHS_NM
+        .iter()
+        .map(|&l_nm| {
+            move || {
+                let probe = Ladder { w_nm: width_nm, l_nm };
+                resistance(context, &format!("ladder_fit_{l_nm}nm"), &probe, ss, branch_current, vref).map(|r| (l_nm, r))
+            }
+        })
+        .collect();
+    let measured = crate::pool::run(crate::pool::threads()?, jobs)?;
+    let points = [measured[0], measured[1]];
+    let fit = fit_resistor(width, (points[0].0 as f64 * 1e-9, points[0].1), (points[1].0 as f64 * 1e-9, points[1].1))?;
+    let (l_nm, stopped_at_range) = length_for(&fit, width_nm, target)?;
+    let ladder = Ladder { w_nm: width_nm, l_nm };
+
+    // the chosen unit and the whole ladder at each corner
+    let jobs: Vec<_> = RESISTOR_CORNERS
+        .iter()
+        .map(|corner| {
+            move || -> Result<LadderCorner, Error> {
+                let r = resistance(context, &format!("ladder_unit_{}", corner.name), &ladder, corner, branch_current, vref)?;
+                let simulated = ladder_point(context, &format!("ladder_{}", corner.name), &ladder, corner, branch_current, vref)?;
+                let hand = hand_drops(r, branch_current);
+                let mut difference: f64 = 0.0;
+                for k in 1..4 {
+                    let d = check_agreement(&format!("N{k} drop at {}", corner.name), simulated.drops[k], hand[k])?;
+                    difference = difference.max(d.abs());
+                }
+                let d = check_agreement(&format!("output current at {}", corner.name), simulated.output, LADDER_OUTPUT * branch_current)?;
+                difference = difference.max(d.abs());
+                Ok(LadderCorner { corner: *corner, resistance: r, hand, simulated, difference })
+            }
+        })
+        .collect();
+    let corners = crate::pool::run(crate::pool::threads()?, jobs)?;
+
+    let at_ss = corners.iter().find(|c| c.corner.name == "ss_hot").expect("ss_hot ladder point");
+    check_drop(deepest(&at_ss.hand)?.1)?;
+    check_drop(deepest(&at_ss.simulated.drops)?.1)?;
+    Ok(LadderSizing { ladder, branch_current, vref, largest, target, points, fit, stopped_at_range, corners })
+}
+
+pub fn trace_ladder(sizing: &LadderSizing) -> Result<String, Error> {
+    let mut text = String::new();
+    let current = sizing.branch_current;
+    let (deepest_node, k_max) = deepest(&LADDER_COEFFICIENTS)?;
+    writeln!(
+        text,
+        "## Ladder resistor\n\nEach output of a channel has an R-2R ladder of rppd resistors. The four binary branches each sink \
+         I_b = 2 x {:.3} uA = {:.3} uA (two U) into the nodes N0 to N3, and N0 is the ladder output, held at VREF = {} V by the \
+         next stage. One unit R lies between N0 and N1, between N1 and N2 and between N2 and N3. Every node has a 2R shunt to VREF \
+         and N3 is terminated in a further 2R to VREF, where each 2R is two unit R in series, so that every node sees 2R in both \
+         directions. The cells sink current, so current flows from VREF into the ladder and the nodes sit below VREF. R must keep \
+         every node within V_drop = {} mV of VREF with all four branches on, at the wcs resistor corner and 125 C.\n",
+        current / 2.0 * 1e6,
+        current * 1e6,
+        sizing.vref,
+        LADDER_DROP * 1e3
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "With v_k the drop of node Nk below VREF and all four branches on, the currents into N1, N2 and N3 balance as below, \
+         with v0 = 0 because N0 is held at VREF.\n\n\
+         | node | current balance | with v in I_b R |\n|---|---|---|\n\
+         | N1 | v1 / 2R + (v1 - v0) / R + (v1 - v2) / R = I_b | 2.5 v1 - v2 = 1 |\n\
+         | N2 | v2 / 2R + (v2 - v1) / R + (v2 - v3) / R = I_b | -v1 + 2.5 v2 - v3 = 1 |\n\
+         | N3 | v3 / 2R + v3 / 2R + (v3 - v2) / R = I_b | -v2 + 2 v3 = 1 |\n"
+    )
+    .unwrap();
+    let coefficients = LADDER_COEFFICIENTS.iter().map(|k| k.to_string()).collect::<Vec<_>>().join(" | ");
+    writeln!(
+        text,
+        "Their solution is v_k = c_k I_b R with the coefficients below. The weights at the output are 1, 1/2, 1/4 and 1/8 for \
+         N0 to N3, so the output carries {LADDER_OUTPUT} I_b. N{deepest_node} is the deepest node, with c_max = {k_max}.\n\n\
+         | node | N0 | N1 | N2 | N3 |\n|---|---|---|---|---|\n| c | {coefficients} |\n"
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "R_max = V_drop / (c_max I_b) = {} mV / ({k_max} x {:.3} uA) = {:.1} ohm\n",
+        LADDER_DROP * 1e3,
+        current * 1e6,
+        sizing.largest
+    )
+    .unwrap();
+    writeln!(text, "R_target = R_max / {LADDER_MARGIN} = {:.1} ohm\n", sizing.target).unwrap();
+    writeln!(
+        text,
+        "The margin of {LADDER_MARGIN} in R leaves room inside the {} mV budget for the wiring and the resistance added by extraction.\n",
+        LADDER_DROP * 1e3
+    )
+    .unwrap();
+
+    let w_um = sizing.ladder.w_nm as f64 / 1000.0;
+    let [(l1, r1), (l2, r2)] = sizing.points;
+    let (l1, l2) = (l1 as f64 / 1000.0, l2 as f64 / 1000.0);
+    writeln!(
+        text,
+        "The unit R is W = {w_um} um wide (Rppd.a, the narrowest rppd). Its resistance was simulated at two lengths at res_wcs \
+         and 125 C, with the body at 0 V, one end held at VREF and I_b drawn from the other. R is the voltage across it over the \
+         current through it.\n\n| l (um) | R (ohm) |\n|---|---|\n| {l1} | {r1:.2} |\n| {l2} | {r2:.2} |\n"
+    )
+    .unwrap();
+    let exact = w_um * (sizing.target - sizing.fit.ends) / sizing.fit.sheet;
+    let l_um = sizing.ladder.l_nm as f64 / 1000.0;
+    writeln!(
+        text,
+        "R = R_sheet l / W + R_ends\n\n\
+         R_sheet = W (R2 - R1) / (l2 - l1) = {w_um} um x ({r2:.2} - {r1:.2}) ohm / ({l2} - {l1}) um = {:.3} ohm per square\n\n\
+         R_ends = R1 - R_sheet l1 / W = {r1:.2} ohm - {:.3} ohm x {l1} um / {w_um} um = {:.2} ohm\n\n\
+         l = W (R_target - R_ends) / R_sheet = {w_um} um x ({:.1} - {:.2}) ohm / {:.3} ohm = {exact:.4} um\n",
+        sizing.fit.sheet,
+        sizing.fit.sheet,
+        sizing.fit.ends,
+        sizing.target,
+        sizing.fit.ends,
+        sizing.fit.sheet,
+    )
+    .unwrap();
+    let range = format!(
+        "The kit takes rppd lengths from {} um to {} um (rppd_minL and rppd_maxL)",
+        RPPD_MIN_LENGTH_NM as f64 / 1000.0,
+        RPPD_MAX_LENGTH_NM as f64 / 1000.0
+    );
+    let predicted = sizing.fit.resistance(sizing.ladder.w_nm as f64 * 1e-9, sizing.ladder.l_nm as f64 * 1e-9);
+    if sizing.stopped_at_range {
+        writeln!(text, "{range}, so R_target cannot be reached and l stops at {l_um} um, where the fit gives R = {predicted:.1} ohm.\n").unwrap();
+    } else {
+        writeln!(
+            text,
+            "Rounded down to the 10 nm grid, so that R does not exceed R_target, l = {l_um} um, where the fit gives R = {predicted:.1} ohm. \
+             {range}, and l lies inside it.\n"
+        )
+        .unwrap();
+    }
+
+    writeln!(
+        text,
+        "The chosen unit, W = {w_um} um and l = {l_um} um, was simulated alone at every corner, and the whole ladder was simulated \
+         as a DC operating point with four ideal current sinks of I_b and N0 held at VREF by a source. The hand drops are \
+         c_k I_b R with the R of the unit at that corner.\n\n\
+         | corner | resistor section | temperature (C) | R (ohm) | hand drop at N{deepest_node} (mV) | simulated deepest drop (mV) | simulated deepest node |\n\
+         |---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    for c in &sizing.corners {
+        let (node, drop) = deepest(&c.simulated.drops)?;
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.1} | {:.4} | {:.4} | N{node} |",
+            c.corner.name,
+            c.corner.section,
+            c.corner.temp,
+            c.resistance,
+            c.hand[deepest_node] * 1e3,
+            drop * 1e3
+        )
+        .unwrap();
+    }
+    writeln!(
+        text,
+        "\n| corner | N1 hand (mV) | N1 simulated (mV) | N2 hand (mV) | N2 simulated (mV) | N3 hand (mV) | N3 simulated (mV) | output hand (uA) | output simulated (uA) | largest difference (%) |\n\
+         |---|---|---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    for c in &sizing.corners {
+        let mut row = format!("| {} |", c.corner.name);
+        for k in 1..4 {
+            row.push_str(&format!(" {:.4} | {:.4} |", c.hand[k] * 1e3, c.simulated.drops[k] * 1e3));
+        }
+        row.push_str(&format!(
+            " {:.4} | {:.4} | {:.4} |",
+            LADDER_OUTPUT * current * 1e6,
+            c.simulated.output * 1e6,
+            c.difference * 100.0
+        ));
+        writeln!(text, "{row}").unwrap();
+    }
+    let largest_difference = sizing.corners.iter().map(|c| c.difference).fold(0.0, f64::max);
+    let ss = sizing.corners.iter().find(|c| c.corner.name == "ss_hot").expect("ss_hot ladder point");
+    writeln!(
+        text,
+        "\nThe operating point agrees with the hand calculation within {:.4} % at every node and corner (at most {} % allowed). \
+         At ss_hot, the corner of the rule, the deepest node sits {:.4} mV below VREF by hand and {:.4} mV in simulation, \
+         against the limit of {} mV.",
+        largest_difference * 100.0,
+        LADDER_AGREEMENT * 100.0,
+        deepest(&ss.hand)?.1 * 1e3,
+        deepest(&ss.simulated.drops)?.1 * 1e3,
+        LADDER_DROP * 1e3
+    )
+    .unwrap();
+    Ok(text)
+}
+
 /// `emesizer size SPEC`: writes OUT/sizing/dac11.toml and OUT/sizing/trace.md.
 pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let spec = crate::spec::read(spec_path)?;
@@ -402,8 +899,11 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
         coefficients: *fit.coefficients(DeviceType::Nmos),
         lowest_vov: fit.range.vov.0,
     };
-    let result = choose(&context, &spec, &seg).and_then(|(unit, trace)| {
-        crate::write_file(&staging.join("dac11.toml"), unit.to_toml().as_bytes())?;
+    let result = choose(&context, &spec, &seg).and_then(|(unit, mut trace)| {
+        let ladder = size_ladder(&context, &spec, &unit)?;
+        trace.push_str("\n");
+        trace.push_str(&trace_ladder(&ladder)?);
+        crate::write_file(&staging.join("dac11.toml"), sizing_toml(&unit, &ladder.ladder).as_bytes())?;
         crate::write_file(&staging.join("trace.md"), trace.as_bytes())?;
         let target = out.join("sizing");
         if target.exists() {
@@ -599,5 +1099,187 @@ mod tests {
             assert!(err.contains(message), "{from} -> {to}: {err}");
         }
         assert!(Unit::read(Path::new("/nonexistent/dac11.toml")).unwrap_err().to_string().contains("run emesizer size first"));
+    }
+
+    /// Node drops in I_b R of the ladder by a plain elimination of its node
+    /// equations, unknowns v1 to v3 with v0 = 0.
+    fn solved_ladder() -> [f64; 4] {
+        let (g, half) = (1.0, 0.5);
+        let mut matrix = [
+            [half + g + g, -g, 0.0, 1.0],
+            [-g, half + g + g, -g, 1.0],
+            [0.0, -g, half + half + g, 1.0],
+        ];
+        for pivot in 0..3 {
+            for row in pivot + 1..3 {
+                let factor = matrix[row][pivot] / matrix[pivot][pivot];
+                for column in pivot..4 {
+                    matrix[row][column] -= factor * matrix[pivot][column];
+                }
+            }
+        }
+        let mut v = [0.0; 4];
+        for row in (0..3).rev() {
+            let known: f64 = (row + 1..3).map(|column| matrix[row][column] * v[column + 1]).sum();
+            v[row + 1] = (matrix[row][3] - known) / matrix[row][row];
+        }
+        v
+    }
+
+    #[test]
+    fn the_ladder_coefficients_match_a_solve_of_the_network() {
+        let solved = solved_ladder();
+        for (k, (hand, solved)) in LADDER_COEFFICIENTS.iter().zip(solved).enumerate() {
+            assert!((hand - solved).abs() < 1e-12, "N{k}: {hand} against {solved}");
+        }
+        assert_eq!(deepest(&LADDER_COEFFICIENTS).unwrap(), (2, 1.1875));
+        // the output takes the current from N1 through R on top of its own branch
+        assert!((LADDER_OUTPUT - (1.0 + solved[1])).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_deepest_node_is_found_in_either_order() {
+        assert_eq!(deepest(&[0.0, 1.0, 3.0, 2.0]).unwrap(), (2, 3.0));
+        assert_eq!(deepest(&[2.0, 3.0, 1.0, 0.0]).unwrap(), (1, 3.0));
+        assert_eq!(deepest(&[0.0, 2.0, 1.0, 3.0]).unwrap(), (3, 3.0));
+        assert_eq!(deepest(&[3.0, 1.0, 2.0, 0.0]).unwrap(), (0, 3.0));
+        assert!(deepest(&[]).is_err());
+        assert!(deepest(&[0.0, f64::NAN, 1.0]).is_err());
+    }
+
+    #[test]
+    fn the_drop_rule_at_its_edge() {
+        let current = 0.76e-6;
+        let resistance = |drop: f64| drop / (1.1875 * current);
+        let over = deepest(&hand_drops(resistance(0.02001), current)).unwrap();
+        assert_eq!(over.0, 2);
+        let err = check_drop(over.1).unwrap_err().to_string();
+        assert!(err.contains("20.010 mV"), "{err}");
+        let under = deepest(&hand_drops(resistance(0.01999), current)).unwrap();
+        check_drop(under.1).unwrap();
+        assert!(check_drop(0.0).is_err());
+        assert!(check_drop(-0.001).is_err());
+        assert!(check_drop(f64::NAN).is_err());
+        let largest = largest_resistance(current).unwrap();
+        assert!((largest - 0.02 / (1.1875 * 0.76e-6)).abs() < 1e-6, "{largest}");
+        check_drop(deepest(&hand_drops(largest / LADDER_MARGIN, current)).unwrap().1).unwrap();
+        assert!(largest_resistance(0.0).is_err());
+    }
+
+    #[test]
+    fn the_agreement_at_its_edges() {
+        assert!(check_agreement("N2", 10.101, 10.0).is_err());
+        assert!(check_agreement("N2", 10.099, 10.0).is_ok());
+        assert!(check_agreement("N2", 9.899, 10.0).is_err());
+        assert!(check_agreement("N2", 9.901, 10.0).is_ok());
+        assert!(check_agreement("N2", 1.0, 0.0).is_err());
+        assert!(check_agreement("N2", f64::NAN, 10.0).is_err());
+    }
+
+    #[test]
+    fn two_points_fit_the_sheet_and_the_ends() {
+        // 5000 ohm at 10 um and 13000 ohm at 30 um on 0.5 um: 400 ohm per um,
+        // so 200 ohm per square, and 5000 - 400 x 10 = 1000 ohm of ends
+        let fit = fit_resistor(0.5e-6, (10e-6, 5000.0), (30e-6, 13000.0)).unwrap();
+        assert!((fit.sheet - 200.0).abs() < 1e-9, "{fit:?}");
+        assert!((fit.ends - 1000.0).abs() < 1e-6, "{fit:?}");
+        assert!((fit.resistance(0.5e-6, 20e-6) - 9000.0).abs() < 1e-6);
+        let swapped = fit_resistor(0.5e-6, (30e-6, 13000.0), (10e-6, 5000.0)).unwrap();
+        assert!((swapped.sheet - fit.sheet).abs() < 1e-9 && (swapped.ends - fit.ends).abs() < 1e-6);
+        assert!(fit_resistor(0.5e-6, (10e-6, 5000.0), (10e-6, 5000.0)).is_err());
+        assert!(fit_resistor(0.5e-6, (10e-6, 13000.0), (30e-6, 5000.0)).is_err());
+        assert!(fit_resistor(0.5e-6, (10e-6, 1000.0), (30e-6, 13000.0)).is_err());
+        assert!(fit_resistor(0.5e-6, (10e-6, f64::NAN), (30e-6, 13000.0)).is_err());
+    }
+
+    #[test]
+    fn the_length_rounds_down_and_keeps_to_the_kit() {
+        let fit = ResistorFit { sheet: 200.0, ends: 1000.0 };
+        // 9000 ohm is exactly 20 um, 9003 ohm is 20.0075 um
+        assert_eq!(length_for(&fit, 500, 9000.0).unwrap(), (20_000, false));
+        assert_eq!(length_for(&fit, 500, 9003.0).unwrap(), (20_000, false));
+        assert_eq!(length_for(&fit, 500, 9004.0).unwrap(), (20_010, false));
+        // 1 mm is 401000 ohm
+        assert_eq!(length_for(&fit, 500, 401_000.0).unwrap(), (1_000_000, false));
+        assert_eq!(length_for(&fit, 500, 401_040.0).unwrap(), (1_000_000, true));
+        // 0.5 um is 1200 ohm
+        assert_eq!(length_for(&fit, 500, 1200.0).unwrap(), (500, false));
+        let err = length_for(&fit, 500, 1199.0).unwrap_err().to_string();
+        assert!(err.contains("shorter than the kit's 0.5 um"), "{err}");
+    }
+
+    /// Equal units, the current within a part in 1e12.
+    fn assert_same_unit(read: Unit, written: Unit) {
+        assert_eq!((read.stack, read.w_nm, read.l_nm), (written.stack, written.w_nm, written.l_nm));
+        assert!(((read.current - written.current) / written.current).abs() < 1e-12, "{read:?} {written:?}");
+    }
+
+    #[test]
+    fn the_sized_current_reads_back_exactly() {
+        let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
+        assert_eq!(Unit::parse(&unit.to_toml(), "test").unwrap(), unit);
+    }
+
+    #[test]
+    fn the_sizing_file_reads_back_with_its_ladder() {
+        let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
+        let ladder = Ladder { w_nm: 500, l_nm: 30_650 };
+        let text = sizing_toml(&unit, &ladder);
+        assert!(text.contains("[ladder]\nw = \"0.5 um\"\nl = \"30.65 um\"\n"), "{text}");
+        let (read, read_ladder) = parse_sizing(&text, "test").unwrap();
+        assert_same_unit(read, unit);
+        assert_eq!(read_ladder, ladder);
+        assert_same_unit(Unit::parse(&text, "test").unwrap(), unit);
+
+        let folder = std::env::temp_dir().join(format!("emesizer-sizing-{}", std::process::id()));
+        let path = folder.join("dac11.toml");
+        crate::write_file(&path, text.as_bytes()).unwrap();
+        let (read, read_ladder) = read_sizing(&path).unwrap();
+        assert_same_unit(read, unit);
+        assert_eq!(read_ladder, ladder);
+        assert_same_unit(Unit::read(&path).unwrap(), unit);
+        std::fs::remove_dir_all(&folder).unwrap();
+        assert!(read_sizing(&path).unwrap_err().to_string().contains("run emesizer size first"));
+    }
+
+    #[test]
+    fn a_bad_ladder_entry_is_refused() {
+        let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
+        let good = sizing_toml(&unit, &Ladder { w_nm: 500, l_nm: 30_650 });
+        for (from, to, message) in [
+            ("l = \"30.65 um\"", "l = \"30.655 um\"", "ladder.l"),
+            ("l = \"30.65 um\"", "l = \"30.6x um\"", "ladder.l"),
+            ("l = \"30.65 um\"", "l = \"30.65 uV\"", "ladder.l"),
+            ("l = \"30.65 um\"", "l = \"0.49 um\"", "ladder.l"),
+            ("l = \"30.65 um\"", "l = \"1000.01 um\"", "ladder.l"),
+            ("l = \"30.65 um\"", "l = 30.65", "invalid type"),
+            ("w = \"0.5 um\"", "w = \"0.49 um\"", "ladder.w"),
+            ("w = \"0.5 um\"", "w = \"0.505 um\"", "ladder.w"),
+            ("l = \"30.65 um\"\n", "", "missing field `l`"),
+            ("[ladder]\n", "[ladder]\nb = 0\n", "unknown field `b`"),
+        ] {
+            assert!(good.contains(from), "{from}");
+            let text = good.replacen(from, to, 1);
+            let err = parse_sizing(&text, "test").unwrap_err().to_string();
+            assert!(err.contains(message), "{from} -> {to}: {err}");
+        }
+        let missing = parse_sizing(&good.replacen("l = \"30.65 um\"\n", "", 1), "test").unwrap_err().to_string();
+        assert!(missing.contains("[ladder]") && missing.contains("missing field `l`"), "{missing}");
+        let unit_only = unit.to_toml();
+        assert!(parse_sizing(&unit_only, "test").unwrap_err().to_string().contains("[ladder] is missing"));
+        assert_same_unit(Unit::parse(&unit_only, "test").unwrap(), unit);
+    }
+
+    #[test]
+    fn the_ladder_deck_holds_every_resistor() {
+        let ladder = Ladder { w_nm: 500, l_nm: 30_650 };
+        let ss = RESISTOR_CORNERS[1];
+        let deck = ladder_deck(&ladder, &ss, 0.76e-6, 0.5);
+        assert!(deck.starts_with("R-2R ladder with all four branches on at ss_hot\n.lib cornerRES.lib res_wcs\n.temp 125\n"), "{deck}");
+        // three series R, four shunts and the termination of two R each
+        assert_eq!(deck.matches(" rppd w=500e-9 l=30650e-9\n").count(), 3 + 2 * 5);
+        assert_eq!(deck.matches(" 0 7.6e-7\n").count(), 4);
+        let unit = resistor_deck(&ladder, &ss, 0.76e-6, 0.5);
+        assert!(unit.contains("xunit top bottom 0 rppd w=500e-9 l=30650e-9\nisink bottom 0 7.6e-7\n"), "{unit}");
     }
 }

@@ -52,16 +52,21 @@ pub fn parse_quantity(text: &str, unit: Unit) -> Result<f64, String> {
     let Some(prefix) = suffix.strip_suffix(symbol) else {
         return Err(format!("'{text}' must be given in {symbol} (with an SI prefix where needed)"));
     };
-    let scale = match prefix {
-        "" => 1.0,
-        "m" => 1e-3,
-        "u" | "µ" => 1e-6,
-        "n" => 1e-9,
-        "p" => 1e-12,
-        "f" => 1e-15,
+    let exponent = match prefix {
+        "" => 0,
+        "m" => -3,
+        "u" | "µ" => -6,
+        "n" => -9,
+        "p" => -12,
+        "f" => -15,
         _ => return Err(format!("'{text}' has an unknown prefix '{prefix}' before {symbol}")),
     };
-    Ok(value * scale)
+    // the prefix joins the decimal exponent, so that "0.38 uA" reads exactly as 0.38e-6
+    let (mantissa, written) = match number.trim().split_once(['e', 'E']) {
+        Some((mantissa, power)) => (mantissa, power.parse::<i32>().map_err(|_| format!("'{text}' has a bad exponent"))?),
+        None => (number.trim(), 0),
+    };
+    format!("{mantissa}e{}", written + exponent).parse().map_err(|_| format!("'{text}' does not start with a number"))
 }
 
 #[derive(Deserialize)]
@@ -345,6 +350,8 @@ mod tests {
     fn quantities_need_their_unit() {
         assert_eq!(parse_quantity("1.5 um", Unit::Metre).unwrap(), 1.5e-6);
         assert_eq!(parse_quantity("2uA", Unit::Ampere).unwrap(), 2e-6);
+        assert_eq!(parse_quantity("0.38 uA", Unit::Ampere).unwrap(), 0.38e-6);
+        assert_eq!(parse_quantity("1.5e3 nA", Unit::Ampere).unwrap(), 1.5e-6);
         assert_eq!(parse_quantity("0.5 LSB", Unit::Lsb).unwrap(), 0.5);
         assert!(parse_quantity("1.5", Unit::Metre).is_err());
         assert!(parse_quantity("1.5 uV", Unit::Metre).is_err());

@@ -63,9 +63,20 @@ fn transistor_lines(device: &Device) -> Vec<String> {
 pub fn subcircuit(cell: &Cell) -> String {
     let mut text = String::new();
     writeln!(text, ".subckt {} {}", cell.name, cell.ports.join(" ")).unwrap();
-    for device in cell.devices.iter().filter(|d| d.is_transistor()) {
-        for line in transistor_lines(device) {
-            writeln!(text, "{line}").unwrap();
+    for device in &cell.devices {
+        match device.kind {
+            DeviceKind::Nmos | DeviceKind::Pmos => {
+                for line in transistor_lines(device) {
+                    writeln!(text, "{line}").unwrap();
+                }
+            }
+            DeviceKind::Rppd => {
+                let geometry = device.geometry;
+                let (name, nets) = (&device.name, device.terminals.join(" "));
+                let (w, l) = (microns(geometry.w_nm), microns(geometry.l_nm));
+                writeln!(text, "X{name} {nets} {} w={w} l={l}", models::RPPD).unwrap();
+            }
+            DeviceKind::SubstrateTap | DeviceKind::WellTap => {}
         }
     }
     for instance in &cell.instances {
@@ -88,7 +99,7 @@ pub fn netlist(library: &Library, top: &str) -> Result<String, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::Geometry;
+    use crate::cells::{Cell, Geometry};
 
     #[test]
     fn microns_are_trimmed() {
@@ -109,6 +120,13 @@ mod tests {
                 "XMU_0_1 D G MU_0_1 VSS sg13_lv_nmos w=1.5u l=8u ng=1"
             ]
         );
+    }
+
+    #[test]
+    fn a_resistor_is_one_kit_instance() {
+        let mut cell = Cell::new("ladder", &["A", "B", "VSS"]);
+        cell.devices.push(Device::resistor("R1", 500, 2000, "A", "B", "VSS"));
+        assert!(subcircuit(&cell).contains("\nXR1 A B VSS rppd w=0.5u l=2u\n"), "{}", subcircuit(&cell));
     }
 
     #[test]

@@ -23,58 +23,141 @@ fn pmos(name: &str, size: Geometry, d: &str, g: &str, s: &str) -> Device {
     Device::mos(name, DeviceKind::Pmos, size, d, g, s, "VDD")
 }
 
+/// The parts that the unary cell and the binary branches are built from, so
+/// that every source, cascode, switch and gate has the same geometry in both.
+pub struct Parts {
+    pub unit: Geometry,
+    pub cascode: Geometry,
+    pub reference_cascode: Geometry,
+    pub switch: Geometry,
+    pub logic_n: Geometry,
+    pub logic_p: Geometry,
+    pub vbc_diode: Geometry,
+    pub diode_mirror: Geometry,
+    pub copy_mirror: Geometry,
+}
+
+impl Parts {
+    pub fn new(spec: &Spec, chosen: &Unit) -> Parts {
+        let sizes = &spec.sizes;
+        let cascode = geometry(sizes.cascode);
+        Parts {
+            unit: Geometry { w_nm: chosen.w_nm, l_nm: chosen.l_nm, fingers: 1, stack: chosen.stack },
+            cascode,
+            // the reference cascode carries one U current where a cell cascode
+            // carries two, so it is half as wide to run at the same current density
+            reference_cascode: Geometry { w_nm: (sizes.cascode.w_nm / 2 + 5) / 10 * 10, ..cascode },
+            switch: geometry(sizes.switch),
+            logic_n: geometry(sizes.logic_nmos),
+            logic_p: geometry(sizes.logic_pmos),
+            vbc_diode: geometry(sizes.vbc_diode),
+            diode_mirror: Geometry { fingers: sizes.diode_fingers, ..geometry(sizes.mirror) },
+            copy_mirror: Geometry { fingers: sizes.copy_fingers, ..geometry(sizes.mirror) },
+        }
+    }
+
+    /// Reference: IREF sets VBN; its U sits under a cascode like every U.
+    pub fn reference(&self) -> Vec<Device> {
+        vec![nmos("MCR", self.reference_cascode, "IREF", "VBC", "REF"), nmos("MUR", self.unit, "REF", "IREF", "VSS")]
+    }
+
+    /// Cascode bias: the tail device gets copy/diode of a U current, so it
+    /// sits just below saturation and its drain follows the U's VDSsat.
+    pub fn cascode_bias(&self) -> (Vec<Device>, Vec<Device>) {
+        (
+            vec![
+                nmos("MB", self.unit, "PB", "IREF", "VSS"),
+                nmos("MT", self.unit, "TAIL", "IREF", "VSS"),
+                nmos("MVBC", self.vbc_diode, "VBC", "VBC", "TAIL"),
+            ],
+            vec![pmos("MP1", self.diode_mirror, "PB", "PB", "VDD"), pmos("MP2", self.copy_mirror, "VBC", "PB", "VDD")],
+        )
+    }
+
+    /// A pair of U under its own cascode, named with `tag`.
+    pub fn pair(&self, tag: &str, source: &str, drain: &str) -> Vec<Device> {
+        vec![
+            nmos(&format!("MU{tag}A"), self.unit, source, "IREF", "VSS"),
+            nmos(&format!("MU{tag}B"), self.unit, source, "IREF", "VSS"),
+            nmos(&format!("MC{tag}"), self.cascode, drain, "VBC", source),
+        ]
+    }
+
+    /// The three steering switches from `x`, named with `tag`.
+    pub fn switches(&self, tag: &str, x: &str, outputs: [&str; 3], gates: [&str; 3]) -> Vec<Device> {
+        ["P", "N", "D"]
+            .iter()
+            .zip(outputs.iter().zip(gates))
+            .map(|(which, (output, gate))| nmos(&format!("MS{which}{tag}"), self.switch, output, gate, x))
+            .collect()
+    }
+
+    /// Decoder of one cell: GD = not T, GP = T and S, GN = T and not S, from
+    /// the sign S and its complement SB.
+    pub fn decoder(&self, tag: &str, t: &str, gates: [&str; 3]) -> (Vec<Device>, Vec<Device>) {
+        let [gp, gn, gd] = gates;
+        let (pp, pn) = (format!("PP{tag}"), format!("PN{tag}"));
+        (
+            vec![
+                nmos(&format!("MNT{tag}"), self.logic_n, gd, t, "VSS"),
+                nmos(&format!("MNP1{tag}"), self.logic_n, gp, gd, "VSS"),
+                nmos(&format!("MNP2{tag}"), self.logic_n, gp, "SB", "VSS"),
+                nmos(&format!("MNN1{tag}"), self.logic_n, gn, gd, "VSS"),
+                nmos(&format!("MNN2{tag}"), self.logic_n, gn, "S", "VSS"),
+            ],
+            vec![
+                pmos(&format!("MPT{tag}"), self.logic_p, gd, t, "VDD"),
+                pmos(&format!("MPP1{tag}"), self.logic_p, &pp, gd, "VDD"),
+                pmos(&format!("MPP2{tag}"), self.logic_p, gp, "SB", &pp),
+                pmos(&format!("MPN1{tag}"), self.logic_p, &pn, gd, "VDD"),
+                pmos(&format!("MPN2{tag}"), self.logic_p, gn, "S", &pn),
+            ],
+        )
+    }
+
+    /// The inverter that makes SB for every decoder of the cell.
+    pub fn sign_inverter(&self) -> (Device, Device) {
+        (nmos("MNS", self.logic_n, "SB", "S", "VSS"), pmos("MPS", self.logic_p, "SB", "S", "VDD"))
+    }
+}
+
+/// Places the devices of a cell in one row, NMOS first, then resistors, then PMOS, each in the order given.
+pub fn place(cell: &mut Cell) -> Result<(), Error> {
+    let rank = |d: &Device| match d.kind {
+        DeviceKind::Nmos => 0,
+        DeviceKind::Rppd => 1,
+        _ => 2,
+    };
+    let mut order: Vec<(usize, String)> = cell.devices.iter().map(|d| (rank(d), d.name.clone())).collect();
+    order.sort_by_key(|(r, _)| *r);
+    let names: Vec<&str> = order.iter().map(|(_, n)| n.as_str()).collect();
+    row::build(cell, &names)
+}
+
 pub fn describe(spec: &Spec, chosen: &Unit) -> Result<Cell, Error> {
-    let sizes = &spec.sizes;
-    let unit = Geometry { w_nm: chosen.w_nm, l_nm: chosen.l_nm, fingers: 1, stack: chosen.stack };
-    let cascode = geometry(sizes.cascode);
-    let switch = geometry(sizes.switch);
-    let logic_n = geometry(sizes.logic_nmos);
-    let logic_p = geometry(sizes.logic_pmos);
-    let vbc_diode = geometry(sizes.vbc_diode);
-    let mirror = |fingers| Geometry { fingers, ..geometry(sizes.mirror) };
-    // the reference cascode carries one U current where a cell cascode
-    // carries two, so it is half as wide to run at the same current density
-    let reference_cascode = Geometry { w_nm: (sizes.cascode.w_nm / 2 + 5) / 10 * 10, ..cascode };
+    let parts = Parts::new(spec, chosen);
+    let gates = ["GP", "GN", "GD"];
+    let (bias_n, bias_p) = parts.cascode_bias();
+    let (decoder_n, decoder_p) = parts.decoder("", "T", gates);
+    let (sign_n, sign_p) = parts.sign_inverter();
 
     let mut cell = Cell::new(NAME, &PORTS);
-    cell.devices = vec![
-        // reference: IREF sets VBN; its U sits under a cascode like every U
-        nmos("MCR", reference_cascode, "IREF", "VBC", "REF"),
-        nmos("MUR", unit, "REF", "IREF", "VSS"),
-        // two pairs of U, each under its own cascode
-        nmos("MU1A", unit, "SRC1", "IREF", "VSS"),
-        nmos("MU1B", unit, "SRC1", "IREF", "VSS"),
-        nmos("MC1", cascode, "X", "VBC", "SRC1"),
-        nmos("MSP", switch, "OUTP", "GP", "X"),
-        nmos("MSN", switch, "OUTN", "GN", "X"),
-        nmos("MSD", switch, "DUMP", "GD", "X"),
-        nmos("MC2", cascode, "X", "VBC", "SRC2"),
-        nmos("MU2A", unit, "SRC2", "IREF", "VSS"),
-        nmos("MU2B", unit, "SRC2", "IREF", "VSS"),
-        // cascode bias: the tail device gets copy/diode of a U current, so it
-        // sits just below saturation and its drain follows the U's VDSsat
-        nmos("MB", unit, "PB", "IREF", "VSS"),
-        nmos("MT", unit, "TAIL", "IREF", "VSS"),
-        nmos("MVBC", vbc_diode, "VBC", "VBC", "TAIL"),
-        // decoder: GD = not T, GP = T and S, GN = T and not S
-        nmos("MNT", logic_n, "GD", "T", "VSS"),
-        nmos("MNS", logic_n, "SB", "S", "VSS"),
-        nmos("MNP1", logic_n, "GP", "GD", "VSS"),
-        nmos("MNP2", logic_n, "GP", "SB", "VSS"),
-        nmos("MNN1", logic_n, "GN", "GD", "VSS"),
-        nmos("MNN2", logic_n, "GN", "S", "VSS"),
-        pmos("MPT", logic_p, "GD", "T", "VDD"),
-        pmos("MPS", logic_p, "SB", "S", "VDD"),
-        pmos("MPP1", logic_p, "PP", "GD", "VDD"),
-        pmos("MPP2", logic_p, "GP", "SB", "PP"),
-        pmos("MPN1", logic_p, "PN", "GD", "VDD"),
-        pmos("MPN2", logic_p, "GN", "S", "PN"),
-        pmos("MP1", mirror(sizes.diode_fingers), "PB", "PB", "VDD"),
-        pmos("MP2", mirror(sizes.copy_fingers), "VBC", "PB", "VDD"),
-    ];
-    let order: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-    let order: Vec<&str> = order.iter().map(String::as_str).collect();
-    row::build(&mut cell, &order)?;
+    cell.devices.extend(parts.reference());
+    cell.devices.extend(parts.pair("1", "SRC1", "X"));
+    cell.devices.extend(parts.switches("", "X", ["OUTP", "OUTN", "DUMP"], gates));
+    let second = parts.pair("2", "SRC2", "X");
+    // the second cascode sits beside the switches, its sources beyond it
+    cell.devices.push(second[2].clone());
+    cell.devices.extend(second[..2].iter().cloned());
+    cell.devices.extend(bias_n);
+    cell.devices.push(decoder_n[0].clone());
+    cell.devices.push(sign_n);
+    cell.devices.extend(decoder_n[1..].iter().cloned());
+    cell.devices.push(decoder_p[0].clone());
+    cell.devices.push(sign_p);
+    cell.devices.extend(decoder_p[1..].iter().cloned());
+    cell.devices.extend(bias_p);
+    place(&mut cell)?;
     Ok(cell)
 }
 

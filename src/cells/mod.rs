@@ -2,6 +2,7 @@
 //! other cells and drawn shapes; the SPICE subcircuit and the GDS are both
 //! written from it.
 
+pub mod dac_binary;
 pub mod dac_cell;
 
 use std::collections::{BTreeMap, BTreeSet};
@@ -17,6 +18,8 @@ pub enum DeviceKind {
     SubstrateTap,
     /// n+ tie to an NWell; a wire for LVS, no SPICE line
     WellTap,
+    /// p+ poly resistor of the kit, terminals 1, 2 and the body's substrate net
+    Rppd,
 }
 
 /// Transistor geometry: W is the width of one finger, and `stack` devices of
@@ -58,6 +61,15 @@ impl Device {
     pub fn tap(name: &str, kind: DeviceKind, net: &str) -> Device {
         assert!(matches!(kind, DeviceKind::SubstrateTap | DeviceKind::WellTap));
         Device { name: name.to_string(), kind, geometry: Geometry::new(0, 0), terminals: vec![net.to_string()] }
+    }
+
+    pub fn resistor(name: &str, w_nm: i64, l_nm: i64, one: &str, two: &str, body: &str) -> Device {
+        Device {
+            name: name.to_string(),
+            kind: DeviceKind::Rppd,
+            geometry: Geometry::new(w_nm, l_nm),
+            terminals: [one, two, body].iter().map(|net| net.to_string()).collect(),
+        }
     }
 
     pub fn is_transistor(&self) -> bool {

@@ -3,6 +3,7 @@
 pub mod mos;
 pub mod route;
 pub mod row;
+pub mod rppd;
 pub mod tap;
 
 use crate::kit::Layer;

@@ -1,21 +1,40 @@
-//! One row of devices: the NMOS group with substrate ties, then the PMOS group
-//! in one NWell with its ties. Ties are added wherever LU.a or LU.b needs one.
+//! One row of devices: the NMOS group with substrate ties, the rppd resistors,
+//! then the PMOS group in one NWell with its ties. Ties are added wherever
+//! LU.a or LU.b needs one.
 
 use std::collections::BTreeSet;
 
 use crate::cells::{Cell, Device, DeviceKind};
 use crate::kit::rules::*;
 use crate::layout::mos::{self, Access, Drawing};
-use crate::layout::{bounding_box, route, tap, Coord};
+use crate::layout::{bounding_box, route, rppd, tap, Coord};
 use crate::Error;
 
 /// Space between the Activ of neighbouring devices. It keeps the pSD of two
 /// PMOS merged (2 x pSD.c), and each Via1 pad at least M1.b from the stub of
 /// the neighbour.
 pub const DEVICE_GAP: Coord = 2 * PSD_C_PACTIV_IN_NWELL;
-/// Space between the last NMOS-side Activ and the first NWell-side Activ,
-/// leaving more than NW.d and NW.f outside the NWell.
+/// Space between the outlines of two groups, leaving more than NW.d and NW.f
+/// outside the NWell and more than pSD.d and pSD.j around a resistor.
 pub const GROUP_GAP: Coord = 1200;
+/// Resistor outlines abut, so that their pSD, EXTBlock and SalBlock merge
+/// and the bodies lie 0.4 um apart.
+pub const RESISTOR_GAP: Coord = 0;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Group {
+    Substrate,
+    Resistor,
+    Well,
+}
+
+fn group(kind: DeviceKind) -> Group {
+    match kind {
+        DeviceKind::Nmos | DeviceKind::SubstrateTap => Group::Substrate,
+        DeviceKind::Rppd => Group::Resistor,
+        DeviceKind::Pmos | DeviceKind::WellTap => Group::Well,
+    }
+}
 /// Largest run of diffusion placed beside one tie, well inside LU.a and LU.b.
 pub const TIE_REACH: Coord = 18_000;
 
@@ -23,6 +42,7 @@ fn drawing(device: &Device) -> Result<Drawing, Error> {
     match device.kind {
         DeviceKind::Nmos | DeviceKind::Pmos => mos::draw(device),
         DeviceKind::SubstrateTap | DeviceKind::WellTap => tap::draw(device),
+        DeviceKind::Rppd => rppd::draw(device),
     }
 }
 
@@ -35,8 +55,8 @@ fn single_bulk<'a>(devices: &[&'a Device], kind: &str) -> Result<Option<&'a str>
     }
 }
 
-/// Places the transistors named in `order` (NMOS first, then PMOS) in one row
-/// and routes them; adds the ties to `cell.devices`.
+/// Places the devices named in `order` (NMOS, then resistors, then PMOS) in
+/// one row and routes them; adds the ties to `cell.devices`.
 pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
     let mut listed = BTreeSet::new();
     for name in order {
@@ -44,7 +64,7 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
             return Err(Error::Design(format!("{}: {name} is placed twice", cell.name)));
         }
     }
-    for device in cell.devices.iter().filter(|d| d.is_transistor()) {
+    for device in cell.devices.iter().filter(|d| d.is_transistor() || d.kind == DeviceKind::Rppd) {
         if !listed.contains(device.name.as_str()) {
             return Err(Error::Design(format!("{}: {} is not placed", cell.name, device.name)));
         }
@@ -53,12 +73,11 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
     for name in order {
         placed.push(cell.device(name).ok_or_else(|| Error::Design(format!("{}: no device {name} to place", cell.name)))?);
     }
-    let first_pmos = placed.iter().position(|d| d.kind == DeviceKind::Pmos).unwrap_or(placed.len());
-    if placed[first_pmos..].iter().any(|d| d.kind != DeviceKind::Pmos) {
-        return Err(Error::Design(format!("{}: the row lists NMOS after PMOS", cell.name)));
+    if placed.windows(2).any(|pair| group(pair[0].kind) > group(pair[1].kind)) {
+        return Err(Error::Design(format!("{}: the row must list NMOS, then resistors, then PMOS", cell.name)));
     }
-    let nmos: Vec<&Device> = placed[..first_pmos].to_vec();
-    let pmos: Vec<&Device> = placed[first_pmos..].to_vec();
+    let of = |wanted: DeviceKind| -> Vec<&Device> { placed.iter().copied().filter(|d| d.kind == wanted).collect() };
+    let (nmos, resistors, pmos) = (of(DeviceKind::Nmos), of(DeviceKind::Rppd), of(DeviceKind::Pmos));
     let substrate = single_bulk(&nmos, "NMOS")?;
     let well = single_bulk(&pmos, "PMOS")?;
 
@@ -97,7 +116,11 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
         if kind == DeviceKind::SubstrateTap {
             // a closing tie on the NWell side of the substrate devices
             row.push(new_tie(kind, net));
+            row.extend(resistors.iter().map(|r| (*r).clone()));
         }
+    }
+    if substrate.is_none() {
+        row.extend(resistors.iter().map(|r| (*r).clone()));
     }
 
     let mut shapes = Vec::new();
@@ -106,10 +129,12 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
     let mut previous: Option<DeviceKind> = None;
     for device in &row {
         let drawn = drawing(device)?;
-        let in_well = matches!(device.kind, DeviceKind::Pmos | DeviceKind::WellTap);
         if let Some(before) = previous {
-            let was_in_well = matches!(before, DeviceKind::Pmos | DeviceKind::WellTap);
-            x += if in_well != was_in_well { GROUP_GAP } else { DEVICE_GAP };
+            x += match (group(before), group(device.kind)) {
+                (a, b) if a != b => GROUP_GAP,
+                (Group::Resistor, _) => RESISTOR_GAP,
+                _ => DEVICE_GAP,
+            };
         }
         let dx = x - drawn.activ.x0;
         shapes.extend(drawn.shapes.into_iter().map(|mut s| {
@@ -126,7 +151,7 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
 
     let area = bounding_box(&shapes).ok_or_else(|| Error::Design(format!("{}: nothing to place", cell.name)))?;
     let (wires, labels) = route::route(&accesses, area, &cell.ports)?;
-    let ties: Vec<Device> = row.into_iter().filter(|d| !d.is_transistor()).collect();
+    let ties: Vec<Device> = row.into_iter().filter(|d| matches!(d.kind, DeviceKind::SubstrateTap | DeviceKind::WellTap)).collect();
     cell.devices.extend(ties);
     cell.shapes.extend(shapes);
     cell.shapes.extend(wires);

@@ -1,0 +1,68 @@
+//! The dc bench on the schematic of both cells at tt: the ladder weights
+//! against the hand values and the current per U of a unary cell against a
+//! binary branch.
+
+use std::path::PathBuf;
+
+use emesizer::cells::{dac_binary, dac_cell, Library};
+use emesizer::kit::Kit;
+use emesizer::ngspice;
+use emesizer::sizing::Unit;
+
+const UNIT: Unit = dac_cell::PROBE_UNIT;
+const RESISTOR: dac_binary::Resistor = dac_binary::Resistor { w_nm: 500, l_nm: 5_000 };
+
+fn bench_figures(names: &[&str]) -> std::collections::BTreeMap<String, f64> {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let spec = emesizer::spec::read(&root.join("specs/dac11.toml")).unwrap();
+    let kit = Kit::from_env(&spec.kit).unwrap();
+    let ngspice_path = ngspice::find_ngspice().unwrap();
+    let folder = std::env::temp_dir().join(format!("emesizer-binary-bench-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+
+    let mut library = Library::default();
+    library.add(dac_cell::describe(&spec, &UNIT).unwrap()).unwrap();
+    library.add(dac_binary::describe(&spec, &UNIT, RESISTOR).unwrap()).unwrap();
+    let mut netlist = String::new();
+    for cell in [dac_cell::NAME, dac_binary::NAME] {
+        netlist.push_str(&emesizer::spice::netlist(&library, cell).unwrap());
+    }
+    emesizer::write_file(&folder.join("cells.spice"), netlist.as_bytes()).unwrap();
+
+    let source = std::fs::read_to_string(root.join("benches/dc.sp")).unwrap();
+    let bench = emesizer::build::dc_bench(&source, &spec, &UNIT).unwrap();
+    let (title, body) = bench.split_once('\n').unwrap();
+    let deck = format!(
+        "{title}\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n.param vdd={}\n.include {}\n{body}",
+        spec.supply_judged,
+        folder.join("cells.spice").display()
+    );
+    let output = ngspice::run(&kit, &ngspice_path, &folder, &deck).unwrap();
+    let figures = ngspice::figures(&output, names).unwrap();
+    std::fs::remove_dir_all(&folder).unwrap();
+    figures
+}
+
+#[test]
+fn ladder_weights_and_current_per_unit() {
+    let names = ["weight_b0", "weight_b1", "weight_b2", "weight_b3", "per_u_mismatch_pct", "ladder_drop_mv"];
+    let figures = bench_figures(&names);
+
+    // the output node is held at VREF, so bit 3's branch (node 0) reaches the
+    // output whole; node 1 sees R to the output and R into the rest of the
+    // ladder, so half of bit 2 arrives; at node 2, 3/8 goes towards the
+    // output and 2/3 of that passes node 1, a quarter; node 3 gives an eighth
+    for (bit, hand) in [(0, 0.125), (1, 0.25), (2, 0.5), (3, 1.0)] {
+        let weight = figures[&format!("weight_b{bit}")];
+        assert!((weight / hand - 1.0).abs() < 0.005, "weight of bit {bit} is {weight}, by hand {hand}");
+    }
+
+    // finding 5 of the review: every U works at the same drain voltage
+    let mismatch = figures["per_u_mismatch_pct"];
+    assert!(mismatch.abs() < 0.1, "a U of a branch differs from a U of a unary cell by {mismatch} %");
+
+    // deepest node N2 at 1.1875 I_b R: I_b = 4 uA, and a 5 um unit at tt is
+    // 10 squares of about 254 ohm and 115 ohm of heads, 2.65 kohm, so 12.6 mV
+    let drop = figures["ladder_drop_mv"];
+    assert!(drop > 10.0 && drop < 15.5, "the deepest node sits {drop} mV below VREF, by hand 12.6 mV");
+}

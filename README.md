@@ -2,6 +2,15 @@
 
 emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with the StrongARM comparator that self-tests them. One Rust program reads a typed specification (`specs/dac11.toml`) and writes every view of every cell from one typed cell description: the SPICE subcircuit, the GDS and the rendered testbenches. The first release is the dual 11-bit sign-magnitude DAC of the reference paper (Dual 11-Bit Current-Steering D/A Converter for the Transmission of I-Q Encoded Information), with 63 unary cells and 4 binary branches per channel.
 
+## Cells
+
+| cell | contents | configuration |
+|---|---|---|
+| `dac_cell` | one unary cell: two pairs of the unit device U, a cascode for each pair, switches to OUTP, OUTN and DUMP with their decoder, and its own cascode bias from IREF | `signoff/dac_cell.toml` |
+| `dac_binary` | the four binary branches of a channel, each one pair of U with the same cascode, switches and decoder, two R-2R ladders of rppd (one for each output, each 2R two unit R, a shorted dummy at each end) and its own bias | `signoff/dac_cell.toml` |
+
+The dc bench (`benches/dc.sp`) holds both cells. It steers each to either output with the output, and for the binary segment VREF, at VDD and at the lowest output voltage, every branch alone and all four together. It prints the worst change of current as `droop_pct`, the ladder weights (output current over device current), the deepest ladder node below VREF and the current per U of a branch against a unary cell.
+
 ## Commands
 
 On a fresh machine:
@@ -19,7 +28,7 @@ On a fresh machine:
 |---|---|---|
 | characterise mismatch | `emesizer fit` | `fit/pelgrom.toml`, `fit/report.md` |
 | size the unit device | `emesizer size specs/dac11.toml` | `sizing/dac11.toml`, `sizing/trace.md` |
-| generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/`, `benches/`, `bias/bias.md` |
+| generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_cell`, `dac_binary`), `benches/`, `bias/bias.md` |
 
 The fit caches on the hash of its inputs, and the sizing reruns only when the specification, the fit or the program changed. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way.
 
