@@ -60,7 +60,11 @@ Findings of the plan's review (Design review of the first plan).
        together as well as each alone, prints ``ladder_drop_mv``, and its worst droop is the compliance row.
    * - 7
      - CI did not close within its budget.
-     - In part. ``.ci/run`` prints the time of each stage. The matrix stages do not exist yet.
+     - In part. ``.ci/run`` prints the time of each stage. On a clean clone on 8 cores it took 244 s: 68 s for
+       ``make`` (build, fit, sizing, views) and 176 s for ``make test`` (Rust tests, proof, and ``signoff run``
+       on both cells with the fault ``pelgrom_sqrt_wl``). The dc bench's 25 operating points take about two
+       minutes a corner on the extracted netlists, because every op of them starts cold; a warm-started dc
+       sweep over a step index was tried and did not converge at ff_cold. The matrix stages do not exist yet.
    * - 8
      - A comparator sized to exactly 5 mV passes the two 30-sample offset rows in only about 40% of seeds.
      - Not built yet. The comparator is not drawn (pending row ``comparator:*``).
