@@ -391,22 +391,6 @@ pub fn run_pairs(
     Ok(MonteCarlo::from_sample(&sample(kit, ngspice, folder, device, vgs, vds, corner, 2 * pairs, seed)?))
 }
 
-/// The current ratios of `pairs` independent pairs from one ngspice run.
-#[allow(clippy::too_many_arguments)]
-pub fn monte_carlo(
-    kit: &Kit,
-    ngspice: &Path,
-    folder: &Path,
-    device: &Device,
-    vgs: f64,
-    vds: f64,
-    corner: &Corner,
-    pairs: usize,
-    seed: u64,
-) -> Result<Vec<f64>, Error> {
-    Ok(run_pairs(kit, ngspice, folder, device, vgs, vds, corner, pairs, seed)?.ratios)
-}
-
 // kit parameters
 
 /// The value of `.param NAME = VALUE` in a kit file, which must be given
@@ -1837,7 +1821,7 @@ mod tests {
         let folder = scratch("stand-in");
         let corner = corner_named("tt").unwrap();
         let device = nmos(1e-6, 1e-6);
-        let run = |program: &Path, place: &str| monte_carlo(&kit, program, &folder.join(place), &device, 0.5, VDS, corner, 2, 1);
+        let run = |program: &Path, place: &str| run_pairs(&kit, program, &folder.join(place), &device, 0.5, VDS, corner, 2, 1).map(|run| run.ratios);
         let err = run(&stand_in("failing-ngspice"), "failing").unwrap_err().to_string();
         assert!(err.contains("ngspice failed") && err.contains("unknown subckt"), "{err}");
         let err = run(&stand_in("garbled-ngspice"), "garbled").unwrap_err().to_string();

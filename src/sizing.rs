@@ -994,7 +994,7 @@ fn choose(context: &Context, spec: &Spec, seg: &Segmentation) -> Result<(Unit, S
     // monte carlo of the chosen unit at the corner of highest gm/ID
     let ff = CORNERS.iter().find(|c| c.name == "ff_cold").expect("ff_cold corner");
     let point = chosen.corners.iter().find(|c| c.corner == "ff_cold").expect("ff_cold point");
-    let ratios = mismatch::monte_carlo(
+    let ratios = mismatch::run_pairs(
         context.kit,
         context.ngspice,
         &context.folder.join("check_ff_cold"),
@@ -1004,7 +1004,8 @@ fn choose(context: &Context, spec: &Spec, seg: &Segmentation) -> Result<(Unit, S
         ff,
         CHECK_PAIRS,
         CHECK_SEED,
-    )?;
+    )?
+    .ratios;
     let measured = mismatch::sigma(&ratios) / 2.0;
     let unit = unit_of(&chosen);
     let units = spec.channels as usize * (4 * seg.unary_cells() + 2 * seg.binary_branches());
