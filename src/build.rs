@@ -176,12 +176,7 @@ fn stage(spec: &Spec, unit: &Unit, resistor: dac_binary::Resistor, kit: &Kit, ng
 
 fn publish(staging: &Path, out: &Path) -> Result<(), Error> {
     for view in VIEWS {
-        let from = staging.join(view);
-        let to = out.join(view);
-        if to.exists() {
-            std::fs::remove_dir_all(&to).map_err(|e| Error::Io(format!("cannot replace {}: {e}", to.display())))?;
-        }
-        std::fs::rename(&from, &to).map_err(|e| Error::Io(format!("cannot move {} into place: {e}", to.display())))?;
+        crate::replace_folder(&staging.join(view), &out.join(view))?;
     }
     Ok(())
 }

@@ -43,6 +43,14 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
+/// Moves a finished folder over `to`, replacing what was there.
+pub fn replace_folder(from: &Path, to: &Path) -> Result<(), Error> {
+    if to.exists() {
+        std::fs::remove_dir_all(to).map_err(|e| Error::Io(format!("cannot replace {}: {e}", to.display())))?;
+    }
+    std::fs::rename(from, to).map_err(|e| Error::Io(format!("cannot move {} into place: {e}", to.display())))
+}
+
 pub fn write_file(path: &Path, bytes: &[u8]) -> Result<(), Error> {
     if let Some(parent) = path.parent() {
         std::fs::create_dir_all(parent).map_err(|e| Error::Io(format!("cannot create {}: {e}", parent.display())))?;

@@ -905,11 +905,7 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
         trace.push_str(&trace_ladder(&ladder)?);
         crate::write_file(&staging.join("dac11.toml"), sizing_toml(&unit, &ladder.ladder).as_bytes())?;
         crate::write_file(&staging.join("trace.md"), trace.as_bytes())?;
-        let target = out.join("sizing");
-        if target.exists() {
-            std::fs::remove_dir_all(&target).map_err(|e| Error::Io(format!("cannot replace {}: {e}", target.display())))?;
-        }
-        std::fs::rename(&staging, &target).map_err(|e| Error::Io(format!("cannot move the sizing into place: {e}")))?;
+        crate::replace_folder(&staging, &out.join("sizing"))?;
         Ok(trace)
     });
     let _ = std::fs::remove_dir_all(&staging);
