@@ -43,6 +43,7 @@ set outp_high = "$&i(voutp)"
 alter voutp dc = $low
 op
 set outp_low = "$&i(voutp)"
+set outp_vlow = "$&v(outp)"
 
 * unary cell steered to OUTN, OUTP held at VDD
 alter vs dc = 0
@@ -52,6 +53,7 @@ set outn_high = "$&i(voutn)"
 alter voutn dc = $low
 op
 set outn_low = "$&i(voutn)"
+set outn_vlow = "$&v(outn)"
 
 * binary segment
 @binary_steps@
@@ -61,6 +63,13 @@ let droop_n = 100*abs($outn_high - $outn_low)/abs($outn_high)
 let droop_cell = droop_p
 if droop_n > droop_cell
   let droop_cell = droop_n
+end
+
+* highest output voltage of every point taken at the low level
+let vout_low = $outp_vlow
+let vlow_at = $outn_vlow
+if vlow_at > vout_low
+  let vout_low = vlow_at
 end
 @binary_figures@
 let droop = droop_cell
@@ -79,5 +88,6 @@ echo "per_u_mismatch_pct = $&per_u_mismatch"
 echo "droop_cell_pct = $&droop_cell"
 echo "droop_binary_pct = $&droop_binary"
 echo "droop_pct = $&droop"
+echo "vout_low_v = $&vout_low"
 .endc
 .end

@@ -15,6 +15,9 @@ use crate::{views, Error};
 
 const VIEWS: [&str; 4] = ["spice", "gds", "benches", "bias"];
 
+// the program carries its bench sources, so that it builds from any folder
+pub const DC_BENCH: &str = include_str!("../benches/dc.sp");
+
 /// Replaces every `@name@` of a bench source; an unknown or unreplaced name fails.
 pub fn render(source: &str, values: &[(&str, String)]) -> Result<String, Error> {
     let mut text = source.to_string();
@@ -53,6 +56,7 @@ pub fn binary_steps(branches: usize) -> String {
             text.push_str(&format!("op\nset {name}_{output}_high = \"$&i({source})\"\n"));
             text.push_str(&level("$low"));
             text.push_str(&format!("op\nset {name}_{output}_low = \"$&i({source})\"\n"));
+            text.push_str(&format!("set {name}_{output}_vlow = \"$&v(bout{output})\"\n"));
             if positive && bits.len() == 1 {
                 text.push_str(&format!("set {name}_dump = \"$&i(vbd)\"\n"));
             }
@@ -96,6 +100,11 @@ pub fn binary_figures(branches: usize) -> String {
         text.push_str(&format!("if drop_{node} > ladder_drop\n  let ladder_drop = drop_{node}\nend\n"));
     }
     text.push_str("echo \"ladder_drop_mv = $&ladder_drop\"\n");
+    for (name, _) in CONFIGURATIONS {
+        for (output, _, _) in OUTPUTS {
+            text.push_str(&format!("let vlow_at = ${name}_{output}_vlow\nif vlow_at > vout_low\n  let vout_low = vlow_at\nend\n"));
+        }
+    }
     text
 }
 
@@ -165,9 +174,7 @@ fn stage(spec: &Spec, unit: &Unit, resistor: dac_binary::Resistor, kit: &Kit, ng
         views::write_gds(&library, cell, &staging.join(format!("gds/{cell}.gds")))?;
     }
 
-    let source = Path::new("benches/dc.sp");
-    let text = std::fs::read_to_string(source).map_err(|e| Error::Io(format!("cannot read {}: {e}", source.display())))?;
-    crate::write_file(&staging.join("benches/dc.sp"), dc_bench(&text, spec, unit)?.as_bytes())?;
+    crate::write_file(&staging.join("benches/dc.sp"), dc_bench(DC_BENCH, spec, unit)?.as_bytes())?;
 
     let report = bias_report(kit, ngspice_path, staging, spec, unit)?;
     crate::write_file(&staging.join("bias/bias.md"), report.as_bytes())?;

@@ -29,8 +29,7 @@ fn bench_figures(names: &[&str]) -> std::collections::BTreeMap<String, f64> {
     }
     emesizer::write_file(&folder.join("cells.spice"), netlist.as_bytes()).unwrap();
 
-    let source = std::fs::read_to_string(root.join("benches/dc.sp")).unwrap();
-    let bench = emesizer::build::dc_bench(&source, &spec, &UNIT).unwrap();
+    let bench = emesizer::build::dc_bench(emesizer::build::DC_BENCH, &spec, &UNIT).unwrap();
     let (title, body) = bench.split_once('\n').unwrap();
     let deck = format!(
         "{title}\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n.param vdd={}\n.include {}\n{body}",
@@ -45,7 +44,7 @@ fn bench_figures(names: &[&str]) -> std::collections::BTreeMap<String, f64> {
 
 #[test]
 fn ladder_weights_and_current_per_unit() {
-    let names = ["weight_b0", "weight_b1", "weight_b2", "weight_b3", "per_u_mismatch_pct", "ladder_drop_mv"];
+    let names = ["weight_b0", "weight_b1", "weight_b2", "weight_b3", "per_u_mismatch_pct", "ladder_drop_mv", "vout_low_v"];
     let figures = bench_figures(&names);
 
     // the output node is held at VREF, so bit 3's branch (node 0) reaches the
@@ -65,4 +64,8 @@ fn ladder_weights_and_current_per_unit() {
     // 10 squares of about 254 ohm and 115 ohm of heads, 2.65 kohm, so 12.6 mV
     let drop = figures["ladder_drop_mv"];
     assert!(drop > 10.0 && drop < 15.5, "the deepest node sits {drop} mV below VREF, by hand 12.6 mV");
+
+    // the bench takes its low points at the specification's output_low
+    let floor = figures["vout_low_v"];
+    assert!((floor - 0.5).abs() < 1e-9, "the low points were taken at {floor} V, not at output_low = 0.5 V");
 }
