@@ -2,6 +2,22 @@
 
 emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with the StrongARM comparator that self-tests them. One Rust program reads a typed specification (`specs/dac11.toml`) and writes every view of every cell from one typed cell description: the SPICE subcircuit, the GDS and the rendered testbenches. The first release is the dual 11-bit sign-magnitude DAC of the reference paper (Dual 11-Bit Current-Steering D/A Converter for the Transmission of I-Q Encoded Information), with 63 unary cells and 4 binary branches per channel.
 
+## Status
+
+Built and signed off so far are the two test cells of the matrix, `dac_cell` and `dac_binary`, together with the Pelgrom fit, the sizing of the unit device and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. Still to come are the shared bias cell and the `cell_match` row, the matrix of both channels, the comparator, the gm/ID tables, the self-test path, the LEF and Verilog-A views, the datasheet, the layout check and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+
+## Prerequisites
+
+| tool | version | use |
+|---|---|---|
+| Rust with cargo | edition 2024 (rustc 1.88 or later) | the program |
+| ngspice | 45, with KLU | every simulation |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` | models and layout rules |
+| `signoff` | on `PATH` | sign-off |
+| KLayout | any recent release | viewing the GDS, not needed by the flow |
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The program sets `PDK=ihp-sg13g2` and places the kit's `.spiceinit` beside every deck, so the machine's default `PDK` does not matter.
+
 ## Cells
 
 | cell | contents | configuration |
@@ -9,7 +25,36 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 | `dac_cell` | one unary cell: two pairs of the unit device U, a cascode for each pair, switches to OUTP, OUTN and DUMP with their decoder, and its own cascode bias from IREF | `signoff/dac_cell.toml` |
 | `dac_binary` | the four binary branches of a channel, each one pair of U with the same cascode, switches and decoder, two R-2R ladders of rppd (one for each output, each 2R two unit R, a shorted dummy at each end) and its own bias | `signoff/dac_cell.toml` |
 
-The dc bench (`benches/dc.sp`) holds both cells. It steers each to either output with the output, and for the binary segment VREF, at VDD and at the lowest output voltage, every branch alone and all four together. It prints the worst change of current as `droop_pct`, the ladder weights (output current over device current), the deepest ladder node below VREF and the current per U of a branch against a unary cell.
+The dc bench (`benches/dc.sp`) holds both cells. It steers each to either output with the output, and for the binary segment VREF, at VDD and at the lowest output voltage, every branch alone and all four together. It prints the worst change of current as `droop_pct`, the highest output voltage at which a low point was taken as `vout_low_v` (judged by the `compliance_floor` row), the ladder weights (output current over device current), the deepest ladder node below VREF and the current per U of a branch against a unary cell.
+
+## Specification
+
+A specification is a TOML file in which every quantity carries its unit, with an SI prefix where needed ("0.5 V", "2 uA", "0.13 um"). A missing, unknown or out-of-range key stops the program with the key's name before anything is simulated or written. Lengths lie on the 10 nm grid.
+
+| key | unit | range | meaning and rules |
+|---|---|---|---|
+| `kit` | | `ihp-sg13g2` | the kit under `$PDK_ROOT` |
+| `bits` | | 4 to 16 | sign plus magnitude, so bits = 1 + unary_bits + binary_bits |
+| `unary_bits` | | 1 to 8 | 2^unary_bits - 1 unary cells per channel (63 for 6) |
+| `binary_bits` | | 1 to 6 | binary branches per channel, weighted by the R-2R ladder |
+| `channels` | | 1 to 2 | I and Q |
+| `unit_current` | A | `"sized"`, or 0.2 uA to 16 uA | current of a binary branch (two U, 8 LSB); `"sized"` lets `emesizer size` choose it |
+| `supply` | V | 1.0 V to 1.5 V | nominal supply |
+| `supply_judged` | V | 1.0 V to 1.5 V | the supply of every binding corner, at most `supply` |
+| `output_low` | V | 0.2 V to 1.0 V | lowest output and VREF voltage, at least 0.3 V below `supply_judged` |
+| `yield.dnl`, `yield.inl` | LSB | 0.01 to 4, 0.01 to 8 | DNL and INL limits |
+| `yield.dnl_yield`, `yield.inl_yield` | % | 50 % to 99.99 % | share of chips that must meet them |
+| `yield.gain_mismatch` | % | 0.01 % to 10 % | channel A against B, mean plus and minus 3 sigma |
+| `comparator.offset_sigma` | V | 0.1 mV to 50 mV | |
+| `comparator.decision_time` | s | 10 ps to 100 ns | at `comparator.decision_overdrive` |
+| `comparator.decision_overdrive` | V | 0.1 mV to 100 mV | |
+| `sizes.cascode`, `sizes.switch` (`w`, `l`) | m | W 0.3 um to 10 um, L 0.13 um to 10 um | fixed sizes of the cascode and the steering switch, no stack |
+| `sizes.logic` (`nmos_w`, `pmos_w`, `l`) | m | as above | the decoder gates |
+| `sizes.bias` (`mirror_w`, `mirror_l`) | m | as above | PMOS mirror fingers of the cell's cascode bias |
+| `sizes.bias.diode_fingers`, `copy_fingers` | | 1 to 16 | copy_fingers fewer than diode_fingers |
+| `sizes.bias.vbc_diode` (`w`, `l`) | m | as above | the VBC diode |
+
+The window between `output_low` and `supply_judged` must be at least 0.3 V, because the compliance row and the sizing's headroom check judge the cell's current across it and the next stage holds the outputs and VREF at `output_low` or above.
 
 ## Commands
 
