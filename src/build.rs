@@ -175,17 +175,18 @@ fn stage(spec: &Spec, unit: &Unit, resistor: dac_binary::Resistor, kit: &Kit, ng
 }
 
 fn publish(staging: &Path, out: &Path) -> Result<(), Error> {
-    for view in VIEWS {
-        crate::replace_folder(&staging.join(view), &out.join(view))?;
-    }
-    Ok(())
+    let staged = VIEWS.map(|view| staging.join(view));
+    let places = VIEWS.map(|view| out.join(view));
+    let moves: Vec<(&Path, &Path)> = staged.iter().map(PathBuf::as_path).zip(places.iter().map(PathBuf::as_path)).collect();
+    crate::replace_folders(&moves, &out.join(format!(".previous-{}", std::process::id())))
 }
 
 pub fn build(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let spec = spec::read(spec_path)?;
     let kit = Kit::from_env(&spec.kit)?;
     let ngspice_path = ngspice::find_ngspice()?;
-    let (unit, ladder) = crate::sizing::read_sizing(&out.join("sizing/dac11.toml"))?;
+    let sizing = crate::sizing::read_matching(&out.join("sizing/dac11.toml"), &spec, spec_path, &out.join("fit/pelgrom.toml"))?;
+    let (unit, ladder) = (sizing.unit, sizing.ladder);
     let resistor = dac_binary::Resistor { w_nm: ladder.w_nm, l_nm: ladder.l_nm };
 
     let created_out = !out.exists();
@@ -201,6 +202,51 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn views_with(folder: &Path, views: &[&str], file: &str, text: &str) {
+        for view in views {
+            crate::write_file(&folder.join(view).join(file), format!("{text} {view}").as_bytes()).unwrap();
+        }
+    }
+
+    fn names(folder: &Path) -> Vec<String> {
+        let mut names: Vec<String> = std::fs::read_dir(folder).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        names.sort();
+        names
+    }
+
+    #[test]
+    fn publishing_replaces_every_view() {
+        let folder = crate::scratch::Scratch::new("build-publish");
+        let (staging, out) = (folder.join("staging"), folder.join("out"));
+        views_with(&out, &VIEWS, "old.txt", "earlier");
+        views_with(&staging, &VIEWS, "new.txt", "new");
+        publish(&staging, &out).unwrap();
+        for view in VIEWS {
+            assert_eq!(names(&out.join(view)), ["new.txt"], "{view}");
+        }
+        assert_eq!(names(&out), ["benches", "bias", "gds", "spice"]);
+    }
+
+    #[test]
+    fn a_failed_move_keeps_every_old_view() {
+        let folder = crate::scratch::Scratch::new("build-publish-fails");
+        let (staging, out) = (folder.join("staging"), folder.join("out"));
+        // the old bias is a file where a folder is expected, and the second staged view is missing
+        views_with(&out, &["spice", "gds", "benches"], "old.txt", "earlier");
+        std::fs::write(out.join("bias"), b"earlier bias").unwrap();
+        views_with(&staging, &["spice", "benches", "bias"], "new.txt", "new");
+        assert_eq!(VIEWS[1], "gds");
+        let err = publish(&staging, &out).unwrap_err().to_string();
+        assert!(err.contains("gds"), "{err}");
+        for view in ["spice", "gds", "benches"] {
+            assert_eq!(std::fs::read_to_string(out.join(view).join("old.txt")).unwrap(), format!("earlier {view}"));
+            assert_eq!(names(&out.join(view)), ["old.txt"], "{view}");
+        }
+        assert_eq!(std::fs::read(out.join("bias")).unwrap(), b"earlier bias");
+        assert_eq!(names(&out), ["benches", "bias", "gds", "spice"]);
+        assert_eq!(names(&staging.join("spice")), ["new.txt"]);
+    }
 
     #[test]
     fn rendering_fills_every_token() {

@@ -209,16 +209,15 @@ mod tests {
 
     #[test]
     fn missing_kit_folder_names_the_folder() {
-        let empty = std::env::temp_dir().join("emesizer-empty-pdk-root");
-        std::fs::create_dir_all(&empty).unwrap();
+        let empty = crate::scratch::Scratch::new("empty-pdk-root");
         let err = Kit::locate(empty.to_str(), KIT_NAME).unwrap_err().to_string();
-        assert!(err.contains("emesizer-empty-pdk-root/ihp-sg13g2"), "{err}");
+        assert!(err.contains(&format!("{}/ihp-sg13g2", empty.display())), "{err}");
         assert!(err.contains("is missing"), "{err}");
     }
 
     #[test]
     fn incomplete_kit_names_the_missing_file() {
-        let root = std::env::temp_dir().join("emesizer-bare-pdk-root");
+        let root = crate::scratch::Scratch::new("bare-pdk-root");
         std::fs::create_dir_all(root.join(KIT_NAME)).unwrap();
         let err = Kit::locate(root.to_str(), KIT_NAME).unwrap_err().to_string();
         assert!(err.contains(".spiceinit"), "{err}");

@@ -16,7 +16,7 @@ pub mod spice;
 pub mod views;
 
 use std::fmt;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 #[derive(Debug)]
 pub enum Error {
@@ -25,6 +25,7 @@ pub enum Error {
     Tool(String),
     Design(String),
     Simulation(String),
+    Input(String),
     Io(String),
 }
 
@@ -36,6 +37,7 @@ impl fmt::Display for Error {
             Error::Tool(m) => write!(f, "tool: {m}"),
             Error::Design(m) => write!(f, "design: {m}"),
             Error::Simulation(m) => write!(f, "simulation: {m}"),
+            Error::Input(m) => write!(f, "input: {m}"),
             Error::Io(m) => write!(f, "{m}"),
         }
     }
@@ -45,10 +47,83 @@ impl std::error::Error for Error {}
 
 /// Moves a finished folder over `to`, replacing what was there.
 pub fn replace_folder(from: &Path, to: &Path) -> Result<(), Error> {
-    if to.exists() {
-        std::fs::remove_dir_all(to).map_err(|e| Error::Io(format!("cannot replace {}: {e}", to.display())))?;
+    let name = to.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+    let aside = to.with_file_name(format!(".{name}-previous-{}", std::process::id()));
+    replace_folders(&[(from, to)], &aside)
+}
+
+/// Moves every finished folder over its place, so that the places hold either
+/// every old folder or every new one. The old folders are first moved into
+/// `aside`, a new folder beside them on the same file system, and are removed
+/// only after every new folder is in place. On any failure the new folders go
+/// back where they came from and the old ones return.
+pub fn replace_folders(moves: &[(&Path, &Path)], aside: &Path) -> Result<(), Error> {
+    swap_folders(moves, aside, &|from, to| std::fs::rename(from, to))
+}
+
+fn swap_folders(moves: &[(&Path, &Path)], aside: &Path, rename: &impl Fn(&Path, &Path) -> std::io::Result<()>) -> Result<(), Error> {
+    std::fs::create_dir(aside).map_err(|e| Error::Io(format!("cannot create {}: {e}", aside.display())))?;
+    let kept = |k: usize, to: &Path| aside.join(format!("{k}-{}", to.file_name().map(|n| n.to_string_lossy()).unwrap_or_default()));
+
+    // old folders aside
+    let mut old = Vec::new();
+    for (k, (_, to)) in moves.iter().enumerate() {
+        if to.symlink_metadata().is_err() {
+            continue;
+        }
+        if let Err(e) = rename(to, &kept(k, to)) {
+            let failure = format!("cannot move {} aside: {e}", to.display());
+            return Err(restore(failure, &[], &old, aside, rename));
+        }
+        old.push((kept(k, to), to.to_path_buf()));
     }
-    std::fs::rename(from, to).map_err(|e| Error::Io(format!("cannot move {} into place: {e}", to.display())))
+
+    // new folders in
+    let mut new = Vec::new();
+    for (from, to) in moves {
+        if let Err(e) = rename(from, to) {
+            let failure = format!("cannot move {} into place: {e}", to.display());
+            return Err(restore(failure, &new, &old, aside, rename));
+        }
+        new.push((to.to_path_buf(), from.to_path_buf()));
+    }
+
+    std::fs::remove_dir_all(aside).map_err(|e| {
+        Error::Io(format!("the new folders are in place, but the old ones could not be removed from {}: {e}", aside.display()))
+    })
+}
+
+/// Undoes the moves made so far, newest first, and returns the error to report.
+fn restore(
+    failure: String,
+    new: &[(PathBuf, PathBuf)],
+    old: &[(PathBuf, PathBuf)],
+    aside: &Path,
+    rename: &impl Fn(&Path, &Path) -> std::io::Result<()>,
+) -> Error {
+    let mut lost = Vec::new();
+    for (placed, origin) in new.iter().rev() {
+        if rename(placed, origin).is_err() && std::fs::remove_dir_all(placed).is_err() {
+            lost.push(format!("{} is left from the new folders", placed.display()));
+        }
+    }
+    for (kept, place) in old.iter().rev() {
+        if let Err(e) = rename(kept, place) {
+            lost.push(format!("cannot move {} back to {} ({e})", kept.display(), place.display()));
+        }
+    }
+    if lost.is_empty() {
+        let _ = std::fs::remove_dir_all(aside);
+        Error::Io(format!("{failure}; the earlier folders are back in place"))
+    } else {
+        Error::Io(format!("{failure}; {}, and the earlier folders that did not return are kept in {}", lost.join(", "), aside.display()))
+    }
+}
+
+/// SHA-256 of `bytes` in lower-case hex.
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    use sha2::{Digest, Sha256};
+    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
 pub fn write_file(path: &Path, bytes: &[u8]) -> Result<(), Error> {
@@ -56,4 +131,178 @@ pub fn write_file(path: &Path, bytes: &[u8]) -> Result<(), Error> {
         std::fs::create_dir_all(parent).map_err(|e| Error::Io(format!("cannot create {}: {e}", parent.display())))?;
     }
     std::fs::write(path, bytes).map_err(|e| Error::Io(format!("cannot write {}: {e}", path.display())))
+}
+
+#[cfg(test)]
+pub(crate) mod scratch {
+    use std::path::{Path, PathBuf};
+
+    /// A folder in the system temporary directory, removed when the test ends, also on a failure.
+    pub struct Scratch(PathBuf);
+
+    impl Scratch {
+        pub fn new(name: &str) -> Scratch {
+            let path = std::env::temp_dir().join(format!("emesizer-{name}-{}", std::process::id()));
+            let _ = std::fs::remove_dir_all(&path);
+            std::fs::create_dir_all(&path).unwrap_or_else(|e| panic!("cannot create {}: {e}", path.display()));
+            Scratch(path)
+        }
+    }
+
+    impl std::ops::Deref for Scratch {
+        type Target = Path;
+
+        fn deref(&self) -> &Path {
+            &self.0
+        }
+    }
+
+    impl Drop for Scratch {
+        fn drop(&mut self) {
+            let _ = std::fs::remove_dir_all(&self.0);
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::scratch::Scratch;
+
+    #[test]
+    fn a_scratch_folder_goes_at_the_end_and_on_a_panic() {
+        let kept = {
+            let folder = Scratch::new("scratch-drop");
+            std::fs::write(folder.join("file"), b"x").unwrap();
+            folder.to_path_buf()
+        };
+        assert!(!kept.exists(), "{} is left behind", kept.display());
+        let path = std::panic::catch_unwind(|| {
+            let folder = Scratch::new("scratch-panic");
+            std::fs::create_dir_all(folder.join("inner")).unwrap();
+            panic!("{}", folder.display());
+        })
+        .unwrap_err();
+        let path = path.downcast_ref::<String>().unwrap();
+        assert!(!Path::new(path).exists(), "{path} is left behind");
+    }
+
+    #[test]
+    fn a_failed_replace_keeps_the_old_folder() {
+        let folder = Scratch::new("replace-missing");
+        let to = folder.join("sizing");
+        write_file(&to.join("dac11.toml"), b"earlier").unwrap();
+        assert!(replace_folder(&folder.join("staging"), &to).is_err());
+        assert_eq!(std::fs::read(to.join("dac11.toml")).unwrap(), b"earlier");
+    }
+
+    fn contents(folder: &Path) -> Vec<(String, String)> {
+        let mut found: Vec<(String, String)> = std::fs::read_dir(folder)
+            .unwrap()
+            .map(|e| {
+                let path = e.unwrap().path();
+                let name = path.file_name().unwrap().to_string_lossy().into_owned();
+                let text = if path.is_dir() { std::fs::read_to_string(path.join("file")).unwrap() } else { std::fs::read_to_string(&path).unwrap() };
+                (name, text)
+            })
+            .collect();
+        found.sort();
+        found
+    }
+
+    /// Three old folders (the last a plain file) and three new ones.
+    fn places(folder: &Path) -> (Vec<PathBuf>, Vec<PathBuf>) {
+        let names = ["one", "two", "three"];
+        let out: Vec<PathBuf> = names.iter().map(|n| folder.join("out").join(n)).collect();
+        let staged: Vec<PathBuf> = names.iter().map(|n| folder.join("staging").join(n)).collect();
+        for (k, name) in names.iter().enumerate() {
+            write_file(&staged[k].join("file"), format!("new {name}").as_bytes()).unwrap();
+            if k < 2 {
+                write_file(&out[k].join("file"), format!("old {name}").as_bytes()).unwrap();
+            } else {
+                write_file(&out[k], format!("old {name}").as_bytes()).unwrap();
+            }
+        }
+        (staged, out)
+    }
+
+    fn old_contents() -> Vec<(String, String)> {
+        [("one", "old one"), ("three", "old three"), ("two", "old two")].map(|(a, b)| (a.to_string(), b.to_string())).to_vec()
+    }
+
+    /// A rename that fails on its `failing`th call, counted from one.
+    fn failing_rename(failing: usize) -> impl Fn(&Path, &Path) -> std::io::Result<()> {
+        let calls = std::cell::Cell::new(0);
+        move |from: &Path, to: &Path| {
+            calls.set(calls.get() + 1);
+            if calls.get() == failing {
+                return Err(std::io::Error::other("refused by the test"));
+            }
+            std::fs::rename(from, to)
+        }
+    }
+
+    #[test]
+    fn every_folder_is_replaced_and_nothing_is_left_aside() {
+        let folder = Scratch::new("replace-all");
+        let (staged, out) = places(&folder);
+        let moves: Vec<(&Path, &Path)> = staged.iter().map(PathBuf::as_path).zip(out.iter().map(PathBuf::as_path)).collect();
+        replace_folders(&moves, &folder.join("out/.aside")).unwrap();
+        let new = [("one", "new one"), ("three", "new three"), ("two", "new two")].map(|(a, b)| (a.to_string(), b.to_string()));
+        assert_eq!(contents(&folder.join("out")), new);
+        assert!(!folder.join("out/.aside").exists());
+    }
+
+    #[test]
+    fn a_failed_move_returns_every_old_folder() {
+        // calls 1 to 3 move the old folders aside, 4 to 6 move the new ones in
+        for failing in 1..=6 {
+            let folder = Scratch::new(&format!("replace-fails-{failing}"));
+            let (staged, out) = places(&folder);
+            let moves: Vec<(&Path, &Path)> = staged.iter().map(PathBuf::as_path).zip(out.iter().map(PathBuf::as_path)).collect();
+            let err = swap_folders(&moves, &folder.join("out/.aside"), &failing_rename(failing)).unwrap_err().to_string();
+            assert!(err.contains("refused by the test") && err.contains("back in place"), "call {failing}: {err}");
+            assert_eq!(contents(&folder.join("out")), old_contents(), "call {failing}");
+            let staged_back = contents(&folder.join("staging"));
+            assert_eq!(staged_back.len(), 3, "call {failing}: {staged_back:?}");
+        }
+    }
+
+    #[test]
+    fn a_missing_new_folder_returns_every_old_folder() {
+        let folder = Scratch::new("replace-missing-second");
+        let (staged, out) = places(&folder);
+        std::fs::remove_dir_all(&staged[1]).unwrap();
+        let moves: Vec<(&Path, &Path)> = staged.iter().map(PathBuf::as_path).zip(out.iter().map(PathBuf::as_path)).collect();
+        let err = replace_folders(&moves, &folder.join("out/.aside")).unwrap_err().to_string();
+        assert!(err.contains("cannot move") && err.contains("two"), "{err}");
+        assert_eq!(contents(&folder.join("out")), old_contents());
+    }
+
+    #[test]
+    fn an_undo_that_fails_names_the_folder_that_keeps_the_old_ones() {
+        let folder = Scratch::new("replace-undo-fails");
+        let (staged, out) = places(&folder);
+        let moves: Vec<(&Path, &Path)> = staged.iter().map(PathBuf::as_path).zip(out.iter().map(PathBuf::as_path)).collect();
+        // call 5 would move the second new folder in, and call 8 would return the second old one
+        let calls = std::cell::Cell::new(0);
+        let rename = |from: &Path, to: &Path| {
+            calls.set(calls.get() + 1);
+            if calls.get() == 5 || calls.get() == 8 {
+                return Err(std::io::Error::other("refused by the test"));
+            }
+            std::fs::rename(from, to)
+        };
+        let aside = folder.join("out/.aside");
+        let err = swap_folders(&moves, &aside, &rename).unwrap_err().to_string();
+        assert!(err.contains("kept in") && err.contains(".aside"), "{err}");
+        assert_eq!(std::fs::read_to_string(aside.join("1-two/file")).unwrap(), "old two");
+        assert_eq!(std::fs::read_to_string(out[0].join("file")).unwrap(), "old one");
+        assert_eq!(std::fs::read_to_string(&out[2]).unwrap(), "old three");
+    }
+
+    #[test]
+    fn a_digest_is_lower_case_hex() {
+        assert_eq!(sha256_hex(b"abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    }
 }

@@ -60,25 +60,25 @@ pub struct Sample {
 }
 
 fn number(field: Option<&str>, what: &str, line: usize) -> Result<f64, Error> {
-    let text = field.ok_or_else(|| Error::Simulation(format!("line {line}: {what} is missing")))?;
-    let value: f64 = text.parse().map_err(|_| Error::Simulation(format!("line {line}: {what} '{text}' is not a number")))?;
+    let text = field.ok_or_else(|| Error::Input(format!("line {line}: {what} is missing")))?;
+    let value: f64 = text.parse().map_err(|_| Error::Input(format!("line {line}: {what} '{text}' is not a number")))?;
     if !value.is_finite() {
-        return Err(Error::Simulation(format!("line {line}: {what} is {text}")));
+        return Err(Error::Input(format!("line {line}: {what} is {text}")));
     }
     Ok(value)
 }
 
 fn index(field: Option<&str>, what: &str, line: usize) -> Result<usize, Error> {
-    let text = field.ok_or_else(|| Error::Simulation(format!("line {line}: {what} is missing")))?;
-    text.parse().map_err(|_| Error::Simulation(format!("line {line}: {what} '{text}' is not an index")))
+    let text = field.ok_or_else(|| Error::Input(format!("line {line}: {what} is missing")))?;
+    text.parse().map_err(|_| Error::Input(format!("line {line}: {what} '{text}' is not an index")))
 }
 
 fn current(field: Option<&str>, what: &str, line: usize) -> Result<f64, Error> {
-    let value = number(field, what, line)?;
-    if value <= 0.0 {
-        return Err(Error::Simulation(format!("line {line}: {what} {value:e} A must be positive")));
+    let text = field.ok_or_else(|| Error::Input(format!("line {line}: {what} is missing")))?;
+    match text.parse::<f64>() {
+        Ok(value) if value.is_finite() && value > 0.0 => Ok(value),
+        _ => Err(Error::Input(format!("line {line}: {what} '{text}' must be a positive, finite current in amperes"))),
     }
-    Ok(value)
 }
 
 impl Sample {
@@ -88,8 +88,8 @@ impl Sample {
         let mut lines = text.lines().enumerate().map(|(k, l)| (k + 1, l.trim())).filter(|(_, l)| !l.is_empty() && !l.starts_with('#'));
         match lines.next() {
             Some((_, first)) if first == FORMAT => {}
-            Some((n, first)) => return Err(Error::Simulation(format!("line {n}: expected '{FORMAT}', found '{first}'"))),
-            None => return Err(Error::Simulation("the linearity file is empty".into())),
+            Some((n, first)) => return Err(Error::Input(format!("line {n}: expected '{FORMAT}', found '{first}'"))),
+            None => return Err(Error::Input("the linearity file is empty".into())),
         }
         struct Partial {
             name: String,
@@ -103,18 +103,18 @@ impl Sample {
             let keyword = fields.next().unwrap_or("");
             match keyword {
                 "channel" => {
-                    let name = fields.next().ok_or_else(|| Error::Simulation(format!("line {n}: channel has no name")))?.to_string();
+                    let name = fields.next().ok_or_else(|| Error::Input(format!("line {n}: channel has no name")))?.to_string();
                     if fields.next() != Some("full_scale") {
-                        return Err(Error::Simulation(format!("line {n}: expected 'channel NAME full_scale AMPS'")));
+                        return Err(Error::Input(format!("line {n}: expected 'channel NAME full_scale AMPS'")));
                     }
                     let full_scale = current(fields.next(), "full_scale", n)?;
                     if channels.iter().any(|c| c.name == name) {
-                        return Err(Error::Simulation(format!("line {n}: channel {name} is given twice")));
+                        return Err(Error::Input(format!("line {n}: channel {name} is given twice")));
                     }
                     channels.push(Partial { name, full_scale, unary: BTreeMap::new(), branches: BTreeMap::new() });
                 }
                 "unary" | "binary" => {
-                    let channel = channels.last_mut().ok_or_else(|| Error::Simulation(format!("line {n}: {keyword} before any channel")))?;
+                    let channel = channels.last_mut().ok_or_else(|| Error::Input(format!("line {n}: {keyword} before any channel")))?;
                     let k = index(fields.next(), "index", n)?;
                     if keyword == "unary" {
                         let current_a = current(fields.next(), "cell current", n)?;
@@ -123,38 +123,38 @@ impl Sample {
                         let x2 = number(fields.next(), "x of pair 2", n)?;
                         let y2 = number(fields.next(), "y of pair 2", n)?;
                         if k >= seg.unary_cells() {
-                            return Err(Error::Simulation(format!("line {n}: unary cell {k} is beyond the {} cells", seg.unary_cells())));
+                            return Err(Error::Input(format!("line {n}: unary cell {k} is beyond the {} cells", seg.unary_cells())));
                         }
                         if channel.unary.insert(k, UnaryCell { current: current_a, pairs: [(x1, y1), (x2, y2)] }).is_some() {
-                            return Err(Error::Simulation(format!("line {n}: unary cell {k} of channel {} is given twice", channel.name)));
+                            return Err(Error::Input(format!("line {n}: unary cell {k} of channel {} is given twice", channel.name)));
                         }
                     } else {
                         let dump = current(fields.next(), "DUMP current", n)?;
-                        let ladder_p = number(fields.next(), "OUTP ladder current", n)?;
-                        let ladder_n = number(fields.next(), "OUTN ladder current", n)?;
+                        let ladder_p = current(fields.next(), "OUTP ladder current", n)?;
+                        let ladder_n = current(fields.next(), "OUTN ladder current", n)?;
                         let x = number(fields.next(), "x", n)?;
                         let y = number(fields.next(), "y", n)?;
                         if k >= seg.binary_branches() {
-                            return Err(Error::Simulation(format!("line {n}: branch {k} is beyond the {} branches", seg.binary_branches())));
+                            return Err(Error::Input(format!("line {n}: branch {k} is beyond the {} branches", seg.binary_branches())));
                         }
                         if channel.branches.insert(k, Branch { dump, ladder_p, ladder_n, pair: (x, y) }).is_some() {
-                            return Err(Error::Simulation(format!("line {n}: branch {k} of channel {} is given twice", channel.name)));
+                            return Err(Error::Input(format!("line {n}: branch {k} of channel {} is given twice", channel.name)));
                         }
                     }
                     if let Some(extra) = fields.next() {
-                        return Err(Error::Simulation(format!("line {n}: unexpected '{extra}'")));
+                        return Err(Error::Input(format!("line {n}: unexpected '{extra}'")));
                     }
                 }
-                other => return Err(Error::Simulation(format!("line {n}: unknown record '{other}'"))),
+                other => return Err(Error::Input(format!("line {n}: unknown record '{other}'"))),
             }
         }
         if channels.is_empty() {
-            return Err(Error::Simulation("the linearity file holds no channel".into()));
+            return Err(Error::Input("the linearity file holds no channel".into()));
         }
         let mut sample = Sample { channels: Vec::new() };
         for partial in channels {
             if partial.unary.len() != seg.unary_cells() || partial.branches.len() != seg.binary_branches() {
-                return Err(Error::Simulation(format!(
+                return Err(Error::Input(format!(
                     "channel {} has {} unary cells and {} branches, expected {} and {}",
                     partial.name,
                     partial.unary.len(),
@@ -220,7 +220,7 @@ fn least_squares(rows: &[[f64; TERMS]], values: &[f64]) -> Result<[f64; TERMS], 
     for column in 0..TERMS {
         let pivot = (column..TERMS).max_by(|&p, &q| a[p][column].abs().total_cmp(&a[q][column].abs())).unwrap();
         if a[pivot][column].abs() <= 1e-12 * scale {
-            return Err(Error::Simulation("the cell coordinates do not support the even fit: spread the cells over the matrix".into()));
+            return Err(Error::Input("the cell coordinates do not support the even fit: spread the cells over the matrix".into()));
         }
         a.swap(column, pivot);
         for row in 0..TERMS {
@@ -239,7 +239,7 @@ fn least_squares(rows: &[[f64; TERMS]], values: &[f64]) -> Result<[f64; TERMS], 
 /// residuals that lie beyond `limit` sigma.
 pub fn spread(residuals: &[f64], dof: usize, limit: f64) -> Result<(f64, Vec<bool>), Error> {
     if dof == 0 {
-        return Err(Error::Simulation("too few cells to estimate a sigma".into()));
+        return Err(Error::Input("too few cells to estimate a sigma".into()));
     }
     let sigma = (residuals.iter().map(|r| r * r).sum::<f64>() / dof as f64).sqrt();
     let outliers = residuals.iter().map(|r| r.abs() > limit * sigma).collect();
@@ -310,7 +310,7 @@ fn fit(sample: &Sample) -> Result<Model, Error> {
     let coefficients = least_squares(&rows, &values)?;
     let fitted: Vec<f64> = rows.iter().map(|r| evaluate_terms(&coefficients, r)).collect();
     if fitted.iter().any(|f| *f <= 0.0) {
-        return Err(Error::Simulation("the even fit of the cell currents is not positive everywhere".into()));
+        return Err(Error::Input("the even fit of the cell currents is not positive everywhere".into()));
     }
     let residuals: Vec<f64> = values.iter().zip(&fitted).map(|(v, f)| v / f - 1.0).collect();
     let (sigma_cell, outliers) = spread(&residuals, cells.len().saturating_sub(TERMS), OUTLIER_SIGMAS)?;
@@ -358,7 +358,7 @@ pub fn worst_of_chip(seg: &Segmentation, channels: &[(Vec<f64>, Vec<f64>, Vec<f6
 
 pub fn evaluate(seg: &Segmentation, sample: &Sample, settings: Settings) -> Result<Figures, Error> {
     if settings.chips == 0 {
-        return Err(Error::Simulation("the loop needs at least one virtual chip".into()));
+        return Err(Error::Input("chips = 0: the loop needs at least one virtual chip".into()));
     }
     let model = fit(sample)?;
     let sigma_branch = std::f64::consts::SQRT_2 * model.sigma_cell;

@@ -1381,11 +1381,8 @@ mod tests {
         Device { kind: DeviceType::Nmos, w, l, fingers: 1, stack: 1 }
     }
 
-    fn scratch(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("emesizer-mismatch-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
+    fn scratch(name: &str) -> crate::scratch::Scratch {
+        crate::scratch::Scratch::new(&format!("mismatch-{name}"))
     }
 
     /// gm/ID of a device in moderate inversion, well below 2 / Vov at low
@@ -1804,11 +1801,13 @@ mod tests {
 
     // ngspice stand-ins
 
-    fn stand_in_kit() -> Kit {
-        let root = scratch("kit").join(KIT_NAME);
+    /// A kit of one .spiceinit, with the folder that holds it.
+    fn stand_in_kit() -> (Kit, crate::scratch::Scratch) {
+        let folder = scratch("kit");
+        let root = folder.join(KIT_NAME);
         std::fs::create_dir_all(root.join("libs.tech/ngspice")).unwrap();
         std::fs::write(root.join("libs.tech/ngspice/.spiceinit"), "* stand-in\n").unwrap();
-        Kit { root }
+        (Kit { root }, folder)
     }
 
     fn stand_in(name: &str) -> PathBuf {
@@ -1817,7 +1816,7 @@ mod tests {
 
     #[test]
     fn a_failing_garbled_or_missing_ngspice_fails() {
-        let kit = stand_in_kit();
+        let (kit, _kit_folder) = stand_in_kit();
         let folder = scratch("stand-in");
         let corner = corner_named("tt").unwrap();
         let device = nmos(1e-6, 1e-6);

@@ -104,11 +104,68 @@ struct RawLadder {
     l: String,
 }
 
+/// What a sizing was made from: the SHA-256 of the specification's canonical
+/// rendering and of the bytes of the fit file, in hex.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Sources {
+    pub specification: String,
+    pub fit: String,
+}
+
+#[derive(serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawSources {
+    specification: String,
+    fit: String,
+}
+
 #[derive(serde::Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawSizing {
     unit: RawUnit,
     ladder: Option<RawLadder>,
+    sources: Option<RawSources>,
+}
+
+/// A sizing file as `emesizer build` needs it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sizing {
+    pub unit: Unit,
+    pub ladder: Ladder,
+    pub sources: Sources,
+}
+
+impl Sources {
+    pub fn of(spec: &Spec, fit: &[u8]) -> Sources {
+        Sources { specification: spec.sha256(), fit: crate::sha256_hex(fit) }
+    }
+
+    pub fn to_toml(&self) -> String {
+        format!(
+            "[sources]\n# SHA-256 of the specification's parsed values and of the bytes of fit/pelgrom.toml\nspecification = \"{}\"\nfit = \"{}\"\n",
+            self.specification, self.fit
+        )
+    }
+
+    /// Refuses a sizing whose sources are not `current`, naming each that differs.
+    pub fn check(&self, current: &Sources, sizing: &Path, spec: &Path, fit: &Path) -> Result<(), Error> {
+        let mut other = Vec::new();
+        if self.specification != current.specification {
+            other.push(format!("another specification than {} (its parsed values differ)", spec.display()));
+        }
+        if self.fit != current.fit {
+            other.push(format!("another fit than {}", fit.display()));
+        }
+        if other.is_empty() {
+            return Ok(());
+        }
+        Err(Error::Design(format!(
+            "the sizing {} was made from {}: run emesizer size {} again",
+            sizing.display(),
+            other.join(" and from "),
+            spec.display()
+        )))
+    }
 }
 
 /// Nanometres of a length on the 10 nm grid between `low` and `high` nm.
@@ -123,8 +180,16 @@ fn grid_length(text: &str, low: i64, high: i64) -> Result<i64, String> {
     Ok(nm)
 }
 
-/// Reads the unit table and, where present, the ladder table of a sizing file.
-fn parse_tables(text: &str, origin: &str) -> Result<(Unit, Option<Ladder>), Error> {
+fn sha256_field(text: &str) -> Result<String, String> {
+    if text.len() == 64 && text.bytes().all(|b| b.is_ascii_digit() || (b'a'..=b'f').contains(&b)) {
+        Ok(text.to_string())
+    } else {
+        Err(format!("'{text}' is not a SHA-256 in lower-case hex (run emesizer size again)"))
+    }
+}
+
+/// Reads the unit table and, where present, the ladder and sources tables of a sizing file.
+fn parse_tables(text: &str, origin: &str) -> Result<(Unit, Option<Ladder>, Option<Sources>), Error> {
     use crate::spec::{parse_quantity, Unit as Quantity};
     let raw: RawSizing = toml::from_str(text).map_err(|e| Error::Design(format!("{origin}: {}", e.to_string().trim())))?;
     let bad = |key: &str, reason: String| Error::Design(format!("{origin}: {key}: {reason}"));
@@ -149,7 +214,14 @@ fn parse_tables(text: &str, origin: &str) -> Result<(Unit, Option<Ladder>), Erro
         }),
         None => None,
     };
-    Ok((unit, ladder))
+    let sources = match &raw.sources {
+        Some(recorded) => Some(Sources {
+            specification: sha256_field(&recorded.specification).map_err(|e| bad("sources.specification", e))?,
+            fit: sha256_field(&recorded.fit).map_err(|e| bad("sources.fit", e))?,
+        }),
+        None => None,
+    };
+    Ok((unit, ladder, sources))
 }
 
 fn read_text(path: &Path) -> Result<String, Error> {
@@ -157,20 +229,51 @@ fn read_text(path: &Path) -> Result<String, Error> {
         .map_err(|e| Error::Design(format!("cannot read the sizing {}: {e} (run emesizer size first)", path.display())))
 }
 
-/// The unit device and the ladder resistor of a sizing file, both required.
-pub fn parse_sizing(text: &str, origin: &str) -> Result<(Unit, Ladder), Error> {
-    let (unit, ladder) = parse_tables(text, origin)?;
+/// The unit device, the ladder resistor and the sources of a sizing file, all required.
+pub fn parse_sizing(text: &str, origin: &str) -> Result<Sizing, Error> {
+    let (unit, ladder, sources) = parse_tables(text, origin)?;
     let ladder = ladder.ok_or_else(|| Error::Design(format!("{origin}: ladder: the table [ladder] is missing (run emesizer size again)")))?;
-    Ok((unit, ladder))
+    let sources = sources.ok_or_else(|| {
+        Error::Design(format!(
+            "{origin}: sources: the table [sources] is missing, so the sizing records no hashes of the specification and the fit \
+             it was made from (run emesizer size again)"
+        ))
+    })?;
+    Ok(Sizing { unit, ladder, sources })
 }
 
-pub fn read_sizing(path: &Path) -> Result<(Unit, Ladder), Error> {
+pub fn read_sizing(path: &Path) -> Result<Sizing, Error> {
     parse_sizing(&read_text(path)?, &path.display().to_string())
 }
 
-/// The whole sizing file, [unit] and [ladder].
-pub fn sizing_toml(unit: &Unit, ladder: &Ladder) -> String {
-    format!("{}\n{}", unit.to_toml(), ladder.to_toml())
+/// The sizing at `path`, refused unless it was made from `spec` and the fit at `fit_path`.
+pub fn read_matching(path: &Path, spec: &Spec, spec_path: &Path, fit_path: &Path) -> Result<Sizing, Error> {
+    let sizing = read_sizing(path)?;
+    let fit = std::fs::read(fit_path).map_err(|e| {
+        Error::Design(format!(
+            "cannot read the fit {} ({e}), so the sizing {} cannot be matched to it: run emesizer fit and emesizer size again",
+            fit_path.display(),
+            path.display()
+        ))
+    })?;
+    sizing.sources.check(&Sources::of(spec, &fit), path, spec_path, fit_path)?;
+    Ok(sizing)
+}
+
+/// The whole sizing file, [unit], [ladder] and [sources].
+pub fn sizing_toml(unit: &Unit, ladder: &Ladder, sources: &Sources) -> String {
+    format!("{}\n{}\n{}", unit.to_toml(), ladder.to_toml(), sources.to_toml())
+}
+
+/// The fit at `path` and its bytes, read once so that the hash is that of the fit used.
+fn read_fit(path: &Path) -> Result<(mismatch::Fit, Vec<u8>), Error> {
+    let bytes = std::fs::read(path)
+        .map_err(|e| Error::Design(format!("cannot read the fit {} ({e}): run `emesizer fit` to write it", path.display())))?;
+    let fit = std::str::from_utf8(&bytes)
+        .map_err(|e| e.to_string())
+        .and_then(mismatch::Fit::parse)
+        .map_err(|e| Error::Design(format!("{}: {e}: run `emesizer fit` to write it again", path.display())))?;
+    Ok((fit, bytes))
 }
 
 impl Ladder {
@@ -261,6 +364,22 @@ pub struct CornerPoint {
     pub sigma: f64,
 }
 
+/// The headroom check of one candidate: the droop of the cell between VOUT =
+/// VDD and VOUT = output_low less the ladder's budget, with the voltages used.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Headroom {
+    pub supply: f64,
+    pub output_low: f64,
+    pub ladder_budget: f64,
+    pub droop_pct: f64,
+}
+
+impl Headroom {
+    pub fn lowest_output(&self) -> f64 {
+        self.output_low - self.ladder_budget
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct Candidate {
     pub stack: u32,
@@ -269,7 +388,7 @@ pub struct Candidate {
     pub current: f64,
     pub corners: Vec<CornerPoint>,
     pub worst: f64,
-    pub headroom_droop_pct: Option<f64>,
+    pub headroom: Option<Headroom>,
     pub rejected: Option<String>,
     /// current per metre of W at the overdrive floor, where W was set from it
     pub density: Option<f64>,
@@ -302,7 +421,7 @@ fn evaluate(context: &Context, stack: u32, width: f64, current: f64, tag: &str) 
         corners.push(CornerPoint { corner: corner.name, op: point, sigma });
     }
     let worst = corners.iter().map(|c| c.sigma).fold(0.0, f64::max);
-    Ok(Candidate { stack, device, current, corners, worst, headroom_droop_pct: None, rejected: None, density: None })
+    Ok(Candidate { stack, device, current, corners, worst, headroom: None, rejected: None, density: None })
 }
 
 /// W for a current: the current density at which the overdrive at ff and
@@ -428,8 +547,18 @@ pub fn trace_candidate(candidate: &Candidate, target: f64) -> String {
         .unwrap();
     }
     writeln!(text, "\nworst branch sigma = {:.4} % against the target of {:.4} %.", candidate.worst * 100.0, target * 100.0).unwrap();
-    if let Some(droop) = candidate.headroom_droop_pct {
-        writeln!(text, "Headroom: the cell droops {droop:.4} % at ss_hot between VOUT = VDD and VOUT = 0.5 V - {LADDER_DROP} V (at most {HEADROOM_DROOP_PCT} %).").unwrap();
+    if let Some(h) = candidate.headroom {
+        writeln!(
+            text,
+            "Headroom: the cell droops {:.4} % at ss_hot between VOUT = VDD = {} V and VOUT = output_low - V_drop = {} V - {} V = {} V \
+             (at most {HEADROOM_DROOP_PCT} %).",
+            h.droop_pct,
+            h.supply,
+            h.output_low,
+            h.ladder_budget,
+            (h.lowest_output() * 1e6).round() / 1e6
+        )
+        .unwrap();
     }
     match &candidate.rejected {
         Some(reason) => writeln!(text, "Rejected: {reason}.\n").unwrap(),
@@ -438,20 +567,20 @@ pub fn trace_candidate(candidate: &Candidate, target: f64) -> String {
     text
 }
 
-fn headroom_deck(netlist: &Path, spec: &Spec, unit: &Unit, corner: &Corner) -> String {
+fn headroom_deck(netlist: &Path, unit: &Unit, corner: &Corner, levels: &Headroom) -> String {
     let title = format!("dac_cell headroom at {}", corner.name);
-    let mut deck = crate::cells::dac_cell::deck_head(&title, netlist, corner, spec.supply_judged, unit.current, spec.supply_judged);
+    let mut deck = crate::cells::dac_cell::deck_head(&title, netlist, corner, levels.supply, unit.current, levels.supply);
     deck.push_str(&format!(
         ".control\nset num_threads=1\nop\nset high = \"$&i(voutp)\"\nalter voutp dc = {low}\nop\nset low = \"$&i(voutp)\"\n\
          let droop = 100*abs($high - $low)/abs($high)\necho \"droop = $&droop\"\n.endc\n.end\n",
-        low = spec.output_low - LADDER_DROP,
+        low = levels.lowest_output(),
     ));
     deck
 }
 
 /// Droop of the cell built with `unit`, at ss and 125 C, between VDD and the
 /// lowest output voltage less the ladder's budget.
-fn headroom(context: &Context, spec: &Spec, unit: &Unit, tag: &str) -> Result<f64, Error> {
+fn headroom(context: &Context, spec: &Spec, unit: &Unit, tag: &str) -> Result<Headroom, Error> {
     let corner = CORNERS.iter().find(|c| c.name == "ss_hot").expect("ss_hot corner");
     let mut library = crate::cells::Library::default();
     library.add(crate::cells::dac_cell::describe(spec, unit)?)?;
@@ -459,8 +588,9 @@ fn headroom(context: &Context, spec: &Spec, unit: &Unit, tag: &str) -> Result<f6
     let netlist = folder.join("dac_cell.spice");
     crate::write_file(&netlist, crate::spice::netlist(&library, crate::cells::dac_cell::NAME)?.as_bytes())?;
     let netlist = std::fs::canonicalize(&netlist).map_err(|e| Error::Io(format!("{}: {e}", netlist.display())))?;
-    let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &headroom_deck(&netlist, spec, unit, corner))?;
-    Ok(crate::ngspice::figures(&output, &["droop"])?["droop"])
+    let levels = Headroom { supply: spec.supply_judged, output_low: spec.output_low, ladder_budget: LADDER_DROP, droop_pct: f64::NAN };
+    let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &headroom_deck(&netlist, unit, corner, &levels))?;
+    Ok(Headroom { droop_pct: crate::ngspice::figures(&output, &["droop"])?["droop"], ..levels })
 }
 
 fn unit_of(candidate: &Candidate) -> Unit {
@@ -887,7 +1017,8 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let spec = crate::spec::read(spec_path)?;
     let kit = Kit::from_env(&spec.kit)?;
     let ngspice_path = crate::ngspice::find_ngspice()?;
-    let fit = mismatch::Fit::read(&out.join("fit/pelgrom.toml"))?;
+    let (fit, fit_bytes) = read_fit(&out.join("fit/pelgrom.toml"))?;
+    let sources = Sources::of(&spec, &fit_bytes);
     let seg = Segmentation::from_spec(&spec)?;
 
     let staging = out.join(format!(".sizing-{}", std::process::id()));
@@ -903,7 +1034,7 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
         let ladder = size_ladder(&context, &spec, &unit)?;
         trace.push_str("\n");
         trace.push_str(&trace_ladder(&ladder)?);
-        crate::write_file(&staging.join("dac11.toml"), sizing_toml(&unit, &ladder.ladder).as_bytes())?;
+        crate::write_file(&staging.join("dac11.toml"), sizing_toml(&unit, &ladder.ladder, &sources).as_bytes())?;
         crate::write_file(&staging.join("trace.md"), trace.as_bytes())?;
         crate::replace_folder(&staging, &out.join("sizing"))?;
         Ok(trace)
@@ -954,8 +1085,9 @@ fn choose(context: &Context, spec: &Spec, seg: &Segmentation) -> Result<(Unit, S
                     };
                     let mut final_point = evaluate(context, stack, width, current, &format!("stack{stack}_rounded"))?;
                     final_point.density = candidate.density;
-                    let droop = headroom(context, spec, &unit_of(&final_point), &format!("stack{stack}_headroom"))?;
-                    final_point.headroom_droop_pct = Some(droop);
+                    let checked = headroom(context, spec, &unit_of(&final_point), &format!("stack{stack}_headroom"))?;
+                    final_point.headroom = Some(checked);
+                    let droop = checked.droop_pct;
                     if droop > HEADROOM_DROOP_PCT {
                         final_point.rejected = Some(format!("the cell droops {droop:.3} % at ss_hot, more than {HEADROOM_DROOP_PCT} %"));
                     } else if final_point.worst > target.target {
@@ -1062,6 +1194,31 @@ mod tests {
         let small = random_figures(&seg, 0.004, 500, 1, 99.0, 95.0);
         let large = random_figures(&seg, 0.008, 500, 1, 99.0, 95.0);
         assert!(large.0 > 1.8 * small.0 && large.1 > 1.8 * small.1, "{small:?} {large:?}");
+    }
+
+    #[test]
+    fn the_headroom_line_gives_the_voltages_of_the_run() {
+        let device = Device { kind: DeviceType::Nmos, w: 2.75e-6, l: 10e-6, fingers: 1, stack: 2 };
+        let candidate = Candidate {
+            stack: 2,
+            device,
+            current: 0.38e-6,
+            corners: Vec::new(),
+            worst: 0.006,
+            headroom: Some(Headroom { supply: 1.1, output_low: 0.6, ladder_budget: 0.02, droop_pct: 0.125 }),
+            rejected: None,
+            density: None,
+        };
+        let text = trace_candidate(&candidate, 0.0063);
+        assert!(text.contains("between VOUT = VDD = 1.1 V and VOUT = output_low - V_drop = 0.6 V - 0.02 V = 0.58 V"), "{text}");
+
+        // the deck runs at the voltages that the line reports
+        let levels = candidate.headroom.unwrap();
+        let ss = CORNERS.iter().find(|c| c.name == "ss_hot").unwrap();
+        let deck = headroom_deck(Path::new("/cells/dac_cell.spice"), &unit_of(&candidate), ss, &levels);
+        assert!(deck.contains("vdd VDD 0 1.1\n") && deck.contains("voutp OUTP 0 1.1\n"), "{deck}");
+        assert!(deck.contains(&format!("alter voutp dc = {}\n", levels.lowest_output())), "{deck}");
+        assert!((levels.lowest_output() - 0.58).abs() < 1e-12);
     }
 
     #[test]
@@ -1217,32 +1374,37 @@ mod tests {
         assert_eq!(Unit::parse(&unit.to_toml(), "test").unwrap(), unit);
     }
 
+    fn sources() -> Sources {
+        Sources { specification: "5".repeat(64), fit: "f".repeat(64) }
+    }
+
     #[test]
-    fn the_sizing_file_reads_back_with_its_ladder() {
+    fn the_sizing_file_reads_back_with_its_ladder_and_sources() {
         let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
         let ladder = Ladder { w_nm: 500, l_nm: 30_650 };
-        let text = sizing_toml(&unit, &ladder);
+        let text = sizing_toml(&unit, &ladder, &sources());
         assert!(text.contains("[ladder]\nw = \"0.5 um\"\nl = \"30.65 um\"\n"), "{text}");
-        let (read, read_ladder) = parse_sizing(&text, "test").unwrap();
-        assert_same_unit(read, unit);
-        assert_eq!(read_ladder, ladder);
+        let read = parse_sizing(&text, "test").unwrap();
+        assert_same_unit(read.unit, unit);
+        assert_eq!(read.ladder, ladder);
+        assert_eq!(read.sources, sources());
         assert_same_unit(Unit::parse(&text, "test").unwrap(), unit);
 
-        let folder = std::env::temp_dir().join(format!("emesizer-sizing-{}", std::process::id()));
+        let folder = crate::scratch::Scratch::new("sizing");
         let path = folder.join("dac11.toml");
         crate::write_file(&path, text.as_bytes()).unwrap();
-        let (read, read_ladder) = read_sizing(&path).unwrap();
-        assert_same_unit(read, unit);
-        assert_eq!(read_ladder, ladder);
+        let read = read_sizing(&path).unwrap();
+        assert_same_unit(read.unit, unit);
+        assert_eq!(read.ladder, ladder);
         assert_same_unit(Unit::read(&path).unwrap(), unit);
-        std::fs::remove_dir_all(&folder).unwrap();
+        std::fs::remove_file(&path).unwrap();
         assert!(read_sizing(&path).unwrap_err().to_string().contains("run emesizer size first"));
     }
 
     #[test]
     fn a_bad_ladder_entry_is_refused() {
         let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
-        let good = sizing_toml(&unit, &Ladder { w_nm: 500, l_nm: 30_650 });
+        let good = sizing_toml(&unit, &Ladder { w_nm: 500, l_nm: 30_650 }, &sources());
         for (from, to, message) in [
             ("l = \"30.65 um\"", "l = \"30.655 um\"", "ladder.l"),
             ("l = \"30.65 um\"", "l = \"30.6x um\"", "ladder.l"),
@@ -1265,6 +1427,81 @@ mod tests {
         let unit_only = unit.to_toml();
         assert!(parse_sizing(&unit_only, "test").unwrap_err().to_string().contains("[ladder] is missing"));
         assert_same_unit(Unit::parse(&unit_only, "test").unwrap(), unit);
+    }
+
+    #[test]
+    fn a_sizing_without_or_with_garbled_sources_is_refused() {
+        let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
+        let ladder = Ladder { w_nm: 500, l_nm: 30_650 };
+        let without = format!("{}\n{}", unit.to_toml(), ladder.to_toml());
+        let err = parse_sizing(&without, "test").unwrap_err().to_string();
+        assert!(err.contains("records no hashes") && err.contains("run emesizer size again"), "{err}");
+        let good = sizing_toml(&unit, &ladder, &sources());
+        let five = "5".repeat(64);
+        for (from, to, message) in [
+            (five.clone(), "5".repeat(63), "sources.specification: '"),
+            (five.clone(), "5".repeat(65), "not a SHA-256"),
+            (five.clone(), format!("{}A", "5".repeat(63)), "not a SHA-256"),
+            (five.clone(), format!("{}g", "5".repeat(63)), "not a SHA-256"),
+            ("f".repeat(64), String::new(), "sources.fit: ''"),
+            (format!("fit = \"{}\"\n", "f".repeat(64)), String::new(), "missing field `fit`"),
+            ("[sources]\n".to_string(), "[sources]\nkit = \"x\"\n".to_string(), "unknown field `kit`"),
+        ] {
+            assert!(good.contains(&from), "{from}");
+            let err = parse_sizing(&good.replacen(&from, &to, 1), "test").unwrap_err().to_string();
+            assert!(err.contains(message), "{from} -> {to}: {err}");
+        }
+    }
+
+    #[test]
+    fn a_sizing_from_other_sources_names_each_that_differs() {
+        let (sizing, spec, fit) = (Path::new("out/sizing/dac11.toml"), Path::new("specs/dac11.toml"), Path::new("out/fit/pelgrom.toml"));
+        let recorded = sources();
+        recorded.check(&sources(), sizing, spec, fit).unwrap();
+        let other_spec = Sources { specification: "6".repeat(64), ..sources() };
+        let other_fit = Sources { fit: "e".repeat(64), ..sources() };
+        let both = Sources { specification: "6".repeat(64), fit: "e".repeat(64) };
+        for current in [&other_spec, &both] {
+            let err = recorded.check(current, sizing, spec, fit).unwrap_err().to_string();
+            assert!(err.contains("another specification than specs/dac11.toml") && err.contains("run emesizer size specs/dac11.toml again"), "{err}");
+        }
+        for current in [&other_fit, &both] {
+            let err = recorded.check(current, sizing, spec, fit).unwrap_err().to_string();
+            assert!(err.contains("another fit than out/fit/pelgrom.toml"), "{err}");
+        }
+        assert!(!recorded.check(&other_spec, sizing, spec, fit).unwrap_err().to_string().contains("fit"));
+        assert!(!recorded.check(&other_fit, sizing, spec, fit).unwrap_err().to_string().contains("specification"));
+        // in both orders: the sizing against the current files and the other way round
+        assert!(other_spec.check(&recorded, sizing, spec, fit).is_err() && other_fit.check(&recorded, sizing, spec, fit).is_err());
+    }
+
+    #[test]
+    fn the_sources_follow_the_specification_and_the_fit_bytes() {
+        let release = spec();
+        let fit = b"corner = \"tt\"\n";
+        let recorded = Sources::of(&release, fit);
+        assert_eq!(recorded.specification, release.sha256());
+        assert_eq!(recorded.fit, crate::sha256_hex(fit));
+        let other = Spec { output_low: 0.49, ..release.clone() };
+        assert_ne!(Sources::of(&other, fit).specification, recorded.specification);
+        assert_ne!(Sources::of(&release, b"corner = \"tt\"\n\n").fit, recorded.fit);
+    }
+
+    #[test]
+    fn the_fit_is_read_once_and_a_missing_or_garbled_one_fails() {
+        let folder = crate::scratch::Scratch::new("sizing-fit");
+        let path = folder.join("pelgrom.toml");
+        let err = read_fit(&path).unwrap_err().to_string();
+        assert!(err.contains("run `emesizer fit`"), "{err}");
+        let text = include_str!("../tests/cases/fit/pelgrom.toml");
+        std::fs::write(&path, text).unwrap();
+        let (fit, bytes) = read_fit(&path).unwrap();
+        assert_eq!(bytes, text.as_bytes());
+        assert_eq!(fit.corner, "tt");
+        std::fs::write(&path, text.replace("corner = \"tt\"", "corner = \"typical\"")).unwrap();
+        assert!(read_fit(&path).unwrap_err().to_string().contains("write it again"));
+        std::fs::write(&path, [0xff, 0xfe, 0x00]).unwrap();
+        assert!(read_fit(&path).unwrap_err().to_string().contains("write it again"));
     }
 
     #[test]

@@ -8,6 +8,15 @@ use serde::Deserialize;
 
 use crate::Error;
 
+/// Least distance of output_low below supply_judged. The compliance row and
+/// the sizing's headroom check judge the cell's current between VDD and
+/// output_low, and the next stage holds the outputs and VREF at output_low
+/// (the driver's virtual ground and the mirror's PMOS input buffer of the
+/// reference paper, Dual 11-Bit Current-Steering D/A Converter for the
+/// Transmission of I-Q Encoded Information, section 1.2). A narrower window
+/// leaves the cascode and the switch untested and the next stage no room.
+pub const OUTPUT_HEADROOM: f64 = 0.3;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Unit {
     Volt,
@@ -190,12 +199,15 @@ struct Reader {
 }
 
 impl Reader {
-    fn quantity(&mut self, key: &str, text: &str, unit: Unit, min: f64, max: f64) -> f64 {
+    /// A quantity between two limits written with their unit ("0.2 V", "16 uA").
+    fn quantity(&mut self, key: &str, text: &str, unit: Unit, min: &str, max: &str) -> f64 {
+        let limit = |written: &str| parse_quantity(written, unit).unwrap_or_else(|e| panic!("the limit of {key}: {e}"));
+        let (low, high) = (limit(min), limit(max));
         match parse_quantity(text, unit) {
             // a prefix such as "100 ns" can land one rounding step past the bound
-            Ok(value) if value >= min * (1.0 - 1e-12) && value <= max * (1.0 + 1e-12) => value,
+            Ok(value) if value >= low * (1.0 - 1e-12) && value <= high * (1.0 + 1e-12) => value,
             Ok(value) => {
-                self.errors.push(format!("{key} = {value:e} {} is outside {min:e} to {max:e}", unit.symbol()));
+                self.errors.push(format!("{key} = {} is outside {min} to {max}", text.trim()));
                 value
             }
             Err(reason) => {
@@ -212,8 +224,8 @@ impl Reader {
         value
     }
 
-    fn length_nm(&mut self, key: &str, text: &str, min_um: f64, max_um: f64) -> i64 {
-        let metres = self.quantity(key, text, Unit::Metre, min_um * 1e-6, max_um * 1e-6);
+    fn length_nm(&mut self, key: &str, text: &str, min: &str, max: &str) -> i64 {
+        let metres = self.quantity(key, text, Unit::Metre, min, max);
         let nm = metres * 1e9;
         if !nm.is_finite() {
             return 0;
@@ -227,15 +239,37 @@ impl Reader {
 
     fn device(&mut self, key: &str, raw: &RawDevice) -> Size {
         // the model's range: 0.15 um to 10 um in W, 0.13 um to 10 um in L
-        let w_nm = self.length_nm(&format!("{key}.w"), &raw.w, 0.3, 10.0);
-        let l_nm = self.length_nm(&format!("{key}.l"), &raw.l, 0.13, 10.0);
+        let w_nm = self.length_nm(&format!("{key}.w"), &raw.w, "0.3 um", "10 um");
+        let l_nm = self.length_nm(&format!("{key}.l"), &raw.l, "0.13 um", "10 um");
         let stack = self.integer(&format!("{key}.stack"), raw.stack.unwrap_or(1), 1, 3);
         Size { w_nm, l_nm, stack }
     }
 }
 
+/// The dotted name of the table whose header holds `span`, named up to the
+/// span's end, or None outside a header.
+fn table_at(text: &str, span: std::ops::Range<usize>) -> Option<String> {
+    let head = text.get(..span.end)?;
+    let line = &head[head.rfind('\n').map_or(0, |k| k + 1)..];
+    let name: String = line.trim_start().strip_prefix('[')?.chars().filter(|c| !matches!(c, '[' | ']') && !c.is_whitespace()).collect();
+    (!name.is_empty()).then_some(name)
+}
+
+fn toml_error(text: &str, origin: &str, error: toml::de::Error) -> Error {
+    // toml puts a missing key at the header of its table, or at line 1 for the top level
+    if let Some(key) = error.message().strip_prefix("missing field ") {
+        let table = error.span().and_then(|span| table_at(text, span)).map_or("the top level".to_string(), |name| format!("[{name}]"));
+        return Error::Spec(format!("{origin}: the key {key} is missing from {table}; add it as specs/dac11.toml gives it"));
+    }
+    Error::Spec(format!("{origin}: {}", error.to_string().trim()))
+}
+
 pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
-    let raw: RawSpec = toml::from_str(text).map_err(|e| Error::Spec(format!("{origin}: {}", e.to_string().trim())))?;
+    let table: toml::Table = toml::from_str(text).map_err(|e| toml_error(text, origin, e))?;
+    if table.is_empty() {
+        return Err(Error::Spec(format!("the specification {origin} is empty; write its keys as specs/dac11.toml gives them")));
+    }
+    let raw: RawSpec = toml::from_str(text).map_err(|e| toml_error(text, origin, e))?;
     let mut r = Reader { errors: Vec::new() };
     let bits = r.integer("bits", raw.bits, 4, 16);
     let unary_bits = r.integer("unary_bits", raw.unary_bits, 1, 8);
@@ -246,34 +280,46 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
     let channels = r.integer("channels", raw.channels, 1, 2);
     let unit_current = match raw.unit_current.trim() {
         "sized" => None,
-        text => Some(r.quantity("unit_current", text, Unit::Ampere, 0.2e-6, 16e-6)),
+        text => Some(r.quantity("unit_current", text, Unit::Ampere, "0.2 uA", "16 uA")),
     };
-    let supply = r.quantity("supply", &raw.supply, Unit::Volt, 1.0, 1.5);
-    let supply_judged = r.quantity("supply_judged", &raw.supply_judged, Unit::Volt, 1.0, 1.5);
-    let output_low = r.quantity("output_low", &raw.output_low, Unit::Volt, 0.2, 1.0);
+    let supply = r.quantity("supply", &raw.supply, Unit::Volt, "1 V", "1.5 V");
+    let supply_judged = r.quantity("supply_judged", &raw.supply_judged, Unit::Volt, "1 V", "1.5 V");
+    let output_low = r.quantity("output_low", &raw.output_low, Unit::Volt, "0.2 V", "1 V");
     if supply_judged > supply {
         r.errors.push("supply_judged must not exceed supply".to_string());
     }
+    // a nanovolt of slack, so that limits written to the millivolt hold through rounding
+    if supply_judged - output_low < OUTPUT_HEADROOM - 1e-9 {
+        let highest = ((supply_judged - OUTPUT_HEADROOM) * 1e6).round() / 1e6;
+        r.errors.push(format!(
+            "output_low = {} must lie at least {OUTPUT_HEADROOM} V below supply_judged = {}. The compliance row and the sizing's \
+             headroom check judge the cell's current between VDD and output_low, and the next stage holds the outputs and VREF at \
+             output_low, so a narrower window leaves the cascode and the switch untested and the next stage no room. Set \
+             output_low to at most {highest} V or raise supply_judged",
+            raw.output_low.trim(),
+            raw.supply_judged.trim()
+        ));
+    }
     let y = &raw.yields;
-    let dnl_lsb = r.quantity("yield.dnl", &y.dnl, Unit::Lsb, 0.01, 4.0);
-    let dnl_yield_pct = r.quantity("yield.dnl_yield", &y.dnl_yield, Unit::Percent, 50.0, 99.99);
-    let inl_lsb = r.quantity("yield.inl", &y.inl, Unit::Lsb, 0.01, 8.0);
-    let inl_yield_pct = r.quantity("yield.inl_yield", &y.inl_yield, Unit::Percent, 50.0, 99.99);
-    let gain_mismatch_pct = r.quantity("yield.gain_mismatch", &y.gain_mismatch, Unit::Percent, 0.01, 10.0);
+    let dnl_lsb = r.quantity("yield.dnl", &y.dnl, Unit::Lsb, "0.01 LSB", "4 LSB");
+    let dnl_yield_pct = r.quantity("yield.dnl_yield", &y.dnl_yield, Unit::Percent, "50 %", "99.99 %");
+    let inl_lsb = r.quantity("yield.inl", &y.inl, Unit::Lsb, "0.01 LSB", "8 LSB");
+    let inl_yield_pct = r.quantity("yield.inl_yield", &y.inl_yield, Unit::Percent, "50 %", "99.99 %");
+    let gain_mismatch_pct = r.quantity("yield.gain_mismatch", &y.gain_mismatch, Unit::Percent, "0.01 %", "10 %");
     let c = &raw.comparator;
-    let offset_sigma = r.quantity("comparator.offset_sigma", &c.offset_sigma, Unit::Volt, 0.1e-3, 50e-3);
-    let decision_time = r.quantity("comparator.decision_time", &c.decision_time, Unit::Second, 10e-12, 100e-9);
-    let decision_overdrive = r.quantity("comparator.decision_overdrive", &c.decision_overdrive, Unit::Volt, 0.1e-3, 100e-3);
+    let offset_sigma = r.quantity("comparator.offset_sigma", &c.offset_sigma, Unit::Volt, "0.1 mV", "50 mV");
+    let decision_time = r.quantity("comparator.decision_time", &c.decision_time, Unit::Second, "10 ps", "100 ns");
+    let decision_overdrive = r.quantity("comparator.decision_overdrive", &c.decision_overdrive, Unit::Volt, "0.1 mV", "100 mV");
     let s = &raw.sizes;
     let cascode = r.device("sizes.cascode", &s.cascode);
     let switch = r.device("sizes.switch", &s.switch);
-    let logic_l = r.length_nm("sizes.logic.l", &s.logic.l, 0.13, 10.0);
-    let logic_nmos = Size { w_nm: r.length_nm("sizes.logic.nmos_w", &s.logic.nmos_w, 0.3, 10.0), l_nm: logic_l, stack: 1 };
-    let logic_pmos = Size { w_nm: r.length_nm("sizes.logic.pmos_w", &s.logic.pmos_w, 0.3, 10.0), l_nm: logic_l, stack: 1 };
+    let logic_l = r.length_nm("sizes.logic.l", &s.logic.l, "0.13 um", "10 um");
+    let logic_nmos = Size { w_nm: r.length_nm("sizes.logic.nmos_w", &s.logic.nmos_w, "0.3 um", "10 um"), l_nm: logic_l, stack: 1 };
+    let logic_pmos = Size { w_nm: r.length_nm("sizes.logic.pmos_w", &s.logic.pmos_w, "0.3 um", "10 um"), l_nm: logic_l, stack: 1 };
     let b = &s.bias;
     let mirror = Size {
-        w_nm: r.length_nm("sizes.bias.mirror_w", &b.mirror_w, 0.3, 10.0),
-        l_nm: r.length_nm("sizes.bias.mirror_l", &b.mirror_l, 0.13, 10.0),
+        w_nm: r.length_nm("sizes.bias.mirror_w", &b.mirror_w, "0.3 um", "10 um"),
+        l_nm: r.length_nm("sizes.bias.mirror_l", &b.mirror_l, "0.13 um", "10 um"),
         stack: 1,
     };
     let diode_fingers = r.integer("sizes.bias.diode_fingers", b.diode_fingers, 1, 16);
@@ -312,6 +358,67 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
         decision_overdrive,
         sizes,
     })
+}
+
+impl Size {
+    fn canonical(&self, key: &str) -> String {
+        let Size { w_nm, l_nm, stack } = self;
+        format!("{key}.w_nm = {w_nm}\n{key}.l_nm = {l_nm}\n{key}.stack = {stack}\n")
+    }
+}
+
+impl Spec {
+    /// Every parsed value on a line of its own, numbers in their shortest
+    /// exact form, so that comments, spacing and the way a value is written
+    /// ("1.0 V" or "1000 mV") do not change it.
+    pub fn canonical(&self) -> String {
+        // no `..` here, so that a new field fails to compile until it is rendered
+        let Spec {
+            kit,
+            bits,
+            unary_bits,
+            binary_bits,
+            channels,
+            unit_current,
+            supply,
+            supply_judged,
+            output_low,
+            dnl_lsb,
+            dnl_yield_pct,
+            inl_lsb,
+            inl_yield_pct,
+            gain_mismatch_pct,
+            offset_sigma,
+            decision_time,
+            decision_overdrive,
+            sizes,
+        } = self;
+        let Sizes { cascode, switch, logic_nmos, logic_pmos, mirror, diode_fingers, copy_fingers, vbc_diode } = sizes;
+        let unit_current = unit_current.map_or("sized".to_string(), |value| format!("{value:?}"));
+        let mut text = format!(
+            "kit = {kit:?}\nbits = {bits}\nunary_bits = {unary_bits}\nbinary_bits = {binary_bits}\nchannels = {channels}\n\
+             unit_current = {unit_current}\nsupply = {supply:?}\nsupply_judged = {supply_judged:?}\noutput_low = {output_low:?}\n\
+             dnl_lsb = {dnl_lsb:?}\ndnl_yield_pct = {dnl_yield_pct:?}\ninl_lsb = {inl_lsb:?}\ninl_yield_pct = {inl_yield_pct:?}\n\
+             gain_mismatch_pct = {gain_mismatch_pct:?}\noffset_sigma = {offset_sigma:?}\ndecision_time = {decision_time:?}\n\
+             decision_overdrive = {decision_overdrive:?}\ndiode_fingers = {diode_fingers}\ncopy_fingers = {copy_fingers}\n"
+        );
+        for (key, size) in [
+            ("cascode", cascode),
+            ("switch", switch),
+            ("logic_nmos", logic_nmos),
+            ("logic_pmos", logic_pmos),
+            ("mirror", mirror),
+            ("vbc_diode", vbc_diode),
+        ] {
+            text.push_str(&size.canonical(key));
+        }
+        text
+    }
+
+    /// SHA-256 of the canonical rendering, in hex.
+    pub fn sha256(&self) -> String {
+        crate::sha256_hex(self.canonical().as_bytes())
+    }
 }
 
 pub fn read(path: &Path) -> Result<Spec, Error> {
@@ -371,7 +478,7 @@ mod tests {
     #[test]
     fn a_missing_key_is_named() {
         let err = error(&with("output_low = \"0.5 V\"\n", ""));
-        assert!(err.contains("missing field `output_low`"), "{err}");
+        assert!(err.contains("`output_low` is missing"), "{err}");
     }
 
     #[test]
@@ -383,7 +490,11 @@ mod tests {
 
     /// The release specification with one key set, by its dotted path.
     fn set(path: &str, value: toml::Value) -> String {
-        let mut table: toml::Table = DAC11.parse().unwrap();
+        set_in(DAC11, path, value)
+    }
+
+    fn set_in(base: &str, path: &str, value: toml::Value) -> String {
+        let mut table: toml::Table = base.parse().unwrap();
         let mut keys: Vec<&str> = path.split('.').collect();
         let last = keys.pop().unwrap();
         let mut at = &mut table;
@@ -393,6 +504,15 @@ mod tests {
         assert!(at.contains_key(last), "no key {path}");
         at.insert(last.to_string(), value);
         toml::to_string(&table).unwrap()
+    }
+
+    fn set_all(values: &[(&str, &str)]) -> String {
+        let mut spec = DAC11.to_string();
+        for (key, value) in values {
+            let line = spec.lines().find(|l| l.starts_with(&format!("{key} = "))).unwrap_or_else(|| panic!("no top-level {key}")).to_string();
+            spec = spec.replacen(&line, &format!("{key} = \"{value}\""), 1);
+        }
+        spec
     }
 
     fn text(value: &str) -> toml::Value {
@@ -432,8 +552,10 @@ mod tests {
                 let err = error(&set(key, text(past)));
                 assert!(err.contains(key) && err.contains("outside"), "{key} = {past}: {err}");
             }
+            // the highest output_low needs the supplies raised to keep its headroom
+            let base = if key == "output_low" { set_all(&[("supply", "1.5 V"), ("supply_judged", "1.5 V")]) } else { DAC11.to_string() };
             for edge in [low, high] {
-                assert!(parse(&set(key, text(edge)), "edge").is_ok(), "{key} = {edge} is refused");
+                assert!(parse(&set_in(&base, key, text(edge)), "edge").is_ok(), "{key} = {edge} is refused");
             }
         }
         let integers = [
@@ -463,6 +585,77 @@ mod tests {
         assert!(err.contains("10 nm grid"), "{err}");
         let err = error(&set("supply_judged", text("1.3 V")));
         assert!(err.contains("must not exceed supply"), "{err}");
+    }
+
+    #[test]
+    fn the_output_window_leaves_headroom() {
+        let flat = set_all(&[("supply", "1.0 V"), ("supply_judged", "1.0 V"), ("output_low", "1.0 V")]);
+        let err = error(&flat);
+        assert!(err.contains("output_low = 1.0 V") && err.contains("supply_judged = 1.0 V") && err.contains("0.3 V"), "{err}");
+        // at 1.08 V judged the rule puts output_low at 0.78 V or below
+        for inside in ["0.779 V", "0.78 V"] {
+            assert!(parse(&set("output_low", text(inside)), "inside").is_ok(), "output_low = {inside} is refused");
+        }
+        let err = error(&set("output_low", text("0.781 V")));
+        assert!(err.contains("output_low = 0.781 V must lie at least 0.3 V below supply_judged = 1.08 V"), "{err}");
+        // and it follows supply_judged
+        assert!(parse(&set_all(&[("supply_judged", "1.0 V"), ("output_low", "0.7 V")]), "edge").is_ok());
+        let err = error(&set_all(&[("supply_judged", "1.0 V"), ("output_low", "0.701 V")]));
+        assert!(err.contains("at least 0.3 V below supply_judged = 1.0 V"), "{err}");
+    }
+
+    #[test]
+    fn an_empty_specification_is_called_empty() {
+        for empty in ["", "\n  \n", "# a comment only\n"] {
+            let err = error(empty);
+            assert!(err.contains("the specification test is empty"), "{empty:?}: {err}");
+        }
+    }
+
+    #[test]
+    fn a_missing_key_is_named_with_its_table_and_no_position() {
+        let err = error(&with("output_low = \"0.5 V\"\n", ""));
+        assert!(err.contains("output_low") && err.contains("top level"), "{err}");
+        assert!(!err.contains("line 1, column 1") && !err.contains("column"), "{err}");
+        let err = error(&with("[sizes.cascode]\nw = \"4 um\"\n", "[sizes.cascode]\n"));
+        assert!(err.contains("`w`") && err.contains("[sizes.cascode]") && !err.contains("column"), "{err}");
+        let err = error(&with("[sizes.cascode]\nw = \"4 um\"\nl = \"0.5 um\"\n", ""));
+        assert!(err.contains("`cascode`") && err.contains("[sizes]") && !err.contains("column"), "{err}");
+        let err = error(&with("dnl = \"0.5 LSB\"\n", ""));
+        assert!(err.contains("`dnl`") && err.contains("[yield]"), "{err}");
+    }
+
+    #[test]
+    fn limits_are_printed_in_the_unit_of_the_key() {
+        for (key, past, range) in [
+            ("output_low", "1.001 V", "outside 0.2 V to 1 V"),
+            ("yield.dnl_yield", "49.9 %", "outside 50 % to 99.99 %"),
+            ("yield.dnl", "4.001 LSB", "outside 0.01 LSB to 4 LSB"),
+            ("unit_current", "0.199 uA", "outside 0.2 uA to 16 uA"),
+            ("comparator.decision_time", "9.9 ps", "outside 10 ps to 100 ns"),
+            ("comparator.offset_sigma", "50.01 mV", "outside 0.1 mV to 50 mV"),
+            ("sizes.cascode.w", "0.29 um", "outside 0.3 um to 10 um"),
+            ("sizes.cascode.l", "0.12 um", "outside 0.13 um to 10 um"),
+        ] {
+            let err = error(&set(key, text(past)));
+            assert!(err.contains(&format!("{key} = {past} is {range}")), "{key} = {past}: {err}");
+        }
+    }
+
+    #[test]
+    fn the_hash_follows_the_values_and_not_the_writing() {
+        let release = parse(DAC11, "dac11").unwrap().sha256();
+        assert_eq!(release.len(), 64);
+        let rewritten = format!("# a comment\n\n{}", DAC11.replace(" = ", "   =   ").replace("\"1.2 V\"", "\"1200 mV\"").replace("\"0.5 um\"", "\"0.50 um\""));
+        assert_ne!(rewritten, DAC11);
+        assert_eq!(parse(&rewritten, "rewritten").unwrap().sha256(), release);
+        assert_eq!(parse(&set("kit", text("ihp-sg13g2")), "reordered").unwrap().sha256(), release);
+        for (key, value) in [("yield.dnl", "0.49 LSB"), ("output_low", "0.51 V"), ("unit_current", "2 uA"), ("sizes.switch.l", "0.14 um")] {
+            assert_ne!(parse(&set(key, text(value)), "changed").unwrap().sha256(), release, "{key} = {value}");
+        }
+        assert_ne!(parse(&set("sizes.bias.copy_fingers", toml::Value::Integer(6)), "changed").unwrap().sha256(), release);
+        // a stack of one written out is the default
+        assert_eq!(parse(&with("l = \"0.5 um\"", "l = \"0.5 um\"\nstack = 1"), "stack").unwrap().sha256(), release);
     }
 
     #[test]

@@ -1,22 +1,25 @@
-//! Bad input to `emesizer build`: each must stop with a clear message and
-//! leave nothing under the output folder.
+//! Bad input to `emesizer build`, `emesizer size` and `emesizer linearity`:
+//! each must stop with a clear message and leave the output folder as it was.
 
+mod common;
+
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
+
+use common::Scratch;
+use emesizer::sizing::Sources;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("emesizer-test-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    folder
-}
-
-fn build(spec: &str, out: &Path, env: &[(&str, Option<&str>)]) -> Output {
+fn run(args: &[&str], out: Option<&Path>, env: &[(&str, Option<&str>)]) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_emesizer"));
-    command.current_dir(root()).args(["build", spec, "--out"]).arg(out);
+    command.current_dir(root()).args(args);
+    if let Some(out) = out {
+        command.arg("--out").arg(out);
+    }
     for (key, value) in env {
         match value {
             Some(value) => command.env(key, value),
@@ -26,12 +29,41 @@ fn build(spec: &str, out: &Path, env: &[(&str, Option<&str>)]) -> Output {
     command.output().expect("emesizer runs")
 }
 
-/// An output folder that holds only a sizing, as `emesizer size` leaves it.
-fn sized(name: &str) -> PathBuf {
-    let out = scratch(name);
-    std::fs::create_dir_all(out.join("sizing")).unwrap();
-    std::fs::copy(root().join("tests/cases/sizing/probe_unit.toml"), out.join("sizing/dac11.toml")).unwrap();
+fn build(spec: &str, out: &Path, env: &[(&str, Option<&str>)]) -> Output {
+    run(&["build", spec], Some(out), env)
+}
+
+/// The test sizing with the hashes of `spec` and `fit`, stamped as `emesizer size` stamps them.
+fn stamped(spec: &Path, fit: &[u8]) -> String {
+    let spec = emesizer::spec::read(spec).unwrap();
+    let sizing = std::fs::read_to_string(root().join("tests/cases/sizing/probe_unit.toml")).unwrap();
+    format!("{sizing}\n{}", Sources::of(&spec, fit).to_toml())
+}
+
+/// An output folder that holds a fit and a sizing made from it and specs/dac11.toml, as `emesizer size` leaves it.
+fn sized(name: &str) -> Scratch {
+    let out = Scratch::new(name);
+    let fit = std::fs::read(root().join("tests/cases/fit/pelgrom.toml")).unwrap();
+    emesizer::write_file(&out.join("fit/pelgrom.toml"), &fit).unwrap();
+    emesizer::write_file(&out.join("sizing/dac11.toml"), stamped(&root().join("specs/dac11.toml"), &fit).as_bytes()).unwrap();
     out
+}
+
+/// Every file under `folder` with its bytes.
+fn files(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+    let mut found = BTreeMap::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(at) = pending.pop() {
+        for entry in std::fs::read_dir(&at).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                pending.push(path);
+            } else {
+                found.insert(path.strip_prefix(folder).unwrap().to_path_buf(), std::fs::read(&path).unwrap());
+            }
+        }
+    }
+    found
 }
 
 fn entries(out: &Path) -> Vec<String> {
@@ -40,13 +72,16 @@ fn entries(out: &Path) -> Vec<String> {
     names
 }
 
-/// The build failed with `message` and left nothing but the sizing.
-fn refused(output: &Output, message: &str, out: &Path) {
+/// Runs `emesizer build`, which must fail with `message` and leave `out` exactly as it was.
+fn refused(spec: &str, out: &Path, env: &[(&str, Option<&str>)], message: &str) {
+    let before = files(out);
+    let names = entries(out);
+    let output = build(spec, out, env);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "the build passed: {stderr}");
     assert!(stderr.contains(message), "expected '{message}' in: {stderr}");
-    assert_eq!(entries(out), ["sizing"], "the build left more behind");
-    std::fs::remove_dir_all(out).unwrap();
+    assert_eq!(entries(out), names, "the build left more behind");
+    assert!(files(out) == before, "the build changed the files under {}", out.display());
 }
 
 fn pdk_root() -> String {
@@ -60,87 +95,173 @@ fn path_with(folder: &str) -> String {
 #[test]
 fn missing_pdk_root() {
     let out = sized("no-pdk-root");
-    refused(&build("specs/dac11.toml", &out, &[("PDK_ROOT", None)]), "PDK_ROOT is not set", &out);
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", None)], "PDK_ROOT is not set");
 }
 
 #[test]
 fn missing_kit_folder() {
     let out = sized("no-kit-folder");
-    let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some("/nonexistent-pdk"))]);
-    refused(&output, "kit folder /nonexistent-pdk/ihp-sg13g2 is missing", &out);
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some("/nonexistent-pdk"))], "kit folder /nonexistent-pdk/ihp-sg13g2 is missing");
 }
 
 #[test]
 fn wrong_kit_name() {
     let out = sized("nokit");
-    let root = pdk_root();
-    let output = build("tests/cases/nokit.toml", &out, &[("PDK_ROOT", Some(&root))]);
-    refused(&output, "kit 'nokit' is not supported", &out);
+    refused("tests/cases/nokit.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], "kit 'nokit' is not supported");
 }
 
 #[test]
 fn missing_ngspice() {
     let out = sized("no-ngspice");
-    let root = pdk_root();
-    let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some("/nonexistent-bin"))]);
-    refused(&output, "ngspice is not on PATH", &out);
+    let env = [("PDK_ROOT", Some(pdk_root())), ("PATH", Some("/nonexistent-bin".to_string()))];
+    let env: Vec<(&str, Option<&str>)> = env.iter().map(|(k, v)| (*k, v.as_deref())).collect();
+    refused("specs/dac11.toml", &out, &env, "ngspice is not on PATH");
 }
 
 #[test]
 fn unknown_key_in_the_specification() {
     let out = sized("unknown-key");
-    let root = pdk_root();
-    let output = build("tests/cases/unknown_key.toml", &out, &[("PDK_ROOT", Some(&root))]);
-    refused(&output, "unknown field `unit_extra`", &out);
+    refused("tests/cases/unknown_key.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], "unknown field `unit_extra`");
 }
 
 #[test]
 fn missing_specification() {
     let out = sized("no-spec");
-    refused(&build("specs/none.toml", &out, &[]), "cannot read the specification specs/none.toml", &out);
+    refused("specs/none.toml", &out, &[], "cannot read the specification specs/none.toml");
 }
 
 #[test]
 fn missing_sizing() {
-    let out = scratch("no-sizing");
-    std::fs::create_dir_all(&out).unwrap();
-    let root = pdk_root();
-    let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root))]);
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success());
-    assert!(stderr.contains("run emesizer size first"), "{stderr}");
+    let out = Scratch::new("no-sizing");
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], "run emesizer size first");
     assert!(entries(&out).is_empty(), "the build left {:?}", entries(&out));
-    std::fs::remove_dir_all(&out).unwrap();
 }
 
 #[test]
 fn failing_ngspice_leaves_no_views() {
     let out = sized("failing-ngspice");
-    let root = pdk_root();
-    let path = path_with("tests/cases/failing-ngspice");
-    let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
-    refused(&output, "ngspice failed", &out);
+    let (root, path) = (pdk_root(), path_with("tests/cases/failing-ngspice"));
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))], "ngspice failed");
 }
 
 #[test]
 fn garbled_ngspice_output_leaves_no_views() {
     let out = sized("garbled-ngspice");
-    let root = pdk_root();
-    let path = path_with("tests/cases/garbled-ngspice");
-    let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
-    refused(&output, "figure vbc has no number", &out);
+    let (root, path) = (pdk_root(), path_with("tests/cases/garbled-ngspice"));
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))], "figure vbc has no number");
 }
 
 #[test]
 fn a_failed_build_keeps_the_views_already_there() {
     let out = sized("keeps-views");
-    std::fs::create_dir_all(out.join("gds")).unwrap();
-    std::fs::write(out.join("gds/dac_cell.gds"), b"earlier").unwrap();
-    let root = pdk_root();
-    let path = path_with("tests/cases/failing-ngspice");
-    let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
-    assert!(!output.status.success());
+    emesizer::write_file(&out.join("gds/dac_cell.gds"), b"earlier").unwrap();
+    let (root, path) = (pdk_root(), path_with("tests/cases/failing-ngspice"));
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))], "ngspice failed");
     assert_eq!(std::fs::read(out.join("gds/dac_cell.gds")).unwrap(), b"earlier");
-    assert_eq!(entries(&out), ["gds", "sizing"], "the build left more behind");
-    std::fs::remove_dir_all(&out).unwrap();
+}
+
+// the output window
+
+#[test]
+fn build_refuses_an_output_window_without_headroom() {
+    let out = sized("narrow-output");
+    let message = "output_low = 1.0 V must lie at least 0.3 V below supply_judged = 1.0 V";
+    refused("tests/cases/narrow_output.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], message);
+}
+
+#[test]
+fn size_refuses_an_output_window_without_headroom() {
+    let out = Scratch::new("narrow-output-size");
+    let output = run(&["size", "tests/cases/narrow_output.toml"], Some(&out), &[("PDK_ROOT", Some(&pdk_root()))]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "the sizing passed: {stderr}");
+    assert!(stderr.contains("output_low = 1.0 V must lie at least 0.3 V below supply_judged = 1.0 V"), "{stderr}");
+    assert!(stderr.contains("Set output_low to at most 0.7 V or raise supply_judged"), "{stderr}");
+    assert!(entries(&out).is_empty(), "the sizing left {:?}", entries(&out));
+}
+
+// the sources of the sizing
+
+#[test]
+fn a_sizing_from_another_specification_is_refused() {
+    let out = sized("other-spec");
+    let text = std::fs::read_to_string(root().join("specs/dac11.toml")).unwrap();
+    assert!(text.contains("dnl = \"0.5 LSB\""));
+    let other = out.join("other.toml");
+    std::fs::write(&other, text.replacen("dnl = \"0.5 LSB\"", "dnl = \"0.4 LSB\"", 1)).unwrap();
+    let message = format!("was made from another specification than {}", other.display());
+    refused(other.to_str().unwrap(), &out, &[("PDK_ROOT", Some(&pdk_root()))], &message);
+    refused(other.to_str().unwrap(), &out, &[("PDK_ROOT", Some(&pdk_root()))], "run emesizer size");
+}
+
+#[test]
+fn a_sizing_from_the_same_values_written_otherwise_builds() {
+    let out = sized("same-values");
+    let text = std::fs::read_to_string(root().join("specs/dac11.toml")).unwrap();
+    let rewritten = format!("# the release values, written otherwise\n\n{}", text.replace("\"1.2 V\"", "\"1200 mV\"").replace(" = ", "  =  "));
+    let spec = out.join("rewritten.toml");
+    std::fs::write(&spec, rewritten).unwrap();
+    let output = build(spec.to_str().unwrap(), &out, &[("PDK_ROOT", Some(&pdk_root()))]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(entries(&out), ["benches", "bias", "fit", "gds", "rewritten.toml", "sizing", "spice"]);
+}
+
+#[test]
+fn a_sizing_from_another_fit_is_refused() {
+    let out = sized("other-fit");
+    let fit = std::fs::read_to_string(out.join("fit/pelgrom.toml")).unwrap();
+    assert!(fit.contains("a_vt_mv_um = 5.5\n"));
+    std::fs::write(out.join("fit/pelgrom.toml"), fit.replacen("a_vt_mv_um = 5.5\n", "a_vt_mv_um = 5.6\n", 1)).unwrap();
+    let message = format!("was made from another fit than {}", out.join("fit/pelgrom.toml").display());
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], &message);
+}
+
+#[test]
+fn a_sizing_from_another_specification_and_fit_names_both() {
+    let out = sized("other-both");
+    std::fs::write(out.join("fit/pelgrom.toml"), b"# another fit\n").unwrap();
+    let text = std::fs::read_to_string(root().join("specs/dac11.toml")).unwrap();
+    assert!(text.contains("channels = 2\n"));
+    let spec = out.join("other.toml");
+    std::fs::write(&spec, text.replacen("channels = 2\n", "channels = 1\n", 1)).unwrap();
+    let message = format!(
+        "another specification than {} (its parsed values differ) and from another fit than {}",
+        spec.display(),
+        out.join("fit/pelgrom.toml").display()
+    );
+    refused(spec.to_str().unwrap(), &out, &[("PDK_ROOT", Some(&pdk_root()))], &message);
+}
+
+#[test]
+fn a_sizing_without_hashes_is_refused() {
+    let out = sized("no-hashes");
+    std::fs::copy(root().join("tests/cases/sizing/probe_unit.toml"), out.join("sizing/dac11.toml")).unwrap();
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], "records no hashes of the specification and the fit");
+}
+
+#[test]
+fn a_sizing_without_its_fit_is_refused() {
+    let out = sized("no-fit");
+    std::fs::remove_dir_all(out.join("fit")).unwrap();
+    let message = format!("cannot read the fit {}", out.join("fit/pelgrom.toml").display());
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], &message);
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&pdk_root()))], "run emesizer fit and emesizer size again");
+}
+
+// the linearity file
+
+#[test]
+fn a_negative_ladder_current_is_refused() {
+    let folder = Scratch::new("negative-ladder");
+    let text = std::fs::read_to_string(root().join("tests/cases/linearity/sample.txt")).unwrap();
+    let line = "binary 0 4.0239753604009425e-6 5.033401947660048e-7 ";
+    assert!(text.contains(line));
+    let file = folder.join("linearity.txt");
+    std::fs::write(&file, text.replacen(line, "binary 0 4.0239753604009425e-6 -5.033401947660048e-7 ", 1)).unwrap();
+    let output = run(&["linearity", file.to_str().unwrap()], None, &[]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "the file was read: {}", String::from_utf8_lossy(&output.stdout));
+    assert!(output.stdout.is_empty(), "figures were printed: {}", String::from_utf8_lossy(&output.stdout));
+    assert!(stderr.contains("input: line 67: OUTP ladder current '-5.033401947660048e-7' must be a positive, finite current"), "{stderr}");
+    assert!(!stderr.contains("simulation:"), "{stderr}");
 }

@@ -2,8 +2,11 @@
 //! against the hand values and the current per U of a unary cell against a
 //! binary branch.
 
+mod common;
+
 use std::path::PathBuf;
 
+use common::Scratch;
 use emesizer::cells::{dac_binary, dac_cell, Library};
 use emesizer::kit::Kit;
 use emesizer::ngspice;
@@ -17,8 +20,7 @@ fn bench_figures(names: &[&str]) -> std::collections::BTreeMap<String, f64> {
     let spec = emesizer::spec::read(&root.join("specs/dac11.toml")).unwrap();
     let kit = Kit::from_env(&spec.kit).unwrap();
     let ngspice_path = ngspice::find_ngspice().unwrap();
-    let folder = std::env::temp_dir().join(format!("emesizer-binary-bench-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
+    let folder = Scratch::new("binary-bench");
 
     let mut library = Library::default();
     library.add(dac_cell::describe(&spec, &UNIT).unwrap()).unwrap();
@@ -39,7 +41,6 @@ fn bench_figures(names: &[&str]) -> std::collections::BTreeMap<String, f64> {
     );
     let output = ngspice::run(&kit, &ngspice_path, &folder, &deck).unwrap();
     let figures = ngspice::figures(&output, names).unwrap();
-    std::fs::remove_dir_all(&folder).unwrap();
     figures
 }
 

@@ -1,7 +1,11 @@
 //! `emesizer linearity` as the bench's post script runs it.
 
+mod common;
+
 use std::path::PathBuf;
 use std::process::{Command, Output};
+
+use common::Scratch;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -31,12 +35,10 @@ fn the_fixture_gives_the_three_figures() {
 
 #[test]
 fn the_file_is_found_in_the_run_folder() {
-    let dir = std::env::temp_dir().join(format!("emesizer-linearity-{}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
+    let dir = Scratch::new("linearity");
     std::fs::copy(root().join("tests/cases/linearity/sample.txt"), dir.join("linearity.txt")).unwrap();
     let output = run(&["--chips", "100"], dir.to_str());
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 fn refused(output: Output, message: &str) {
@@ -55,10 +57,8 @@ fn a_missing_file_fails() {
 
 #[test]
 fn a_truncated_file_fails() {
-    let dir = std::env::temp_dir().join(format!("emesizer-linearity-cut-{}", std::process::id()));
-    std::fs::create_dir_all(&dir).unwrap();
+    let dir = Scratch::new("linearity-cut");
     let text = std::fs::read_to_string(root().join("tests/cases/linearity/sample.txt")).unwrap();
     std::fs::write(dir.join("linearity.txt"), &text[..text.len() * 2 / 3]).unwrap();
     refused(run(&[], dir.to_str()), "linearity.txt");
-    std::fs::remove_dir_all(&dir).unwrap();
 }

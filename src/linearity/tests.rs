@@ -259,16 +259,71 @@ fn bad_files_are_refused() {
     let whole_lines = &text[..text.find("unary 40").unwrap()];
     refused(whole_lines, "channel A has 40 unary cells");
     refused(&text.replacen("unary 5 ", "unary 5x ", 1), "is not an index");
-    refused(&text.replacen("e-6", "e-6z", 1), "is not a number");
+    refused(&text.replacen("e-6", "e-6z", 1), "cell current '");
+    refused(&text.replacen("e-6", "e-6z", 1), "must be a positive, finite current");
+    refused(&with_field(&text, "unary 4 ", 4, "1x").0, "line 7: y of pair 1 '1x' is not a number");
     let nan = text.lines().map(|l| if l.starts_with("unary 7 ") { "unary 7 NaN 1 1 2 2".to_string() } else { l.to_string() }).collect::<Vec<_>>().join("\n");
-    refused(&nan, "cell current is NaN");
+    refused(&nan, "cell current 'NaN' must be a positive, finite current");
     let duplicate = text.replacen("unary 8 ", "unary 9 ", 1);
     refused(&duplicate, "unary cell 9 of channel A is given twice");
     refused(&text.replacen("unary 62 ", "unary 63 ", 1), "beyond the 63 cells");
     refused(&text.replacen("channel B", "channel A", 1), "channel A is given twice");
-    refused(&text.replacen("binary 0 ", "binary 0 -", 1), "must be positive");
+    refused(&text.replacen("binary 0 ", "binary 0 -", 1), "DUMP current '-");
+    refused(&text.replacen("binary 0 ", "binary 0 -", 1), "must be a positive, finite current");
     refused(&format!("{text}extra 1\n"), "unknown record 'extra'");
     refused(&text.replacen("binary 1 ", "binary 4 ", 1), "branch 4 is beyond");
+}
+
+/// The text with field `field` (counted from 0) of the first record starting with `record` set to `value`, and its line number.
+fn with_field(text: &str, record: &str, field: usize, value: &str) -> (String, usize) {
+    let mut number = 0;
+    let lines: Vec<String> = text
+        .lines()
+        .enumerate()
+        .map(|(k, line)| {
+            if number == 0 && line.starts_with(record) {
+                number = k + 1;
+                let mut fields: Vec<&str> = line.split_whitespace().collect();
+                fields[field] = value;
+                fields.join(" ")
+            } else {
+                line.to_string()
+            }
+        })
+        .collect();
+    assert!(number > 0, "no record {record}");
+    (lines.join("\n") + "\n", number)
+}
+
+#[test]
+fn every_current_must_be_positive_and_finite() {
+    let text = synthetic(&dac11(), 0.0045, 0.0, 5).to_text();
+    let fields = [
+        ("channel A ", 3, "full_scale"),
+        ("unary 3 ", 2, "cell current"),
+        ("binary 1 ", 2, "DUMP current"),
+        ("binary 1 ", 3, "OUTP ladder current"),
+        ("binary 2 ", 4, "OUTN ladder current"),
+    ];
+    for (record, field, name) in fields {
+        for value in ["-5e-7", "-0", "0", "0.0", "NaN", "nan", "inf", "-inf", "5e-7x", "uA"] {
+            let (bad, line) = with_field(&text, record, field, value);
+            let err = Sample::parse(&bad, &dac11()).unwrap_err().to_string();
+            assert!(err.contains(&format!("line {line}: {name} '{value}'")), "{record}{name} = {value}: {err}");
+            assert!(err.contains("must be a positive, finite current"), "{record}{name} = {value}: {err}");
+        }
+        let (good, _) = with_field(&text, record, field, "1e-9");
+        assert!(Sample::parse(&good, &dac11()).is_ok(), "{record}{name} = 1e-9 is refused");
+    }
+}
+
+#[test]
+fn file_errors_are_errors_of_the_input() {
+    let text = synthetic(&dac11(), 0.0045, 0.0, 5).to_text();
+    for bad in ["".to_string(), text.replacen("unary 5 ", "unary 5x ", 1), with_field(&text, "binary 0 ", 3, "-1e-6").0] {
+        let err = Sample::parse(&bad, &dac11()).unwrap_err().to_string();
+        assert!(err.starts_with("input: "), "{err}");
+    }
 }
 
 #[test]

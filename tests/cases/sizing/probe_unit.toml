@@ -1,4 +1,4 @@
-# a sizing for tests: the unit of the plan's headroom probe and a short ladder resistor
+# a sizing for tests: the unit of the plan's headroom probe and a short ladder resistor. The tests add the [sources] table with emesizer::sizing::Sources.
 [unit]
 stack = 1
 w = "1.5 um"

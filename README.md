@@ -30,9 +30,11 @@ On a fresh machine:
 | size the unit device | `emesizer size specs/dac11.toml` | `sizing/dac11.toml`, `sizing/trace.md` |
 | generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_cell`, `dac_binary`), `benches/`, `bias/bias.md` |
 
-The fit caches on the hash of its inputs, and the sizing reruns only when the specification, the fit or the program changed. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way.
+The fit caches on the hash of its inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
-`make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point. `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`.
+The specification must place `output_low` at least 0.3 V below `supply_judged`. The compliance row and the sizing's headroom check judge the cell's current between VDD and `output_low`, and the next stage holds the outputs and VREF at `output_low`, so a narrower window would leave the cascode and the switch untested.
+
+`make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point. `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. Every current in the file must be positive and finite, and an error in the file is reported with its line and field under the label `input:`.
 
 Parallel ngspice runs share one worker pool of `EMESIZER_JOBS` threads (default: the number of cores), each run with one thread and a fixed seed.
 
@@ -56,5 +58,5 @@ Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` 
 | `specs/` | typed specifications |
 | `benches/` | testbench sources, rendered into `build/benches/` |
 | `signoff/` | sign-off configurations, the locked limits (copied with `rsync -rl --exclude pending ../shared/lock/ .`, never edited) and `pending` |
-| `tests/` | integration tests, `cases/` (inputs the project writes) and `faults/` (deliberate test bugs that signoff plants in a copy) |
+| `tests/` | integration tests, `common/` (their scratch folder, removed when a test ends), `cases/` (inputs the project writes) and `faults/` (deliberate test bugs that signoff plants in a copy) |
 | `doc/` | design notes and `design_review.rst` |
