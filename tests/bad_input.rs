@@ -113,9 +113,8 @@ fn wrong_kit_name() {
 #[test]
 fn missing_ngspice() {
     let out = sized("no-ngspice");
-    let env = [("PDK_ROOT", Some(pdk_root())), ("PATH", Some("/nonexistent-bin".to_string()))];
-    let env: Vec<(&str, Option<&str>)> = env.iter().map(|(k, v)| (*k, v.as_deref())).collect();
-    refused("specs/dac11.toml", &out, &env, "ngspice is not on PATH");
+    let root = pdk_root();
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some("/nonexistent-bin"))], "ngspice is not on PATH");
 }
 
 #[test]
