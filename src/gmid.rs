@@ -6,6 +6,7 @@
 use std::path::Path;
 
 use crate::kit::{models, Kit};
+use crate::mismatch::SUPPLY;
 use crate::ngspice::{self, Corner};
 use crate::Error;
 
@@ -120,7 +121,10 @@ fn deck(device: &Device, bias: Bias, vds: f64, corner: &Corner) -> String {
             // sweep the gate magnitude 0 to 1.2 V and find the current
             let (from, to, step) = if sign > 0.0 { (0.0, 1.2, 5e-4) } else { (1.2, 0.0, -5e-4) };
             text.push_str(&format!(
-                "dc vg {from} {to} {step}\nlet id = abs(i(vd))\nmeas dc vgate find v(g) when id={i:e}\n\
+                "dc vg {from} {to} {step}\nlet id = abs(i(vd))\n\
+                 let id_first = id[0]\nlet id_last = id[length(id) - 1]\n\
+                 echo \"sweep_id_first = $&id_first\"\necho \"sweep_id_last = $&id_last\"\n\
+                 meas dc vgate find v(g) when id={i:e}\n\
                  set vgate_value = \"$&vgate\"\nsetplot const\nlet vgs = {}\n",
                 if sign > 0.0 { "$vgate_value".to_string() } else { "1.2 - $vgate_value".to_string() }
             ));
@@ -159,6 +163,49 @@ pub fn parse(output: &str, vds: f64) -> Result<OperatingPoint, Error> {
     Ok(OperatingPoint { vgs: f["vgs"].abs(), vds, id, vt: f["vt"].abs(), gm, gds, vdsat: f["vdsat"].abs() })
 }
 
+/// ngspice's reason when the sweep of a current bias found no gate voltage,
+/// or None when it found one.
+pub fn sweep_failure(stdout: &str, stderr: &str) -> Option<String> {
+    let failed = stdout.lines().find(|line| line.contains("meas") && line.contains("vgate") && line.contains("failed"))?;
+    let cause = stderr
+        .lines()
+        .find_map(|line| line.trim().strip_prefix("Error: measure"))
+        .map(|rest| format!("measure {}", rest.split_whitespace().collect::<Vec<_>>().join(" ")))
+        .unwrap_or_else(|| failed.trim().to_string());
+    Some(cause)
+}
+
+/// The least and greatest current of a sweep, from its two ends.
+pub fn sweep_span(stdout: &str) -> Option<(f64, f64)> {
+    let f = ngspice::figures(stdout, &["sweep_id_first", "sweep_id_last"]).ok()?;
+    let (first, last) = (f["sweep_id_first"].abs(), f["sweep_id_last"].abs());
+    Some((first.min(last), first.max(last)))
+}
+
+/// A current with an SI prefix, to four significant digits.
+pub fn amperes(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{value} A");
+    }
+    let prefixes = [(1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")];
+    let (scale, prefix) = prefixes.iter().copied().find(|(scale, _)| value.abs() >= *scale).unwrap_or((1e-15, "f"));
+    let digits = 3 - (value.abs() / scale).log10().floor().clamp(0.0, 3.0) as i32;
+    let factor = 10f64.powi(digits);
+    format!("{} {prefix}A", (value / scale * factor).round() / factor)
+}
+
+fn describe(device: &Device) -> String {
+    let micrometres = |metres: f64| (metres * 1e12).round() / 1e6;
+    let mut text = format!("{} {} um by {} um", device.kind.model(), micrometres(device.w), micrometres(device.l));
+    if device.fingers > 1 {
+        text.push_str(&format!(" in {} fingers", device.fingers));
+    }
+    if device.stack > 1 {
+        text.push_str(&format!(", a stack of {}", device.stack));
+    }
+    text
+}
+
 pub fn operating_point(
     kit: &Kit,
     ngspice_path: &Path,
@@ -168,8 +215,23 @@ pub fn operating_point(
     vds: f64,
     corner: &Corner,
 ) -> Result<OperatingPoint, Error> {
-    let output = ngspice::run(kit, ngspice_path, folder, &deck(device, bias, vds, corner))?;
-    parse(&output, vds).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
+    let printed = ngspice::run_printed(kit, ngspice_path, folder, &deck(device, bias, vds, corner))?;
+    if let Bias::Current(current) = bias
+        && let Some(cause) = sweep_failure(&printed.stdout, &printed.stderr)
+    {
+        let fix = match sweep_span(&printed.stdout) {
+            Some((low, high)) => format!("ask for a current from {} to {}, which the sweep spans, or change W or L", amperes(low), amperes(high)),
+            None => "ask for a current that the device carries below the supply, or change W or L".to_string(),
+        };
+        return Err(Error::Simulation(format!(
+            "no |VGS| from 0 V to {SUPPLY} V carries {} in {} at {} (ngspice in {}: {cause}): {fix}",
+            amperes(current),
+            describe(device),
+            corner.name,
+            folder.display()
+        )));
+    }
+    parse(&printed.stdout, vds).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
 }
 
 #[cfg(test)]
@@ -193,6 +255,37 @@ mod tests {
         assert!(parse(&OUTPUT.replace("vt = 0.2\n", ""), 0.4).is_err());
         assert!(parse(&OUTPUT.replace("id = -2.0E-06", "id = 0"), 0.4).is_err());
         assert!(parse(&OUTPUT.replace("vgs = 0.5", "vgs = "), 0.4).is_err());
+    }
+
+    const SWEPT: &str = "No. of Data Rows : 2401\nsweep_id_first = 3.6129E-10\nsweep_id_last = 9.34507E-05\n meas dc vgate find v(g) when id=1e0 failed!\nid = -1.6E-05\nvgs = \n";
+
+    #[test]
+    fn a_failed_sweep_gives_ngspice_reason() {
+        let stderr = "Error: measure  vgate  find(AT) : out of interval\nError: &vgate: no such variable.\n";
+        assert_eq!(sweep_failure(SWEPT, stderr).as_deref(), Some("measure vgate find(AT) : out of interval"));
+        assert_eq!(sweep_failure(SWEPT, "").as_deref(), Some("meas dc vgate find v(g) when id=1e0 failed!"));
+        let found = SWEPT.replace(" meas dc vgate find v(g) when id=1e0 failed!\n", "");
+        assert_eq!(sweep_failure(&found, stderr), None);
+    }
+
+    #[test]
+    fn the_sweep_spans_its_ends_in_either_order() {
+        assert_eq!(sweep_span(SWEPT), Some((3.6129e-10, 9.34507e-5)));
+        let falling = SWEPT.replace("3.6129E-10", "X").replace("9.34507E-05", "3.6129E-10").replace("X", "-9.34507E-05");
+        assert_eq!(sweep_span(&falling), Some((3.6129e-10, 9.34507e-5)));
+        assert_eq!(sweep_span(&SWEPT.replace("sweep_id_last = 9.34507E-05\n", "")), None);
+        assert_eq!(sweep_span(&SWEPT.replace("9.34507E-05", "")), None);
+    }
+
+    #[test]
+    fn currents_print_with_a_prefix() {
+        assert_eq!(amperes(1.0), "1 A");
+        assert_eq!(amperes(2e-6), "2 uA");
+        assert_eq!(amperes(3.6129e-10), "361.3 pA");
+        assert_eq!(amperes(9.34507e-5), "93.45 uA");
+        assert_eq!(amperes(1.5e-3), "1.5 mA");
+        assert_eq!(amperes(1e-15), "1 fA");
+        assert_eq!(amperes(0.0), "0 A");
     }
 
     #[test]

@@ -26,6 +26,8 @@ pub enum Error {
     Design(String),
     Simulation(String),
     Io(String),
+    /// a command-line argument and what is wrong with its value
+    Argument(&'static str, String),
 }
 
 impl fmt::Display for Error {
@@ -37,6 +39,7 @@ impl fmt::Display for Error {
             Error::Design(m) => write!(f, "design: {m}"),
             Error::Simulation(m) => write!(f, "simulation: {m}"),
             Error::Io(m) => write!(f, "{m}"),
+            Error::Argument(name, m) => write!(f, "{name}: {m}"),
         }
     }
 }

@@ -1,96 +1,289 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage:
-  emesizer build SPEC [--out DIR]   write every view of the cells and the benches (default DIR: build)
-  emesizer linearity [FILE] [--spec SPEC] [--chips N] [--seed N]
-                                    the behavioural loop on one sample's cell currents
-                                    (default FILE: $SIGNOFF_DIR/linearity.txt, SPEC: specs/dac11.toml)
-  emesizer fit [--out DIR]          Pelgrom coefficients from the kit's Monte Carlo (default DIR: build)
-  emesizer predict --device nmos|pmos --w W --l L (--vov V | --vgs V | --id I) [--corner C] [--stack N]
-                                    predicted sigma of the current ratio of a pair
-  emesizer proof [--out DIR]        predicted against measured sigma on three geometries outside the fit
-  emesizer size SPEC [--out DIR]    size the unit device at the binding corners, with its trace
-  emesizer help";
+use clap::builder::{PossibleValuesParser, TypedValueParser};
+use clap::{ArgGroup, Args, Parser, Subcommand};
 
-/// SPEC [--out DIR], the arguments of build and size.
-fn spec_and_out(command: &str, args: &[String]) -> Result<(PathBuf, PathBuf), String> {
-    let mut spec = None;
-    let mut out = PathBuf::from("build");
-    let mut rest = args.iter();
-    while let Some(arg) = rest.next() {
-        match arg.as_str() {
-            "--out" => out = rest.next().ok_or("--out needs a folder")?.into(),
-            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
-            path if spec.is_none() => spec = Some(PathBuf::from(path)),
-            extra => return Err(format!("unexpected argument {extra}\n{USAGE}")),
-        }
-    }
-    let spec = spec.ok_or_else(|| format!("{command} needs a specification file\n{USAGE}"))?;
-    Ok((spec, out))
+use emesizer::gmid::{Bias, Device, DeviceType};
+use emesizer::linearity::Settings;
+use emesizer::mismatch::{self, Given, Request};
+use emesizer::ngspice::{CORNERS, Corner};
+
+/// Sizing, layout and netlists of current-steering DACs on IHP SG13G2 at 1.2 V.
+#[derive(Parser, Debug)]
+#[command(name = "emesizer", version, arg_required_else_help = true)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
 }
 
-fn run(args: &[String]) -> Result<(), String> {
-    match args.first().map(String::as_str) {
-        Some("build") => {
-            let (spec, out) = spec_and_out("build", &args[1..])?;
-            let report = emesizer::build::build(&spec, &out).map_err(|e| e.to_string())?;
+#[derive(Subcommand, Debug)]
+enum Command {
+    /// Write every view of the cells and the benches into the output folder, from the sizing there
+    Build(SpecAndOut),
+    /// Size the unit device at the binding corners and write the sizing with its trace
+    Size(SpecAndOut),
+    /// Fit the Pelgrom coefficients to the kit's Monte Carlo, or keep the fit whose inputs are unchanged
+    Fit(Out),
+    /// Predict the sigma of the current ratio of a device pair, with its formula and operating point
+    Predict(PredictArguments),
+    /// Compare the predicted sigma with Monte Carlo on three geometries outside the fit
+    Proof(Out),
+    /// Run the behavioural linearity loop on one sample's cell currents
+    Linearity(LinearityArguments),
+}
+
+#[derive(Args, Debug)]
+struct SpecAndOut {
+    /// Specification file (TOML)
+    spec: PathBuf,
+    /// Output folder
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    out: PathBuf,
+}
+
+#[derive(Args, Debug)]
+struct Out {
+    /// Output folder
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    out: PathBuf,
+}
+
+#[derive(Args, Debug)]
+#[command(group(ArgGroup::new("bias").required(true).args(["vov", "vgs", "id"])))]
+struct PredictArguments {
+    /// Device type
+    #[arg(long, value_parser = PossibleValuesParser::new(["nmos", "pmos"]).map(|name| device_type(&name)))]
+    device: DeviceType,
+    /// Gate width per finger, a length in metres with an optional SI prefix and unit ("2u", "2um", "2e-6")
+    #[arg(long, value_name = "LENGTH", value_parser = length, allow_negative_numbers = true)]
+    w: f64,
+    /// Gate length of each device of the stack, a length as for --w
+    #[arg(long, value_name = "LENGTH", value_parser = length, allow_negative_numbers = true)]
+    l: f64,
+    /// Overdrive VGS - VT in volts ("0.2", "200mV"), within the fit's range of overdrives
+    #[arg(long, value_name = "VOLTAGE", value_parser = voltage, allow_negative_numbers = true)]
+    vov: Option<f64>,
+    /// Gate-source voltage magnitude in volts ("0.5", "500mV"), at most the 1.2 V supply
+    #[arg(long, value_name = "VOLTAGE", value_parser = voltage, allow_negative_numbers = true)]
+    vgs: Option<f64>,
+    /// Drain current magnitude in amperes ("2u", "2uA")
+    #[arg(long, value_name = "CURRENT", value_parser = current, allow_negative_numbers = true)]
+    id: Option<f64>,
+    /// Process and temperature corner of the operating point (tt 27 C, ss_hot 125 C, ff_cold -40 C)
+    #[arg(long, default_value = "tt", value_parser = PossibleValuesParser::new(CORNERS.map(|c| c.name)).map(|name| corner(&name)))]
+    corner: &'static Corner,
+    /// Devices in series with one gate, each W by L
+    #[arg(long, value_name = "COUNT", default_value_t = 1, value_parser = stack, allow_negative_numbers = true)]
+    stack: u32,
+    /// Fit file with the Pelgrom coefficients
+    #[arg(long, value_name = "FILE", default_value = "build/fit/pelgrom.toml")]
+    fit: PathBuf,
+    /// Folder whose predict/ subfolder holds the operating-point runs
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    out: PathBuf,
+}
+
+#[derive(Args, Debug)]
+struct LinearityArguments {
+    /// Cell currents of one sample in the format `emesizer-linearity 1` [default: $SIGNOFF_DIR/linearity.txt]
+    file: Option<PathBuf>,
+    /// Specification file (TOML) that gives the segmentation
+    #[arg(long, value_name = "SPEC", default_value = "specs/dac11.toml")]
+    spec: PathBuf,
+    /// Virtual chips drawn by the loop
+    #[arg(long, value_name = "COUNT", default_value_t = Settings::default().chips, value_parser = whole::<usize>)]
+    chips: usize,
+    /// Seed of the chips' random draws
+    #[arg(long, value_name = "NUMBER", default_value_t = Settings::default().seed, value_parser = whole::<u64>)]
+    seed: u64,
+}
+
+fn device_type(name: &str) -> DeviceType {
+    match name {
+        "pmos" => DeviceType::Pmos,
+        _ => DeviceType::Nmos,
+    }
+}
+
+fn corner(name: &str) -> &'static Corner {
+    CORNERS.iter().find(|c| c.name == name).expect("clap offers only the kit's corners")
+}
+
+fn whole<T: std::str::FromStr>(text: &str) -> Result<T, String> {
+    text.parse().map_err(|_| format!("'{text}' is not a whole number: give digits only, as in 100"))
+}
+
+fn stack(text: &str) -> Result<u32, String> {
+    match whole(text)? {
+        0 => Err("a stack needs at least one device: give 1 or more".to_string()),
+        count => Ok(count),
+    }
+}
+
+fn positive(text: &str, symbol: &str) -> Result<f64, String> {
+    let value = mismatch::parse_value(text, symbol)?;
+    if value > 0.0 { Ok(value) } else { Err(format!("'{text}' must be positive")) }
+}
+
+fn length(text: &str) -> Result<f64, String> {
+    positive(text, "m")
+}
+
+fn voltage(text: &str) -> Result<f64, String> {
+    positive(text, "V")
+}
+
+fn current(text: &str) -> Result<f64, String> {
+    positive(text, "A")
+}
+
+impl PredictArguments {
+    fn request(&self) -> Request {
+        let given = match (self.vov, self.vgs, self.id) {
+            (Some(vov), _, _) => Given::Overdrive(vov),
+            (_, Some(vgs), _) => Given::Bias(Bias::Vgs(vgs)),
+            (_, _, Some(id)) => Given::Bias(Bias::Current(id)),
+            (None, None, None) => unreachable!("clap requires one of --vov, --vgs and --id"),
+        };
+        Request {
+            device: Device { kind: self.device, w: self.w, l: self.l, fingers: 1, stack: self.stack },
+            given,
+            corner: self.corner,
+            fit: self.fit.clone(),
+            out: self.out.clone(),
+        }
+    }
+}
+
+fn linearity(arguments: &LinearityArguments) -> Result<(), String> {
+    let file = match &arguments.file {
+        Some(file) => file.clone(),
+        None => PathBuf::from(std::env::var("SIGNOFF_DIR").map_err(|_| "linearity needs a FILE or SIGNOFF_DIR")?).join("linearity.txt"),
+    };
+    let settings = Settings { chips: arguments.chips, seed: arguments.seed };
+    let spec = emesizer::spec::read(&arguments.spec).map_err(|e| e.to_string())?;
+    let seg = emesizer::segment::Segmentation::from_spec(&spec).map_err(|e| e.to_string())?;
+    let text = std::fs::read_to_string(&file).map_err(|e| format!("cannot read {}: {e}", file.display()))?;
+    let sample = emesizer::linearity::Sample::parse(&text, &seg).map_err(|e| format!("{}: {e}", file.display()))?;
+    let figures = emesizer::linearity::evaluate(&seg, &sample, settings).map_err(|e| e.to_string())?;
+    print!("{}", figures.report());
+    Ok(())
+}
+
+fn run(command: &Command) -> Result<(), String> {
+    match command {
+        Command::Build(arguments) => {
+            let report = emesizer::build::build(&arguments.spec, &arguments.out).map_err(|e| e.to_string())?;
             print!("{report}");
             Ok(())
         }
-        Some("linearity") => {
-            let mut file = None;
-            let mut spec = PathBuf::from("specs/dac11.toml");
-            let mut settings = emesizer::linearity::Settings::default();
-            let mut rest = args[1..].iter();
-            while let Some(arg) = rest.next() {
-                let mut value = |flag: &str| rest.next().cloned().ok_or(format!("{flag} needs a value"));
-                match arg.as_str() {
-                    "--spec" => spec = value("--spec")?.into(),
-                    "--chips" => settings.chips = value("--chips")?.parse().map_err(|_| "--chips needs a count")?,
-                    "--seed" => settings.seed = value("--seed")?.parse().map_err(|_| "--seed needs a number")?,
-                    flag if flag.starts_with('-') => return Err(format!("unknown option {flag}\n{USAGE}")),
-                    path if file.is_none() => file = Some(PathBuf::from(path)),
-                    extra => return Err(format!("unexpected argument {extra}\n{USAGE}")),
-                }
-            }
-            let file = match file {
-                Some(file) => file,
-                None => PathBuf::from(std::env::var("SIGNOFF_DIR").map_err(|_| "linearity needs a FILE or SIGNOFF_DIR")?).join("linearity.txt"),
-            };
-            let spec = emesizer::spec::read(&spec).map_err(|e| e.to_string())?;
-            let seg = emesizer::segment::Segmentation::from_spec(&spec).map_err(|e| e.to_string())?;
-            let text = std::fs::read_to_string(&file).map_err(|e| format!("cannot read {}: {e}", file.display()))?;
-            let sample = emesizer::linearity::Sample::parse(&text, &seg).map_err(|e| format!("{}: {e}", file.display()))?;
-            let figures = emesizer::linearity::evaluate(&seg, &sample, settings).map_err(|e| e.to_string())?;
-            print!("{}", figures.report());
-            Ok(())
-        }
-        Some("size") => {
-            let (spec, out) = spec_and_out("size", &args[1..])?;
-            let trace = emesizer::sizing::size(&spec, &out).map_err(|e| e.to_string())?;
+        Command::Size(arguments) => {
+            let trace = emesizer::sizing::size(&arguments.spec, &arguments.out).map_err(|e| e.to_string())?;
             print!("{trace}");
             Ok(())
         }
-        Some("fit") => emesizer::mismatch::commands::fit(&args[1..]),
-        Some("predict") => emesizer::mismatch::commands::predict(&args[1..]),
-        Some("proof") => emesizer::mismatch::commands::proof(&args[1..]),
-        Some("help") | Some("--help") | Some("-h") => {
-            println!("{USAGE}");
-            Ok(())
-        }
-        Some(other) => Err(format!("unknown command {other}\n{USAGE}")),
-        None => Err(USAGE.to_string()),
+        Command::Fit(arguments) => mismatch::commands::fit(&arguments.out),
+        Command::Predict(arguments) => mismatch::commands::predict(&arguments.request()),
+        Command::Proof(arguments) => mismatch::commands::proof(&arguments.out),
+        Command::Linearity(arguments) => linearity(arguments),
     }
 }
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    match run(&args) {
+    let cli = Cli::parse();
+    match run(&cli.command) {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {
             eprintln!("emesizer: {message}");
             ExitCode::FAILURE
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn parse(line: &str) -> Result<Cli, clap::Error> {
+        Cli::try_parse_from(std::iter::once("emesizer").chain(line.split_whitespace()))
+    }
+
+    fn request(line: &str) -> Request {
+        match parse(&format!("predict {line}")).unwrap().command {
+            Command::Predict(arguments) => arguments.request(),
+            other => panic!("{other:?}"),
+        }
+    }
+
+    #[test]
+    fn the_definition_is_consistent() {
+        use clap::CommandFactory;
+        Cli::command().debug_assert();
+    }
+
+    #[test]
+    fn a_request_is_read_with_its_defaults() {
+        let read = request("--device nmos --w 2u --l 3um --vov 0.2 --corner ff_cold --stack 2");
+        assert_eq!(read.device, Device { kind: DeviceType::Nmos, w: 2e-6, l: 3e-6, fingers: 1, stack: 2 });
+        assert_eq!(read.given, Given::Overdrive(0.2));
+        assert_eq!(read.corner.name, "ff_cold");
+        assert_eq!(read.fit, PathBuf::from("build/fit/pelgrom.toml"));
+        assert_eq!(read.out, PathBuf::from("build"));
+
+        let read = request("--device pmos --w 2u --l 3u --id 2uA");
+        assert_eq!(read.device.kind, DeviceType::Pmos);
+        assert_eq!((read.device.stack, read.corner.name), (1, "tt"));
+        assert_eq!(read.given, Given::Bias(Bias::Current(2e-6)));
+        assert_eq!(request("--device nmos --w 2u --l 3u --vgs 500mV").given, Given::Bias(Bias::Vgs(0.5)));
+    }
+
+    #[test]
+    fn a_bad_request_names_its_argument() {
+        for (line, argument) in [
+            ("--w 2u --l 3u --vov 0.2", "--device"),
+            ("--device nmos --l 3u --vov 0.2", "--w"),
+            ("--device nmos --w 2u --vov 0.2", "--l"),
+            ("--device nmos --w 2u --l 3u", "--vov"),
+            ("--device nmos --w 2u --l 3u --vov 0.2 --vgs 0.5", "--vgs"),
+            ("--device nmos --w 2u --l 3u --vgs 0.5 --id 2u", "--id"),
+            ("--device nmos --w 2u --l 3u --vov -0.2", "--vov"),
+            ("--device nmos --w 2u --l 3u --vov 0", "--vov"),
+            ("--device nmos --w 2x --l 3u --vov 0.2", "--w"),
+            ("--device nmos --w 2u --l 3uV --vov 0.2", "--l"),
+            ("--device nmos --w 2u --l 3u --id 2uV", "--id"),
+            ("--device nmos --w 2u --l 3u --vov 0.2 --corner typical", "--corner"),
+            ("--device nmos --w 2u --l 3u --vov 0.2 --stack 0", "--stack"),
+            ("--device nmos --w 2u --l 3u --vov 0.2 --stack two", "--stack"),
+            ("--device nmos --w 2u --l 3u --vov 0.2 --stack", "--stack"),
+            ("--device bjt --w 2u --l 3u --vov 0.2", "--device"),
+            ("--device nmos --w 2u --l 3u --vov 0.2 --width 3u", "--width"),
+        ] {
+            let err = parse(&format!("predict {line}")).unwrap_err().to_string();
+            assert!(err.contains(argument), "{line}: {err}");
+        }
+    }
+
+    #[test]
+    fn the_other_commands_take_their_defaults() {
+        match parse("size specs/dac11.toml").unwrap().command {
+            Command::Size(arguments) => assert_eq!((arguments.spec, arguments.out), ("specs/dac11.toml".into(), "build".into())),
+            other => panic!("{other:?}"),
+        }
+        match parse("proof --out elsewhere").unwrap().command {
+            Command::Proof(arguments) => assert_eq!(arguments.out, PathBuf::from("elsewhere")),
+            other => panic!("{other:?}"),
+        }
+        match parse("linearity").unwrap().command {
+            Command::Linearity(arguments) => {
+                assert_eq!((arguments.file, arguments.spec), (None, PathBuf::from("specs/dac11.toml")));
+                assert_eq!((arguments.chips, arguments.seed), (Settings::default().chips, Settings::default().seed));
+            }
+            other => panic!("{other:?}"),
+        }
+        assert!(parse("build").is_err());
+        assert!(parse("build a.toml b.toml").is_err());
+        assert!(parse("linearity --chips many").is_err());
+        assert!(parse("fit --out").is_err());
     }
 }

@@ -28,7 +28,7 @@ use crate::ngspice::{self, CORNERS, Corner};
 use crate::pool;
 
 /// Source and bulk of the pmos decks.
-const SUPPLY: f64 = 1.2;
+pub const SUPPLY: f64 = 1.2;
 /// Drain-source voltage magnitude of every Monte Carlo run.
 pub const VDS: f64 = 0.6;
 /// Gate voltage magnitude of the operating point that gives VT.
@@ -1113,36 +1113,54 @@ pub fn parse_value(text: &str, symbol: &str) -> Result<f64, String> {
     };
     let factor = scale(suffix)
         .or_else(|| suffix.strip_suffix(symbol).and_then(scale))
-        .ok_or_else(|| format!("'{text}' has an unknown suffix '{suffix}' (use a prefix f, p, n, u or m, and {symbol})"))?;
+        .ok_or_else(|| format!("'{text}' has an unknown suffix '{suffix}': give a number with an optional prefix f, p, n, u or m and an optional unit {symbol}"))?;
     let value = value * factor;
     if value.is_finite() { Ok(value) } else { Err(format!("'{text}' is not a finite number")) }
+}
+
+fn micrometres(metres: f64) -> f64 {
+    (metres * 1e12).round() / 1e6
+}
+
+fn volts(value: f64) -> f64 {
+    (value * 1e6).round() / 1e6
 }
 
 /// Refuses a device outside the model's range: W per finger from 0.15 um to
 /// 10 um, L from 0.13 um to 10 um. Sizes are compared in picometres, so that
 /// a value at an end is taken.
 pub fn check_size(device: &Device) -> Result<(), Error> {
-    if device.fingers == 0 || device.stack == 0 {
-        return Err(Error::Spec("a device needs at least one finger and a stack of at least one".into()));
+    if device.fingers == 0 {
+        return Err(Error::Design("a device needs at least one finger".into()));
+    }
+    if device.stack == 0 {
+        return Err(Error::Argument("--stack", "a stack needs at least one device, not 0: give --stack 1 or more".into()));
     }
     let picometres = |metres: f64| (metres * 1e12).round() as i64;
-    let inside = |value: f64, (low, high): (f64, f64)| (picometres(low)..=picometres(high)).contains(&picometres(value));
+    let inside = |value: f64, (low, high): (f64, f64)| value.is_finite() && (picometres(low)..=picometres(high)).contains(&picometres(value));
     let finger = device.w / device.fingers as f64;
     if !inside(finger, MODEL_W) {
-        return Err(Error::Spec(format!(
-            "W = {} um per finger lies outside the model's range of {} um to {} um",
-            finger * 1e6,
-            MODEL_W.0 * 1e6,
-            MODEL_W.1 * 1e6
-        )));
+        return Err(Error::Argument(
+            "--w",
+            format!(
+                "W = {} um per finger lies outside the model's range of {} um to {} um: give a width in that range",
+                micrometres(finger),
+                micrometres(MODEL_W.0),
+                micrometres(MODEL_W.1)
+            ),
+        ));
     }
     if !inside(device.l, MODEL_L) {
-        return Err(Error::Spec(format!(
-            "L = {} um per device lies outside the model's range of {} um to {} um",
-            device.l * 1e6,
-            MODEL_L.0 * 1e6,
-            MODEL_L.1 * 1e6
-        )));
+        let longer = if device.l > MODEL_L.1 { ", and use --stack for a longer gate" } else { "" };
+        return Err(Error::Argument(
+            "--l",
+            format!(
+                "L = {} um per device lies outside the model's range of {} um to {} um: give a length in that range{longer}",
+                micrometres(device.l),
+                micrometres(MODEL_L.0),
+                micrometres(MODEL_L.1)
+            ),
+        ));
     }
     Ok(())
 }
@@ -1153,6 +1171,68 @@ pub enum Given {
     Bias(Bias),
 }
 
+impl Given {
+    pub fn argument(self) -> &'static str {
+        match self {
+            Given::Overdrive(_) => "--vov",
+            Given::Bias(Bias::Vgs(_)) => "--vgs",
+            Given::Bias(Bias::Current(_)) => "--id",
+        }
+    }
+}
+
+/// Refuses a bias whose overdrive lies outside the fit's range `fitted` or
+/// whose |VGS| lies above the supply. Either figure is None while it is not
+/// known yet, before the operating point has been simulated. Voltages are
+/// compared in microvolts, so that a value at an end is taken.
+pub fn check_bias(given: Given, vgs: Option<f64>, vov: Option<f64>, fitted: (f64, f64)) -> Result<(), Error> {
+    let microvolts = |value: f64| (value * 1e6).round() as i64;
+    let refuse = |message: String| Err(Error::Argument(given.argument(), message));
+    let vt = vgs.zip(vov).map(|(vgs, vov)| vgs - vov);
+    if let Some(vgs) = vgs
+        && !(vgs.is_finite() && microvolts(vgs) <= microvolts(SUPPLY))
+    {
+        return refuse(match (given, vt) {
+            (Given::Overdrive(vov), Some(vt)) => format!(
+                "VGS = VT + Vov = {} V + {} V lies above the supply of {SUPPLY} V: give an overdrive of at most {} V",
+                volts(vt),
+                volts(vov),
+                volts(SUPPLY - vt)
+            ),
+            (Given::Bias(Bias::Current(current)), _) => {
+                format!("{} needs |VGS| = {} V, above the supply of {SUPPLY} V: give a smaller current", gmid::amperes(current), volts(vgs))
+            }
+            _ => format!("|VGS| = {} V lies above the supply of {SUPPLY} V: give a VGS of at most {SUPPLY} V", volts(vgs)),
+        });
+    }
+    if let Some(vov) = vov {
+        let (low, high) = fitted;
+        if vov.is_finite() && (microvolts(low)..=microvolts(high)).contains(&microvolts(vov)) {
+            return Ok(());
+        }
+        let range = format!("the fit's range of {} V to {} V", volts(low), volts(high));
+        return refuse(match (given, vt) {
+            (Given::Bias(Bias::Vgs(vgs)), Some(vt)) => format!(
+                "Vov = VGS - VT = {} V - {} V = {} V lies outside {range}: give a VGS from {} V to {} V",
+                volts(vgs),
+                volts(vt),
+                volts(vov),
+                volts(vt + low),
+                volts(vt + high)
+            ),
+            (Given::Bias(Bias::Current(current)), Some(vt)) => format!(
+                "{} gives Vov = {} V at VGS = {} V, outside {range}: give a {} current",
+                gmid::amperes(current),
+                volts(vov),
+                volts(vt + vov),
+                if vov > high { "smaller" } else { "larger" }
+            ),
+            _ => format!("Vov = {} V lies outside {range}: give an overdrive in that range", volts(vov)),
+        });
+    }
+    Ok(())
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Request {
     pub device: Device,
@@ -1160,49 +1240,6 @@ pub struct Request {
     pub corner: &'static Corner,
     pub fit: PathBuf,
     pub out: PathBuf,
-}
-
-pub fn parse_request(args: &[String]) -> Result<Request, String> {
-    let mut kind = None;
-    let (mut w, mut l) = (None, None);
-    let mut given = Vec::new();
-    let mut corner = corner_named("tt").map_err(|e| e.to_string())?;
-    let mut stack = 1;
-    let mut fit = PathBuf::from("build/fit/pelgrom.toml");
-    let mut out = PathBuf::from("build");
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| format!("{flag} needs a value"))?;
-        match flag.as_str() {
-            "--device" => {
-                kind = Some(match value.as_str() {
-                    "nmos" => DeviceType::Nmos,
-                    "pmos" => DeviceType::Pmos,
-                    other => return Err(format!("--device must be nmos or pmos, not '{other}'")),
-                })
-            }
-            "--w" => w = Some(parse_value(value, "m")?),
-            "--l" => l = Some(parse_value(value, "m")?),
-            "--vov" => given.push(Given::Overdrive(parse_value(value, "V")?)),
-            "--vgs" => given.push(Given::Bias(Bias::Vgs(parse_value(value, "V")?))),
-            "--id" => given.push(Given::Bias(Bias::Current(parse_value(value, "A")?))),
-            "--corner" => corner = corner_named(value).map_err(|e| e.to_string())?,
-            "--stack" => stack = value.parse().ok().filter(|&n: &u32| n >= 1).ok_or("--stack needs a count of at least 1")?,
-            "--fit" => fit = value.into(),
-            "--out" => out = value.into(),
-            other => return Err(format!("unknown option {other}")),
-        }
-    }
-    let kind = kind.ok_or("predict needs --device nmos or --device pmos")?;
-    let (Some(w), Some(l)) = (w, l) else { return Err("predict needs --w and --l".into()) };
-    let [given] = given[..] else { return Err("predict needs exactly one of --vov, --vgs and --id".into()) };
-    let value = match given {
-        Given::Overdrive(v) | Given::Bias(Bias::Vgs(v)) | Given::Bias(Bias::Current(v)) => v,
-    };
-    if value.is_nan() || value <= 0.0 {
-        return Err("the bias (--vov, --vgs or --id) must be positive".into());
-    }
-    Ok(Request { device: Device { kind, w, l, fingers: 1, stack }, given, corner, fit, out })
 }
 
 pub struct Prediction {
@@ -1215,18 +1252,26 @@ pub struct Prediction {
 
 pub fn predict(request: &Request, fit: &Fit) -> Result<Prediction, Error> {
     check_size(&request.device)?;
+    let given = request.given;
+    match given {
+        Given::Overdrive(vov) => check_bias(given, None, Some(vov), fit.range.vov)?,
+        Given::Bias(Bias::Vgs(vgs)) => check_bias(given, Some(vgs), None, fit.range.vov)?,
+        Given::Bias(Bias::Current(_)) => {}
+    }
     let (kit, ngspice_path) = tools()?;
     let folder = request.out.join("predict").join(format!("{}_{}", geometry_name(&request.device), request.corner.name));
     let op = |name: &str, bias: Bias| {
         gmid::operating_point(&kit, &ngspice_path, &folder.join(name), &request.device, bias, VDS, request.corner)
     };
-    let (op, vov) = match request.given {
+    let (op, vov) = match given {
         Given::Overdrive(vov) => {
             let vt = op("vt", Bias::Vgs(VT_GATE))?.vt;
+            check_bias(given, Some(vt + vov), Some(vov), fit.range.vov)?;
             (op("op", Bias::Vgs(vt + vov))?, vov)
         }
         Given::Bias(bias) => {
             let point = op("op", bias)?;
+            check_bias(given, Some(point.vgs), Some(point.vov()), fit.range.vov)?;
             (point, point.vov())
         }
     };
@@ -1279,16 +1324,14 @@ pub fn prediction_text(request: &Request, fit: &Fit, p: &Prediction) -> String {
     }
     let inside = |value: f64, (low, high): (f64, f64)| value >= low * (1.0 - 1e-9) && value <= high * (1.0 + 1e-9);
     let length = d.l * d.stack as f64;
-    if !inside(d.w, fit.range.w) || !inside(length, fit.range.l) || !inside(p.vov, fit.range.vov) {
+    if !inside(d.w, fit.range.w) || !inside(length, fit.range.l) {
         writeln!(
             text,
-            "note: the point lies outside the fitted range (W from {} um to {} um, nL from {} um to {} um, Vov from {} V to {} V), so the prediction is an extrapolation",
+            "note: the size lies outside the fitted range (W from {} um to {} um, nL from {} um to {} um), so the prediction is an extrapolation",
             um(fit.range.w.0),
             um(fit.range.w.1),
             um(fit.range.l.0),
-            um(fit.range.l.1),
-            fit.range.vov.0,
-            fit.range.vov.1
+            um(fit.range.l.1)
         )
         .unwrap();
     }
@@ -1296,21 +1339,7 @@ pub fn prediction_text(request: &Request, fit: &Fit, p: &Prediction) -> String {
 }
 
 pub mod commands {
-    use std::path::PathBuf;
-
     use super::*;
-
-    fn out_folder(args: &[String]) -> Result<PathBuf, String> {
-        let mut out = PathBuf::from("build");
-        let mut rest = args.iter();
-        while let Some(arg) = rest.next() {
-            match arg.as_str() {
-                "--out" => out = rest.next().ok_or("--out needs a folder")?.into(),
-                other => return Err(format!("unknown argument {other}")),
-            }
-        }
-        Ok(out)
-    }
 
     fn coefficient_lines(fit: &Fit) -> String {
         let mut text = String::new();
@@ -1320,9 +1349,8 @@ pub mod commands {
         text
     }
 
-    pub fn fit(args: &[String]) -> Result<(), String> {
-        let out = out_folder(args)?;
-        match run_fit(&out).map_err(|e| e.to_string())? {
+    pub fn fit(out: &Path) -> Result<(), String> {
+        match run_fit(out).map_err(|e| e.to_string())? {
             FitOutcome::Cached(fit) => {
                 println!("the fit's inputs are unchanged, so the runs are skipped ({})", out.join("fit/inputs.sha256").display());
                 print!("{}", coefficient_lines(&fit));
@@ -1348,18 +1376,16 @@ pub mod commands {
         Ok(())
     }
 
-    pub fn predict(args: &[String]) -> Result<(), String> {
-        let request = parse_request(args)?;
+    pub fn predict(request: &Request) -> Result<(), String> {
         check_size(&request.device).map_err(|e| e.to_string())?;
         let fit = Fit::read(&request.fit).map_err(|e| e.to_string())?;
-        let prediction = super::predict(&request, &fit).map_err(|e| e.to_string())?;
-        print!("{}", prediction_text(&request, &fit, &prediction));
+        let prediction = super::predict(request, &fit).map_err(|e| e.to_string())?;
+        print!("{}", prediction_text(request, &fit, &prediction));
         Ok(())
     }
 
-    pub fn proof(args: &[String]) -> Result<(), String> {
-        let out = out_folder(args)?;
-        let rows = run_proof(&out).map_err(|e| e.to_string())?;
+    pub fn proof(out: &Path) -> Result<(), String> {
+        let rows = run_proof(out).map_err(|e| e.to_string())?;
         let report = out.join("proof/report.md");
         crate::write_file(&report, proof_report(&rows).as_bytes()).map_err(|e| e.to_string())?;
         for r in &rows {
@@ -1614,8 +1640,13 @@ mod tests {
     #[test]
     fn a_prediction_prints_vov_vt_and_gm_over_id() {
         let fit = example_fit();
-        let args: Vec<String> = "--device nmos --w 2u --l 10u --stack 2 --vov 0.1 --corner ff_cold".split_whitespace().map(String::from).collect();
-        let request = parse_request(&args).unwrap();
+        let request = Request {
+            device: Device { stack: 2, ..nmos(2e-6, 10e-6) },
+            given: Given::Overdrive(0.1),
+            corner: corner_named("ff_cold").unwrap(),
+            fit: PathBuf::from("build/fit/pelgrom.toml"),
+            out: PathBuf::from("build"),
+        };
         let op = OperatingPoint { vgs: 0.307, vds: VDS, id: 0.28e-6, vt: 0.2054, gm: 16.57 * 0.28e-6, gds: 1e-9, vdsat: 0.128 };
         let gm_over_id = usable_gm_over_id(&op).unwrap();
         let c = fit.coefficients(DeviceType::Nmos);
@@ -1627,6 +1658,13 @@ mod tests {
         }
         assert!(text.contains(&format!("sigma_ratio_pct = {:.4}\n", prediction.sigma * 100.0)), "{text}");
         assert!(text.contains("fitted at tt") && text.contains("extrapolation"), "{text}");
+        assert!(text.contains("nL from 0.6 um to 10 um)") && !text.contains("Vov from"), "{text}");
+
+        let inside = Request { device: nmos(2e-6, 10e-6), ..request };
+        let text = prediction_text(&inside, &fit, &prediction);
+        assert!(!text.contains("extrapolation"), "{text}");
+        let wide = Request { device: nmos(10.01e-6, 10e-6), ..inside };
+        assert!(prediction_text(&wide, &fit, &prediction).contains("W from 0.6 um to 10 um"));
     }
 
     #[test]
@@ -1883,29 +1921,84 @@ mod tests {
     }
 
     #[test]
-    fn a_request_is_read_strictly() {
-        let args = |text: &str| text.split_whitespace().map(String::from).collect::<Vec<_>>();
-        let request = parse_request(&args("--device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold --stack 2")).unwrap();
-        assert_eq!(request.device, Device { kind: DeviceType::Nmos, w: 2e-6, l: 3e-6, fingers: 1, stack: 2 });
-        assert_eq!(request.given, Given::Overdrive(0.2));
-        assert_eq!(request.corner.name, "ff_cold");
-        assert_eq!(request.fit, PathBuf::from("build/fit/pelgrom.toml"));
-        let request = parse_request(&args("--device pmos --w 2u --l 3u --id 2u")).unwrap();
-        assert_eq!(request.given, Given::Bias(Bias::Current(2e-6)));
-        assert_eq!(request.corner.name, "tt");
-        for bad in [
-            "--w 2u --l 3u --vov 0.2",
-            "--device nmos --l 3u --vov 0.2",
-            "--device nmos --w 2u --l 3u",
-            "--device nmos --w 2u --l 3u --vov 0.2 --vgs 0.5",
-            "--device nmos --w 2u --l 3u --vov -0.2",
-            "--device nmos --w 2u --l 3u --vov 0.2 --corner typical",
-            "--device nmos --w 2u --l 3u --vov 0.2 --stack 0",
-            "--device nmos --w 2u --l 3u --vov 0.2 --stack",
-            "--device bjt --w 2u --l 3u --vov 0.2",
-            "--device nmos --w 2u --l 3u --vov 0.2 --width 3u",
-        ] {
-            assert!(parse_request(&args(bad)).is_err(), "{bad}");
-        }
+    fn sizes_print_to_the_picometre() {
+        let length = |text: &str| parse_value(text, "m").unwrap();
+        assert_eq!(length("50u") * 1e6, 49.99999999999999);
+        let err = check_size(&nmos(1e-6, length("50u"))).unwrap_err().to_string();
+        assert!(err.starts_with("--l: L = 50 um per device lies outside the model's range of 0.13 um to 10 um") && err.contains("--stack"), "{err}");
+        let err = check_size(&nmos(1e-6, length("0.1u"))).unwrap_err().to_string();
+        assert!(err.starts_with("--l: L = 0.1 um per device") && !err.contains("--stack"), "{err}");
+        let err = check_size(&nmos(length("0.1499u"), 1e-6)).unwrap_err().to_string();
+        assert!(err.starts_with("--w: W = 0.1499 um per finger lies outside the model's range of 0.15 um to 10 um"), "{err}");
+        let err = check_size(&Device { stack: 0, ..nmos(1e-6, 1e-6) }).unwrap_err().to_string();
+        assert!(err.starts_with("--stack:"), "{err}");
+        assert!(check_size(&nmos(f64::NAN, 1e-6)).is_err());
+        assert!(check_size(&nmos(1e-6, f64::INFINITY)).is_err());
     }
+
+    const FITTED: (f64, f64) = (0.1, 0.3);
+
+    fn overdrive(vov: f64) -> Result<(), Error> {
+        check_bias(Given::Overdrive(vov), None, Some(vov), FITTED)
+    }
+
+    #[test]
+    fn the_overdrive_rule_at_both_ends() {
+        assert!(overdrive(0.1).is_ok());
+        assert!(overdrive(0.1 - 0.4e-6).is_ok());
+        assert!(overdrive(0.2).is_ok());
+        assert!(overdrive(0.3).is_ok());
+        assert!(overdrive(300.0 * 1e-3).is_ok());
+        assert!(overdrive(0.3 + 0.4e-6).is_ok());
+        for past in [0.1 - 1e-6, 0.3 + 1e-6, 0.0999, 0.3001, 2.0, 0.0, -0.2, f64::NAN, f64::INFINITY] {
+            let err = overdrive(past).unwrap_err().to_string();
+            assert!(err.starts_with("--vov: Vov = ") && err.contains("0.1 V to 0.3 V"), "{past}: {err}");
+        }
+        assert!(check_bias(Given::Overdrive(0.2), None, Some(0.2), (0.15, 0.25)).is_ok());
+        assert!(check_bias(Given::Overdrive(0.14), None, Some(0.14), (0.15, 0.25)).is_err());
+        assert!(check_bias(Given::Overdrive(0.26), None, Some(0.26), (0.15, 0.25)).is_err());
+    }
+
+    #[test]
+    fn the_supply_rule_at_its_end() {
+        let vgs = |value: f64| check_bias(Given::Bias(Bias::Vgs(value)), Some(value), None, FITTED);
+        assert!(vgs(1.2).is_ok());
+        assert!(vgs(1.2 + 0.4e-6).is_ok());
+        assert!(vgs(1.199999).is_ok());
+        for past in [1.2 + 1e-6, 1.2001, 1.5, f64::NAN, f64::INFINITY] {
+            let err = vgs(past).unwrap_err().to_string();
+            assert!(err.starts_with("--vgs: |VGS| = ") && err.contains("supply of 1.2 V"), "{past}: {err}");
+        }
+
+        // --vov as VT + Vov
+        let given = Given::Overdrive(0.3);
+        assert!(check_bias(given, Some(1.2), Some(0.3), FITTED).is_ok());
+        let err = check_bias(given, Some(1.2001), Some(0.3), FITTED).unwrap_err().to_string();
+        assert!(err.starts_with("--vov: VGS = VT + Vov = 0.9001 V + 0.3 V") && err.contains("at most 0.2999 V"), "{err}");
+
+        // --id after the operating point
+        let given = Given::Bias(Bias::Current(5e-3));
+        assert!(check_bias(given, Some(1.2), Some(0.3), FITTED).is_ok());
+        let err = check_bias(given, Some(1.2001), Some(0.3), FITTED).unwrap_err().to_string();
+        assert!(err.starts_with("--id: 5 mA needs |VGS| = 1.2001 V"), "{err}");
+    }
+
+    #[test]
+    fn a_simulated_overdrive_names_its_argument_and_fix() {
+        let given = Given::Bias(Bias::Vgs(0.9));
+        assert!(check_bias(given, Some(0.5), Some(0.3), FITTED).is_ok());
+        let err = check_bias(given, Some(0.9), Some(0.68), FITTED).unwrap_err().to_string();
+        assert!(err.starts_with("--vgs: Vov = VGS - VT = 0.9 V - 0.22 V = 0.68 V") && err.contains("VGS from 0.32 V to 0.52 V"), "{err}");
+
+        let high = Given::Bias(Bias::Current(20e-6));
+        let err = check_bias(high, Some(0.64), Some(0.42), FITTED).unwrap_err().to_string();
+        assert!(err.starts_with("--id: 20 uA gives Vov = 0.42 V at VGS = 0.64 V") && err.ends_with("smaller current"), "{err}");
+        let low = Given::Bias(Bias::Current(10e-9));
+        let err = check_bias(low, Some(0.25), Some(0.05), FITTED).unwrap_err().to_string();
+        assert!(err.starts_with("--id: 10 nA gives Vov = 0.05 V") && err.ends_with("larger current"), "{err}");
+
+        // nothing is known before the operating point of a current
+        assert!(check_bias(low, None, None, FITTED).is_ok());
+    }
+
 }

@@ -38,8 +38,19 @@ pub fn find_ngspice() -> Result<PathBuf, Error> {
     find_program("ngspice", std::env::var("PATH").ok().as_deref())
 }
 
-/// Runs `deck` in `folder` and returns what ngspice printed.
+/// Runs `deck` in `folder` and returns what ngspice printed on stdout.
 pub fn run(kit: &Kit, ngspice: &Path, folder: &Path, deck: &str) -> Result<String, Error> {
+    run_printed(kit, ngspice, folder, deck).map(|printed| printed.stdout)
+}
+
+/// What a run that exited cleanly printed. ngspice writes the errors of its
+/// control block (a failed `meas`, a missing vector) only to stderr.
+pub struct Printed {
+    pub stdout: String,
+    pub stderr: String,
+}
+
+pub fn run_printed(kit: &Kit, ngspice: &Path, folder: &Path, deck: &str) -> Result<Printed, Error> {
     std::fs::create_dir_all(folder).map_err(|e| Error::Io(format!("cannot create {}: {e}", folder.display())))?;
     std::fs::copy(kit.spiceinit(), folder.join(".spiceinit"))
         .map_err(|e| Error::Io(format!("cannot copy the kit's .spiceinit into {}: {e}", folder.display())))?;
@@ -63,7 +74,7 @@ pub fn run(kit: &Kit, ngspice: &Path, folder: &Path, deck: &str) -> Result<Strin
             stderr.lines().chain(stdout.lines()).filter(|l| l.to_lowercase().contains("error")).take(3).collect::<Vec<_>>().join(" | ")
         )));
     }
-    Ok(stdout)
+    Ok(Printed { stdout, stderr })
 }
 
 /// Reads the figures that a deck echoes as `name = value`. Every name in

@@ -1,0 +1,215 @@
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+use std::sync::Mutex;
+
+const FIT: &str = "tests/cases/predict/pelgrom.toml";
+
+// one ngspice process at a time from this file
+static NGSPICE: Mutex<()> = Mutex::new(());
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn emesizer(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_emesizer")).current_dir(root()).args(args).output().expect("emesizer runs")
+}
+
+struct Scratch(PathBuf);
+
+impl Scratch {
+    fn new(name: &str) -> Scratch {
+        let folder = std::env::temp_dir().join(format!("emesizer-cli-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        Scratch(folder)
+    }
+
+    fn path(&self) -> &str {
+        self.0.to_str().unwrap()
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.0);
+    }
+}
+
+fn predict(line: &str, out: &Scratch) -> Output {
+    let mut args = vec!["predict"];
+    args.extend(line.split_whitespace());
+    args.extend(["--fit", FIT, "--out", out.path()]);
+    emesizer(&args)
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).into_owned()
+}
+
+/// clap refused the command line, with exit code 2 and `words` in its message.
+fn usage_error(output: &Output, words: &[&str]) {
+    let message = stderr(output);
+    assert_eq!(output.status.code(), Some(2), "{message}");
+    assert!(output.stdout.is_empty());
+    for word in words {
+        assert!(message.contains(word), "expected '{word}' in {message}");
+    }
+}
+
+/// The program refused the request, with exit code 1 and `words` in its message.
+fn program_error(output: &Output, words: &[&str]) {
+    let message = stderr(output);
+    assert_eq!(output.status.code(), Some(1), "{message}");
+    assert!(output.stdout.is_empty(), "{}", String::from_utf8_lossy(&output.stdout));
+    assert!(message.starts_with("emesizer: "), "{message}");
+    for word in words {
+        assert!(message.contains(word), "expected '{word}' in {message}");
+    }
+}
+
+// help and version
+
+#[test]
+fn every_command_answers_help() {
+    for (command, arguments) in [
+        ("build", &["<SPEC>", "--out <DIR>", "[default: build]"][..]),
+        ("size", &["<SPEC>", "--out <DIR>", "[default: build]"]),
+        ("fit", &["--out <DIR>", "[default: build]"]),
+        ("proof", &["--out <DIR>", "[default: build]"]),
+        ("linearity", &["[FILE]", "$SIGNOFF_DIR/linearity.txt", "--spec", "specs/dac11.toml", "--chips", "--seed"]),
+        (
+            "predict",
+            &["--device", "nmos, pmos", "--w <LENGTH>", "\"2um\"", "--l <LENGTH>", "--vov <VOLTAGE>", "--vgs", "--id <CURRENT>", "--corner", "tt, ss_hot, ff_cold", "--stack", "--fit", "--out"],
+        ),
+    ] {
+        let output = emesizer(&[command, "--help"]);
+        let text = String::from_utf8_lossy(&output.stdout);
+        assert!(output.status.success(), "{command}: {}", stderr(&output));
+        for argument in arguments {
+            assert!(text.contains(argument), "{command} --help names no {argument}: {text}");
+        }
+    }
+    let output = emesizer(&["--help"]);
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success());
+    for command in ["build", "size", "fit", "predict", "proof", "linearity"] {
+        assert!(text.contains(command), "{text}");
+    }
+}
+
+#[test]
+fn the_version_is_printed() {
+    let output = emesizer(&["--version"]);
+    assert!(output.status.success());
+    assert_eq!(String::from_utf8_lossy(&output.stdout), format!("emesizer {}\n", env!("CARGO_PKG_VERSION")));
+}
+
+#[test]
+fn no_command_prints_the_usage_and_fails() {
+    usage_error(&emesizer(&[]), &["Usage: emesizer <COMMAND>"]);
+    usage_error(&emesizer(&["resize"]), &["unrecognized subcommand 'resize'"]);
+}
+
+// usage errors
+
+#[test]
+fn bad_options_name_the_argument() {
+    let out = Scratch::new("usage");
+    for (line, words) in [
+        ("--device nmos --w 2u --l 3u --vov", &["--vov <VOLTAGE>", "a value is required"][..]),
+        ("--device nmos --w 2u --l 3u --vov 0.2 --width 3u", &["unexpected argument '--width'"]),
+        ("--device nmos --w 2x --l 3u --vov 0.2", &["'2x' for '--w <LENGTH>'", "unknown suffix 'x'"]),
+        ("--device nmos --w 2u --l 3u --id 2uV", &["'2uV' for '--id <CURRENT>'", "unit A"]),
+        ("--device nmos --w 2u --l 3u --vov -0.2", &["'-0.2' for '--vov <VOLTAGE>'", "must be positive"]),
+        ("--device bjt --w 2u --l 3u --vov 0.2", &["'bjt' for '--device <DEVICE>'", "nmos, pmos"]),
+        ("--device nmos --w 2u --l 3u --vov 0.2 --corner typical", &["'typical' for '--corner <CORNER>'", "tt, ss_hot, ff_cold"]),
+        ("--device nmos --w 2u --l 3u --vov 0.2 --stack 0", &["'0' for '--stack <COUNT>'", "give 1 or more"]),
+        ("--device nmos --w 2u --l 3u --vov 0.2 --stack -1", &["'-1' for '--stack <COUNT>'", "whole number"]),
+        ("--device nmos --w 2u --l 3u", &["--vov <VOLTAGE>|--vgs <VOLTAGE>|--id <CURRENT>", "not provided"]),
+        ("--device nmos --w 2u --l 3u --vov 0.2 --vgs 0.5", &["'--vov <VOLTAGE>' cannot be used with '--vgs <VOLTAGE>'"]),
+        ("--device nmos --w 2u --l 3u --vgs 0.5 --id 2u", &["'--vgs <VOLTAGE>' cannot be used with '--id <CURRENT>'"]),
+        ("--device nmos --l 3u --vov 0.2", &["--w <LENGTH>", "not provided"]),
+    ] {
+        usage_error(&predict(line, &out), words);
+    }
+    usage_error(&emesizer(&["size"]), &["<SPEC>", "not provided"]);
+    usage_error(&emesizer(&["build", "specs/dac11.toml", "--out"]), &["--out <DIR>", "a value is required"]);
+    usage_error(&emesizer(&["fit", "--jobs", "2"]), &["unexpected argument '--jobs'"]);
+    usage_error(&emesizer(&["linearity", "--chips", "many"]), &["'many' for '--chips <COUNT>'", "whole number"]);
+    assert!(!out.0.exists(), "a refused command line wrote {}", out.path());
+}
+
+// errors of predict before any simulation
+
+#[test]
+fn a_bias_outside_the_fit_or_the_supply_is_refused() {
+    let out = Scratch::new("bias");
+    program_error(&predict("--device nmos --w 2u --l 3u --vov 2", &out), &["--vov: Vov = 2 V", "the fit's range of 0.1 V to 0.3 V"]);
+    program_error(&predict("--device nmos --w 2u --l 3u --vov 0.0999", &out), &["--vov: Vov = 0.0999 V"]);
+    program_error(&predict("--device nmos --w 2u --l 3u --vov 301mV", &out), &["--vov: Vov = 0.301 V"]);
+    program_error(&predict("--device pmos --w 2u --l 3u --vgs 1.21", &out), &["--vgs: |VGS| = 1.21 V", "supply of 1.2 V", "at most 1.2 V"]);
+}
+
+#[test]
+fn a_size_outside_the_model_names_the_argument() {
+    let out = Scratch::new("size");
+    program_error(&predict("--device nmos --w 0.1u --l 3u --vov 0.2", &out), &["--w: W = 0.1 um per finger", "0.15 um to 10 um"]);
+    program_error(&predict("--device nmos --w 2u --l 50u --vov 0.2", &out), &["--l: L = 50 um per device", "0.13 um to 10 um", "--stack"]);
+    let output = predict("--device nmos --w 2u --l 50u --vov 0.2", &out);
+    assert!(!stderr(&output).contains("specification") && !stderr(&output).contains("49.99"), "{}", stderr(&output));
+}
+
+#[test]
+fn a_missing_fit_fails() {
+    let out = Scratch::new("no-fit");
+    let output = emesizer(&["predict", "--device", "nmos", "--w", "2u", "--l", "3u", "--vov", "0.2", "--fit", "tests/cases/predict/none.toml", "--out", out.path()]);
+    program_error(&output, &["cannot read the fit tests/cases/predict/none.toml", "run `emesizer fit`"]);
+}
+
+// predict with ngspice
+
+#[test]
+fn an_ordinary_current_is_predicted() {
+    let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+    let out = Scratch::new("current");
+    let output = predict("--device nmos --w 2u --l 3u --id 2u", &out);
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(text.contains("id_ua = 2.0000\n") && text.contains("sigma_ratio_pct = "), "{text}");
+    assert!(!text.contains("extrapolation"), "{text}");
+    let vov: f64 = text.lines().find_map(|l| l.strip_prefix("vov_v = ")).unwrap().parse().unwrap();
+    assert!((0.1..=0.3).contains(&vov), "{vov}");
+}
+
+#[test]
+fn a_current_that_no_gate_voltage_carries_gives_the_cause() {
+    let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+    let out = Scratch::new("no-gate");
+    let output = predict("--device nmos --w 2u --l 3u --id 1", &out);
+    program_error(
+        &output,
+        &["no |VGS| from 0 V to 1.2 V carries 1 A in sg13_lv_nmos 2 um by 3 um at tt", "ngspice in ", "measure vgate find(AT) : out of interval", "ask for a current from "],
+    );
+    assert!(!stderr(&output).contains("has no number"), "{}", stderr(&output));
+    let output = predict("--device pmos --w 2u --l 3u --id 1f", &out);
+    program_error(&output, &["carries 1 fA in sg13_lv_pmos", "out of interval"]);
+}
+
+#[test]
+fn an_overdrive_found_by_simulation_is_checked() {
+    let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+    let out = Scratch::new("simulated");
+    program_error(&predict("--device nmos --w 2u --l 3u --vgs 0.9", &out), &["--vgs: Vov = VGS - VT = 0.9 V - ", "give a VGS from "]);
+    program_error(&predict("--device nmos --w 2u --l 3u --id 20u", &out), &["--id: 20 uA gives Vov = ", "give a smaller current"]);
+}
+
+#[test]
+fn a_size_outside_the_fit_keeps_its_note() {
+    let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+    let out = Scratch::new("extrapolation");
+    let output = predict("--device nmos --w 2u --l 10u --stack 2 --vov 0.2", &out);
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(text.contains("note: the size lies outside the fitted range") && text.contains("extrapolation"), "{text}");
+    assert!(Path::new(out.path()).join("predict").is_dir());
+}

@@ -36,6 +36,13 @@ The fit caches on the hash of its inputs, and the sizing reruns only when the sp
 
 Parallel ngspice runs share one worker pool of `EMESIZER_JOBS` threads (default: the number of cores), each run with one thread and a fixed seed.
 
+Every command answers `--help` with its arguments, their defaults and units, and `emesizer --version` prints the version. `predict` takes lengths and currents with an optional SI prefix and unit (`2u`, `2um`, `2uA`) and refuses a bias whose overdrive lies outside the fit's range or whose |VGS| exceeds the 1.2 V supply. A W or nL outside the fit is only noted as an extrapolation.
+
+| error | exit code | stderr |
+|---|---|---|
+| a command line that cannot be parsed (unknown option, missing or malformed value, none or two of `--vov`, `--vgs` and `--id`) | 2 | clap's `error: ...` with the usage |
+| every other error | 1 | `emesizer: ...`, for an argument beginning with its name (`emesizer: --w: W = 0.1 um per finger lies outside ...`) |
+
 ## Tools
 
 | tool | use |
