@@ -27,6 +27,8 @@ pub enum Error {
     Simulation(String),
     Input(String),
     Io(String),
+    /// a command-line argument and what is wrong with its value
+    Argument(&'static str, String),
 }
 
 impl fmt::Display for Error {
@@ -39,6 +41,7 @@ impl fmt::Display for Error {
             Error::Simulation(m) => write!(f, "simulation: {m}"),
             Error::Input(m) => write!(f, "input: {m}"),
             Error::Io(m) => write!(f, "{m}"),
+            Error::Argument(name, m) => write!(f, "{name}: {m}"),
         }
     }
 }
