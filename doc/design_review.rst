@@ -87,9 +87,13 @@ The VT term was therefore changed to (gm/ID)^2 A_VT^2 / (W L), with gm/ID from t
 device at the same bias, in the fit, the prediction, the proof and the sizing. The strong-inversion form is its
 special case gm/ID = 2/Vov. With it the fit gives A_VT = 5.53 mV um (NMOS) and 3.12 mV um (PMOS), as the kit
 implies, with residuals of about 1% at every overdrive, and the check of the sized unit at ff and -40 C
-agrees with its prediction within its sampling scatter. The beta term of the fit is then below the sampling
-scatter of 400 pairs a point and comes out negative within 3 standard errors, so the fit drops it
-(``mismatch::tests::an_unresolved_beta_term_is_dropped``). At the sized unit it would add about 0.3% of sigma.
+agrees with its prediction within its sampling scatter. On that grid the beta term lay below the sampling
+scatter of 400 pairs a point and came out negative within 3 standard errors, so the fit dropped it
+(``mismatch::tests::an_unresolved_beta_term_is_dropped``). The fit now also runs 10 by 5 um and 5 by 2.4 um at
+overdrives of 0.5 and 0.8 V with 2,000 pairs a point, where gm/ID falls to about 2 /V and the beta term is a fifth
+to a quarter of the variance. The ``emesizer fit`` run that added them resolved A_beta = 0.757 ± 0.044 % um
+(NMOS) and 0.455 ± 0.029 % um (PMOS), near the 0.71 and 0.47 % um that the kit's mobility factor implies. At
+the sized unit the beta term adds about 0.3% of sigma.
 The figures of this section come from ``emesizer fit`` and ``emesizer size`` runs during that change; the
 current ones are in ``build/fit/report.md`` and ``build/sizing/trace.md``.
 

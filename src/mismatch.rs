@@ -40,6 +40,16 @@ pub const FIT_SIZES: [f64; 3] = [0.6e-6, 2.4e-6, 10e-6];
 pub const FIT_OVERDRIVES: [f64; 3] = [0.1, 0.2, 0.3];
 pub const FIT_PAIRS: usize = 400;
 pub const FIT_SEED: u64 = 1000;
+/// W and L of the points that measure the beta term. At the higher overdrive gm/ID falls to about 2 /V and
+/// the beta term is a fifth to a quarter of the variance, and at W = 2L the dW and dL terms are smallest
+/// beside it. Short devices are left out, because at L = 0.6 um the current follows dL by only 0.6 to 0.9
+/// of 1/L, so the kit's dL term would overstate it.
+pub const BETA_SIZES: [(f64, f64); 2] = [(10e-6, 5e-6), (5e-6, 2.4e-6)];
+pub const BETA_OVERDRIVES: [f64; 2] = [0.5, 0.8];
+/// Runs of FIT_PAIRS pairs a beta point. One deck of all its pairs would take about twice as long, because
+/// ngspice's time grows faster than the count of instances.
+pub const BETA_RUNS: usize = 5;
+pub const BETA_PAIRS: usize = BETA_RUNS * FIT_PAIRS;
 
 // proof plan
 pub const PROOF_OVERDRIVE: f64 = 0.2;
@@ -57,8 +67,6 @@ pub const MODEL_L: (f64, f64) = (0.13e-6, 10e-6);
 const KIT_MISMATCH: &str = "sg13g2_moslv_mismatch.lib";
 const KIT_MODELS: [&str; 5] =
     ["cornerMOSlv.lib", KIT_MISMATCH, "sg13g2_moslv_mod_mismatch.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib"];
-
-pub const FORMULA: &str = "sigma(I1/I2)^2 = A_beta^2 / (W nL) + (gm/ID)^2 A_VT^2 / (W nL) + 2 (sigma_dW / W)^2 / n + 2 (sigma_dL / L)^2 / n";
 
 /// Pelgrom coefficients of one device type, for the current ratio of a pair.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -229,19 +237,55 @@ fn um(metres: f64) -> f64 {
     (metres * 1e9).round() / 1e3
 }
 
-/// The four variance terms of the ratio of a pair: beta, VT, dW and dL. A
-/// stack of n devices counts as one device of length nL, with the gm/ID of
-/// the whole stack, and its dW and dL terms are n independent draws (the kit
-/// draws them per instance), so both shrink by 1/n.
-pub fn ratio_terms(c: &Coefficients, device: &Device, gm_over_id: f64) -> [f64; 4] {
-    let n = device.stack as f64;
-    let area = device.w * device.l * n;
-    [
-        c.a_beta.powi(2) / area,
-        gm_over_id.powi(2) * c.a_vt.powi(2) / area,
-        2.0 * (c.sigma_dw / device.w).powi(2) / n,
-        2.0 * (c.sigma_dl / device.l).powi(2) / n,
-    ]
+/// One summand of the variance of the ratio of a pair, as printed and as evaluated from the coefficients,
+/// the device and its gm/ID (1/V). Every summand is the square of one coefficient times a factor.
+pub struct Term {
+    pub name: &'static str,
+    pub printed: &'static str,
+    pub value: fn(&Coefficients, &Device, f64) -> f64,
+}
+
+fn gate_area(device: &Device) -> f64 {
+    device.w * device.l * device.stack as f64
+}
+
+/// The terms of every prediction and of the fit. A stack of n devices counts as one device of length nL,
+/// with the gm/ID of the whole stack, and its dW and dL terms are n independent draws (the kit draws them
+/// per instance), so both shrink by 1/n.
+pub const TERMS: [Term; 4] = [
+    Term { name: "beta", printed: "A_beta^2 / (W nL)", value: |c, device, _| c.a_beta.powi(2) / gate_area(device) },
+    Term {
+        name: "vt",
+        printed: "(gm/ID)^2 A_VT^2 / (W nL)",
+        value: |c, device, gm_over_id| gm_over_id.powi(2) * c.a_vt.powi(2) / gate_area(device),
+    },
+    Term {
+        name: "dw",
+        printed: "2 (sigma_dW / W)^2 / n",
+        value: |c, device, _| 2.0 * (c.sigma_dw / device.w).powi(2) / device.stack as f64,
+    },
+    Term {
+        name: "dl",
+        printed: "2 (sigma_dL / L)^2 / n",
+        value: |c, device, _| 2.0 * (c.sigma_dl / device.l).powi(2) / device.stack as f64,
+    },
+];
+
+/// The formula of the variance, printed from TERMS.
+pub struct Formula;
+
+impl std::fmt::Display for Formula {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        let summands: Vec<&str> = TERMS.iter().map(|term| term.printed).collect();
+        write!(f, "sigma(I1/I2)^2 = {}", summands.join(" + "))
+    }
+}
+
+pub const FORMULA: Formula = Formula;
+
+/// Every term of TERMS evaluated for a pair of `device` at `gm_over_id` (1/V).
+pub fn ratio_terms(c: &Coefficients, device: &Device, gm_over_id: f64) -> [f64; TERMS.len()] {
+    TERMS.map(|term| (term.value)(c, device, gm_over_id))
 }
 
 /// Sigma of I1 / I2 of a pair of equal devices biased at `gm_over_id` (1/V).
@@ -432,8 +476,8 @@ pub fn kit_sigmas(kit: &Kit, kind: DeviceType) -> Result<(f64, f64), Error> {
 
 // regression
 
-/// One measured sigma of the ratio of a pair of single devices, with the
-/// gm/ID (1/V) of the nominal device at the same bias.
+/// One measured sigma of the ratio of a pair of single devices, from `pairs` pairs, with the gm/ID (1/V)
+/// of the nominal device at the same bias.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Point {
     pub w: f64,
@@ -442,6 +486,7 @@ pub struct Point {
     pub vt: f64,
     pub gm_over_id: f64,
     pub sigma: f64,
+    pub pairs: usize,
 }
 
 impl Point {
@@ -449,18 +494,34 @@ impl Point {
         self.vgs - self.vt
     }
 
-    fn fixed(&self, sigma_dw: f64, sigma_dl: f64) -> f64 {
-        2.0 * (sigma_dw / self.w).powi(2) + 2.0 * (sigma_dl / self.l).powi(2)
+    fn device(&self) -> Device {
+        Device { kind: DeviceType::Nmos, w: self.w, l: self.l, fingers: 1, stack: 1 }
     }
 
-    fn regressors(&self) -> [f64; 2] {
-        let area = self.w * self.l;
-        [1.0 / area, self.gm_over_id.powi(2) / area]
+    /// The point's variance under `c`, the sum of TERMS.
+    fn variance(&self, c: &Coefficients) -> f64 {
+        ratio_terms(c, &self.device(), self.gm_over_id).iter().sum()
+    }
+
+    /// Relative scatter of the measured variance from sampling alone, sqrt(2 / (pairs - 1)).
+    pub fn variance_scatter(&self) -> f64 {
+        2.0 * sigma_scatter(self.pairs)
+    }
+
+    /// The regressors of A_beta^2 and A_VT^2, and the part of the variance that the kit's dW and dL fix.
+    /// The variance is linear in the squares of the coefficients, so the variance at a unit A_beta or
+    /// A_VT, with every other coefficient zero, is that coefficient's regressor.
+    fn design(&self, sigma_dw: f64, sigma_dl: f64) -> ([f64; 2], f64) {
+        let only = |a_beta: f64, a_vt: f64, sigma_dw: f64, sigma_dl: f64| {
+            self.variance(&Coefficients { a_vt, a_beta, sigma_dw, sigma_dl })
+        };
+        ([only(1.0, 0.0, 0.0, 0.0), only(0.0, 1.0, 0.0, 0.0)], only(0.0, 0.0, sigma_dw, sigma_dl))
     }
 }
 
-/// Two-coefficient A_beta^2 that falls below zero by no more than this many
-/// of its standard errors is taken as a beta term too small to resolve.
+/// A two-coefficient A_beta^2 at least this many standard errors above zero resolves the beta term. One
+/// that falls below zero by no more than as many is taken as a beta term too small to resolve, and the
+/// term is dropped.
 pub const BETA_RESOLUTION: f64 = 3.0;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -469,12 +530,24 @@ pub struct Regression {
     pub a_vt_squared: f64,
     /// of (a_beta_squared, a_vt_squared)
     pub covariance: [[f64; 2]; 2],
-    /// relative RMS deviation of the measured variances from the fit, n - p in the denominator
-    pub scatter: f64,
+    /// RMS of the deviations of the measured variances from the fit, each over its own sampling scatter,
+    /// n - p in the denominator: near 1 when sampling alone explains them
+    pub dispersion: f64,
     pub dof: usize,
-    /// the two-coefficient A_beta^2 and its standard error, m^2, when the
-    /// beta term was dropped and A_VT fitted alone
-    pub dropped_beta: Option<(f64, f64)>,
+    /// A_beta^2 and its standard error (m^2) of the fit of both coefficients, also when the beta term was
+    /// then dropped
+    pub beta_estimate: (f64, f64),
+    /// the beta term was dropped and A_VT fitted alone
+    pub beta_dropped: bool,
+}
+
+/// What the fit tells of A_beta.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum BetaVerdict {
+    Resolved,
+    /// not resolved, and A_beta lies below this bound (m): the square root of A_beta^2 plus
+    /// BETA_RESOLUTION standard errors
+    Below(f64),
 }
 
 impl Regression {
@@ -489,8 +562,13 @@ impl Regression {
     /// Standard errors of A_VT and of A_beta, the second none when the beta
     /// term was dropped.
     pub fn errors(&self) -> (f64, Option<f64>) {
-        let beta = self.dropped_beta.is_none().then(|| self.covariance[0][0].sqrt() / (2.0 * self.a_beta()));
+        let beta = (!self.beta_dropped).then(|| self.covariance[0][0].sqrt() / (2.0 * self.a_beta()));
         (self.covariance[1][1].sqrt() / (2.0 * self.a_vt()), beta)
+    }
+
+    pub fn beta_verdict(&self) -> BetaVerdict {
+        let (estimate, error) = self.beta_estimate;
+        if beta_resolved(estimate, error) { BetaVerdict::Resolved } else { BetaVerdict::Below(beta_bound(estimate, error)) }
     }
 }
 
@@ -500,36 +578,57 @@ pub fn beta_unresolved(a_beta_squared: f64, error: f64) -> bool {
     a_beta_squared < 0.0 && a_beta_squared >= -BETA_RESOLUTION * error
 }
 
-/// Variance of the relative deviations of the measured variances from a fit.
-fn deviation_variance(points: &[Point], coefficients: [f64; 2], sigma_dw: f64, sigma_dl: f64, dof: usize) -> f64 {
+/// Whether A_beta^2 lies at least BETA_RESOLUTION standard errors above zero.
+pub fn beta_resolved(a_beta_squared: f64, error: f64) -> bool {
+    a_beta_squared > 0.0 && a_beta_squared >= BETA_RESOLUTION * error
+}
+
+/// Upper bound of A_beta (m) from A_beta^2 and its standard error.
+pub fn beta_bound(a_beta_squared: f64, error: f64) -> f64 {
+    let upper = a_beta_squared + BETA_RESOLUTION * error;
+    if upper < 0.0 { 0.0 } else { upper.sqrt() }
+}
+
+/// Mean square of the deviations of the measured variances from a fit, each over its own sampling
+/// scatter, with `dof` in the denominator.
+fn reduced_chi_square(points: &[Point], coefficients: [f64; 2], sigma_dw: f64, sigma_dl: f64, dof: usize) -> f64 {
     let squares: f64 = points
         .iter()
         .map(|p| {
-            let x = p.regressors();
-            let fitted = coefficients[0] * x[0] + coefficients[1] * x[1] + p.fixed(sigma_dw, sigma_dl);
-            ((p.sigma.powi(2) - fitted) / p.sigma.powi(2)).powi(2)
+            let (x, fixed) = p.design(sigma_dw, sigma_dl);
+            let fitted = coefficients[0] * x[0] + coefficients[1] * x[1] + fixed;
+            ((p.sigma.powi(2) - fitted) / (p.sigma.powi(2) * p.variance_scatter())).powi(2)
         })
         .sum();
     squares / dof as f64
 }
 
-/// Weighted least squares of variance less the dW and dL terms against
-/// 1/(WL) and (gm/ID)^2/(WL), with no intercept. A negative A_beta^2 within
-/// BETA_RESOLUTION standard errors of zero drops the beta term, and A_VT is
-/// fitted alone.
+/// Weighted least squares of variance less the dW and dL terms against the regressors of A_beta^2 and
+/// A_VT^2, with no intercept. Each point is weighted by the inverse square of the sampling scatter of its
+/// variance. A negative A_beta^2 within BETA_RESOLUTION standard errors of zero drops the beta term, and
+/// A_VT is fitted alone. The standard errors are those of sampling, scaled up by the dispersion where it
+/// exceeds 1.
 pub fn regress(points: &[Point], sigma_dw: f64, sigma_dl: f64) -> Result<Regression, Error> {
     const PARAMETERS: usize = 2;
     if points.len() <= PARAMETERS {
         return Err(Error::Design(format!("a fit of {PARAMETERS} coefficients needs more than {PARAMETERS} points, not {}", points.len())));
     }
     for p in points {
-        if !(p.sigma.is_finite() && p.sigma > 0.0 && p.w > 0.0 && p.l > 0.0 && p.gm_over_id.is_finite() && p.gm_over_id > 0.0) {
+        if !(p.sigma.is_finite()
+            && p.sigma > 0.0
+            && p.w > 0.0
+            && p.l > 0.0
+            && p.gm_over_id.is_finite()
+            && p.gm_over_id > 0.0
+            && p.pairs >= 2)
+        {
             return Err(Error::Design(format!(
-                "point W = {} um, L = {} um, Vov = {} V has sigma {} and gm/ID {} 1/V, which cannot be fitted",
+                "point W = {} um, L = {} um, Vov = {} V has sigma {} from {} pairs and gm/ID {} 1/V, which cannot be fitted",
                 um(p.w),
                 um(p.l),
                 p.vov(),
                 p.sigma,
+                p.pairs,
                 p.gm_over_id
             )));
         }
@@ -539,9 +638,9 @@ pub fn regress(points: &[Point], sigma_dw: f64, sigma_dl: f64) -> Result<Regress
     let mut normal = [[0.0; 2]; 2];
     let mut right = [0.0; 2];
     for p in points {
-        let weight = p.sigma.powi(-4);
-        let x = p.regressors();
-        let y = p.sigma.powi(2) - p.fixed(sigma_dw, sigma_dl);
+        let weight = (p.sigma.powi(2) * p.variance_scatter()).powi(-2);
+        let (x, fixed) = p.design(sigma_dw, sigma_dl);
+        let y = p.sigma.powi(2) - fixed;
         for i in 0..2 {
             right[i] += weight * x[i] * y;
             for j in 0..2 {
@@ -562,8 +661,9 @@ pub fn regress(points: &[Point], sigma_dw: f64, sigma_dl: f64) -> Result<Regress
     let a_beta_squared = inverse[0][0] * right[0] + inverse[0][1] * right[1];
     let a_vt_squared = inverse[1][0] * right[0] + inverse[1][1] * right[1];
     let dof = points.len() - PARAMETERS;
-    let variance = deviation_variance(points, [a_beta_squared, a_vt_squared], sigma_dw, sigma_dl, dof);
-    let covariance = [[inverse[0][0] * variance, inverse[0][1] * variance], [inverse[1][0] * variance, inverse[1][1] * variance]];
+    let chi_square = reduced_chi_square(points, [a_beta_squared, a_vt_squared], sigma_dw, sigma_dl, dof);
+    let scale = chi_square.max(1.0);
+    let covariance = [[inverse[0][0] * scale, inverse[0][1] * scale], [inverse[1][0] * scale, inverse[1][1] * scale]];
     let beta_error = covariance[0][0].sqrt();
     if a_vt_squared > 0.0 && beta_unresolved(a_beta_squared, beta_error) {
         // VT term alone
@@ -574,14 +674,15 @@ pub fn regress(points: &[Point], sigma_dw: f64, sigma_dl: f64) -> Result<Regress
             )));
         }
         let dof = points.len() - 1;
-        let variance = deviation_variance(points, [0.0, vt_alone], sigma_dw, sigma_dl, dof);
+        let chi_square = reduced_chi_square(points, [0.0, vt_alone], sigma_dw, sigma_dl, dof);
         return Ok(Regression {
             a_beta_squared: 0.0,
             a_vt_squared: vt_alone,
-            covariance: [[0.0, 0.0], [0.0, variance / normal[1][1]]],
-            scatter: variance.sqrt(),
+            covariance: [[0.0, 0.0], [0.0, chi_square.max(1.0) / normal[1][1]]],
+            dispersion: chi_square.sqrt(),
             dof,
-            dropped_beta: Some((a_beta_squared, beta_error)),
+            beta_estimate: (a_beta_squared, beta_error),
+            beta_dropped: true,
         });
     }
     if !(a_beta_squared > 0.0 && a_vt_squared > 0.0) {
@@ -590,18 +691,60 @@ pub fn regress(points: &[Point], sigma_dw: f64, sigma_dl: f64) -> Result<Regress
              positive, or A_beta^2 at most {BETA_RESOLUTION} standard errors below zero"
         )));
     }
-    Ok(Regression { a_beta_squared, a_vt_squared, covariance, scatter: variance.sqrt(), dof, dropped_beta: None })
+    Ok(Regression {
+        a_beta_squared,
+        a_vt_squared,
+        covariance,
+        dispersion: chi_square.sqrt(),
+        dof,
+        beta_estimate: (a_beta_squared, beta_error),
+        beta_dropped: false,
+    })
 }
 
 /// Measured over fitted sigma, less one.
 pub fn residual(c: &Coefficients, p: &Point) -> f64 {
-    let device = Device { kind: DeviceType::Nmos, w: p.w, l: p.l, fingers: 1, stack: 1 };
-    p.sigma / ratio_sigma(c, &device, p.gm_over_id) - 1.0
+    p.sigma / p.variance(c).sqrt() - 1.0
 }
 
 /// The residual of largest magnitude, with its sign.
 pub fn worst_residual(residuals: &[f64]) -> f64 {
     residuals.iter().copied().fold(0.0, |worst, r| if r.abs() > worst.abs() || r.is_nan() { r } else { worst })
+}
+
+/// A point's residual may reach this many times the sampling scatter of its sigma.
+pub const RESIDUAL_LIMIT: f64 = 4.0;
+
+/// The largest residual magnitude that a point of `pairs` pairs may have.
+pub fn residual_limit(pairs: usize) -> f64 {
+    RESIDUAL_LIMIT * sigma_scatter(pairs)
+}
+
+pub fn residual_holds(residual: f64, pairs: usize) -> bool {
+    pairs >= 2 && residual.abs() <= residual_limit(pairs)
+}
+
+/// Every point whose residual breaks its limit, each named with its residual and limit. A point without
+/// a residual breaks it.
+pub fn residual_misses(kind: DeviceType, points: &[Point], residuals: &[f64]) -> Vec<String> {
+    points
+        .iter()
+        .enumerate()
+        .map(|(index, p)| (p, residuals.get(index).copied().unwrap_or(f64::NAN)))
+        .filter(|(p, r)| !residual_holds(*r, p.pairs))
+        .map(|(p, r)| {
+            format!(
+                "{} W = {} um, L = {} um, Vov = {:.3} V: {:+.1} % against ±{:.1} % for {} pairs",
+                kind.name(),
+                um(p.w),
+                um(p.l),
+                p.vov(),
+                r * 100.0,
+                residual_limit(p.pairs) * 100.0,
+                p.pairs
+            )
+        })
+        .collect()
 }
 
 // plans
@@ -623,32 +766,91 @@ fn geometry_name(device: &Device) -> String {
     name
 }
 
-fn fit_geometries() -> Vec<Device> {
+/// A geometry of the fit with its overdrives and its runs of FIT_PAIRS pairs a point.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PlannedGeometry {
+    pub device: Device,
+    pub overdrives: &'static [f64],
+    pub runs: usize,
+}
+
+impl PlannedGeometry {
+    pub fn pairs(&self) -> usize {
+        self.runs * FIT_PAIRS
+    }
+}
+
+/// The grid of both device types first, then the beta points.
+pub fn fit_geometries() -> Vec<PlannedGeometry> {
+    let kinds = [DeviceType::Nmos, DeviceType::Pmos];
+    let single = |kind, w, l| Device { kind, w, l, fingers: 1, stack: 1 };
     let mut geometries = Vec::new();
-    for kind in [DeviceType::Nmos, DeviceType::Pmos] {
+    for kind in kinds {
         for w in FIT_SIZES {
             for l in FIT_SIZES {
-                geometries.push(Device { kind, w, l, fingers: 1, stack: 1 });
+                geometries.push(PlannedGeometry { device: single(kind, w, l), overdrives: &FIT_OVERDRIVES, runs: 1 });
             }
+        }
+    }
+    for kind in kinds {
+        for (w, l) in BETA_SIZES {
+            geometries.push(PlannedGeometry { device: single(kind, w, l), overdrives: &BETA_OVERDRIVES, runs: BETA_RUNS });
         }
     }
     geometries
 }
 
-/// Every Monte Carlo run of the fit: geometry index, overdrive and seed.
-fn fit_runs() -> Vec<(usize, f64, u64)> {
-    let mut runs = Vec::new();
-    for index in 0..fit_geometries().len() {
-        for vov in FIT_OVERDRIVES {
-            runs.push((index, vov, FIT_SEED + runs.len() as u64));
+/// One point of the fit, with the seeds of its Monte Carlo runs of FIT_PAIRS pairs each.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PlannedPoint {
+    /// index into fit_geometries()
+    pub geometry: usize,
+    pub vov: f64,
+    pub seeds: Vec<u64>,
+}
+
+/// Every point of the fit. The runs are numbered in plan order from FIT_SEED on, so the grid keeps its
+/// seeds whatever follows it.
+pub fn fit_points() -> Vec<PlannedPoint> {
+    let mut points = Vec::new();
+    let mut seed = FIT_SEED;
+    for (index, planned) in fit_geometries().iter().enumerate() {
+        for &vov in planned.overdrives {
+            let seeds = (seed..seed + planned.runs as u64).collect();
+            seed += planned.runs as u64;
+            points.push(PlannedPoint { geometry: index, vov, seeds });
         }
     }
-    runs
+    points
+}
+
+/// Every overdrive of the plan, ascending.
+fn planned_overdrives() -> Vec<f64> {
+    let mut overdrives: Vec<f64> = FIT_OVERDRIVES.iter().chain(&BETA_OVERDRIVES).copied().collect();
+    overdrives.sort_by(f64::total_cmp);
+    overdrives.dedup();
+    overdrives
+}
+
+/// |VGS| of a planned point, VT of its geometry plus the overdrive, refused above the device supply by
+/// more than the rounding of the sum.
+pub fn planned_gate(device: &Device, vt: f64, vov: f64) -> Result<f64, Error> {
+    let vgs = vt + vov;
+    if vgs.is_finite() && vgs <= SUPPLY + 1e-12 {
+        Ok(vgs)
+    } else {
+        Err(Error::Design(format!(
+            "the fit plan sets {} at |VGS| = {vgs:.4} V (VT {vt:.4} V plus an overdrive of {vov} V), above the device supply of \
+             {SUPPLY} V: lower that overdrive in the plan",
+            geometry_name(device)
+        )))
+    }
 }
 
 fn plan_text() -> String {
     format!(
-        "corner {FIT_CORNER} sizes {FIT_SIZES:?} overdrives {FIT_OVERDRIVES:?} pairs {FIT_PAIRS} seed {FIT_SEED} vds {VDS} vt gate {VT_GATE}"
+        "corner {FIT_CORNER} sizes {FIT_SIZES:?} overdrives {FIT_OVERDRIVES:?} pairs {FIT_PAIRS} beta sizes {BETA_SIZES:?} \
+         overdrives {BETA_OVERDRIVES:?} pairs {BETA_PAIRS} seed {FIT_SEED} vds {VDS} vt gate {VT_GATE}"
     )
 }
 
@@ -675,8 +877,10 @@ pub fn fit_inputs_hash(kit: &Kit, ngspice_path: &Path) -> Result<String, Error> 
     part("plan", plan_text().as_bytes());
     let corner = corner_named(FIT_CORNER)?;
     let geometries = fit_geometries();
-    for (index, _, seed) in fit_runs() {
-        part("deck", sample_deck(&geometries[index], 0.0, VDS, corner, 2 * FIT_PAIRS, seed).as_bytes());
+    for point in fit_points() {
+        for seed in point.seeds {
+            part("deck", sample_deck(&geometries[point.geometry].device, 0.0, VDS, corner, 2 * FIT_PAIRS, seed).as_bytes());
+        }
     }
     let ngspice_folder = kit.root.join("libs.tech/ngspice");
     let mut files: Vec<PathBuf> = KIT_MODELS.iter().map(|name| kit.models().join(name)).collect();
@@ -704,6 +908,33 @@ impl DeviceFit {
     pub fn residuals(&self) -> Vec<f64> {
         self.points.iter().map(|p| residual(&self.coefficients, p)).collect()
     }
+
+    pub fn misses(&self) -> Vec<String> {
+        residual_misses(self.kind, &self.points, &self.residuals())
+    }
+
+    /// The largest residual magnitude over its own limit.
+    pub fn worst_share_of_limit(&self) -> f64 {
+        self.points
+            .iter()
+            .zip(self.residuals())
+            .map(|(p, r)| r.abs() / residual_limit(p.pairs))
+            .fold(0.0, |worst, share| if share > worst || share.is_nan() { share } else { worst })
+    }
+}
+
+/// Every point of every device type whose residual breaks its limit, or none.
+pub fn fit_verdict(fits: &[DeviceFit]) -> Result<(), String> {
+    let misses: Vec<String> = fits.iter().flat_map(DeviceFit::misses).collect();
+    if misses.is_empty() {
+        Ok(())
+    } else {
+        Err(format!(
+            "fit fails: {} points lie further from the fit than {RESIDUAL_LIMIT} times the sampling scatter of their sigma: {}",
+            misses.len(),
+            misses.join("; ")
+        ))
+    }
 }
 
 pub enum FitOutcome {
@@ -711,8 +942,28 @@ pub enum FitOutcome {
     Fresh(Fit, Vec<DeviceFit>),
 }
 
-/// Runs the fit into `out`/fit, or keeps the one there when its inputs are
-/// unchanged.
+fn remove_if_present(file: &Path) -> Result<(), Error> {
+    if file.exists() {
+        std::fs::remove_file(file).map_err(|e| Error::Io(format!("cannot remove {}: {e}", file.display())))?;
+    }
+    Ok(())
+}
+
+/// Writes a finished fit into `folder`: the report always, and the coefficients and the hash only when
+/// every residual holds. The hash goes last, so that an interrupted fit is never taken as done.
+pub fn write_fit(folder: &Path, fit: &Fit, fits: &[DeviceFit], corner: &Corner, hash: &str) -> Result<(), Error> {
+    let (toml_file, hash_file, report_file) = (folder.join("pelgrom.toml"), folder.join("inputs.sha256"), folder.join("report.md"));
+    for file in [&hash_file, &toml_file] {
+        remove_if_present(file)?;
+    }
+    crate::write_file(&report_file, fit_report(fit, fits, corner).as_bytes())?;
+    fit_verdict(fits).map_err(|e| Error::Design(format!("{e} (see {})", report_file.display())))?;
+    crate::write_file(&toml_file, fit.to_toml().as_bytes())?;
+    crate::write_file(&hash_file, format!("{hash}\n").as_bytes())
+}
+
+/// Runs the fit into `out`/fit, or keeps the one there when its inputs are unchanged. A fit that fails
+/// leaves no pelgrom.toml and no hash behind, and one that fails on its residuals leaves its report.
 pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
     let (kit, ngspice_path) = tools()?;
     let folder = out.join("fit");
@@ -726,8 +977,8 @@ pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
     {
         return Ok(FitOutcome::Cached(fit));
     }
-    if hash_file.exists() {
-        std::fs::remove_file(&hash_file).map_err(|e| Error::Io(format!("cannot remove {}: {e}", hash_file.display())))?;
+    for file in [&hash_file, &toml_file, &report_file] {
+        remove_if_present(file)?;
     }
 
     let threads = pool::threads()?;
@@ -738,31 +989,52 @@ pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
     // operating points
     let jobs: Vec<_> = geometries
         .iter()
-        .map(|device| {
-            let place = runs_folder.join(geometry_name(device)).join("op");
+        .map(|planned| {
+            let place = runs_folder.join(geometry_name(&planned.device)).join("op");
             let (kit, ngspice_path) = (&kit, &ngspice_path);
-            move || gmid::operating_point(kit, ngspice_path, &place, device, Bias::Vgs(VT_GATE), VDS, corner)
+            move || gmid::operating_point(kit, ngspice_path, &place, &planned.device, Bias::Vgs(VT_GATE), VDS, corner)
         })
         .collect();
     let operating_points: Vec<OperatingPoint> = pool::run(threads, jobs)?;
+    let planned = fit_points();
+    let gates = planned
+        .iter()
+        .map(|point| planned_gate(&geometries[point.geometry].device, operating_points[point.geometry].vt, point.vov))
+        .collect::<Result<Vec<f64>, Error>>()?;
 
-    // monte carlo, with gm/ID of the nominal device at the same bias
-    let jobs: Vec<_> = fit_runs()
-        .into_iter()
-        .map(|(index, vov, seed)| {
-            let device = geometries[index];
-            let vgs = operating_points[index].vt + vov;
-            let place = runs_folder.join(geometry_name(&device));
+    // gm/ID of the nominal device at the bias of each point
+    let jobs: Vec<_> = planned
+        .iter()
+        .zip(&gates)
+        .map(|(point, &vgs)| {
+            let device = geometries[point.geometry].device;
+            let place = runs_folder.join(geometry_name(&device)).join(format!("vov{}_op", point.vov));
             let (kit, ngspice_path) = (&kit, &ngspice_path);
-            move || {
-                let bias = gmid::operating_point(kit, ngspice_path, &place.join(format!("vov{vov}_op")), &device, Bias::Vgs(vgs), VDS, corner)?;
-                let gm_over_id = usable_gm_over_id(&bias)?;
-                let mc = run_pairs(kit, ngspice_path, &place.join(format!("vov{vov}")), &device, vgs, VDS, corner, FIT_PAIRS, seed)?;
-                Ok((device.kind, Point { w: device.w, l: device.l, vgs, vt: mc.vt, gm_over_id, sigma: sigma(&mc.ratios) }))
-            }
+            move || usable_gm_over_id(&gmid::operating_point(kit, ngspice_path, &place, &device, Bias::Vgs(vgs), VDS, corner)?)
         })
         .collect();
-    let measured: Vec<(DeviceType, Point)> = pool::run(threads, jobs)?;
+    let gm_over_ids: Vec<f64> = pool::run(threads, jobs)?;
+
+    // monte carlo
+    let mut jobs = Vec::new();
+    for (point, &vgs) in planned.iter().zip(&gates) {
+        for (run, &seed) in point.seeds.iter().enumerate() {
+            let device = geometries[point.geometry].device;
+            let place = runs_folder.join(geometry_name(&device)).join(format!("vov{}_run{run}", point.vov));
+            let (kit, ngspice_path) = (&kit, &ngspice_path);
+            jobs.push(move || run_pairs(kit, ngspice_path, &place, &device, vgs, VDS, corner, FIT_PAIRS, seed));
+        }
+    }
+    let mut runs = pool::run(threads, jobs)?.into_iter();
+    let mut measured: Vec<(DeviceType, Point)> = Vec::new();
+    for ((point, &vgs), &gm_over_id) in planned.iter().zip(&gates).zip(&gm_over_ids) {
+        let device = geometries[point.geometry].device;
+        let chunk: Vec<MonteCarlo> = runs.by_ref().take(point.seeds.len()).collect();
+        let ratios: Vec<f64> = chunk.iter().flat_map(|mc| mc.ratios.iter().copied()).collect();
+        let vt = chunk.iter().map(|mc| mc.vt).sum::<f64>() / chunk.len() as f64;
+        let sigma = sigma(&ratios);
+        measured.push((device.kind, Point { w: device.w, l: device.l, vgs, vt, gm_over_id, sigma, pairs: ratios.len() }));
+    }
 
     let mut fits = Vec::new();
     for kind in [DeviceType::Nmos, DeviceType::Pmos] {
@@ -773,32 +1045,77 @@ pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
         let coefficients = Coefficients { a_vt: regression.a_vt(), a_beta: regression.a_beta(), sigma_dw, sigma_dl };
         fits.push(DeviceFit { kind, coefficients, regression, points });
     }
-    let vovs: Vec<f64> = measured.iter().map(|(_, p)| p.vov()).collect();
+
+    // the range spans every point, and every fitted geometry is listed
+    let span = |values: Vec<f64>| {
+        (values.iter().copied().fold(f64::INFINITY, f64::min), values.iter().copied().fold(f64::NEG_INFINITY, f64::max))
+    };
+    let millivolts = |volts: f64| (volts * 1e3).round() / 1e3;
+    let (low, high) = span(measured.iter().map(|(_, p)| p.vov()).collect());
+    let mut sizes: Vec<(f64, f64)> = Vec::new();
+    for planned in &geometries {
+        let size = (planned.device.w, planned.device.l);
+        if !sizes.contains(&size) {
+            sizes.push(size);
+        }
+    }
     let fit = Fit {
         nmos: fits[0].coefficients,
         pmos: fits[1].coefficients,
         corner: FIT_CORNER.to_string(),
         range: Range {
-            w: (FIT_SIZES[0], FIT_SIZES[FIT_SIZES.len() - 1]),
-            l: (FIT_SIZES[0], FIT_SIZES[FIT_SIZES.len() - 1]),
-            vov: (
-                (vovs.iter().copied().fold(f64::INFINITY, f64::min) * 1e3).round() / 1e3,
-                (vovs.iter().copied().fold(0.0, f64::max) * 1e3).round() / 1e3,
-            ),
+            w: span(sizes.iter().map(|size| size.0).collect()),
+            l: span(sizes.iter().map(|size| size.1).collect()),
+            vov: (millivolts(low), millivolts(high)),
         },
-        geometries: FIT_SIZES.iter().flat_map(|&w| FIT_SIZES.iter().map(move |&l| (w, l))).collect(),
+        geometries: sizes,
     };
-
-    // the hash goes last, so that an interrupted fit is never taken as done
-    crate::write_file(&toml_file, fit.to_toml().as_bytes())?;
-    crate::write_file(&report_file, fit_report(&fit, &fits, corner).as_bytes())?;
-    crate::write_file(&hash_file, format!("{hash}\n").as_bytes())?;
+    write_fit(&folder, &fit, &fits, corner, &hash)?;
     Ok(FitOutcome::Fresh(fit, fits))
 }
 
 /// The planned overdrive nearest to a measured one.
 fn nearest_overdrive(vov: f64) -> f64 {
-    FIT_OVERDRIVES.iter().copied().fold(f64::NAN, |best, v| if best.is_nan() || (v - vov).abs() < (best - vov).abs() { v } else { best })
+    planned_overdrives().into_iter().fold(f64::NAN, |best, v| if best.is_nan() || (v - vov).abs() < (best - vov).abs() { v } else { best })
+}
+
+fn listed(values: &[f64]) -> String {
+    let words: Vec<String> = values.iter().map(|v| v.to_string()).collect();
+    match words.split_last() {
+        Some((last, rest)) if !rest.is_empty() => format!("{} and {last}", rest.join(", ")),
+        _ => words.join(""),
+    }
+}
+
+fn sizes_listed() -> String {
+    let words: Vec<String> = BETA_SIZES.iter().map(|(w, l)| format!("{} by {} um", um(*w), um(*l))).collect();
+    words.join(" and ")
+}
+
+/// The beta term of one device type in a sentence.
+fn beta_sentence(f: &DeviceFit) -> String {
+    let (estimate, error) = f.regression.beta_estimate;
+    let squared = format!("A_beta^2 = {:.3} ± {:.3} (% um)^2", estimate * 1e16, error * 1e16);
+    match f.regression.beta_verdict() {
+        BetaVerdict::Resolved => format!(
+            "The beta term of {} is resolved: the fit of both coefficients gives {squared}, {:.1} standard errors above zero.",
+            f.kind.model(),
+            estimate / error
+        ),
+        BetaVerdict::Below(bound) => {
+            let kept = if f.regression.beta_dropped {
+                "It lies below zero, so the term is dropped (A_beta = 0) and A_VT is fitted alone."
+            } else {
+                "The fit of both coefficients is kept."
+            };
+            format!(
+                "The beta term of {} is not resolved: the fit of both coefficients gives {squared}, within {BETA_RESOLUTION} standard \
+                 errors of zero, so A_beta lies below {:.3} % um (A_beta^2 plus {BETA_RESOLUTION} standard errors). {kept}",
+                f.kind.model(),
+                bound * 1e8
+            )
+        }
+    }
 }
 
 pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
@@ -807,31 +1124,57 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
     writeln!(
         text,
         "The coefficients were fitted by `emesizer fit` from ngspice Monte Carlo on the {KIT_NAME} kit at {} ({} C), with the \
-         kit's section {}_mismatch. Every point is one run of {FIT_PAIRS} independent pairs at |VDS| = {VDS} V, with |VGS| set \
-         {} V above the VT of an operating point of the same geometry. The overdrive of a point is VGS less the mean VT of the \
-         run's own instances. The gm/ID of a point is that of a nominal operating point of the same geometry at the run's VGS \
-         and VDS, with gm taken by steps of the gate, exactly as a prediction takes it.\n",
+         kit's section {}_mismatch. Every point is a Monte Carlo of independent pairs at |VDS| = {VDS} V, with |VGS| set an \
+         overdrive above the VT of an operating point of the same geometry at |VGS| = {VT_GATE} V. The grid of {} geometries, W \
+         and L of {} um, is run at overdrives of {} V with {FIT_PAIRS} pairs a point. The beta term is measured on {} at \
+         overdrives of {} V with {BETA_PAIRS} pairs a point in {BETA_RUNS} runs of {FIT_PAIRS}, where gm/ID is low enough for \
+         the beta term to be a large share of the variance. The overdrive of a point is VGS less the mean VT of its own \
+         instances. The gm/ID of a point is that of a nominal \
+         operating point of the same geometry at the point's VGS and VDS, with gm taken by steps of the gate, exactly as a \
+         prediction takes it.\n",
         fit.corner,
         corner.temp,
         corner.section,
-        FIT_OVERDRIVES.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(", "),
+        FIT_SIZES.len() * FIT_SIZES.len(),
+        listed(&FIT_SIZES.map(um)),
+        listed(&FIT_OVERDRIVES),
+        sizes_listed(),
+        listed(&BETA_OVERDRIVES),
     )
     .unwrap();
     writeln!(
         text,
-        "The variance of the pair current ratio is fitted as\n\n    \
-         sigma(I1/I2)^2 = A_beta^2 / (W L) + (gm/ID)^2 A_VT^2 / (W L) + 2 (sigma_dW / W)^2 + 2 (sigma_dL / L)^2\n\n\
-         by least squares with no intercept, after the dW and dL terms are taken off. Each point is weighted by the inverse \
-         square of its measured variance. sigma_dW and sigma_dL are the kit's parameters {} of {KIT_MISMATCH}. The \
-         strong-inversion form 4 A_VT^2 / (W L Vov^2) is the special case gm/ID = 2 / Vov. A stack of n devices is predicted \
-         as one device of length nL, with the gm/ID of the whole stack and the dW and dL terms divided by n:\n\n    {FORMULA}\n",
+        "The variance of the pair current ratio is fitted as\n\n    {FORMULA}\n\n\
+         with n = 1, by least squares with no intercept, after the dW and dL terms are taken off. Each point is weighted by \
+         the inverse square of the sampling scatter of its measured variance. sigma_dW and sigma_dL are the kit's parameters {} \
+         of {KIT_MISMATCH}. The strong-inversion form 4 A_VT^2 / (W L Vov^2) is the special case gm/ID = 2 / Vov. A stack of n \
+         devices is predicted as one device of length nL, with the gm/ID of the whole stack and the dW and dL terms divided \
+         by n.\n",
         [DeviceType::Nmos, DeviceType::Pmos].iter().flat_map(|&k| kit_parameter_names(k)).collect::<Vec<_>>().join(", ")
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "The fitted range is W from {} to {} um, L from {} to {} um and overdrives from {} to {} V, the lowest and highest of \
+         all points. Overdrives above {} V were measured only on {}.\n",
+        um(fit.range.w.0),
+        um(fit.range.w.1),
+        um(fit.range.l.0),
+        um(fit.range.l.1),
+        fit.range.vov.0,
+        fit.range.vov.1,
+        FIT_OVERDRIVES[FIT_OVERDRIVES.len() - 1],
+        sizes_listed()
     )
     .unwrap();
 
     writeln!(text, "## Coefficients\n").unwrap();
-    writeln!(text, "| device | A_VT (mV um) | A_beta (% um) | sigma_dW (nm) | sigma_dL (nm) | scatter (%) | worst residual (%) |").unwrap();
-    writeln!(text, "|---|---|---|---|---|---|---|").unwrap();
+    writeln!(
+        text,
+        "| device | A_VT (mV um) | A_beta (% um) | beta term | sigma_dW (nm) | sigma_dL (nm) | scatter over sampling | worst residual (%) |"
+    )
+    .unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|").unwrap();
     for f in fits {
         let (error_vt, error_beta) = f.regression.errors();
         let c = &f.coefficients;
@@ -839,15 +1182,19 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
             Some(error) => format!("{:.3} ± {:.3}", c.a_beta * 1e8, error * 1e8),
             None => "0, dropped".to_string(),
         };
+        let verdict = match f.regression.beta_verdict() {
+            BetaVerdict::Resolved => "resolved".to_string(),
+            BetaVerdict::Below(bound) => format!("below {:.3} % um", bound * 1e8),
+        };
         writeln!(
             text,
-            "| {} | {:.3} ± {:.3} | {beta} | {:.1} | {:.1} | {:.1} | {:+.1} |",
+            "| {} | {:.3} ± {:.3} | {beta} | {verdict} | {:.1} | {:.1} | {:.2} | {:+.1} |",
             f.kind.model(),
             c.a_vt * 1e9,
             error_vt * 1e9,
             c.sigma_dw * 1e9,
             c.sigma_dl * 1e9,
-            f.regression.scatter * 100.0,
+            f.regression.dispersion,
             worst_residual(&f.residuals()) * 100.0
         )
         .unwrap();
@@ -855,47 +1202,71 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
     let degrees: Vec<String> = fits.iter().map(|f| format!("{} for {}", f.regression.dof, f.kind.name())).collect();
     writeln!(
         text,
-        "\nThe scatter is the RMS relative deviation of the measured variances from the fit, with n - p degrees of freedom \
-         ({}), and the ± figures are standard errors from it. Sampling alone gives a scatter of {:.1} % in variance, \
-         or {:.1} % in sigma, for {FIT_PAIRS} pairs. A residual is measured over fitted sigma, less one.\n",
+        "\nThe scatter over sampling is the RMS of the deviations of the measured variances from the fit, each over the \
+         sampling scatter of its own variance, with n - p degrees of freedom ({}). It is near 1 when sampling alone explains \
+         the deviations. The sampling scatter of a variance from n pairs is sqrt(2 / (n - 1)), {:.1} % at {FIT_PAIRS} pairs \
+         and {:.1} % at {BETA_PAIRS}. The ± figures are standard errors from the weights, scaled by the square of the scatter \
+         over sampling where it exceeds 1.\n",
         degrees.join(", "),
         200.0 * sigma_scatter(FIT_PAIRS),
-        100.0 * sigma_scatter(FIT_PAIRS)
+        200.0 * sigma_scatter(BETA_PAIRS)
     )
     .unwrap();
     for f in fits {
-        if let Some((estimate, error)) = f.regression.dropped_beta {
+        writeln!(text, "{}\n", beta_sentence(f)).unwrap();
+    }
+
+    writeln!(text, "## Judgement of the residuals\n").unwrap();
+    writeln!(
+        text,
+        "A residual is measured over fitted sigma, less one. The fit fails when the residual of a point exceeds {RESIDUAL_LIMIT} \
+         times the sampling scatter of its sigma, 1 / sqrt(2 (n - 1)) for n pairs, which is ±{:.1} % at {FIT_PAIRS} pairs and \
+         ±{:.1} % at {BETA_PAIRS}. A failing fit writes this report and neither pelgrom.toml nor the hash of its inputs.\n",
+        100.0 * residual_limit(FIT_PAIRS),
+        100.0 * residual_limit(BETA_PAIRS)
+    )
+    .unwrap();
+    for f in fits {
+        let misses = f.misses();
+        if misses.is_empty() {
             writeln!(
                 text,
-                "The two-coefficient fit of {} gives A_beta^2 = {:.3} ± {:.3} (% um)^2, below zero by less than \
-                 {BETA_RESOLUTION} standard errors, so the beta term is too small to resolve against the VT term with \
-                 {FIT_PAIRS} pairs a point. It is dropped (A_beta = 0), and A_VT is fitted alone.\n",
+                "Every point of {} lies within its limit. The largest residual reaches {:.2} of its limit.\n",
                 f.kind.model(),
-                estimate * 1e16,
-                error * 1e16
+                f.worst_share_of_limit()
             )
             .unwrap();
+        } else {
+            writeln!(text, "These points of {} lie beyond their limit, so the fit fails:\n", f.kind.model()).unwrap();
+            for miss in misses {
+                writeln!(text, "- {miss}").unwrap();
+            }
+            writeln!(text).unwrap();
         }
     }
 
     writeln!(text, "## Residuals by overdrive\n").unwrap();
     writeln!(
         text,
-        "The mean residual at each planned overdrive shows what the VT term, with the gm/ID of the operating point, leaves \
+        "The mean residual at each planned overdrive shows what the fitted terms, with the gm/ID of the operating point, leave \
          unexplained across the fitted range. The mean gm/ID of the points is given beside 2 / Vov, its square-law value.\n"
     )
     .unwrap();
-    writeln!(text, "| device | Vov (V) | mean residual (%) | mean gm/ID (1/V) | 2 / Vov (1/V) |\n|---|---|---|---|---|").unwrap();
+    writeln!(text, "| device | Vov (V) | points | mean residual (%) | mean gm/ID (1/V) | 2 / Vov (1/V) |\n|---|---|---|---|---|---|").unwrap();
     for f in fits {
         let residuals = f.residuals();
-        for planned in FIT_OVERDRIVES {
+        for planned in planned_overdrives() {
             let near: Vec<(&Point, f64)> =
                 f.points.iter().zip(residuals.iter().copied()).filter(|(p, _)| nearest_overdrive(p.vov()) == planned).collect();
+            if near.is_empty() {
+                continue;
+            }
             let count = near.len() as f64;
             writeln!(
                 text,
-                "| {} | {planned} | {:+.1} | {:.2} | {:.2} |",
+                "| {} | {planned} | {} | {:+.1} | {:.2} | {:.2} |",
                 f.kind.model(),
+                near.len(),
                 100.0 * near.iter().map(|(_, r)| r).sum::<f64>() / count,
                 near.iter().map(|(p, _)| p.gm_over_id).sum::<f64>() / count,
                 2.0 / planned
@@ -909,28 +1280,79 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
         writeln!(text, "## Points of {}\n", f.kind.model()).unwrap();
         writeln!(
             text,
-            "| W (um) | L (um) | VGS (V) | VT (V) | Vov (V) | gm/ID (1/V) | measured sigma (%) | fitted sigma (%) | residual (%) |"
+            "| W (um) | L (um) | VGS (V) | VT (V) | Vov (V) | gm/ID (1/V) | pairs | measured sigma (%) | fitted sigma (%) | residual (%) | limit (%) |"
         )
         .unwrap();
-        writeln!(text, "|---|---|---|---|---|---|---|---|---|").unwrap();
+        writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
         for (p, r) in f.points.iter().zip(f.residuals()) {
             writeln!(
                 text,
-                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {:.3} | {:.3} | {:+.1} |",
+                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {} | {:.3} | {:.3} | {:+.1} | ±{:.1} |",
                 um(p.w),
                 um(p.l),
                 p.vgs,
                 p.vt,
                 p.vov(),
                 p.gm_over_id,
+                p.pairs,
                 p.sigma * 100.0,
                 p.sigma / (1.0 + r) * 100.0,
-                r * 100.0
+                r * 100.0,
+                residual_limit(p.pairs) * 100.0
             )
             .unwrap();
         }
         writeln!(text).unwrap();
     }
+    text
+}
+
+fn coefficient_lines(fit: &Fit) -> String {
+    let mut text = String::new();
+    for (name, c) in [("nmos", &fit.nmos), ("pmos", &fit.pmos)] {
+        writeln!(text, "a_vt_{name}_mv_um = {:.4}\na_beta_{name}_pct_um = {:.4}", c.a_vt * 1e9, c.a_beta * 1e8).unwrap();
+    }
+    text
+}
+
+/// The lines that `emesizer fit` prints.
+pub fn fit_lines(outcome: &FitOutcome, out: &Path) -> String {
+    let mut text = String::new();
+    match outcome {
+        FitOutcome::Cached(fit) => {
+            writeln!(text, "the fit's inputs are unchanged, so the runs are skipped ({})", out.join("fit/inputs.sha256").display()).unwrap();
+            text.push_str(&coefficient_lines(fit));
+        }
+        FitOutcome::Fresh(fit, fits) => {
+            text.push_str(&coefficient_lines(fit));
+            for f in fits {
+                let name = f.kind.name();
+                let (error_vt, error_beta) = f.regression.errors();
+                let (estimate, error) = f.regression.beta_estimate;
+                writeln!(text, "a_vt_{name}_error_mv_um = {:.4}", error_vt * 1e9).unwrap();
+                if let Some(error) = error_beta {
+                    writeln!(text, "a_beta_{name}_error_pct_um = {:.4}", error * 1e8).unwrap();
+                }
+                let two = format!("A_beta^2 = {:.4} ± {:.4} (% um)^2", estimate * 1e16, error * 1e16);
+                match f.regression.beta_verdict() {
+                    BetaVerdict::Resolved => {
+                        writeln!(text, "beta_term_{name} = resolved, {two}, {:.1} standard errors above zero", estimate / error).unwrap()
+                    }
+                    BetaVerdict::Below(bound) => writeln!(
+                        text,
+                        "beta_term_{name} = below {:.4} % um, {two}, within {BETA_RESOLUTION} standard errors of zero{}",
+                        bound * 1e8,
+                        if f.regression.beta_dropped { ", dropped" } else { "" }
+                    )
+                    .unwrap(),
+                }
+                writeln!(text, "scatter_over_sampling_{name} = {:.3}", f.regression.dispersion).unwrap();
+                writeln!(text, "worst_residual_{name}_pct = {:.2}", worst_residual(&f.residuals()) * 100.0).unwrap();
+                writeln!(text, "worst_residual_share_of_limit_{name} = {:.3}", f.worst_share_of_limit()).unwrap();
+            }
+        }
+    }
+    writeln!(text, "report: {}", out.join("fit/report.md").display()).unwrap();
     text
 }
 
@@ -1210,7 +1632,7 @@ pub struct Prediction {
     pub vov: f64,
     pub gm_over_id: f64,
     pub sigma: f64,
-    pub terms: [f64; 4],
+    pub terms: [f64; TERMS.len()],
 }
 
 pub fn predict(request: &Request, fit: &Fit) -> Result<Prediction, Error> {
@@ -1249,8 +1671,8 @@ pub fn prediction_text(request: &Request, fit: &Fit, p: &Prediction) -> String {
     writeln!(text, "vgs_v = {:.4}\nvt_v = {:.4}\nvov_v = {:.4}\nid_ua = {:.4}", p.op.vgs, p.op.vt, p.vov, p.op.id * 1e6).unwrap();
     writeln!(text, "gm_over_id_per_v = {:.4}", p.gm_over_id).unwrap();
     writeln!(text, "sigma_ratio_pct = {:.4}", p.sigma * 100.0).unwrap();
-    for (name, term) in ["beta", "vt", "dw", "dl"].iter().zip(p.terms) {
-        writeln!(text, "sigma_{name}_term_pct = {:.4}", term.sqrt() * 100.0).unwrap();
+    for (term, value) in TERMS.iter().zip(p.terms) {
+        writeln!(text, "sigma_{}_term_pct = {:.4}", term.name, value.sqrt() * 100.0).unwrap();
     }
     writeln!(text, "formula: {FORMULA}, n = {}, gm/ID of the whole stack", d.stack).unwrap();
     writeln!(
@@ -1312,39 +1734,10 @@ pub mod commands {
         Ok(out)
     }
 
-    fn coefficient_lines(fit: &Fit) -> String {
-        let mut text = String::new();
-        for (name, c) in [("nmos", &fit.nmos), ("pmos", &fit.pmos)] {
-            writeln!(text, "a_vt_{name}_mv_um = {:.4}\na_beta_{name}_pct_um = {:.4}", c.a_vt * 1e9, c.a_beta * 1e8).unwrap();
-        }
-        text
-    }
-
     pub fn fit(args: &[String]) -> Result<(), String> {
         let out = out_folder(args)?;
-        match run_fit(&out).map_err(|e| e.to_string())? {
-            FitOutcome::Cached(fit) => {
-                println!("the fit's inputs are unchanged, so the runs are skipped ({})", out.join("fit/inputs.sha256").display());
-                print!("{}", coefficient_lines(&fit));
-            }
-            FitOutcome::Fresh(fit, fits) => {
-                print!("{}", coefficient_lines(&fit));
-                for f in &fits {
-                    let name = f.kind.name();
-                    let (error_vt, error_beta) = f.regression.errors();
-                    println!("a_vt_{name}_error_mv_um = {:.4}", error_vt * 1e9);
-                    match (error_beta, f.regression.dropped_beta) {
-                        (Some(error), _) => println!("a_beta_{name}_error_pct_um = {:.4}", error * 1e8),
-                        (None, Some((estimate, error))) => {
-                            println!("beta_term_{name} = dropped, two-coefficient A_beta^2 = {:.4} ± {:.4} (% um)^2", estimate * 1e16, error * 1e16)
-                        }
-                        (None, None) => {}
-                    }
-                    println!("worst_residual_{name}_pct = {:.2}", worst_residual(&f.residuals()) * 100.0);
-                }
-                println!("report: {}", out.join("fit/report.md").display());
-            }
-        }
+        let outcome = run_fit(&out).map_err(|e| e.to_string())?;
+        print!("{}", fit_lines(&outcome, &out));
         Ok(())
     }
 
@@ -1394,16 +1787,24 @@ mod tests {
         2.0 / (vov + 0.05)
     }
 
+    /// The count of pairs whose variance scatters by `noise` from sampling,
+    /// or the fit's count for none.
+    fn pairs_for(noise: f64) -> usize {
+        if noise > 0.0 { (1.0 + 2.0 / noise.powi(2)).round() as usize } else { FIT_PAIRS }
+    }
+
     /// Points of the fit plan with sigmas made from `c`, each variance scaled
-    /// by 1 + `noise` times a normal draw.
+    /// by 1 + `noise` times a normal draw, and as many pairs as give that
+    /// noise.
     fn synthetic(c: &Coefficients, sizes: &[f64], overdrives: &[f64], noise: f64, random: &mut Random) -> Vec<Point> {
+        let pairs = pairs_for(noise);
         let mut points = Vec::new();
         for &w in sizes {
             for &l in sizes {
                 for &vov in overdrives {
                     let gm_over_id = moderate_gm_over_id(vov);
                     let variance = ratio_sigma(c, &nmos(w, l), gm_over_id).powi(2) * (1.0 + noise * random.normal());
-                    points.push(Point { w, l, vgs: 0.25 + vov, vt: 0.25, gm_over_id, sigma: variance.sqrt() });
+                    points.push(Point { w, l, vgs: 0.25 + vov, vt: 0.25, gm_over_id, sigma: variance.sqrt(), pairs });
                 }
             }
         }
@@ -1450,7 +1851,7 @@ mod tests {
         let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
         assert!((fit.a_vt() / KNOWN.a_vt - 1.0).abs() < 1e-9, "{}", fit.a_vt());
         assert!((fit.a_beta() / KNOWN.a_beta - 1.0).abs() < 1e-9, "{}", fit.a_beta());
-        assert!(fit.scatter < 1e-9);
+        assert!(fit.dispersion < 1e-9);
         assert_eq!(fit.dof, 25);
 
         // every point's own gm/ID is used, not 2 / Vov
@@ -1466,11 +1867,12 @@ mod tests {
         let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
         let (error_vt, error_beta) = fit.errors();
         let error_beta = error_beta.expect("the beta term is resolved");
-        assert!(fit.dropped_beta.is_none());
+        assert!(!fit.beta_dropped);
         assert!((fit.a_vt() - KNOWN.a_vt).abs() < 4.0 * error_vt, "{} ± {error_vt}", fit.a_vt());
         assert!((fit.a_beta() - KNOWN.a_beta).abs() < 4.0 * error_beta, "{} ± {error_beta}", fit.a_beta());
-        // 5 % noise on 25 degrees of freedom scatters by 5 % / sqrt(50) = 0.7 %
-        assert!((0.03..0.07).contains(&fit.scatter), "{}", fit.scatter);
+        // noise as large as sampling gives a dispersion of 1, which scatters
+        // by 1 / sqrt(50) = 0.14 on 25 degrees of freedom
+        assert!((0.6..1.4).contains(&fit.dispersion), "{}", fit.dispersion);
     }
 
     #[test]
@@ -1485,23 +1887,26 @@ mod tests {
             let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
             let (error_vt, _) = fit.errors();
             assert!((fit.a_vt() - KNOWN.a_vt).abs() < 4.0 * error_vt, "seed {seed}: {} ± {error_vt}", fit.a_vt());
-            dropped += fit.dropped_beta.is_some() as usize;
+            dropped += fit.beta_dropped as usize;
         }
         assert!((5..=15).contains(&dropped), "{dropped}");
 
         let points = synthetic(&faint, &FIT_SIZES, &FIT_OVERDRIVES, 0.05, &mut Random::new(2));
         let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
-        let (estimate, error) = fit.dropped_beta.expect("the beta term is dropped");
+        assert!(fit.beta_dropped);
+        let (estimate, error) = fit.beta_estimate;
         assert!(estimate < 0.0 && estimate >= -BETA_RESOLUTION * error, "{estimate} ± {error}");
+        assert_eq!(fit.beta_verdict(), BetaVerdict::Below(beta_bound(estimate, error)));
         assert_eq!((fit.a_beta(), fit.dof), (0.0, 26));
         let (error_vt, error_beta) = fit.errors();
         assert!(error_beta.is_none());
         assert!((fit.a_vt() - KNOWN.a_vt).abs() < 4.0 * error_vt, "{} ± {error_vt}", fit.a_vt());
 
-        // the VT term alone is the weighted least squares of the VT regressor
+        // the VT term alone is the weighted least squares of the VT regressor,
+        // (gm/ID)^2 / (W L), on the variance less the dW and dL terms
         let (top, bottom) = points.iter().fold((0.0, 0.0), |(top, bottom), p| {
-            let x = p.regressors()[1];
-            let y = p.sigma.powi(2) - p.fixed(KNOWN.sigma_dw, KNOWN.sigma_dl);
+            let x = p.gm_over_id.powi(2) / (p.w * p.l);
+            let y = p.sigma.powi(2) - 2.0 * (KNOWN.sigma_dw / p.w).powi(2) - 2.0 * (KNOWN.sigma_dl / p.l).powi(2);
             (top + x * y / p.sigma.powi(4), bottom + x * x / p.sigma.powi(4))
         });
         assert!((fit.a_vt_squared / (top / bottom) - 1.0).abs() < 1e-12);
@@ -1529,12 +1934,14 @@ mod tests {
             .map(|_| {
                 let points = synthetic(&KNOWN, &[0.6e-6, 10e-6], &[0.1, 0.3], noise, &mut random);
                 assert_eq!(points.len(), 8);
-                regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap().scatter.powi(2)
+                regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap().dispersion.powi(2)
             })
             .sum::<f64>()
             / trials as f64;
-        // scatter of the mean sqrt(2 / 6) / sqrt(4000) = 0.9 %
-        assert!((mean_square / noise.powi(2) - 1.0).abs() < 0.06, "{}", mean_square / noise.powi(2));
+        // noise as large as sampling gives a mean square dispersion of 1, and
+        // the mean scatters by sqrt(2 / 6) / sqrt(4000) = 0.9 %
+        assert_eq!(pairs_for(noise), 5001);
+        assert!((mean_square - 1.0).abs() < 0.06, "{mean_square}");
     }
 
     #[test]
@@ -1564,6 +1971,224 @@ mod tests {
         let below = synthetic(&tiny, &FIT_SIZES, &FIT_OVERDRIVES, 0.0, &mut Random::new(1));
         let err = regress(&below, 2.0 * KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap_err().to_string();
         assert!(err.contains("must be positive"), "{err}");
+    }
+
+    #[test]
+    fn the_weights_follow_the_pairs() {
+        // one variance 20 % high: a fit that trusts it more moves towards it
+        let exact = synthetic(&KNOWN, &FIT_SIZES, &FIT_OVERDRIVES, 0.0, &mut Random::new(1));
+        let left = |pairs: usize| {
+            let mut points = exact.clone();
+            points[4].sigma *= 1.2f64.sqrt();
+            points[4].pairs = pairs;
+            let fit = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+            residual(&Coefficients { a_vt: fit.a_vt(), a_beta: fit.a_beta(), ..KNOWN }, &points[4])
+        };
+        let (even, trusted) = (left(FIT_PAIRS), left(100 * FIT_PAIRS));
+        assert!(even > 0.0 && trusted > 0.0 && trusted < 0.5 * even, "{even} {trusted}");
+    }
+
+    /// Noisy points of the nmos plan, each at the sampling scatter of its own count of pairs.
+    fn synthetic_plan(c: &Coefficients, beta_points: bool, random: &mut Random) -> Vec<Point> {
+        let mut points = Vec::new();
+        for planned in fit_geometries().iter().filter(|g| g.device.kind == DeviceType::Nmos) {
+            if planned.runs == BETA_RUNS && !beta_points {
+                continue;
+            }
+            for &vov in planned.overdrives {
+                let probe = Point { w: planned.device.w, l: planned.device.l, vgs: 0.25 + vov, vt: 0.25, gm_over_id: moderate_gm_over_id(vov), sigma: 0.0, pairs: planned.pairs() };
+                let variance = probe.variance(c) * (1.0 + probe.variance_scatter() * random.normal());
+                points.push(Point { sigma: variance.sqrt(), ..probe });
+            }
+        }
+        points
+    }
+
+    #[test]
+    fn the_beta_points_resolve_the_beta_term_of_the_kit() {
+        // coefficients of the size that the kit implies for nmos, A_beta = 0.71 % um
+        let kit = Coefficients { a_vt: 5.52e-9, a_beta: 0.71e-8, ..KNOWN };
+        let (mut with, mut without) = (0, 0);
+        for seed in 1..=20 {
+            let fit = regress(&synthetic_plan(&kit, true, &mut Random::new(seed)), KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+            if fit.beta_verdict() == BetaVerdict::Resolved {
+                with += 1;
+                let error = fit.errors().1.unwrap();
+                assert!((fit.a_beta() - kit.a_beta).abs() < 4.0 * error, "seed {seed}: {} ± {error}", fit.a_beta());
+            }
+            let grid = regress(&synthetic_plan(&kit, false, &mut Random::new(seed)), KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+            without += (grid.beta_verdict() == BetaVerdict::Resolved) as usize;
+        }
+        assert!(with >= 19, "{with} of 20 resolved with the beta points");
+        assert!(without <= 3, "{without} of 20 resolved by the grid alone");
+    }
+
+    #[test]
+    fn the_beta_verdict_at_its_edges() {
+        assert!(beta_resolved(3.0, 1.0));
+        assert!(beta_resolved(3.001, 1.0));
+        assert!(!beta_resolved(2.999, 1.0));
+        assert!(!beta_resolved(0.0, 0.0));
+        assert!(!beta_resolved(-3.0, 1.0));
+        assert!(!beta_resolved(f64::NAN, 1.0));
+        assert!(!beta_resolved(1.0, f64::NAN));
+        assert_eq!(beta_bound(1.0, 1.0), 2.0);
+        assert_eq!(beta_bound(-3.0, 1.0), 0.0);
+        assert!((beta_bound(-0.59e-16, 0.53e-16) - 1e-8).abs() < 1e-20);
+        assert!(beta_bound(f64::NAN, 1.0).is_nan());
+    }
+
+    #[test]
+    fn a_residual_at_its_limit() {
+        for pairs in [FIT_PAIRS, BETA_PAIRS] {
+            let limit = residual_limit(pairs);
+            assert!((limit - 4.0 / (2.0 * (pairs as f64 - 1.0)).sqrt()).abs() < 1e-15);
+            for sign in [1.0, -1.0] {
+                assert!(residual_holds(sign * limit * (1.0 - 1e-9), pairs), "{pairs} {sign}");
+                assert!(!residual_holds(sign * limit * (1.0 + 1e-9), pairs), "{pairs} {sign}");
+            }
+        }
+        // 400 pairs allow 4 / sqrt(798) = 14.16 %, 2000 pairs 4 / sqrt(3998) = 6.33 %
+        assert!(residual_holds(0.1415, 400) && !residual_holds(0.1417, 400));
+        assert!(residual_holds(-0.0632, 2000) && !residual_holds(-0.0634, 2000));
+        assert!(!residual_holds(f64::NAN, 400));
+        assert!(!residual_holds(0.0, 1));
+        assert!(!residual_holds(0.0, 0));
+    }
+
+    #[test]
+    fn every_residual_miss_is_named_in_either_order() {
+        let point = |w: f64, pairs: usize| Point { w, l: 1e-6, vgs: 0.5, vt: 0.3, gm_over_id: 8.0, sigma: 0.01, pairs };
+        let points = [point(1e-6, 400), point(2e-6, 400), point(3e-6, 2000)];
+        let cases: [([f64; 3], &[&str]); 7] = [
+            ([0.10, -0.14, 0.06], &[]),
+            ([0.15, -0.05, 0.0], &["W = 1 um"]),
+            ([0.0, -0.15, 0.0], &["W = 2 um"]),
+            ([0.0, 0.0, -0.064], &["W = 3 um"]),
+            ([-0.2, 0.0, 0.07], &["W = 1 um", "W = 3 um"]),
+            ([0.0, f64::NAN, 0.0], &["W = 2 um"]),
+            ([0.2, -0.2, 0.1], &["W = 1 um", "W = 2 um", "W = 3 um"]),
+        ];
+        for (residuals, named) in cases {
+            let misses = residual_misses(DeviceType::Pmos, &points, &residuals);
+            assert_eq!(misses.len(), named.len(), "{residuals:?}: {misses:?}");
+            for (miss, name) in misses.iter().zip(named) {
+                assert!(miss.starts_with("pmos ") && miss.contains(name), "{miss}");
+            }
+        }
+        let short = residual_misses(DeviceType::Pmos, &points, &[0.0, 0.0]);
+        assert!(short.len() == 1 && short[0].contains("W = 3 um") && short[0].contains("NaN"), "{short:?}");
+        let reversed: Vec<Point> = points.iter().rev().copied().collect();
+        let misses = residual_misses(DeviceType::Nmos, &reversed, &[0.07, 0.0, -0.2]);
+        assert!(misses.len() == 2 && misses[0].contains("W = 3 um") && misses[1].contains("W = 1 um"), "{misses:?}");
+        assert!(misses[1].contains("-20.0 % against ±14.2 % for 400 pairs"), "{}", misses[1]);
+        assert!(misses[0].contains("+7.0 % against ±6.3 % for 2000 pairs"), "{}", misses[0]);
+    }
+
+    struct Removed(PathBuf);
+
+    impl Drop for Removed {
+        fn drop(&mut self) {
+            let _ = std::fs::remove_dir_all(&self.0);
+        }
+    }
+
+    fn exact_fit(kind: DeviceType) -> DeviceFit {
+        let points = synthetic(&KNOWN, &FIT_SIZES, &FIT_OVERDRIVES, 0.0, &mut Random::new(1));
+        let regression = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+        DeviceFit { kind, coefficients: KNOWN, regression, points }
+    }
+
+    #[test]
+    fn a_fit_that_fails_its_residuals_leaves_its_report_and_no_fit() {
+        let folder = Removed(std::env::temp_dir().join(format!("emesizer-mismatch-write-fit-{}", std::process::id())));
+        let corner = corner_named("tt").unwrap();
+        let mut fits = vec![exact_fit(DeviceType::Nmos), exact_fit(DeviceType::Pmos)];
+        assert!(fit_verdict(&fits).is_ok());
+        write_fit(&folder.0, &example_fit(), &fits, corner, "inputs").unwrap();
+        assert_eq!(std::fs::read_to_string(folder.0.join("inputs.sha256")).unwrap(), "inputs\n");
+        assert_eq!(Fit::read(&folder.0.join("pelgrom.toml")).unwrap(), example_fit());
+        let report = std::fs::read_to_string(folder.0.join("report.md")).unwrap();
+        assert!(report.contains("Every point of sg13_lv_pmos lies within its limit"), "{report}");
+
+        // one point of each type beyond its limit, a 15 % residual against 14.2 %
+        fits[0].points[3].sigma *= 1.15;
+        fits[1].points[20].sigma *= 0.85;
+        let err = fit_verdict(&fits).unwrap_err();
+        assert!(err.starts_with("fit fails: 2 points"), "{err}");
+        let err = write_fit(&folder.0, &example_fit(), &fits, corner, "inputs").unwrap_err().to_string();
+        assert!(err.contains("nmos W = 0.6 um, L = 2.4 um") && err.contains("+15.0 %") && err.contains("pmos W = 10 um") && err.contains("-15.0 %"), "{err}");
+        assert!(err.contains("report.md"), "{err}");
+        assert!(!folder.0.join("pelgrom.toml").exists() && !folder.0.join("inputs.sha256").exists());
+        let report = std::fs::read_to_string(folder.0.join("report.md")).unwrap();
+        assert!(report.contains("These points of sg13_lv_nmos lie beyond their limit") && report.contains("- pmos W = 10 um"), "{report}");
+    }
+
+    #[test]
+    fn the_printed_lines_say_whether_the_beta_term_is_resolved() {
+        let kit = Coefficients { a_vt: 5.52e-9, a_beta: 0.71e-8, ..KNOWN };
+        let resolved = synthetic_plan(&kit, true, &mut Random::new(1));
+        let faint = synthetic(&Coefficients { a_beta: 0.2e-8, ..KNOWN }, &FIT_SIZES, &FIT_OVERDRIVES, 0.05, &mut Random::new(2));
+        let fit_of = |kind, points: Vec<Point>| {
+            let regression = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
+            DeviceFit { kind, coefficients: Coefficients { a_vt: regression.a_vt(), a_beta: regression.a_beta(), ..KNOWN }, regression, points }
+        };
+        let fits = vec![fit_of(DeviceType::Nmos, resolved), fit_of(DeviceType::Pmos, faint)];
+        assert_eq!(fits[0].regression.beta_verdict(), BetaVerdict::Resolved);
+        let BetaVerdict::Below(bound) = fits[1].regression.beta_verdict() else { panic!("the faint beta term is resolved") };
+        let lines = fit_lines(&FitOutcome::Fresh(example_fit(), fits), Path::new("out"));
+        assert!(lines.contains("beta_term_nmos = resolved, A_beta^2 = ") && lines.contains("standard errors above zero"), "{lines}");
+        assert!(lines.contains(&format!("beta_term_pmos = below {:.4} % um, A_beta^2 = ", bound * 1e8)), "{lines}");
+        assert!(lines.contains("within 3 standard errors of zero, dropped\n"), "{lines}");
+        assert!(lines.contains("a_beta_nmos_error_pct_um = ") && !lines.contains("a_beta_pmos_error_pct_um"), "{lines}");
+        for name in ["nmos", "pmos"] {
+            for key in ["scatter_over_sampling", "worst_residual_share_of_limit"] {
+                assert!(lines.contains(&format!("{key}_{name} = ")), "{key} {name}: {lines}");
+            }
+        }
+        assert!(lines.ends_with("report: out/fit/report.md\n"), "{lines}");
+
+        let cached = fit_lines(&FitOutcome::Cached(example_fit()), Path::new("out"));
+        assert!(cached.starts_with("the fit's inputs are unchanged") && cached.contains("a_vt_pmos_mv_um = 2.1000\n"), "{cached}");
+    }
+
+    #[test]
+    fn a_planned_gate_stays_at_or_below_the_supply() {
+        let device = nmos(10e-6, 5e-6);
+        assert_eq!(planned_gate(&device, 0.4, 0.8).unwrap(), 0.4 + 0.8);
+        assert!(planned_gate(&device, 0.2, 0.3).is_ok());
+        let err = planned_gate(&device, 0.4001, 0.8).unwrap_err().to_string();
+        assert!(err.contains("nmos_w10_l5") && err.contains("1.2001 V") && err.contains("device supply of 1.2 V"), "{err}");
+        assert!(planned_gate(&device, f64::NAN, 0.8).is_err());
+    }
+
+    #[test]
+    fn the_plan_keeps_its_grid_seeds_and_the_proof_geometries_out() {
+        let geometries = fit_geometries();
+        let points = fit_points();
+        let grid = 2 * FIT_SIZES.len() * FIT_SIZES.len() * FIT_OVERDRIVES.len();
+        assert_eq!(points.len(), grid + 2 * BETA_SIZES.len() * BETA_OVERDRIVES.len());
+        assert_eq!(points[0], PlannedPoint { geometry: 0, vov: 0.1, seeds: vec![FIT_SEED] });
+        let last = &points[grid - 1];
+        let device = geometries[last.geometry].device;
+        assert_eq!((device.kind, device.w, device.l, last.vov), (DeviceType::Pmos, 10e-6, 10e-6, 0.3));
+        assert_eq!(last.seeds, vec![FIT_SEED + 53]);
+        assert_eq!(points[grid].seeds, (FIT_SEED + 54..FIT_SEED + 54 + BETA_RUNS as u64).collect::<Vec<_>>());
+        let mut seeds: Vec<u64> = points.iter().flat_map(|point| point.seeds.iter().copied()).collect();
+        let count = seeds.len();
+        seeds.sort();
+        seeds.dedup();
+        assert_eq!(seeds.len(), count);
+        for point in &points[grid..] {
+            let planned = geometries[point.geometry];
+            let d = planned.device;
+            assert_eq!((planned.pairs(), point.seeds.len()), (BETA_PAIRS, BETA_RUNS));
+            assert!(d.w >= MODEL_W.0 && d.w <= MODEL_W.1 && d.l >= MODEL_L.0 && d.l <= MODEL_L.1, "{d:?}");
+            assert!(d.w > d.l && d.l >= 2e-6, "{d:?}");
+        }
+        for proof in proof_geometries() {
+            assert!(geometries.iter().all(|g| g.device != proof.device), "{}", proof.name);
+        }
     }
 
     // prediction
@@ -1596,6 +2221,50 @@ mod tests {
         assert!((stacked / 0.018393 - 1.0).abs() < 1e-4, "{stacked}");
     }
 
+    #[test]
+    fn the_printed_formula_names_exactly_the_evaluated_terms() {
+        let printed = FORMULA.to_string();
+        let summands: Vec<&str> = printed.strip_prefix("sigma(I1/I2)^2 = ").expect("the formula names its left side").split(" + ").collect();
+        let device = Device { stack: 2, ..nmos(2e-6, 3e-6) };
+        let values = ratio_terms(&KNOWN, &device, 12.5);
+        assert_eq!(summands.len(), values.len(), "{printed}");
+        assert_eq!(summands, TERMS.iter().map(|term| term.printed).collect::<Vec<_>>());
+        assert!((ratio_sigma(&KNOWN, &device, 12.5).powi(2) / values.iter().sum::<f64>() - 1.0).abs() < 1e-12);
+
+        // a summand names a coefficient exactly when its evaluation takes it
+        let zero = Coefficients { a_vt: 0.0, a_beta: 0.0, sigma_dw: 0.0, sigma_dl: 0.0 };
+        let alone = [
+            ("A_beta", Coefficients { a_beta: KNOWN.a_beta, ..zero }),
+            ("A_VT", Coefficients { a_vt: KNOWN.a_vt, ..zero }),
+            ("sigma_dW", Coefficients { sigma_dw: KNOWN.sigma_dw, ..zero }),
+            ("sigma_dL", Coefficients { sigma_dl: KNOWN.sigma_dl, ..zero }),
+        ];
+        for (symbol, c) in alone {
+            for (summand, value) in summands.iter().zip(ratio_terms(&c, &device, 12.5)) {
+                assert_eq!(summand.contains(symbol), value > 0.0, "{symbol} in {summand}: {value}");
+            }
+        }
+
+        // and names gm/ID, W, L and n exactly when its evaluation changes with them
+        let changed = [
+            ("gm/ID", ratio_terms(&KNOWN, &device, 6.0)),
+            ("W", ratio_terms(&KNOWN, &Device { w: 4e-6, ..device }, 12.5)),
+            ("L", ratio_terms(&KNOWN, &Device { l: 6e-6, ..device }, 12.5)),
+            ("n", ratio_terms(&KNOWN, &Device { stack: 3, ..device }, 12.5)),
+        ];
+        for (symbol, other) in changed {
+            for ((summand, value), moved) in summands.iter().zip(values).zip(other) {
+                let named = match symbol {
+                    "n" => summand.contains("nL") || summand.ends_with("/ n"),
+                    "W" => summand.contains("(W") || summand.contains("/ W"),
+                    "L" => summand.contains("L)") || summand.contains("/ L"),
+                    _ => summand.contains(symbol),
+                };
+                assert_eq!(named, value != moved, "{symbol} in {summand}: {value} against {moved}");
+            }
+        }
+    }
+
     fn point_with(gm: f64, id: f64) -> OperatingPoint {
         OperatingPoint { vgs: 0.3, vds: 0.6, id, vt: 0.2, gm, gds: 1e-9, vdsat: 0.1 }
     }
@@ -1626,6 +2295,10 @@ mod tests {
             assert!(text.contains(line), "{line}: {text}");
         }
         assert!(text.contains(&format!("sigma_ratio_pct = {:.4}\n", prediction.sigma * 100.0)), "{text}");
+        for (term, value) in TERMS.iter().zip(prediction.terms) {
+            assert!(text.contains(&format!("sigma_{}_term_pct = {:.4}\n", term.name, value.sqrt() * 100.0)), "{}: {text}", term.name);
+        }
+        assert!(text.contains(&format!("formula: {FORMULA}, n = 2")), "{text}");
         assert!(text.contains("fitted at tt") && text.contains("extrapolation"), "{text}");
     }
 
@@ -1643,6 +2316,10 @@ mod tests {
         assert_eq!(nearest_overdrive(0.1003), 0.1);
         assert_eq!(nearest_overdrive(0.1997), 0.2);
         assert_eq!(nearest_overdrive(0.31), 0.3);
+        assert_eq!(nearest_overdrive(0.45), 0.5);
+        assert_eq!(nearest_overdrive(0.64), 0.5);
+        assert_eq!(nearest_overdrive(0.66), 0.8);
+        assert_eq!(nearest_overdrive(0.7985), 0.8);
     }
 
     // proof
