@@ -13,7 +13,7 @@ Built and signed off so far are the two test cells of the matrix, `dac_cell` and
 | Rust with cargo | edition 2024 (rustc 1.88 or later) | the program |
 | ngspice | 45, with KLU | every simulation |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` | models and layout rules |
-| `signoff` | on `PATH` | sign-off |
+| `signoff` | on `PATH` | sign-off (DRC, LVS, extraction and the specification's rows) |
 | KLayout | any recent release | viewing the GDS, not needed by the flow |
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The program sets `PDK=ihp-sg13g2` and places the kit's `.spiceinit` beside every deck, so the machine's default `PDK` does not matter.
@@ -54,7 +54,7 @@ A specification is a TOML file in which every quantity carries its unit, with an
 | `sizes.bias.diode_fingers`, `copy_fingers` | | 1 to 16 | copy_fingers fewer than diode_fingers |
 | `sizes.bias.vbc_diode` (`w`, `l`) | m | as above | the VBC diode |
 
-The window between `output_low` and `supply_judged` must be at least 0.3 V, because the compliance row and the sizing's headroom check judge the cell's current across it and the next stage holds the outputs and VREF at `output_low` or above.
+`output_low` must lie at least 0.3 V below `supply_judged`. The compliance row and the sizing's headroom check judge the cell's current between VDD and `output_low`, and the next stage holds the outputs and VREF at `output_low`, so a narrower window would leave the cascode and the switch untested and the next stage no room.
 
 ## Commands
 
@@ -77,9 +77,9 @@ On a fresh machine:
 
 The fit caches on the hash of its inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
-The specification must place `output_low` at least 0.3 V below `supply_judged`. The compliance row and the sizing's headroom check judge the cell's current between VDD and `output_low`, and the next stage holds the outputs and VREF at `output_low`, so a narrower window would leave the cascode and the switch untested.
+The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
 
-`make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point. `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. Every current in the file must be positive and finite, and an error in the file is reported with its line and field under the label `input:`.
+`make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point as `name = value` lines on standard output. It writes only its ngspice run folders, under `build/predict/` (`--out`). `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. Every current in the file must be positive and finite, and an error in the file is reported with its line and field under the label `input:`.
 
 Parallel ngspice runs share one worker pool of `EMESIZER_JOBS` threads (default: the number of cores), each run with one thread and a fixed seed.
 
@@ -90,16 +90,9 @@ Every command answers `--help` with its arguments, their defaults and units, and
 | a command line that cannot be parsed (unknown option, missing or malformed value, none or two of `--vov`, `--vgs` and `--id`) | 2 | clap's `error: ...` with the usage |
 | every other error | 1 | `emesizer: ...`, for an argument beginning with its name (`emesizer: --w: W = 0.1 um per finger lies outside ...`) |
 
-## Tools
+## Sign-off
 
-| tool | use |
-|---|---|
-| Rust (cargo) | the program |
-| ngspice | bias points and benches, always with `PDK=ihp-sg13g2` and the kit's `.spiceinit` |
-| the IHP SG13G2 kit under `$PDK_ROOT` | models, layout rules |
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows on the extracted netlists |
-
-Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool. It runs DRC, LVS and extraction, and judges the specification's rows on the extracted netlists over the corners and the faults of each configuration. Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
