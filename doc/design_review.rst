@@ -141,3 +141,91 @@ first case concerns the loop, which is built now and meets its rule.
      - The reference node is loaded to match DUMP, and the offset and decision benches drive both inputs
        through the self-test load resistances and the extracted node capacitances. Pending row
        ``comparator:*``.
+
+Review of the first cells
+-------------------------
+
+The unary cell, the fit and the binary segment were reviewed at the commit "One replace_folder for the build's
+views and the sizing folder". CI ran green on a clean clone, about 45 bad inputs were tried as a new user
+would, three clean builds gave byte-identical views, the reported figures were simulated a second time, and
+six faults drawn at random (seed 20261223) were planted. The issue "Repairs from the review of the unary
+cell, the fit and the binary segment" repaired what lay outside the circuits. The circuit findings go to the
+issue "gm/ID tables, one shared bias, and the unit cell that the matrix will tile".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - finding
+     - covered by
+   * - 1
+     - ``supply = supply_judged = output_low = 1.0 V`` was sized and built without a word, and the trace's
+       headroom line printed 0.5 V - 0.02 V whatever the specification said.
+     - ``output_low`` must lie at least 0.3 V below ``supply_judged``
+       (``spec::tests::the_output_window_leaves_headroom``, and ``size_refuses_an_output_window_without_headroom``
+       and ``build_refuses_an_output_window_without_headroom`` in ``tests/bad_input.rs``). The trace prints the
+       voltages of the run (``sizing::tests::the_headroom_line_gives_the_voltages_of_the_run``).
+   * - 2
+     - ``emesizer build`` used a sizing written from another specification.
+     - The sizing records the hashes of the specification's values and of the fit file, and ``build``
+       refuses a mismatch, a sizing without hashes and a missing fit (``a_sizing_from_another_specification_is_refused``,
+       ``a_sizing_from_another_fit_is_refused``, ``a_sizing_without_hashes_is_refused``,
+       ``a_sizing_without_its_fit_is_refused`` in ``tests/bad_input.rs``).
+   * - 3
+     - A negative ladder current in a linearity file was read and gave dnl_p99 4.42 LSB.
+     - Every current field must be a positive, finite current
+       (``linearity::tests::every_current_must_be_positive_and_finite``, ``a_negative_ladder_current_is_refused``).
+   * - 4
+     - ``predict --vov 2`` was accepted with a note.
+     - An overdrive outside the fit's range or a VGS above the 1.2 V supply is an error, before and after
+       the operating point (``mismatch::tests::the_overdrive_rule_at_both_ends``,
+       ``the_supply_rule_at_its_end``, and ``a_bias_outside_the_fit_or_the_supply_is_refused`` and
+       ``an_overdrive_found_by_simulation_is_checked`` in ``tests/cli.rs``). A W or nL outside the fit keeps
+       its note.
+   * - 5
+     - ``predict --id 1`` failed with "figure vgs has no number" while ngspice said why.
+     - The error gives ngspice's reason and the span of currents that the gate sweep covers
+       (``gmid::tests::a_failed_sweep_gives_ngspice_reason``,
+       ``a_current_that_no_gate_voltage_carries_gives_the_cause`` in ``tests/cli.rs``).
+   * - 6
+     - Of the six faults drawn at random, five were caught by unit tests. The dc bench's low point rendered at
+       0.7 V instead of 0.5 V passed every check with a droop of 0.046%.
+     - The dc bench prints ``vout_low_v``, which the locked ``compliance_floor`` row judges. The fault
+       ``vout_low_raised`` of ``signoff/dac_cell.toml`` plants it, and ``signoff run`` caught it by
+       ``spec:compliance_floor`` (0.7 V against at most 0.5 V at all three corners) in the run of this issue.
+       ``tests/binary_bench.rs`` requires 0.5 V on the schematic.
+   * - 7
+     - The proof report printed the formula as a fixed string, so with the dW and dL terms removed from
+       the prediction it still printed them.
+     - One list of terms gives both the evaluation and the printed formula
+       (``mismatch::tests::the_printed_formula_names_exactly_the_evaluated_terms``).
+   * - 8
+     - Nothing judged the fit's residuals. With the dW and dL terms dropped, the worst rose from +6.1 to
+       +19.2% (NMOS) and from +8.3 to +47.3% (PMOS), and everything passed.
+     - ``emesizer fit`` fails when a point's residual exceeds four times the sampling scatter of its own sigma
+       (``mismatch::tests::a_residual_at_its_limit``, ``every_residual_miss_is_named_in_either_order``). The
+       fault ``fit_without_dw_dl`` drops both terms. On the fit of this issue it failed on the 0.6 um by 10 um
+       point at 0.3 V, +15.3% (NMOS) and +36.1% (PMOS) against 14.2%.
+   * - 9
+     - ``publish()`` replaced the view folders one after another, so a failure between two of them left old
+       and new views mixed.
+     - Every old view is moved aside and restored on any failure
+       (``build::tests::a_failed_move_keeps_every_old_view``, ``tests::a_failed_move_returns_every_old_folder``).
+   * - 10
+     - No subcommand had help, and ``emesizer build`` failed outside the repository's root.
+     - The command line is written with clap (``every_command_answers_help`` in ``tests/cli.rs``), and the
+       program carries its bench sources (``a_build_runs_outside_the_repository`` in ``tests/bad_input.rs``).
+   * - 11
+     - The fit dropped A_beta as unresolved, because its points lie where the VT term dominates.
+     - Two wide geometries at overdrives of 0.5 and 0.8 V resolve it for both types (see Findings of the
+       characterisation, and ``mismatch::tests::the_beta_points_resolve_the_beta_term_of_the_kit``).
+   * - 12
+     - A bias inside every cell spreads the cell current by 1.2 to 2.0% sigma at ff and -40 C, against 0.45%
+       from its unit devices.
+     - Not built yet. The issue "gm/ID tables, one shared bias, and the unit cell that the matrix will tile"
+       builds the shared bias and the ``cell_match`` row (pending row ``dac_cell:spec:cell_match``).
+   * - 13
+     - The unit is sized at the fit's lowest overdrive, which costs gate area.
+     - Not built yet. The same issue sizes the unit at the highest overdrive whose headroom holds (pending row
+       ``emesizer:sizing``).

@@ -264,3 +264,20 @@ fn a_negative_ladder_current_is_refused() {
     assert!(stderr.contains("input: line 67: OUTP ladder current '-5.033401947660048e-7' must be a positive, finite current"), "{stderr}");
     assert!(!stderr.contains("simulation:"), "{stderr}");
 }
+
+#[test]
+fn a_build_runs_outside_the_repository() {
+    let out = sized("outside");
+    let spec = root().join("specs/dac11.toml");
+    let output = Command::new(env!("CARGO_BIN_EXE_emesizer"))
+        .current_dir(&*out)
+        .arg("build")
+        .arg(&spec)
+        .args(["--out", "."])
+        .env("PDK_ROOT", pdk_root())
+        .output()
+        .expect("emesizer runs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let bench = std::fs::read_to_string(out.join("benches/dc.sp")).unwrap();
+    assert!(bench.contains("set low = 0.5\n"), "{bench}");
+}
