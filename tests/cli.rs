@@ -1,6 +1,10 @@
-use std::path::{Path, PathBuf};
+mod common;
+
+use std::path::PathBuf;
 use std::process::{Command, Output};
 use std::sync::Mutex;
+
+use common::Scratch;
 
 const FIT: &str = "tests/cases/predict/pelgrom.toml";
 
@@ -15,30 +19,10 @@ fn emesizer(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_emesizer")).current_dir(root()).args(args).output().expect("emesizer runs")
 }
 
-struct Scratch(PathBuf);
-
-impl Scratch {
-    fn new(name: &str) -> Scratch {
-        let folder = std::env::temp_dir().join(format!("emesizer-cli-{}-{name}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&folder);
-        Scratch(folder)
-    }
-
-    fn path(&self) -> &str {
-        self.0.to_str().unwrap()
-    }
-}
-
-impl Drop for Scratch {
-    fn drop(&mut self) {
-        let _ = std::fs::remove_dir_all(&self.0);
-    }
-}
-
 fn predict(line: &str, out: &Scratch) -> Output {
     let mut args = vec!["predict"];
     args.extend(line.split_whitespace());
-    args.extend(["--fit", FIT, "--out", out.path()]);
+    args.extend(["--fit", FIT, "--out", out.to_str().unwrap()]);
     emesizer(&args)
 }
 
@@ -136,7 +120,7 @@ fn bad_options_name_the_argument() {
     usage_error(&emesizer(&["build", "specs/dac11.toml", "--out"]), &["--out <DIR>", "a value is required"]);
     usage_error(&emesizer(&["fit", "--jobs", "2"]), &["unexpected argument '--jobs'"]);
     usage_error(&emesizer(&["linearity", "--chips", "many"]), &["'many' for '--chips <COUNT>'", "whole number"]);
-    assert!(!out.0.exists(), "a refused command line wrote {}", out.path());
+    assert!(std::fs::read_dir(&*out).unwrap().next().is_none(), "a refused command line wrote into {}", out.display());
 }
 
 // errors of predict before any simulation
@@ -162,7 +146,7 @@ fn a_size_outside_the_model_names_the_argument() {
 #[test]
 fn a_missing_fit_fails() {
     let out = Scratch::new("no-fit");
-    let output = emesizer(&["predict", "--device", "nmos", "--w", "2u", "--l", "3u", "--vov", "0.2", "--fit", "tests/cases/predict/none.toml", "--out", out.path()]);
+    let output = emesizer(&["predict", "--device", "nmos", "--w", "2u", "--l", "3u", "--vov", "0.2", "--fit", "tests/cases/predict/none.toml", "--out", out.to_str().unwrap()]);
     program_error(&output, &["cannot read the fit tests/cases/predict/none.toml", "run `emesizer fit`"]);
 }
 
@@ -211,5 +195,5 @@ fn a_size_outside_the_fit_keeps_its_note() {
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{}", stderr(&output));
     assert!(text.contains("note: the size lies outside the fitted range") && text.contains("extrapolation"), "{text}");
-    assert!(Path::new(out.path()).join("predict").is_dir());
+    assert!(out.join("predict").is_dir());
 }
