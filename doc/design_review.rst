@@ -145,9 +145,9 @@ first case concerns the loop, which is built now and meets its rule.
 Review of the first cells
 -------------------------
 
-The unary cell, the fit and the binary segment were reviewed at the commit "One replace_folder for the build's
-views and the sizing folder". CI ran green on a clean clone, about 45 bad inputs were tried as a new user
-would, three clean builds gave byte-identical views, the reported figures were simulated a second time, and
+The review of the unary cell, the fit and the binary segment took the commit "One replace_folder for the
+build's views and the sizing folder". CI ran green on a clean clone, about 45 bad inputs were tried as a new
+user would, three clean builds gave byte-identical views, the reported figures were simulated a second time, and
 six faults drawn at random (seed 20261223) were planted. The issue "Repairs from the review of the unary
 cell, the fit and the binary segment" repaired what lay outside the circuits. The circuit findings go to the
 issue "gm/ID tables, one shared bias, and the unit cell that the matrix will tile".
