@@ -1,31 +1,31 @@
-dac_cell and dac_binary output compliance, ladder weights and current per U
+dac_cell and dac_binary on one dac_bias: output compliance, ladder weights and current per U
 
-* rendered by emesizer build: @iref@ is the reference current of one U, @vout_low@ the lowest output voltage
+* rendered by emesizer build: @iref@ is the reference current of the bias cell, @vout_low@ the lowest output voltage
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
+iref VDD IREF @iref@
+xbias IREF VBN VBC VDD VSS dac_bias
 
 * unary cell, steered by S to OUTP or OUTN
-iref VDD IREF @iref@
 vt T 0 {vdd}
 vs S 0 {vdd}
 voutp OUTP 0 {vdd}
 voutn OUTN 0 {vdd}
 vdump DUMP 0 {vdd}
-xdut OUTP OUTN DUMP T S IREF VDD VSS dac_cell
+xdut OUTP OUTN DUMP T S VBN VBC VDD VSS dac_cell
 
 * binary segment, outputs and VREF held together at VDD or at the lowest output voltage
-irefb VDD IREFB @iref@
 vb0 B0 0 0
 vb1 B1 0 0
 vb2 B2 0 0
 vb3 B3 0 0
 vsb SB 0 {vdd}
-vbp BOUTP 0 {vdd}
-vbn BOUTN 0 {vdd}
+vbop BOUTP 0 {vdd}
+vbon BOUTN 0 {vdd}
 vref VREF 0 {vdd}
 vbd BDUMP 0 {vdd}
-xbin BOUTP BOUTN BDUMP B0 B1 B2 B3 SB IREFB VREF VDD VSS dac_binary
+xbin BOUTP BOUTN BDUMP B0 B1 B2 B3 SB VBN VBC VREF VDD VSS dac_binary
 
 .control
 set num_threads=1

@@ -1,22 +1,24 @@
 //! `emesizer build`: every view of the cells and the rendered benches, and the
-//! schematic bias point of the cell at each binding corner. Everything is
-//! written into a staging folder first and moved into place only when all of
-//! it succeeded, so a failed build leaves nothing new under the output folder.
+//! schematic bias point of the bias cell and a unary cell at each binding
+//! corner, nominal and under mismatch. Everything is written into a staging
+//! folder first and moved into place only when all of it succeeded, so a
+//! failed build leaves nothing new under the output folder.
 
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::cells::{dac_binary, dac_cell, Library};
+use crate::benches::{self, DC_BENCH, MATCH_BENCH};
+use crate::cells::{dac_bias, dac_binary, dac_cell, Library, Sizes};
 use crate::kit::Kit;
 use crate::ngspice::{self, Corner, CORNERS};
-use crate::sizing::Unit;
 use crate::spec::{self, Spec};
 use crate::{views, Error};
 
 const VIEWS: [&str; 4] = ["spice", "gds", "benches", "bias"];
-
-// the program carries its bench sources, so that it builds from any folder
-pub const DC_BENCH: &str = include_str!("../benches/dc.sp");
+const CELLS: [&str; 3] = [dac_bias::NAME, dac_cell::NAME, dac_binary::NAME];
+/// Copies of the bias cell and a unary cell in the mismatch deck of each corner.
+pub const BIAS_SAMPLES: usize = 100;
+pub const BIAS_SEED: u64 = 23;
 
 /// Replaces every `@name@` of a bench source; an unknown or unreplaced name fails.
 pub fn render(source: &str, values: &[(&str, String)]) -> Result<String, Error> {
@@ -38,12 +40,12 @@ pub fn render(source: &str, values: &[(&str, String)]) -> Result<String, Error> 
 }
 
 const CONFIGURATIONS: [(&str, &[usize]); 5] = [("b0", &[0]), ("b1", &[1]), ("b2", &[2]), ("b3", &[3]), ("all", &[0, 1, 2, 3])];
-const OUTPUTS: [(&str, bool, &str); 2] = [("p", true, "vbp"), ("n", false, "vbn")];
+const OUTPUTS: [(&str, bool, &str); 2] = [("p", true, "vbop"), ("n", false, "vbon")];
 
 /// The control steps of the dc bench for the binary segment: every branch
 /// alone and all four together, to each output, at both output levels.
 pub fn binary_steps(branches: usize) -> String {
-    let level = |value: &str| format!("alter vbp dc = {value}\nalter vbn dc = {value}\nalter vref dc = {value}\n");
+    let level = |value: &str| format!("alter vbop dc = {value}\nalter vbon dc = {value}\nalter vref dc = {value}\n");
     let mut text = format!("* all branches to DUMP, outputs and VREF at the lowest output voltage\n{}op\nset dump_none = \"$&i(vbd)\"\n", level("$low"));
     for (name, bits) in CONFIGURATIONS {
         for (output, positive, source) in OUTPUTS {
@@ -108,10 +110,10 @@ pub fn binary_figures(branches: usize) -> String {
     text
 }
 
-/// The dc bench for both cells, rendered from its source.
-pub fn dc_bench(source: &str, spec: &Spec, unit: &Unit) -> Result<String, Error> {
+/// The dc bench for both cells on one bias cell, rendered from its source.
+pub fn dc_bench(source: &str, spec: &Spec, sizes: &Sizes) -> Result<String, Error> {
     let values = [
-        ("iref", format!("{:e}", unit.current)),
+        ("iref", format!("{:e}", benches::iref(sizes.unit_current))),
         ("vout_low", format!("{}", spec.output_low)),
         ("binary_steps", binary_steps(dac_binary::BRANCHES)),
         ("binary_figures", binary_figures(dac_binary::BRANCHES)),
@@ -119,64 +121,180 @@ pub fn dc_bench(source: &str, spec: &Spec, unit: &Unit) -> Result<String, Error>
     render(source, &values)
 }
 
-fn bias_deck(netlist: &Path, spec: &Spec, unit: &Unit, corner: &Corner) -> String {
-    let title = format!("dac_cell bias point at {}, OUTP at the lowest output voltage", corner.name);
-    let mut deck = dac_cell::deck_head(&title, netlist, corner, spec.supply_judged, unit.current, spec.output_low);
-    deck.push_str(
-        ".control\nset num_threads=1\nop\n\
-         echo \"vbn = $&v(iref)\"\necho \"vbc = $&v(xdut.vbc)\"\necho \"src1 = $&v(xdut.src1)\"\n\
-         echo \"ref = $&v(xdut.ref)\"\necho \"x = $&v(xdut.x)\"\nlet cell_ua = -i(voutp)*1e6\necho \"cell_ua = $&cell_ua\"\n\
-         .endc\n.end\n",
-    );
+/// The match bench, two unary cells on one bias cell, rendered from its source.
+pub fn match_bench(source: &str, spec: &Spec, sizes: &Sizes) -> Result<String, Error> {
+    let values = [("iref", format!("{:e}", benches::iref(sizes.unit_current))), ("vout_low", format!("{}", spec.output_low))];
+    render(source, &values)
+}
+
+/// One deck of `samples` copies of the bias cell and a unary cell, each copy
+/// on its own IREF and output, with the corner's mismatch section.
+pub fn mismatch_deck(netlists: &[&Path], spec: &Spec, sizes: &Sizes, corner: &Corner, samples: usize, seed: u64) -> String {
+    let title = format!("{samples} copies of dac_bias and dac_cell under mismatch at {}", corner.name);
+    let vdd = spec.supply_judged;
+    let mut deck = benches::models(&title, corner, &format!("{}_mismatch", corner.section));
+    writeln!(deck, ".options seed={seed}").unwrap();
+    for netlist in netlists {
+        writeln!(deck, ".include {}", netlist.display()).unwrap();
+    }
+    writeln!(deck, "vdd VDD 0 {vdd}\nvss VSS 0 0\nvt T 0 {vdd}\nvs S 0 {vdd}\nvoff OFF 0 {vdd}\nvdump DUMP 0 {vdd}").unwrap();
+    for k in 1..=samples {
+        writeln!(
+            deck,
+            "iref{k} VDD IREF{k} {:e}\nxbias{k} IREF{k} VBN{k} VBC{k} VDD VSS {}\nvout{k} OUT{k} 0 {}\nxcell{k} OUT{k} OFF DUMP T S VBN{k} VBC{k} VDD VSS {}",
+            benches::iref(sizes.unit_current),
+            dac_bias::NAME,
+            spec.output_low,
+            dac_cell::NAME
+        )
+        .unwrap();
+    }
+    deck.push_str(".control\nset num_threads=1\nop\n");
+    for k in 1..=samples {
+        writeln!(deck, "echo \"vbc{k} = $&v(vbc{k})\"").unwrap();
+        for (u, unit) in benches::CELL_UNITS.iter().enumerate() {
+            writeln!(deck, "let margin = {}\necho \"margin{k}_{u} = $&margin\"", benches::margin(&format!("xcell{k}"), unit, sizes.unit.stack)).unwrap();
+        }
+    }
+    deck.push_str(".endc\n.end\n");
     deck
 }
 
-const BIAS_FIGURES: [&str; 6] = ["vbn", "vbc", "src1", "ref", "x", "cell_ua"];
+/// VBC of every copy and the margin of every U, from a mismatch deck's output.
+pub fn parse_mismatch(output: &str, samples: usize) -> Result<(Vec<f64>, Vec<f64>), Error> {
+    let mut names = Vec::new();
+    for k in 1..=samples {
+        names.push(format!("vbc{k}"));
+        names.extend((0..benches::CELL_UNITS.len()).map(|u| format!("margin{k}_{u}")));
+    }
+    let wanted: Vec<&str> = names.iter().map(String::as_str).collect();
+    let found = ngspice::figures(output, &wanted)?;
+    let vbc = (1..=samples).map(|k| found[&format!("vbc{k}")]).collect();
+    let margins = (1..=samples).flat_map(|k| (0..benches::CELL_UNITS.len()).map(move |u| (k, u))).map(|(k, u)| found[&format!("margin{k}_{u}")]).collect();
+    Ok((vbc, margins))
+}
 
-fn bias_report(kit: &Kit, ngspice_path: &Path, staging: &Path, spec: &Spec, unit: &Unit) -> Result<String, Error> {
-    let netlist = std::fs::canonicalize(staging.join("spice/dac_cell.spice"))
-        .map_err(|e| Error::Io(format!("cannot find the staged netlist: {e}")))?;
+/// Mean, sigma (n - 1), least and greatest of a set of values.
+pub fn spread(values: &[f64]) -> Result<(f64, f64, f64, f64), Error> {
+    if values.len() < 2 || values.iter().any(|v| !v.is_finite()) {
+        return Err(Error::Simulation(format!("a spread needs at least two finite values, got {values:?}")));
+    }
+    let n = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / n;
+    let sigma = (values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt();
+    let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let greatest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    Ok((mean, sigma, least, greatest))
+}
+
+struct BiasCorner {
+    nominal: std::collections::BTreeMap<String, f64>,
+    vbc: (f64, f64, f64, f64),
+    margin: (f64, f64, f64, f64),
+}
+
+fn bias_report(kit: &Kit, ngspice_path: &Path, staging: &Path, spec: &Spec, sizes: &Sizes) -> Result<String, Error> {
+    let canonical = |cell: &str| {
+        let path = staging.join(format!("spice/{cell}.spice"));
+        std::fs::canonicalize(&path).map_err(|e| Error::Io(format!("cannot find the staged netlist {}: {e}", path.display())))
+    };
+    let (bias, cell) = (canonical(dac_bias::NAME)?, canonical(dac_cell::NAME)?);
     let jobs: Vec<_> = CORNERS
         .iter()
         .map(|corner| {
             let folder = staging.join("bias/runs").join(corner.name);
-            let deck = bias_deck(&netlist, spec, unit, corner);
-            move || -> Result<_, Error> {
-                let output = ngspice::run(kit, ngspice_path, &folder, &deck)?;
-                ngspice::figures(&output, &BIAS_FIGURES)
+            let netlists = [bias.as_path(), cell.as_path()];
+            let nominal = benches::bias_point_deck(&netlists, spec, sizes, corner);
+            let sampled = mismatch_deck(&netlists, spec, sizes, corner, BIAS_SAMPLES, BIAS_SEED);
+            move || -> Result<BiasCorner, Error> {
+                let output = ngspice::run(kit, ngspice_path, &folder.join("nominal"), &nominal)?;
+                let nominal = ngspice::figures(&output, &benches::BIAS_POINT_FIGURES)?;
+                let output = ngspice::run(kit, ngspice_path, &folder.join("mismatch"), &sampled)?;
+                let (vbc, margins) = parse_mismatch(&output, BIAS_SAMPLES)?;
+                Ok(BiasCorner { nominal, vbc: spread(&vbc)?, margin: spread(&margins)? })
             }
         })
         .collect();
     let results = crate::pool::run(crate::pool::threads()?, jobs)?;
-    let mut text = String::from(
-        "# dac_cell bias point\n\nSchematic operating point from `emesizer build`, OUTP at the lowest output voltage, \
-         OUTN and DUMP at VDD. SRC1 is the drain of the first pair of U and REF the drain of the reference U.\n\n\
-         | corner | VBN (V) | VBC (V) | SRC1 (V) | REF (V) | X (V) | cell current (uA) |\n|---|---|---|---|---|---|---|\n",
+    Ok(bias_text(spec, sizes, &results))
+}
+
+fn bias_text(spec: &Spec, sizes: &Sizes, results: &[BiasCorner]) -> String {
+    let mut text = format!(
+        "# Bias point of dac_bias and dac_cell\n\n\
+         Schematic operating point from `emesizer build` at VDD = {} V, IREF = {:.4} uA (two U), one unary cell steered to OUTP \
+         at VOUT = {} V, OUTN and DUMP at VDD. REF is the drain of the reference pair and SRC1 that of the cell's first pair. \
+         The margin of a U is VDS - VDSsat of the drain-end device of its stack of {}, which is saturated while the stack is; \
+         the least over the cell's four U is given. The cascode margin is that of MC1.\n\n\
+         | corner | VBN (V) | VBC (V) | REF (V) | SRC1 (V) | X (V) | U margin, least (mV) | cascode margin (mV) | cell current (uA) | VDD current of the bias cell with IREF (uA) |\n\
+         |---|---|---|---|---|---|---|---|---|---|\n",
+        spec.supply_judged,
+        benches::iref(sizes.unit_current) * 1e6,
+        spec.output_low,
+        sizes.unit.stack
     );
-    for (corner, f) in CORNERS.iter().zip(results) {
+    for (corner, result) in CORNERS.iter().zip(results) {
+        let f = &result.nominal;
         writeln!(
             text,
-            "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} |",
-            corner.name, f["vbn"], f["vbc"], f["src1"], f["ref"], f["x"], f["cell_ua"]
+            "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.1} | {:.1} | {:.4} | {:.4} |",
+            corner.name,
+            f["vbn"],
+            f["vbc"],
+            f["ref"],
+            f["src1"],
+            f["x"],
+            f["margin_least"] * 1e3,
+            f["margin_cascode"] * 1e3,
+            f["cell_ua"],
+            f["bias_ua"]
         )
         .unwrap();
     }
-    Ok(text)
+    writeln!(
+        text,
+        "\nUnder mismatch, {BIAS_SAMPLES} copies of the bias cell and a unary cell sit in one deck of each corner, each copy on its \
+         own IREF and output, with the corner's mismatch section and seed {BIAS_SEED}. Every device draws its own mismatch. The U \
+         margin is taken over the four U of every copy ({} values).\n\n\
+         | corner | VBC mean (V) | VBC sigma (mV) | VBC least (V) | VBC greatest (V) | U margin mean (mV) | U margin sigma (mV) | U margin least (mV) |\n\
+         |---|---|---|---|---|---|---|---|",
+        BIAS_SAMPLES * benches::CELL_UNITS.len()
+    )
+    .unwrap();
+    for (corner, result) in CORNERS.iter().zip(results) {
+        let (v, m) = (result.vbc, result.margin);
+        writeln!(
+            text,
+            "| {} | {:.4} | {:.2} | {:.4} | {:.4} | {:.1} | {:.2} | {:.1} |",
+            corner.name,
+            v.0,
+            v.1 * 1e3,
+            v.2,
+            v.3,
+            m.0 * 1e3,
+            m.1 * 1e3,
+            m.2 * 1e3
+        )
+        .unwrap();
+    }
+    text
 }
 
-fn stage(spec: &Spec, unit: &Unit, resistor: dac_binary::Resistor, kit: &Kit, ngspice_path: &Path, staging: &Path) -> Result<String, Error> {
+fn stage(spec: &Spec, sizes: &Sizes, kit: &Kit, ngspice_path: &Path, staging: &Path) -> Result<String, Error> {
     let mut library = Library::default();
-    library.add(dac_cell::describe(spec, unit)?)?;
-    library.add(dac_binary::describe(spec, unit, resistor)?)?;
-    for cell in [dac_cell::NAME, dac_binary::NAME] {
+    library.add(dac_bias::describe(sizes)?)?;
+    library.add(dac_cell::describe(sizes)?)?;
+    library.add(dac_binary::describe(sizes)?)?;
+    for cell in CELLS {
         library.check(cell)?;
         views::write_spice(&library, cell, &staging.join(format!("spice/{cell}.spice")))?;
         views::write_gds(&library, cell, &staging.join(format!("gds/{cell}.gds")))?;
     }
 
-    crate::write_file(&staging.join("benches/dc.sp"), dc_bench(DC_BENCH, spec, unit)?.as_bytes())?;
+    crate::write_file(&staging.join("benches/dc.sp"), dc_bench(DC_BENCH, spec, sizes)?.as_bytes())?;
+    crate::write_file(&staging.join("benches/match.sp"), match_bench(MATCH_BENCH, spec, sizes)?.as_bytes())?;
 
-    let report = bias_report(kit, ngspice_path, staging, spec, unit)?;
+    let report = bias_report(kit, ngspice_path, staging, spec, sizes)?;
     crate::write_file(&staging.join("bias/bias.md"), report.as_bytes())?;
     Ok(report)
 }
@@ -193,12 +311,11 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let kit = Kit::from_env(&spec.kit)?;
     let ngspice_path = ngspice::find_ngspice()?;
     let sizing = crate::sizing::read_matching(&out.join("sizing/dac11.toml"), &spec, spec_path, &out.join("fit/pelgrom.toml"))?;
-    let (unit, ladder) = (sizing.unit, sizing.ladder);
-    let resistor = dac_binary::Resistor { w_nm: ladder.w_nm, l_nm: ladder.l_nm };
+    let sizes = sizing.sizes();
 
     let created_out = !out.exists();
     let staging: PathBuf = out.join(format!(".staging-{}", std::process::id()));
-    let result = stage(&spec, &unit, resistor, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
+    let result = stage(&spec, &sizes, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
     let _ = std::fs::remove_dir_all(&staging);
     if result.is_err() && created_out {
         let _ = std::fs::remove_dir(out);
@@ -253,6 +370,29 @@ mod tests {
         assert_eq!(std::fs::read(out.join("bias")).unwrap(), b"earlier bias");
         assert_eq!(names(&out), ["benches", "bias", "gds", "spice"]);
         assert_eq!(names(&staging.join("spice")), ["new.txt"]);
+    }
+
+    #[test]
+    fn a_spread_picks_the_least_and_greatest_in_any_order() {
+        let rising = spread(&[0.1, 0.2, 0.3]).unwrap();
+        let falling = spread(&[0.3, 0.2, 0.1]).unwrap();
+        assert_eq!(rising, falling);
+        assert!((rising.0 - 0.2).abs() < 1e-12 && (rising.1 - 0.1).abs() < 1e-12);
+        assert_eq!((rising.2, rising.3), (0.1, 0.3));
+        assert!(spread(&[0.1]).is_err());
+        assert!(spread(&[0.1, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn a_mismatch_output_without_a_copy_fails() {
+        let output = "vbc1 = 0.5\nmargin1_0 = 0.05\nmargin1_1 = 0.05\nmargin1_2 = 0.05\nmargin1_3 = 0.06\n\
+                      vbc2 = 0.51\nmargin2_0 = 0.04\nmargin2_1 = 0.05\nmargin2_2 = 0.05\nmargin2_3 = 0.05\n";
+        let (vbc, margins) = parse_mismatch(output, 2).unwrap();
+        assert_eq!(vbc, [0.5, 0.51]);
+        assert_eq!(margins.len(), 8);
+        assert_eq!(margins[4], 0.04);
+        assert!(parse_mismatch(&output.replace("margin2_3 = 0.05\n", ""), 2).is_err());
+        assert!(parse_mismatch(&output.replace("vbc2 = 0.51", "vbc2 = x"), 2).is_err());
     }
 
     #[test]

@@ -1,3 +1,4 @@
+pub mod benches;
 pub mod build;
 pub mod cells;
 pub mod gmid;

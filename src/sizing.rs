@@ -17,6 +17,10 @@
 use std::fmt::Write;
 use std::path::Path;
 
+pub mod devices;
+
+pub use devices::Devices;
+
 use crate::gmid::{self, Bias, Device, DeviceType, OperatingPoint};
 use crate::kit::{models, rules, Kit};
 use crate::linearity::{percentile, worst_of_chip};
@@ -125,6 +129,10 @@ struct RawSizing {
     unit: RawUnit,
     ladder: Option<RawLadder>,
     sources: Option<RawSources>,
+    cascode: Option<devices::RawSize>,
+    switch: Option<devices::RawSize>,
+    logic: Option<devices::RawLogic>,
+    bias: Option<devices::RawBias>,
 }
 
 /// A sizing file as `emesizer build` needs it.
@@ -132,7 +140,14 @@ struct RawSizing {
 pub struct Sizing {
     pub unit: Unit,
     pub ladder: Ladder,
+    pub devices: Devices,
     pub sources: Sources,
+}
+
+impl Sizing {
+    pub fn sizes(&self) -> crate::cells::Sizes {
+        self.devices.sizes(&self.unit, &self.ladder)
+    }
 }
 
 impl Sources {
@@ -189,7 +204,7 @@ fn sha256_field(text: &str) -> Result<String, String> {
 }
 
 /// Reads the unit table and, where present, the ladder and sources tables of a sizing file.
-fn parse_tables(text: &str, origin: &str) -> Result<(Unit, Option<Ladder>, Option<Sources>), Error> {
+fn parse_tables(text: &str, origin: &str) -> Result<(Unit, Option<Ladder>, Option<Sources>, RawSizing), Error> {
     use crate::spec::{parse_quantity, Unit as Quantity};
     let raw: RawSizing = toml::from_str(text).map_err(|e| Error::Design(format!("{origin}: {}", e.to_string().trim())))?;
     let bad = |key: &str, reason: String| Error::Design(format!("{origin}: {key}: {reason}"));
@@ -221,7 +236,7 @@ fn parse_tables(text: &str, origin: &str) -> Result<(Unit, Option<Ladder>, Optio
         }),
         None => None,
     };
-    Ok((unit, ladder, sources))
+    Ok((unit, ladder, sources, raw))
 }
 
 fn read_text(path: &Path) -> Result<String, Error> {
@@ -231,15 +246,17 @@ fn read_text(path: &Path) -> Result<String, Error> {
 
 /// The unit device, the ladder resistor and the sources of a sizing file, all required.
 pub fn parse_sizing(text: &str, origin: &str) -> Result<Sizing, Error> {
-    let (unit, ladder, sources) = parse_tables(text, origin)?;
+    let (unit, ladder, sources, raw) = parse_tables(text, origin)?;
     let ladder = ladder.ok_or_else(|| Error::Design(format!("{origin}: ladder: the table [ladder] is missing (run emesizer size again)")))?;
+    let raw_devices = devices::RawDevices { cascode: raw.cascode, switch: raw.switch, logic: raw.logic, bias: raw.bias };
+    let devices = devices::parse(&raw_devices, origin)?;
     let sources = sources.ok_or_else(|| {
         Error::Design(format!(
             "{origin}: sources: the table [sources] is missing, so the sizing records no hashes of the specification and the fit \
              it was made from (run emesizer size again)"
         ))
     })?;
-    Ok(Sizing { unit, ladder, sources })
+    Ok(Sizing { unit, ladder, devices, sources })
 }
 
 pub fn read_sizing(path: &Path) -> Result<Sizing, Error> {
@@ -260,9 +277,9 @@ pub fn read_matching(path: &Path, spec: &Spec, spec_path: &Path, fit_path: &Path
     Ok(sizing)
 }
 
-/// The whole sizing file, [unit], [ladder] and [sources].
-pub fn sizing_toml(unit: &Unit, ladder: &Ladder, sources: &Sources) -> String {
-    format!("{}\n{}\n{}", unit.to_toml(), ladder.to_toml(), sources.to_toml())
+/// The whole sizing file: the unit, the ladder, the other devices and the sources.
+pub fn sizing_toml(unit: &Unit, ladder: &Ladder, devices: &Devices, sources: &Sources) -> String {
+    format!("{}\n{}\n{}\n{}", unit.to_toml(), ladder.to_toml(), devices.to_toml(), sources.to_toml())
 }
 
 /// The fit at `path` and its bytes, read once so that the hash is that of the fit used.
@@ -406,6 +423,7 @@ pub struct Context<'a> {
     pub folder: &'a Path,
     pub coefficients: Coefficients,
     pub lowest_vov: f64,
+    pub tables: &'a crate::gmid::table::Tables,
 }
 
 fn op(context: &Context, name: &str, device: &Device, bias: Bias, corner: &Corner) -> Result<OperatingPoint, Error> {
@@ -567,9 +585,9 @@ pub fn trace_candidate(candidate: &Candidate, target: f64) -> String {
     text
 }
 
-fn headroom_deck(netlist: &Path, unit: &Unit, corner: &Corner, levels: &Headroom) -> String {
-    let title = format!("dac_cell headroom at {}", corner.name);
-    let mut deck = crate::cells::dac_cell::deck_head(&title, netlist, corner, levels.supply, unit.current, levels.supply);
+fn headroom_deck(netlists: &[&Path], sizes: &crate::cells::Sizes, corner: &Corner, levels: &Headroom) -> String {
+    let title = format!("dac_bias and dac_cell headroom at {}", corner.name);
+    let mut deck = crate::benches::cell_head(&title, netlists, corner, levels.supply, sizes.unit_current, levels.supply);
     deck.push_str(&format!(
         ".control\nset num_threads=1\nop\nset high = \"$&i(voutp)\"\nalter voutp dc = {low}\nop\nset low = \"$&i(voutp)\"\n\
          let droop = 100*abs($high - $low)/abs($high)\necho \"droop = $&droop\"\n.endc\n.end\n",
@@ -578,18 +596,36 @@ fn headroom_deck(netlist: &Path, unit: &Unit, corner: &Corner, levels: &Headroom
     deck
 }
 
-/// Droop of the cell built with `unit`, at ss and 125 C, between VDD and the
-/// lowest output voltage less the ladder's budget.
+/// The bias cell's filter resistor in the headroom deck, where the ladder is
+/// not sized yet; it carries no current.
+pub(crate) const HEADROOM_FILTER: Ladder = Ladder { w_nm: 500, l_nm: 10_000 };
+
+/// Netlists of the bias cell and the unary cell built with `sizes`, written into `folder`.
+pub(crate) fn cell_netlists(sizes: &crate::cells::Sizes, folder: &Path) -> Result<Vec<std::path::PathBuf>, Error> {
+    use crate::cells::{dac_bias, dac_cell, Library};
+    let mut library = Library::default();
+    library.add(dac_bias::describe(sizes)?)?;
+    library.add(dac_cell::describe(sizes)?)?;
+    let mut netlists = Vec::new();
+    for cell in [dac_bias::NAME, dac_cell::NAME] {
+        let netlist = folder.join(format!("{cell}.spice"));
+        crate::write_file(&netlist, crate::spice::netlist(&library, cell)?.as_bytes())?;
+        netlists.push(std::fs::canonicalize(&netlist).map_err(|e| Error::Io(format!("{}: {e}", netlist.display())))?);
+    }
+    Ok(netlists)
+}
+
+/// Droop of a unary cell built with `unit` on its bias cell, at ss and 125 C,
+/// between VDD and the lowest output voltage less the ladder's budget.
 fn headroom(context: &Context, spec: &Spec, unit: &Unit, tag: &str) -> Result<Headroom, Error> {
     let corner = CORNERS.iter().find(|c| c.name == "ss_hot").expect("ss_hot corner");
-    let mut library = crate::cells::Library::default();
-    library.add(crate::cells::dac_cell::describe(spec, unit)?)?;
     let folder = context.folder.join(tag);
-    let netlist = folder.join("dac_cell.spice");
-    crate::write_file(&netlist, crate::spice::netlist(&library, crate::cells::dac_cell::NAME)?.as_bytes())?;
-    let netlist = std::fs::canonicalize(&netlist).map_err(|e| Error::Io(format!("{}: {e}", netlist.display())))?;
+    let (chosen, _) = devices::for_unit(context, spec, unit, &folder.join("devices"))?;
+    let sizes = chosen.sizes(unit, &HEADROOM_FILTER);
+    let netlists = cell_netlists(&sizes, &folder)?;
+    let netlists: Vec<&Path> = netlists.iter().map(|p| p.as_path()).collect();
     let levels = Headroom { supply: spec.supply_judged, output_low: spec.output_low, ladder_budget: LADDER_DROP, droop_pct: f64::NAN };
-    let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &headroom_deck(&netlist, unit, corner, &levels))?;
+    let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &headroom_deck(&netlists, &sizes, corner, &levels))?;
     Ok(Headroom { droop_pct: crate::ngspice::figures(&output, &["droop"])?["droop"], ..levels })
 }
 
@@ -1020,6 +1056,7 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let (fit, fit_bytes) = read_fit(&out.join("fit/pelgrom.toml"))?;
     let sources = Sources::of(&spec, &fit_bytes);
     let seg = Segmentation::from_spec(&spec)?;
+    let tables = crate::gmid::table::Tables::read(&out.join("gmid"))?;
 
     let staging = out.join(format!(".sizing-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&staging);
@@ -1029,12 +1066,16 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
         folder: &staging.join("runs"),
         coefficients: *fit.coefficients(DeviceType::Nmos),
         lowest_vov: fit.range.vov.0,
+        tables: &tables,
     };
     let result = choose(&context, &spec, &seg).and_then(|(unit, mut trace)| {
+        let (devices, devices_trace) = devices::for_unit(&context, &spec, &unit, &staging.join("runs/devices"))?;
+        trace.push_str("\n## Cascode, switch, logic and bias\n\n");
+        trace.push_str(&devices_trace);
         let ladder = size_ladder(&context, &spec, &unit)?;
         trace.push_str("\n");
         trace.push_str(&trace_ladder(&ladder)?);
-        crate::write_file(&staging.join("dac11.toml"), sizing_toml(&unit, &ladder.ladder, &sources).as_bytes())?;
+        crate::write_file(&staging.join("dac11.toml"), sizing_toml(&unit, &ladder.ladder, &devices, &sources).as_bytes())?;
         crate::write_file(&staging.join("trace.md"), trace.as_bytes())?;
         crate::replace_folder(&staging, &out.join("sizing"))?;
         Ok(trace)

@@ -93,7 +93,6 @@ struct RawSpec {
     #[serde(rename = "yield")]
     yields: RawYield,
     comparator: RawComparator,
-    sizes: RawSizes,
 }
 
 #[derive(Deserialize)]
@@ -112,62 +111,6 @@ struct RawComparator {
     offset_sigma: String,
     decision_time: String,
     decision_overdrive: String,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct RawDevice {
-    w: String,
-    l: String,
-    #[serde(default)]
-    stack: Option<u32>,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct RawLogic {
-    nmos_w: String,
-    pmos_w: String,
-    l: String,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct RawBias {
-    mirror_w: String,
-    mirror_l: String,
-    diode_fingers: u32,
-    copy_fingers: u32,
-    vbc_diode: RawDevice,
-}
-
-#[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
-struct RawSizes {
-    cascode: RawDevice,
-    switch: RawDevice,
-    logic: RawLogic,
-    bias: RawBias,
-}
-
-/// A transistor size in nanometres.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Size {
-    pub w_nm: i64,
-    pub l_nm: i64,
-    pub stack: u32,
-}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Sizes {
-    pub cascode: Size,
-    pub switch: Size,
-    pub logic_nmos: Size,
-    pub logic_pmos: Size,
-    pub mirror: Size,
-    pub diode_fingers: u32,
-    pub copy_fingers: u32,
-    pub vbc_diode: Size,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -190,7 +133,6 @@ pub struct Spec {
     pub offset_sigma: f64,
     pub decision_time: f64,
     pub decision_overdrive: f64,
-    pub sizes: Sizes,
 }
 
 
@@ -222,27 +164,6 @@ impl Reader {
             self.errors.push(format!("{key} = {value} is outside {min} to {max}"));
         }
         value
-    }
-
-    fn length_nm(&mut self, key: &str, text: &str, min: &str, max: &str) -> i64 {
-        let metres = self.quantity(key, text, Unit::Metre, min, max);
-        let nm = metres * 1e9;
-        if !nm.is_finite() {
-            return 0;
-        }
-        let rounded = nm.round();
-        if (nm - rounded).abs() > 1e-6 || rounded as i64 % 10 != 0 {
-            self.errors.push(format!("{key} = {text} is not on the 10 nm grid"));
-        }
-        rounded as i64
-    }
-
-    fn device(&mut self, key: &str, raw: &RawDevice) -> Size {
-        // the model's range: 0.15 um to 10 um in W, 0.13 um to 10 um in L
-        let w_nm = self.length_nm(&format!("{key}.w"), &raw.w, "0.3 um", "10 um");
-        let l_nm = self.length_nm(&format!("{key}.l"), &raw.l, "0.13 um", "10 um");
-        let stack = self.integer(&format!("{key}.stack"), raw.stack.unwrap_or(1), 1, 3);
-        Size { w_nm, l_nm, stack }
     }
 }
 
@@ -310,34 +231,10 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
     let offset_sigma = r.quantity("comparator.offset_sigma", &c.offset_sigma, Unit::Volt, "0.1 mV", "50 mV");
     let decision_time = r.quantity("comparator.decision_time", &c.decision_time, Unit::Second, "10 ps", "100 ns");
     let decision_overdrive = r.quantity("comparator.decision_overdrive", &c.decision_overdrive, Unit::Volt, "0.1 mV", "100 mV");
-    let s = &raw.sizes;
-    let cascode = r.device("sizes.cascode", &s.cascode);
-    let switch = r.device("sizes.switch", &s.switch);
-    let logic_l = r.length_nm("sizes.logic.l", &s.logic.l, "0.13 um", "10 um");
-    let logic_nmos = Size { w_nm: r.length_nm("sizes.logic.nmos_w", &s.logic.nmos_w, "0.3 um", "10 um"), l_nm: logic_l, stack: 1 };
-    let logic_pmos = Size { w_nm: r.length_nm("sizes.logic.pmos_w", &s.logic.pmos_w, "0.3 um", "10 um"), l_nm: logic_l, stack: 1 };
-    let b = &s.bias;
-    let mirror = Size {
-        w_nm: r.length_nm("sizes.bias.mirror_w", &b.mirror_w, "0.3 um", "10 um"),
-        l_nm: r.length_nm("sizes.bias.mirror_l", &b.mirror_l, "0.13 um", "10 um"),
-        stack: 1,
-    };
-    let diode_fingers = r.integer("sizes.bias.diode_fingers", b.diode_fingers, 1, 16);
-    let copy_fingers = r.integer("sizes.bias.copy_fingers", b.copy_fingers, 1, 16);
-    if copy_fingers >= diode_fingers {
-        r.errors.push("sizes.bias.copy_fingers must be fewer than diode_fingers, so that the tail device leaves saturation".to_string());
-    }
-    let vbc_diode = r.device("sizes.bias.vbc_diode", &b.vbc_diode);
-    for (key, size) in [("sizes.cascode", cascode), ("sizes.switch", switch), ("sizes.bias.vbc_diode", vbc_diode)] {
-        if size.stack != 1 {
-            r.errors.push(format!("{key}.stack must be 1; only the unit device is stacked"));
-        }
-    }
     if !r.errors.is_empty() {
         return Err(Error::Spec(format!("{origin}:\n  {}", r.errors.join("\n  "))));
     }
     let kit = raw.kit;
-    let sizes = Sizes { cascode, switch, logic_nmos, logic_pmos, mirror, diode_fingers, copy_fingers, vbc_diode };
     Ok(Spec {
         kit,
         bits,
@@ -356,15 +253,7 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
         offset_sigma,
         decision_time,
         decision_overdrive,
-        sizes,
     })
-}
-
-impl Size {
-    fn canonical(&self, key: &str) -> String {
-        let Size { w_nm, l_nm, stack } = self;
-        format!("{key}.w_nm = {w_nm}\n{key}.l_nm = {l_nm}\n{key}.stack = {stack}\n")
-    }
 }
 
 impl Spec {
@@ -391,28 +280,15 @@ impl Spec {
             offset_sigma,
             decision_time,
             decision_overdrive,
-            sizes,
         } = self;
-        let Sizes { cascode, switch, logic_nmos, logic_pmos, mirror, diode_fingers, copy_fingers, vbc_diode } = sizes;
         let unit_current = unit_current.map_or("sized".to_string(), |value| format!("{value:?}"));
-        let mut text = format!(
+        format!(
             "kit = {kit:?}\nbits = {bits}\nunary_bits = {unary_bits}\nbinary_bits = {binary_bits}\nchannels = {channels}\n\
              unit_current = {unit_current}\nsupply = {supply:?}\nsupply_judged = {supply_judged:?}\noutput_low = {output_low:?}\n\
              dnl_lsb = {dnl_lsb:?}\ndnl_yield_pct = {dnl_yield_pct:?}\ninl_lsb = {inl_lsb:?}\ninl_yield_pct = {inl_yield_pct:?}\n\
              gain_mismatch_pct = {gain_mismatch_pct:?}\noffset_sigma = {offset_sigma:?}\ndecision_time = {decision_time:?}\n\
-             decision_overdrive = {decision_overdrive:?}\ndiode_fingers = {diode_fingers}\ncopy_fingers = {copy_fingers}\n"
-        );
-        for (key, size) in [
-            ("cascode", cascode),
-            ("switch", switch),
-            ("logic_nmos", logic_nmos),
-            ("logic_pmos", logic_pmos),
-            ("mirror", mirror),
-            ("vbc_diode", vbc_diode),
-        ] {
-            text.push_str(&size.canonical(key));
-        }
-        text
+             decision_overdrive = {decision_overdrive:?}\n"
+        )
     }
 
     /// SHA-256 of the canonical rendering, in hex.

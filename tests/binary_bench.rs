@@ -1,19 +1,17 @@
-//! The dc bench on the schematic of both cells at tt: the ladder weights
-//! against the hand values and the current per U of a unary cell against a
-//! binary branch.
+//! The dc bench on the schematic of both cells and their bias cell at tt:
+//! the ladder weights against the hand values and the current per U of a
+//! unary cell against a binary branch.
 
 mod common;
 
 use std::path::PathBuf;
 
 use common::Scratch;
-use emesizer::cells::{dac_binary, dac_cell, Library};
+use emesizer::cells::{dac_bias, dac_binary, dac_cell, Library, Resistor, Sizes};
 use emesizer::kit::Kit;
 use emesizer::ngspice;
-use emesizer::sizing::Unit;
 
-const UNIT: Unit = dac_cell::PROBE_UNIT;
-const RESISTOR: dac_binary::Resistor = dac_binary::Resistor { w_nm: 500, l_nm: 5_000 };
+const SIZES: Sizes = Sizes { ladder: Resistor { w_nm: 500, l_nm: 5_000 }, ..dac_cell::PROBE_SIZES };
 
 fn bench_figures(names: &[&str]) -> std::collections::BTreeMap<String, f64> {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
@@ -23,15 +21,16 @@ fn bench_figures(names: &[&str]) -> std::collections::BTreeMap<String, f64> {
     let folder = Scratch::new("binary-bench");
 
     let mut library = Library::default();
-    library.add(dac_cell::describe(&spec, &UNIT).unwrap()).unwrap();
-    library.add(dac_binary::describe(&spec, &UNIT, RESISTOR).unwrap()).unwrap();
+    library.add(dac_bias::describe(&SIZES).unwrap()).unwrap();
+    library.add(dac_cell::describe(&SIZES).unwrap()).unwrap();
+    library.add(dac_binary::describe(&SIZES).unwrap()).unwrap();
     let mut netlist = String::new();
-    for cell in [dac_cell::NAME, dac_binary::NAME] {
+    for cell in [dac_bias::NAME, dac_cell::NAME, dac_binary::NAME] {
         netlist.push_str(&emesizer::spice::netlist(&library, cell).unwrap());
     }
     emesizer::write_file(&folder.join("cells.spice"), netlist.as_bytes()).unwrap();
 
-    let bench = emesizer::build::dc_bench(emesizer::build::DC_BENCH, &spec, &UNIT).unwrap();
+    let bench = emesizer::build::dc_bench(emesizer::benches::DC_BENCH, &spec, &SIZES).unwrap();
     let (title, body) = bench.split_once('\n').unwrap();
     let deck = format!(
         "{title}\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n.param vdd={}\n.include {}\n{body}",

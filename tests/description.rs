@@ -3,7 +3,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use emesizer::cells::{dac_cell, Cell, Device, DeviceKind, Geometry, Instance, Library};
+use emesizer::cells::{dac_bias, dac_cell, Cell, Device, DeviceKind, Geometry, Instance, Library};
 use emesizer::kit::layers::{GATPOLY, METAL2_PIN};
 use emesizer::layout::{row, Point};
 use emesizer::{spice, views};
@@ -70,12 +70,11 @@ fn the_same_description_gives_the_same_gds_bytes() {
     assert!(!first.is_empty());
     assert_eq!(first, second);
 
-    let spec = emesizer::spec::parse(include_str!("../specs/dac11.toml"), "dac11").unwrap();
     let twice: Vec<Vec<u8>> = (0..2)
         .map(|_| {
             let mut library = Library::default();
-            library.add(dac_cell::describe(&spec, &dac_cell::PROBE_UNIT).unwrap()).unwrap();
-            views::gds_bytes(&library, dac_cell::NAME).unwrap()
+            library.add(dac_bias::describe(&dac_cell::PROBE_SIZES).unwrap()).unwrap();
+            views::gds_bytes(&library, dac_bias::NAME).unwrap()
         })
         .collect();
     assert_eq!(twice[0], twice[1]);

@@ -1,7 +1,7 @@
 //! The binary segment of one channel: four branches of one pair of U each,
 //! with the switches and decoder of the unary cell, steering into two R-2R
-//! ladders of rppd, one for each output, or to DUMP; with its own bias from
-//! IREF.
+//! ladders of rppd, one for each output, or to DUMP. VBN and VBC come from
+//! the shared bias cell.
 //!
 //! Code bit b (2^b LSB) drives the branch at ladder node 3 - b, so that the
 //! branch of the highest bit sits at the output node. Every node has a 2R
@@ -10,21 +10,13 @@
 //! closes each ladder at both ends.
 
 use crate::cells::dac_cell::{place, Parts};
-use crate::cells::{Cell, Device};
-use crate::sizing::Unit;
-use crate::spec::Spec;
+pub use crate::cells::Resistor;
+use crate::cells::{Cell, Device, Sizes};
 use crate::Error;
 
 pub const NAME: &str = "dac_binary";
-pub const PORTS: [&str; 12] = ["OUTP", "OUTN", "DUMP", "B0", "B1", "B2", "B3", "S", "IREF", "VREF", "VDD", "VSS"];
+pub const PORTS: [&str; 13] = ["OUTP", "OUTN", "DUMP", "B0", "B1", "B2", "B3", "S", "VBN", "VBC", "VREF", "VDD", "VSS"];
 pub const BRANCHES: usize = 4;
-
-/// The unit resistor of the ladders, nanometres.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct Resistor {
-    pub w_nm: i64,
-    pub l_nm: i64,
-}
 
 /// Node `node` of the ladder of output `output` ("P" or "N"); node 0 is the output.
 pub fn ladder_node(output: &str, node: usize) -> String {
@@ -55,13 +47,12 @@ pub fn ladder(output: &str, unit: Resistor, nodes: usize) -> Vec<Device> {
     devices
 }
 
-pub fn describe(spec: &Spec, chosen: &Unit, resistor: Resistor) -> Result<Cell, Error> {
-    let parts = Parts::new(spec, chosen);
-    let (bias_n, bias_p) = parts.cascode_bias();
+pub fn describe(sizes: &Sizes) -> Result<Cell, Error> {
+    let parts = Parts::new(sizes);
+    let resistor = sizes.ladder;
     let (sign_n, sign_p) = parts.sign_inverter();
     let mut cell = Cell::new(NAME, &PORTS);
     let mut pmos = Vec::new();
-    cell.devices.extend(parts.reference());
     for bit in (0..BRANCHES).rev() {
         let node = BRANCHES - 1 - bit;
         let tag = format!("{bit}");
@@ -75,13 +66,11 @@ pub fn describe(spec: &Spec, chosen: &Unit, resistor: Resistor) -> Result<Cell, 
         cell.devices.extend(decoder_n);
         pmos.extend(decoder_p);
     }
-    cell.devices.extend(bias_n);
     cell.devices.push(sign_n);
     cell.devices.extend(ladder("P", resistor, BRANCHES));
     cell.devices.extend(ladder("N", resistor, BRANCHES));
     cell.devices.push(sign_p);
     cell.devices.extend(pmos);
-    cell.devices.extend(bias_p);
     place(&mut cell)?;
     Ok(cell)
 }
@@ -115,14 +104,14 @@ mod tests {
 
     #[test]
     fn the_highest_bit_drives_the_output_node() {
-        let spec = crate::spec::parse(include_str!("../../specs/dac11.toml"), "dac11").unwrap();
-        let cell = describe(&spec, &crate::cells::dac_cell::PROBE_UNIT, Resistor { w_nm: 500, l_nm: 2000 }).unwrap();
+        let cell = describe(&crate::cells::dac_cell::PROBE_SIZES).unwrap();
         assert_eq!(cell.device("MSP3").unwrap().drain(), "OUTP");
         assert_eq!(cell.device("MSN3").unwrap().drain(), "OUTN");
         assert_eq!(cell.device("MSP0").unwrap().drain(), "P3");
         assert_eq!(cell.device("MSD1").unwrap().drain(), "DUMP");
         let sources = cell.devices.iter().filter(|d| d.kind == DeviceKind::Nmos && d.name.starts_with("MU")).count();
-        assert_eq!(sources, 2 * BRANCHES + 1);
+        assert_eq!(sources, 2 * BRANCHES);
+        assert!(!cell.nets().contains("IREF"));
         assert_eq!(cell.devices.iter().filter(|d| d.kind == DeviceKind::Rppd).count(), 30);
     }
 }

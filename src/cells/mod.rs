@@ -2,6 +2,7 @@
 //! other cells and drawn shapes; the SPICE subcircuit and the GDS are both
 //! written from it.
 
+pub mod dac_bias;
 pub mod dac_binary;
 pub mod dac_cell;
 
@@ -102,6 +103,30 @@ impl Device {
             .flat_map(|finger| (1..self.geometry.stack).map(move |k| format!("{}_{finger}_{k}", self.name)))
             .collect()
     }
+}
+
+/// The unit resistor of the R-2R ladders and of the bias filter, nanometres.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Resistor {
+    pub w_nm: i64,
+    pub l_nm: i64,
+}
+
+/// Every device size of the cells, as the sizing chose them.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sizes {
+    pub unit: Geometry,
+    /// current of one U, amperes
+    pub unit_current: f64,
+    pub cascode: Geometry,
+    pub switch: Geometry,
+    pub logic_n: Geometry,
+    pub logic_p: Geometry,
+    /// the pmos mirror of the cascode bias, diode and copy alike
+    pub mirror: Geometry,
+    pub vbc_diode: Geometry,
+    pub filter_cap: Geometry,
+    pub ladder: Resistor,
 }
 
 /// A placed instance of another cell; `connections` follow that cell's ports.

@@ -22,28 +22,3 @@ gain_mismatch = "1 %"
 offset_sigma = "5 mV"
 decision_time = "1 ns"
 decision_overdrive = "10 mV"
-
-# the unit device is sized by emesizer size; these are fixed
-[sizes.cascode]
-w = "4 um"
-l = "0.5 um"
-
-[sizes.switch]
-w = "2 um"
-l = "0.13 um"
-
-[sizes.logic]
-nmos_w = "0.5 um"
-pmos_w = "1 um"
-l = "0.13 um"
-
-# pmos mirror fingers of the cascode bias; the copy passes copy/diode of the current
-[sizes.bias]
-mirror_w = "1 um"
-mirror_l = "1 um"
-diode_fingers = 8
-copy_fingers = 7
-
-[sizes.bias.vbc_diode]
-w = "0.7 um"
-l = "2 um"

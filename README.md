@@ -22,10 +22,19 @@ Built and signed off so far are the two test cells of the matrix, `dac_cell` and
 
 | cell | contents | configuration |
 |---|---|---|
-| `dac_cell` | one unary cell: two pairs of the unit device U, a cascode for each pair, switches to OUTP, OUTN and DUMP with their decoder, and its own cascode bias from IREF | `signoff/dac_cell.toml` |
-| `dac_binary` | the four binary branches of a channel, each one pair of U with the same cascode, switches and decoder, two R-2R ladders of rppd (one for each output, each 2R two unit R, a shorted dummy at each end) and its own bias | `signoff/dac_cell.toml` |
+| `dac_bias` | the one bias cell of the matrix: IREF into a pair of U under a cascode, whose gates give VBN, and a second pair of U on the same gates whose current a PMOS mirror copies into the diode that gives VBC; VBN leaves through one ladder unit resistor onto a gate capacitor | `signoff/dac_cell.toml` |
+| `dac_cell` | one unary cell: two pairs of the unit device U on VBN, a cascode on VBC for each pair, switches to OUTP, OUTN and DUMP with their decoder | `signoff/dac_cell.toml` |
+| `dac_binary` | the four binary branches of a channel, each one pair of U with the same cascode, switches and decoder, and two R-2R ladders of rppd (one for each output, each 2R two unit R, a shorted dummy at each end) | `signoff/dac_cell.toml` |
 
-The dc bench (`benches/dc.sp`) holds both cells. It steers each to either output with the output, and for the binary segment VREF, at VDD and at the lowest output voltage, every branch alone and all four together. It prints the worst change of current as `droop_pct`, the highest output voltage at which a low point was taken as `vout_low_v` (judged by the `compliance_floor` row), the ladder weights (output current over device current), the deepest ladder node below VREF and the current per U of a branch against a unary cell.
+| cell | ports |
+|---|---|
+| `dac_bias` | IREF VBN VBC VDD VSS |
+| `dac_cell` | OUTP OUTN DUMP T S VBN VBC VDD VSS |
+| `dac_binary` | OUTP OUTN DUMP B0 B1 B2 B3 S VBN VBC VREF VDD VSS |
+
+IREF is the current of one pair of U, so every U carries IREF / 2. VBC is the VGS of a diode at a copy of IREF, so it follows the square root of one current and does not rest on two currents that match only nominally. The sizing sets the diode so that the least VDS - VDSsat of every U lies at 50 mV over the three corners, and `build/bias/bias.md` prints VBC and that margin at every corner, nominal and over 100 copies under mismatch.
+
+The dc bench (`benches/dc.sp`) holds both cells on one bias cell. It steers each to either output with the output, and for the binary segment VREF, at VDD and at the lowest output voltage, every branch alone and all four together. It prints the worst change of current as `droop_pct`, the highest output voltage at which a low point was taken as `vout_low_v` (judged by the `compliance_floor` row), the ladder weights (output current over device current), the deepest ladder node below VREF and the current per U of a branch against a unary cell. The match bench (`benches/match.sp`) holds one bias cell and two unary cells, each steered to its own output at the lowest output voltage, and prints `ratio_pct`, 100 (I1/I2 - 1), whose sigma over 100 samples at each corner the `cell_match` row judges.
 
 ## Specification
 
@@ -48,11 +57,6 @@ A specification is a TOML file in which every quantity carries its unit, with an
 | `comparator.offset_sigma` | V | 0.1 mV to 50 mV | |
 | `comparator.decision_time` | s | 10 ps to 100 ns | at `comparator.decision_overdrive` |
 | `comparator.decision_overdrive` | V | 0.1 mV to 100 mV | |
-| `sizes.cascode`, `sizes.switch` (`w`, `l`) | m | W 0.3 um to 10 um, L 0.13 um to 10 um | fixed sizes of the cascode and the steering switch, no stack |
-| `sizes.logic` (`nmos_w`, `pmos_w`, `l`) | m | as above | the decoder gates |
-| `sizes.bias` (`mirror_w`, `mirror_l`) | m | as above | PMOS mirror fingers of the cell's cascode bias |
-| `sizes.bias.diode_fingers`, `copy_fingers` | | 1 to 16 | copy_fingers fewer than diode_fingers |
-| `sizes.bias.vbc_diode` (`w`, `l`) | m | as above | the VBC diode |
 
 `output_low` must lie at least 0.3 V below `supply_judged`. The compliance row and the sizing's headroom check judge the cell's current between VDD and `output_low`, and the next stage holds the outputs and VREF at `output_low`, so a narrower window would leave the cascode and the switch untested and the next stage no room.
 
