@@ -22,9 +22,10 @@ Findings of the plan's review (Design review of the first plan).
        device misses both the DNL and the INL limit.
      - ``emesizer size`` takes the operating point of U at tt, ss_hot and ff_cold, evaluates the branch
        sigma at each and sizes at the worst, which is ff_cold, with the dW and dL terms included; stack depths of
-       one to three are compared (``build/sizing/trace.md``). The chosen unit is run in Monte Carlo at ff_cold
-       (150 pairs, 300 instances) and its measured sigma printed beside the prediction. The dnl and inl rows at
-       ff_cold wait for the matrix (pending row ``dac_matrix:*``).
+       one to three are compared (``build/sizing/trace.md``). The chosen unit is run at ff_cold in one Monte
+       Carlo netlist of 1,000 instances, and W is widened until the measured branch sigma meets the target, or
+       the sizing fails (``sizing::tests::the_gate_at_its_edges``). The dnl and inl rows at ff_cold wait for the
+       matrix (pending row ``dac_matrix:*``).
    * - 2
      - A sigma estimated from about 126 residuals scatters by 6.4%, so a yield margin of a few percent is not
        a margin.
@@ -227,5 +228,8 @@ issue "gm/ID tables, one shared bias, and the unit cell that the matrix will til
        builds the shared bias and the ``cell_match`` row (pending row ``dac_cell:spec:cell_match``).
    * - 13
      - The unit is sized at the fit's lowest overdrive, which costs gate area.
-     - Not built yet. The same issue sizes the unit at the highest overdrive whose headroom holds (pending row
-       ``emesizer:sizing``).
+     - For each stack depth the sizing climbs from the fit's floor in 0.02 V steps up to the first point whose
+       headroom fails, and takes the accepted point of least gate area (``build/sizing/trace.md``,
+       ``sizing::tests::the_least_accepted_area_wins_in_either_order``, ``a_rejected_point_never_wins``,
+       ``each_limit_of_a_point_at_its_edge``). The cascode and switch are still fixed in the specification rather
+       than sized from gm/ID tables (pending row ``emesizer:sizing``).

@@ -7,7 +7,7 @@
 //! (gm/ID)^2/(WL), after the kit's fixed dW and dL terms are taken off, by
 //! least squares with no intercept. gm/ID is that of a nominal operating point
 //! of the same device at the run's bias, the same figure that every prediction
-//! takes, and the strong-inversion 4/Vov^2 is its special case gm/ID = 2/Vov.
+//! takes, so the term is the paper's 4/Vov^2 with Vov = 2 ID/gm.
 //! Every point is weighted by the inverse square of its measured variance, so
 //! that it counts by its relative error.
 //!
@@ -206,6 +206,7 @@ impl Fit {
         let mut text = String::new();
         writeln!(text, "# Pelgrom coefficients of the pair current ratio, written by emesizer fit from ngspice Monte Carlo on {KIT_NAME}.").unwrap();
         writeln!(text, "# {FORMULA}").unwrap();
+        writeln!(text, "# {OVERDRIVE_RULE}").unwrap();
         writeln!(text, "corner = \"{}\"\n", self.corner).unwrap();
         writeln!(text, "[range]").unwrap();
         writeln!(text, "w_min_um = {:?}\nw_max_um = {:?}", um(self.range.w.0), um(self.range.w.1)).unwrap();
@@ -237,8 +238,8 @@ fn um(metres: f64) -> f64 {
     (metres * 1e9).round() / 1e3
 }
 
-/// One summand of the variance of the ratio of a pair, as printed and as evaluated from the coefficients,
-/// the device and its gm/ID (1/V). Every summand is the square of one coefficient times a factor.
+/// One summand of the variance of the ratio of a pair, as evaluated from the coefficients, the device and
+/// its gm/ID (1/V), and as written in that form. Every summand is the square of one coefficient times a factor.
 pub struct Term {
     pub name: &'static str,
     pub printed: &'static str,
@@ -276,12 +277,29 @@ pub struct Formula;
 
 impl std::fmt::Display for Formula {
     fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        let summands: Vec<&str> = TERMS.iter().map(|term| term.printed).collect();
-        write!(f, "sigma(I1/I2)^2 = {}", summands.join(" + "))
+        let summands: Vec<&str> = TERMS.iter().map(paper_summand).collect();
+        write!(f, "sigma(dI/I)^2 = {}", summands.join(" + "))
     }
 }
 
 pub const FORMULA: Formula = Formula;
+
+/// What the Vov of FORMULA is, for every text that prints the formula.
+pub const OVERDRIVE_RULE: &str = "Vov = 2 ID/gm from the operating point of the same device, which equals VGS - VT in strong inversion";
+
+/// A summand of TERMS in the strong-inversion form of the reference paper. The VT term is evaluated as
+/// (gm/ID)^2 A_VT^2 / (W nL), which is 4 A_VT^2 / (W nL Vov^2) exactly when Vov = 2 ID/gm.
+pub fn paper_summand(term: &Term) -> &'static str {
+    match term.name {
+        "vt" => "4 A_VT^2 / (W nL Vov^2)",
+        _ => term.printed,
+    }
+}
+
+/// The overdrive 2 ID/gm of a gm/ID (1/V), the Vov of FORMULA.
+pub fn gm_overdrive(gm_over_id: f64) -> f64 {
+    2.0 / gm_over_id
+}
 
 /// Every term of TERMS evaluated for a pair of `device` at `gm_over_id` (1/V).
 pub fn ratio_terms(c: &Coefficients, device: &Device, gm_over_id: f64) -> [f64; TERMS.len()] {
@@ -1144,12 +1162,12 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
     .unwrap();
     writeln!(
         text,
-        "The variance of the pair current ratio is fitted as\n\n    {FORMULA}\n\n\
-         with n = 1, by least squares with no intercept, after the dW and dL terms are taken off. Each point is weighted by \
-         the inverse square of the sampling scatter of its measured variance. sigma_dW and sigma_dL are the kit's parameters {} \
-         of {KIT_MISMATCH}. The strong-inversion form 4 A_VT^2 / (W L Vov^2) is the special case gm/ID = 2 / Vov. A stack of n \
-         devices is predicted as one device of length nL, with the gm/ID of the whole stack and the dW and dL terms divided \
-         by n.\n",
+        "The variance of the pair current ratio, with dI/I the relative difference of the two currents, is fitted as\n\n    \
+         {FORMULA}\n\n\
+         with {OVERDRIVE_RULE}, and n = 1, by least squares with no intercept, after the dW and dL terms are taken off. Each \
+         point is weighted by the inverse square of the sampling scatter of its measured variance. sigma_dW and sigma_dL are \
+         the kit's parameters {} of {KIT_MISMATCH}. A stack of n devices is predicted as one device of length nL, with the \
+         2 ID/gm of the whole stack and the dW and dL terms divided by n.\n",
         [DeviceType::Nmos, DeviceType::Pmos].iter().flat_map(|&k| kit_parameter_names(k)).collect::<Vec<_>>().join(", ")
     )
     .unwrap();
@@ -1249,10 +1267,16 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
     writeln!(
         text,
         "The mean residual at each planned overdrive shows what the fitted terms, with the gm/ID of the operating point, leave \
-         unexplained across the fitted range. The mean gm/ID of the points is given beside 2 / Vov, its square-law value.\n"
+         unexplained across the fitted range. The planned overdrive is VGS - VT. The mean 2 ID/gm of the points is the Vov \
+         that the formula takes. It lies above VGS - VT, most at the lowest overdrive, where the device is in moderate \
+         inversion.\n"
     )
     .unwrap();
-    writeln!(text, "| device | Vov (V) | points | mean residual (%) | mean gm/ID (1/V) | 2 / Vov (1/V) |\n|---|---|---|---|---|---|").unwrap();
+    writeln!(
+        text,
+        "| device | VGS - VT (V) | points | mean residual (%) | mean gm/ID (1/V) | mean 2 ID/gm (V) |\n|---|---|---|---|---|---|"
+    )
+    .unwrap();
     for f in fits {
         let residuals = f.residuals();
         for planned in planned_overdrives() {
@@ -1264,12 +1288,12 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
             let count = near.len() as f64;
             writeln!(
                 text,
-                "| {} | {planned} | {} | {:+.1} | {:.2} | {:.2} |",
+                "| {} | {planned} | {} | {:+.1} | {:.2} | {:.4} |",
                 f.kind.model(),
                 near.len(),
                 100.0 * near.iter().map(|(_, r)| r).sum::<f64>() / count,
                 near.iter().map(|(p, _)| p.gm_over_id).sum::<f64>() / count,
-                2.0 / planned
+                near.iter().map(|(p, _)| gm_overdrive(p.gm_over_id)).sum::<f64>() / count
             )
             .unwrap();
         }
@@ -1280,19 +1304,20 @@ pub fn fit_report(fit: &Fit, fits: &[DeviceFit], corner: &Corner) -> String {
         writeln!(text, "## Points of {}\n", f.kind.model()).unwrap();
         writeln!(
             text,
-            "| W (um) | L (um) | VGS (V) | VT (V) | Vov (V) | gm/ID (1/V) | pairs | measured sigma (%) | fitted sigma (%) | residual (%) | limit (%) |"
+            "| W (um) | L (um) | VGS (V) | VT (V) | VGS - VT (V) | 2 ID/gm (V) | gm/ID (1/V) | pairs | measured sigma (%) | fitted sigma (%) | residual (%) | limit (%) |"
         )
         .unwrap();
-        writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+        writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
         for (p, r) in f.points.iter().zip(f.residuals()) {
             writeln!(
                 text,
-                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {} | {:.3} | {:.3} | {:+.1} | ±{:.1} |",
+                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.2} | {} | {:.3} | {:.3} | {:+.1} | ±{:.1} |",
                 um(p.w),
                 um(p.l),
                 p.vgs,
                 p.vt,
                 p.vov(),
+                gm_overdrive(p.gm_over_id),
                 p.gm_over_id,
                 p.pairs,
                 p.sigma * 100.0,
@@ -1478,22 +1503,21 @@ pub fn proof_report(rows: &[ProofRow]) -> String {
         "The fit predicts the sigma of the pair current ratio on three nmos geometries that it has not seen. Each geometry \
          was run {PROOF_RUNS} times in ngspice with {PROOF_PAIRS} independent pairs a run ({count} ratios, seeds from \
          {PROOF_SEED} on), at VGS = VT + {PROOF_OVERDRIVE} V with VT from an operating point of the geometry at VGS = \
-         {VT_GATE} V, and at VDS = {VDS} V. The prediction takes gm/ID from the operating point of the geometry at that VGS, \
-         in {FORMULA}. The prediction holds when predicted over measured sigma lies from {PROOF_LOW} to {PROOF_HIGH}, both ends \
-         included. A sigma measured on {count} ratios scatters by {:.1} % from sampling alone.\n",
+         {VT_GATE} V, and at VDS = {VDS} V. The prediction is {FORMULA}, with {OVERDRIVE_RULE}, taken at that VGS. The \
+         prediction holds when predicted over measured sigma lies from {PROOF_LOW} to {PROOF_HIGH}, both ends included. A sigma measured on {count} ratios scatters by {:.1} % from sampling alone.\n",
         100.0 * sigma_scatter(count)
     )
     .unwrap();
     writeln!(
         text,
-        "| geometry | W (um) | L (um) | fingers | VGS (V) | VT (V) | Vov (V) | gm/ID (1/V) | mean VT of the runs (V) | measured sigma (%) | predicted sigma (%) | predicted / measured | verdict |"
+        "| geometry | W (um) | L (um) | fingers | VGS (V) | VT (V) | VGS - VT (V) | 2 ID/gm (V) | gm/ID (1/V) | mean VT of the runs (V) | measured sigma (%) | predicted sigma (%) | predicted / measured | verdict |"
     )
     .unwrap();
-    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     for r in rows {
         writeln!(
             text,
-            "| {} | {} | {} | {} | {:.4} | {:.4} | {:.4} | {:.2} | {:.4} | {:.3} | {:.3} | {:.3} | {} |",
+            "| {} | {} | {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.2} | {:.4} | {:.3} | {:.3} | {:.3} | {} |",
             r.name,
             um(r.device.w),
             um(r.device.l),
@@ -1501,6 +1525,7 @@ pub fn proof_report(rows: &[ProofRow]) -> String {
             r.op.vgs,
             r.vt,
             r.op.vgs - r.vt,
+            gm_overdrive(r.op.gm_over_id()),
             r.op.gm_over_id(),
             r.runs_vt,
             r.measured * 100.0,
@@ -1713,13 +1738,15 @@ pub fn prediction_text(request: &Request, fit: &Fit, p: &Prediction) -> String {
     let c = fit.coefficients(d.kind);
     let mut text = String::new();
     writeln!(text, "device = {}\nw_um = {}\nl_um = {}\nstack = {}\ncorner = {}", d.kind.model(), um(d.w), um(d.l), d.stack, request.corner.name).unwrap();
-    writeln!(text, "vgs_v = {:.4}\nvt_v = {:.4}\nvov_v = {:.4}\nid_ua = {:.4}", p.op.vgs, p.op.vt, p.vov, p.op.id * 1e6).unwrap();
+    writeln!(text, "vgs_v = {:.4}\nvt_v = {:.4}\nvov_v = {:.4}\nvov_gm_v = {:.4}\nid_ua = {:.4}", p.op.vgs, p.op.vt, p.vov, gm_overdrive(p.gm_over_id), p.op.id * 1e6)
+        .unwrap();
     writeln!(text, "gm_over_id_per_v = {:.4}", p.gm_over_id).unwrap();
     writeln!(text, "sigma_ratio_pct = {:.4}", p.sigma * 100.0).unwrap();
     for (term, value) in TERMS.iter().zip(p.terms) {
         writeln!(text, "sigma_{}_term_pct = {:.4}", term.name, value.sqrt() * 100.0).unwrap();
     }
-    writeln!(text, "formula: {FORMULA}, n = {}, gm/ID of the whole stack", d.stack).unwrap();
+    writeln!(text, "formula: {FORMULA}, n = {}, the stack counting as one device, with {OVERDRIVE_RULE}", d.stack).unwrap();
+    writeln!(text, "overdrives: vov_v is VGS - VT, and vov_gm_v is 2 ID/gm, the Vov of the formula").unwrap();
     writeln!(
         text,
         "coefficients: A_VT = {:.3} mV um, A_beta = {:.3} % um, sigma_dW = {:.1} nm, sigma_dL = {:.1} nm ({})",
@@ -2148,6 +2175,21 @@ mod tests {
     }
 
     #[test]
+    fn the_fit_report_prints_the_paper_form_with_both_overdrives() {
+        let fits = vec![exact_fit(DeviceType::Nmos), exact_fit(DeviceType::Pmos)];
+        let report = fit_report(&example_fit(), &fits, corner_named("tt").unwrap());
+        assert!(report.contains(&format!("    {FORMULA}\n")) && report.contains(OVERDRIVE_RULE), "{report}");
+        assert!(report.contains("4 A_VT^2 / (W nL Vov^2)") && !report.contains("(gm/ID)^2"), "{report}");
+        assert!(report.contains("| device | VGS - VT (V) | points | mean residual (%) | mean gm/ID (1/V) | mean 2 ID/gm (V) |"), "{report}");
+        assert!(report.contains("| VGS - VT (V) | 2 ID/gm (V) | gm/ID (1/V) |"), "{report}");
+
+        // every row of the points carries 2 ID/gm from its own gm/ID
+        let p = fits[0].points[0];
+        let row = format!("| {:.4} | {:.4} | {:.4} | {:.4} | {:.2} |", p.vgs, p.vt, p.vov(), 2.0 / p.gm_over_id, p.gm_over_id);
+        assert!(report.contains(&row), "{row}: {report}");
+    }
+
+    #[test]
     fn the_printed_lines_say_whether_the_beta_term_is_resolved() {
         let kit = Coefficients { a_vt: 5.52e-9, a_beta: 0.71e-8, ..KNOWN };
         let resolved = synthetic_plan(&kit, true, &mut Random::new(1));
@@ -2247,11 +2289,12 @@ mod tests {
     #[test]
     fn the_printed_formula_names_exactly_the_evaluated_terms() {
         let printed = FORMULA.to_string();
-        let summands: Vec<&str> = printed.strip_prefix("sigma(I1/I2)^2 = ").expect("the formula names its left side").split(" + ").collect();
+        let summands: Vec<&str> = printed.strip_prefix("sigma(dI/I)^2 = ").expect("the formula names its left side").split(" + ").collect();
         let device = Device { stack: 2, ..nmos(2e-6, 3e-6) };
         let values = ratio_terms(&KNOWN, &device, 12.5);
         assert_eq!(summands.len(), values.len(), "{printed}");
-        assert_eq!(summands, TERMS.iter().map(|term| term.printed).collect::<Vec<_>>());
+        assert_eq!(summands, TERMS.iter().map(paper_summand).collect::<Vec<_>>());
+        assert_eq!(summands[1], "4 A_VT^2 / (W nL Vov^2)");
         assert!((ratio_sigma(&KNOWN, &device, 12.5).powi(2) / values.iter().sum::<f64>() - 1.0).abs() < 1e-12);
 
         // a summand names a coefficient exactly when its evaluation takes it
@@ -2268,9 +2311,9 @@ mod tests {
             }
         }
 
-        // and names gm/ID, W, L and n exactly when its evaluation changes with them
+        // and names Vov, W, L and n exactly when its evaluation changes with them
         let changed = [
-            ("gm/ID", ratio_terms(&KNOWN, &device, 6.0)),
+            ("Vov", ratio_terms(&KNOWN, &device, 6.0)),
             ("W", ratio_terms(&KNOWN, &Device { w: 4e-6, ..device }, 12.5)),
             ("L", ratio_terms(&KNOWN, &Device { l: 6e-6, ..device }, 12.5)),
             ("n", ratio_terms(&KNOWN, &Device { stack: 3, ..device }, 12.5)),
@@ -2280,12 +2323,36 @@ mod tests {
                 let named = match symbol {
                     "n" => summand.contains("nL") || summand.ends_with("/ n"),
                     "W" => summand.contains("(W") || summand.contains("/ W"),
-                    "L" => summand.contains("L)") || summand.contains("/ L"),
+                    "L" => summand.contains("nL") || summand.contains("/ L"),
                     _ => summand.contains(symbol),
                 };
                 assert_eq!(named, value != moved, "{symbol} in {summand}: {value} against {moved}");
             }
         }
+    }
+
+    #[test]
+    fn the_paper_form_of_the_vt_term_is_the_evaluated_one() {
+        // stack of two 2 um by 3 um devices, W nL = 12e-12 m^2, gm/ID = 12.5 /V:
+        //   Vov = 2 ID/gm = 2 / 12.5 = 0.16 V
+        //   4 A_VT^2 / (W nL Vov^2) = 4 * 2.5e-17 / (12e-12 * 0.0256) = 3.2552e-4
+        let device = Device { stack: 2, ..nmos(2e-6, 3e-6) };
+        assert!((gm_overdrive(12.5) - 0.16).abs() < 1e-15);
+        let vt = ratio_terms(&KNOWN, &device, 12.5)[1];
+        assert!((vt / 3.2552e-4 - 1.0).abs() < 1e-4, "{vt}");
+        let paper = 4.0 * KNOWN.a_vt.powi(2) / (device.w * device.l * 2.0 * gm_overdrive(12.5).powi(2));
+        assert!((vt / paper - 1.0).abs() < 1e-12, "{vt} against {paper}");
+    }
+
+    #[test]
+    fn the_gm_overdrive_is_two_over_gm_over_id() {
+        // gm = 4.6396 uS at ID = 0.28 uA: gm/ID = 16.57 /V, 2 ID/gm = 0.56 uA / 4.6396 uS = 0.120700 V
+        let op = point_with(4.6396e-6, 0.28e-6);
+        let gm_over_id = usable_gm_over_id(&op).unwrap();
+        assert!((gm_over_id - 16.57).abs() < 1e-9, "{gm_over_id}");
+        assert!((gm_overdrive(gm_over_id) - 0.120700).abs() < 1e-6, "{}", gm_overdrive(gm_over_id));
+        // in strong inversion the square law gives gm/ID = 2 / (VGS - VT), so both overdrives agree
+        assert!((gm_overdrive(2.0 / 0.2) - 0.2).abs() < 1e-15);
     }
 
     fn point_with(gm: f64, id: f64) -> OperatingPoint {
@@ -2319,7 +2386,17 @@ mod tests {
         let prediction =
             Prediction { op, vov: 0.1, gm_over_id, sigma: ratio_sigma(c, &request.device, gm_over_id), terms: ratio_terms(c, &request.device, gm_over_id) };
         let text = prediction_text(&request, &fit, &prediction);
-        for line in ["vt_v = 0.2054\n", "vov_v = 0.1000\n", "gm_over_id_per_v = 16.5700\n", "(gm/ID)^2 A_VT^2 / (W nL)", "n = 2"] {
+        // 2 ID/gm = 2 / 16.57 = 0.1207 V beside VGS - VT = 0.1 V
+        for line in [
+            "vt_v = 0.2054\n",
+            "vov_v = 0.1000\n",
+            "vov_gm_v = 0.1207\n",
+            "gm_over_id_per_v = 16.5700\n",
+            "4 A_VT^2 / (W nL Vov^2)",
+            "n = 2",
+            OVERDRIVE_RULE,
+            "vov_v is VGS - VT, and vov_gm_v is 2 ID/gm",
+        ] {
             assert!(text.contains(line), "{line}: {text}");
         }
         assert!(text.contains(&format!("sigma_ratio_pct = {:.4}\n", prediction.sigma * 100.0)), "{text}");
@@ -2327,6 +2404,7 @@ mod tests {
             assert!(text.contains(&format!("sigma_{}_term_pct = {:.4}\n", term.name, value.sqrt() * 100.0)), "{}: {text}", term.name);
         }
         assert!(text.contains(&format!("formula: {FORMULA}, n = 2")), "{text}");
+        assert!(!text.contains("(gm/ID)^2"), "{text}");
         assert!(text.contains("fitted at tt") && text.contains("extrapolation"), "{text}");
         assert!(text.contains("nL from 0.6 um to 10 um)") && !text.contains("Vov from"), "{text}");
 

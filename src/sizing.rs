@@ -4,18 +4,18 @@
 //! The branch sigma limit comes from the behavioural loop run on chips with
 //! random errors only: the sigma at which DNL and INL reach the
 //! specification's limits at their yields, divided by a margin of 1.2 in
-//! sigma. For each stack depth every device is as long as the model allows,
-//! and W is set so that the overdrive at ff and -40 C, where gm/ID is highest,
-//! equals the lowest overdrive of the fit, so that no corner is predicted
-//! outside the fitted range and the headroom need is least. The lowest branch
-//! current whose predicted sigma meets the target at the worst corner is then
-//! found by bisection, and the headroom is checked on the cell itself at ss and
-//! 125 C. The depth with the lowest current whose headroom holds is chosen.
-//! The unit resistor of the R-2R ladder is then sized for the chosen branch
-//! current at the wcs resistor corner and 125 C.
+//! sigma. Every device is as long as the model allows. For each stack depth
+//! the overdrive at ff and -40 C, where gm/ID is highest, climbs from the
+//! fit's floor while the cell's headroom at ss and 125 C holds, and at each
+//! step the least current that meets the target is found by bisection. The
+//! accepted point of least gate area is then run in Monte Carlo and widened
+//! until its measured sigma meets the target. The unit resistor of the R-2R
+//! ladder is sized for the chosen branch current at the wcs resistor corner
+//! and 125 C.
 
 use std::fmt::Write;
 use std::path::Path;
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 use crate::gmid::{self, Bias, Device, DeviceType, OperatingPoint};
 use crate::kit::{models, rules, Kit};
@@ -45,9 +45,26 @@ pub const LADDER_DROP: f64 = 0.02;
 /// limit, leaving the rest to wiring resistance after extraction.
 pub const HEADROOM_DROOP_PCT: f64 = 0.25;
 pub const BISECTION_STEPS: usize = 10;
-/// Ratios in the Monte Carlo of the chosen unit (two instances each).
-pub const CHECK_PAIRS: usize = 150;
-pub const CHECK_SEED: u64 = 17;
+/// Range of the current per U that the bisection searches.
+pub const BISECTION_CURRENTS: (f64, f64) = (0.1e-6, 8e-6);
+/// Step of the overdrive search, VGS - VT at ff_cold.
+pub const OVERDRIVE_STEP: f64 = 0.02;
+/// Most overdrives tried for one stack depth.
+pub const OVERDRIVE_POINTS: usize = 11;
+/// Width of the device that the current density at an overdrive is taken from.
+pub const REFERENCE_WIDTH: f64 = 2e-6;
+/// The specification's supply_current stretch row of the matrix.
+pub const SUPPLY_STRETCH: f64 = 400e-6;
+/// Part of the stretch row left for the comparator.
+pub const COMPARATOR_ROOM: f64 = 40e-6;
+pub const SUPPLY_LIMIT: f64 = SUPPLY_STRETCH - COMPARATOR_ROOM;
+/// U of the bias cell, a stand-in until the shared bias cell gives its own count.
+pub const BIAS_UNITS: usize = 6;
+/// Instances of the Monte Carlo gate of the chosen unit, one ngspice run.
+pub const GATE_INSTANCES: usize = 1_000;
+/// Seed of every run of the gate, so that a widened unit keeps the draw of each instance.
+pub const GATE_SEED: u64 = 17;
+pub const GATE_ATTEMPTS: usize = 4;
 
 /// Drops of N0 to N3 below VREF, in I_b R, with all four branches on.
 pub const LADDER_COEFFICIENTS: [f64; 4] = [0.0, 0.875, 1.1875, 1.09375];
@@ -388,15 +405,49 @@ pub struct Candidate {
     pub current: f64,
     pub corners: Vec<CornerPoint>,
     pub worst: f64,
-    pub headroom: Option<Headroom>,
-    pub rejected: Option<String>,
-    /// current per metre of W at the overdrive floor, where W was set from it
-    pub density: Option<f64>,
 }
 
 impl Candidate {
     pub fn branch_current(&self) -> f64 {
         2.0 * self.current
+    }
+
+    /// Gate area of one U, W nL.
+    pub fn gate_area(&self) -> f64 {
+        self.device.w * self.device.l * self.stack as f64
+    }
+
+    pub fn corner(&self, name: &str) -> Option<&CornerPoint> {
+        self.corners.iter().find(|c| c.corner == name)
+    }
+}
+
+/// One overdrive of one stack depth in the search, with the reasons it was rejected.
+#[derive(Clone, Debug)]
+pub struct Trial {
+    /// VGS - VT at ff_cold that the current density was taken at
+    pub overdrive: f64,
+    /// current per metre of W at that overdrive
+    pub density: f64,
+    pub candidate: Candidate,
+    pub headroom: Option<Headroom>,
+    /// supply current of the design, amperes
+    pub supply: f64,
+    pub rejections: Vec<String>,
+}
+
+impl Trial {
+    pub fn accepted(&self) -> bool {
+        self.rejections.is_empty()
+    }
+
+    pub fn stack(&self) -> u32 {
+        self.candidate.stack
+    }
+
+    /// True when the droop was measured and exceeds HEADROOM_DROOP_PCT, which ends the climb of its depth.
+    pub fn headroom_fails(&self) -> bool {
+        self.headroom.is_some_and(|h| !(h.droop_pct <= HEADROOM_DROOP_PCT))
     }
 }
 
@@ -405,11 +456,16 @@ pub struct Context<'a> {
     pub ngspice: &'a Path,
     pub folder: &'a Path,
     pub coefficients: Coefficients,
-    pub lowest_vov: f64,
+    /// overdrive range of the fit, VGS - VT
+    pub overdrives: (f64, f64),
 }
 
 fn op(context: &Context, name: &str, device: &Device, bias: Bias, corner: &Corner) -> Result<OperatingPoint, Error> {
     gmid::operating_point(context.kit, context.ngspice, &context.folder.join(name), device, bias, CHARACTERISATION_VDS, corner)
+}
+
+fn corner_named(name: &str) -> &'static Corner {
+    CORNERS.iter().find(|c| c.name == name).expect("a binding corner")
 }
 
 fn evaluate(context: &Context, stack: u32, width: f64, current: f64, tag: &str) -> Result<Candidate, Error> {
@@ -421,43 +477,202 @@ fn evaluate(context: &Context, stack: u32, width: f64, current: f64, tag: &str) 
         corners.push(CornerPoint { corner: corner.name, op: point, sigma });
     }
     let worst = corners.iter().map(|c| c.sigma).fold(0.0, f64::max);
-    Ok(Candidate { stack, device, current, corners, worst, headroom: None, rejected: None, density: None })
+    Ok(Candidate { stack, device, current, corners, worst })
 }
 
-/// W for a current: the current density at which the overdrive at ff and
-/// -40 C is the fit's lowest, found once on a reference device.
-fn width_for(context: &Context, stack: u32) -> Result<f64, Error> {
-    let ff = CORNERS.iter().find(|c| c.name == "ff_cold").expect("ff_cold corner");
-    let reference = Device { kind: DeviceType::Nmos, w: 2e-6, l: MAX_LENGTH, fingers: 1, stack };
-    let threshold = op(context, &format!("stack{stack}_vt"), &reference, Bias::Vgs(0.5), ff)?.vt;
-    let at_floor = op(context, &format!("stack{stack}_floor"), &reference, Bias::Vgs(threshold + context.lowest_vov), ff)?;
-    Ok(at_floor.id / reference.w)
+fn reference_device(stack: u32) -> Device {
+    Device { kind: DeviceType::Nmos, w: REFERENCE_WIDTH, l: MAX_LENGTH, fingers: 1, stack }
 }
 
-/// The lowest current of one stack depth that meets the target.
-pub fn size_stack(context: &Context, stack: u32, target: f64) -> Result<Candidate, Error> {
-    let density = width_for(context, stack)?;
-    let width = |current: f64| ((current / density).clamp(MIN_WIDTH, MAX_WIDTH) * 1e8).round() / 1e8;
-    let (mut low, mut high) = (0.1e-6, 8e-6);
-    let mut top = evaluate(context, stack, width(high), high, &format!("stack{stack}_top"))?;
-    top.density = Some(density);
-    if top.worst > target {
-        let mut candidate = top;
-        candidate.rejected = Some(format!("even {:.2} uA per U gives a branch sigma of {:.3} %", high * 1e6, candidate.worst * 100.0));
-        return Ok(candidate);
+/// Overdrives of one depth's climb: from the fit's floor in steps of OVERDRIVE_STEP, at most
+/// OVERDRIVE_POINTS of them and none above the top of the fit's range.
+pub fn overdrives(floor: f64, top: f64) -> Vec<f64> {
+    (0..OVERDRIVE_POINTS)
+        .map(|step| ((floor + step as f64 * OVERDRIVE_STEP) * 1e6).round() / 1e6)
+        .take_while(|&overdrive| overdrive <= top + 1e-9)
+        .collect()
+}
+
+/// Current of every U of the design and of the bias cell's U, for `current` per U.
+pub fn supply_current(units: usize, current: f64) -> f64 {
+    (units + BIAS_UNITS) as f64 * current
+}
+
+/// The U of both channels, four in each unary cell and two in each binary branch.
+pub fn design_units(spec: &Spec, seg: &Segmentation) -> usize {
+    spec.channels as usize * (4 * seg.unary_cells() + 2 * seg.binary_branches())
+}
+
+/// The reasons to reject a rounded point of W `width` (metres), worst branch sigma `worst`, droop
+/// `droop_pct` at ss_hot (None when it was not simulated) and design supply current `supply`.
+pub fn judge(width: f64, worst: f64, target: f64, droop_pct: Option<f64>, supply: f64) -> Vec<String> {
+    let mut reasons = Vec::new();
+    let nm = |metres: f64| (metres * 1e9).round() as i64;
+    if !(width.is_finite() && (nm(MIN_WIDTH)..=nm(MAX_WIDTH)).contains(&nm(width))) {
+        reasons.push(format!(
+            "W = I / J = {:.3} um lies outside {} um to {} um",
+            width * 1e6,
+            MIN_WIDTH * 1e6,
+            MAX_WIDTH * 1e6
+        ));
     }
-    let mut best = top;
+    if !(worst <= target) {
+        reasons.push(format!("its branch sigma of {:.4} % exceeds the target of {:.4} %", worst * 100.0, target * 100.0));
+    }
+    match droop_pct {
+        Some(droop) if droop <= HEADROOM_DROOP_PCT => {}
+        Some(droop) => reasons.push(format!("the cell droops {droop:.4} % at ss_hot, more than {HEADROOM_DROOP_PCT} %")),
+        None => reasons.push("its headroom was not simulated".to_string()),
+    }
+    if !(supply <= SUPPLY_LIMIT) {
+        reasons.push(format!("the design draws {:.1} uA, more than {:.0} uA", supply * 1e6, SUPPLY_LIMIT * 1e6));
+    }
+    reasons
+}
+
+/// The accepted trial of least gate area per U, the earlier one of equal areas.
+pub fn least_area(trials: &[Trial]) -> Result<usize, Error> {
+    let mut best: Option<usize> = None;
+    for (index, trial) in trials.iter().enumerate() {
+        if !trial.accepted() {
+            continue;
+        }
+        if best.is_none_or(|b| trial.candidate.gate_area() < trials[b].candidate.gate_area()) {
+            best = Some(index);
+        }
+    }
+    best.ok_or_else(|| {
+        let mut depths: Vec<String> = Vec::new();
+        for stack in 1..=MAX_STACK {
+            let tried: Vec<&Trial> = trials.iter().filter(|t| t.stack() == stack).collect();
+            if let Some(last) = tried.last() {
+                let count = if tried.len() == 1 { "1 point".to_string() } else { format!("{} points", tried.len()) };
+                depths.push(format!(
+                    "a stack of {stack} at {count} up to {:.2} V, the last rejected because {}",
+                    last.overdrive,
+                    last.rejections.join(" and ")
+                ));
+            }
+        }
+        Error::Design(format!(
+            "no point of the overdrive search meets the sigma target, the droop limit and the supply limit ({}): \
+             widen the output window (output_low) or relax yield.dnl and yield.inl",
+            depths.join(", ")
+        ))
+    })
+}
+
+enum Least {
+    Current(f64),
+    Missed(Candidate),
+}
+
+/// The least current per U that meets `target` at every corner, by bisection, with W following the
+/// current at the density of the overdrive.
+fn least_current(context: &Context, stack: u32, density: f64, target: f64, tag: &str) -> Result<Least, Error> {
+    let width = |current: f64| (current / density).clamp(MIN_WIDTH, MAX_WIDTH);
+    let (mut low, mut high) = BISECTION_CURRENTS;
+    let top = evaluate(context, stack, width(high), high, &format!("{tag}_top"))?;
+    if !(top.worst <= target) {
+        return Ok(Least::Missed(top));
+    }
     for step in 0..BISECTION_STEPS {
         let middle = (low * high).sqrt();
-        let candidate = evaluate(context, stack, width(middle), middle, &format!("stack{stack}_step{step}"))?;
+        let candidate = evaluate(context, stack, width(middle), middle, &format!("{tag}_step{step}"))?;
         if candidate.worst <= target {
             high = middle;
-            best = Candidate { density: Some(density), ..candidate };
         } else {
             low = middle;
         }
     }
-    Ok(best)
+    Ok(Least::Current(high))
+}
+
+/// One point of the climb: the current density at `overdrive`, the least current, the rounded unit
+/// and its headroom.
+#[allow(clippy::too_many_arguments)]
+fn try_overdrive(context: &Context, spec: &Spec, units: usize, stack: u32, threshold: f64, overdrive: f64, target: f64) -> Result<Trial, Error> {
+    let ff = corner_named("ff_cold");
+    let tag = format!("stack{stack}_vov{:03}", (overdrive * 1000.0).round() as i64);
+    let reference = reference_device(stack);
+    let density = op(context, &format!("{tag}_density"), &reference, Bias::Vgs(threshold + overdrive), ff)?.id / reference.w;
+    let found = match spec.unit_current {
+        Some(branch) => branch / 2.0,
+        None => match least_current(context, stack, density, target, &tag)? {
+            Least::Current(current) => current,
+            Least::Missed(top) => {
+                let supply = supply_current(units, top.current);
+                let mut rejections = vec![format!("no current up to {:.1} uA per U meets the target", top.current * 1e6)];
+                rejections.extend(judge(top.device.w, top.worst, target, None, supply));
+                return Ok(Trial { overdrive, density, candidate: top, headroom: None, supply, rejections });
+            }
+        },
+    };
+
+    // W follows the rounded current, so that the trace's W = I / J holds
+    let current = rounded(found, 0.0).0;
+    let width = rounded(current, current / density).1;
+    let candidate = evaluate(context, stack, width.clamp(MIN_WIDTH, MAX_WIDTH), current, &format!("{tag}_rounded"))?;
+    let checked = headroom(context, spec, &unit_of(&candidate), &format!("{tag}_headroom"))?;
+    let supply = supply_current(units, current);
+    let rejections = judge(width, candidate.worst, target, Some(checked.droop_pct), supply);
+    Ok(Trial { overdrive, density, candidate, headroom: Some(checked), supply, rejections })
+}
+
+/// The points of one depth's climb, in order of overdrive, up to and including its first point whose
+/// droop fails. A point that was not tried ends the climb as well.
+pub fn climb(points: Vec<Option<Trial>>) -> Vec<Trial> {
+    let mut kept = Vec::new();
+    for point in points {
+        let Some(trial) = point else { break };
+        let stop = trial.headroom_fails();
+        kept.push(trial);
+        if stop {
+            break;
+        }
+    }
+    kept
+}
+
+/// Every point of the search, by depth and then by overdrive. Each point is one job of the pool, and
+/// jobs are taken by overdrive, so that the low points of every depth run first. A point above a depth's
+/// first failed droop is skipped, or dropped when it had already started.
+fn search(context: &Context, spec: &Spec, units: usize, target: f64) -> Result<Vec<Trial>, Error> {
+    let threads = crate::pool::threads()?;
+    let ff = corner_named("ff_cold");
+    let depths: Vec<u32> = (1..=MAX_STACK).collect();
+    let jobs: Vec<_> = depths
+        .iter()
+        .map(|&stack| move || op(context, &format!("stack{stack}_vt"), &reference_device(stack), Bias::Vgs(0.5), ff).map(|p| p.vt))
+        .collect();
+    let thresholds = crate::pool::run(threads, jobs)?;
+
+    let steps = overdrives(context.overdrives.0, context.overdrives.1);
+    let stops: Vec<AtomicUsize> = depths.iter().map(|_| AtomicUsize::new(usize::MAX)).collect();
+    let mut jobs = Vec::new();
+    for (index, &overdrive) in steps.iter().enumerate() {
+        for (depth, &stack) in depths.iter().enumerate() {
+            let (stop, threshold) = (&stops[depth], thresholds[depth]);
+            jobs.push(move || -> Result<Option<Trial>, Error> {
+                if stop.load(Ordering::SeqCst) < index {
+                    return Ok(None);
+                }
+                let trial = try_overdrive(context, spec, units, stack, threshold, overdrive, target)?;
+                if trial.headroom_fails() {
+                    stop.fetch_min(index, Ordering::SeqCst);
+                }
+                Ok(Some(trial))
+            });
+        }
+    }
+    let mut points = crate::pool::run(threads, jobs)?;
+
+    let mut trials = Vec::new();
+    for depth in 0..depths.len() {
+        let own: Vec<Option<Trial>> = points.iter_mut().skip(depth).step_by(depths.len()).map(Option::take).collect();
+        trials.extend(climb(own));
+    }
+    Ok(trials)
 }
 
 /// Rounds a unit onto the drawing grid (10 nm in W) and a current onto 10 nA,
@@ -466,6 +681,151 @@ pub fn rounded(current: f64, width: f64) -> (f64, f64) {
     // a value already on the grid must not step up through rounding noise
     let up = |value: f64| (value * 1e8 - 1e-6).ceil() / 1e8;
     (up(current), up(width))
+}
+
+/// The next unit of the gate: the current and W both grown by `factor` at the same current density,
+/// rounded up as the search rounds them.
+pub fn widened(current: f64, density: f64, factor: f64) -> (f64, f64) {
+    let current = rounded(current * factor, 0.0).0;
+    (current, rounded(current, current / density).1)
+}
+
+/// The gate's decision after one Monte Carlo run.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Gate {
+    Pass,
+    /// widen W and the current by this factor and run again
+    Widen(f64),
+}
+
+/// Decides attempt `attempt` (counted from 1) of `attempts` on the measured branch sigma. At or
+/// below the target the unit passes, above it the unit is widened by (measured / target)^2, and
+/// above it on the last attempt the sizing fails. A measured sigma that is not a positive number fails.
+pub fn gate(measured: f64, target: f64, attempt: usize, attempts: usize) -> Result<Gate, Error> {
+    if !(target.is_finite() && target > 0.0) {
+        return Err(Error::Design(format!("the branch sigma target is {target}, not a positive number")));
+    }
+    if !(measured.is_finite() && measured > 0.0) {
+        return Err(Error::Simulation(format!(
+            "attempt {attempt} of the Monte Carlo gate measured a branch sigma of {measured}, not a positive number"
+        )));
+    }
+    if measured <= target {
+        return Ok(Gate::Pass);
+    }
+    if attempt >= attempts {
+        return Err(Error::Design(format!(
+            "attempt {attempt} of {attempts} of the Monte Carlo gate measured a branch sigma of {:.4} %, above the target of {:.4} %",
+            measured * 100.0,
+            target * 100.0
+        )));
+    }
+    Ok(Gate::Widen((measured / target).powi(2)))
+}
+
+/// Branch sigma of U currents: sigma over mean of the instances, over sqrt 2 because a branch is
+/// two U in parallel. NaN below two currents.
+pub fn measured_branch_sigma(currents: &[f64]) -> f64 {
+    let mean = currents.iter().sum::<f64>() / currents.len() as f64;
+    mismatch::sigma(currents) / mean / std::f64::consts::SQRT_2
+}
+
+/// One Monte Carlo run of the gate.
+#[derive(Clone, Debug)]
+pub struct Attempt {
+    pub candidate: Candidate,
+    pub headroom: Headroom,
+    pub supply: f64,
+    pub instances: usize,
+    pub measured: f64,
+    pub decision: Gate,
+}
+
+impl Attempt {
+    pub fn predicted(&self) -> f64 {
+        self.candidate.corner("ff_cold").map(|c| c.sigma).unwrap_or(f64::NAN)
+    }
+}
+
+fn describe_unit(candidate: &Candidate) -> String {
+    format!(
+        "a stack of {} devices {:.2} um by {:.1} um at {:.2} uA per U",
+        candidate.stack,
+        candidate.device.w * 1e6,
+        candidate.device.l * 1e6,
+        candidate.current * 1e6
+    )
+}
+
+/// Runs the chosen point at ff_cold and widens it until the measured branch sigma meets the target.
+fn run_gate(context: &Context, spec: &Spec, units: usize, chosen: &Trial, target: f64) -> Result<Vec<Attempt>, Error> {
+    let ff = corner_named("ff_cold");
+    let attempts = if spec.unit_current.is_some() { 1 } else { GATE_ATTEMPTS };
+    let mut candidate = chosen.candidate.clone();
+    let mut checked = chosen.headroom.expect("an accepted point has its headroom");
+    let mut done: Vec<Attempt> = Vec::new();
+    for attempt in 1..=attempts {
+        let point = candidate.corner("ff_cold").expect("every candidate has an ff_cold point");
+        let folder = context.folder.join(format!("gate{attempt}_ff_cold"));
+        let sample = mismatch::sample(
+            context.kit,
+            context.ngspice,
+            &folder,
+            &candidate.device,
+            point.op.vgs,
+            CHARACTERISATION_VDS,
+            ff,
+            GATE_INSTANCES,
+            GATE_SEED,
+        )?;
+        let measured = measured_branch_sigma(&sample.currents);
+        let step = gate(measured, target, attempt, attempts).map_err(|e| match e {
+            Error::Simulation(message) => Error::Simulation(format!("{}: {message}", folder.display())),
+            Error::Design(message) => {
+                let fix = if spec.unit_current.is_some() {
+                    "give a larger unit_current, or \"sized\" to let the sizing widen the unit".to_string()
+                } else {
+                    "check the fit with `emesizer proof`, and run `emesizer fit` again if it misses".to_string()
+                };
+                Error::Design(format!(
+                    "{message}, for {} predicted at {:.4} % ({}): {fix}",
+                    describe_unit(&candidate),
+                    point.sigma * 100.0,
+                    folder.display()
+                ))
+            }
+            other => other,
+        })?;
+        let supply = supply_current(units, candidate.current);
+        done.push(Attempt { candidate: candidate.clone(), headroom: checked, supply, instances: sample.currents.len(), measured, decision: step });
+        let Gate::Widen(factor) = step else { break };
+
+        let (current, width) = widened(candidate.current, chosen.density, factor);
+        if width > MAX_WIDTH * (1.0 + 1e-9) {
+            return Err(Error::Design(format!(
+                "the Monte Carlo gate measured {:.4} % against the target of {:.4} % for {}, and W would have to grow to \
+                 {:.2} um, wider than {} um: relax yield.dnl and yield.inl or check the fit with `emesizer proof`",
+                measured * 100.0,
+                target * 100.0,
+                describe_unit(&candidate),
+                width * 1e6,
+                MAX_WIDTH * 1e6
+            )));
+        }
+        let wider = evaluate(context, candidate.stack, width, current, &format!("gate{}_rounded", attempt + 1))?;
+        checked = headroom(context, spec, &unit_of(&wider), &format!("gate{}_headroom", attempt + 1))?;
+        let reasons = judge(width, wider.worst, target, Some(checked.droop_pct), supply_current(units, current));
+        if !reasons.is_empty() {
+            return Err(Error::Design(format!(
+                "the Monte Carlo gate widened the unit to {}, and it is refused because {}: relax yield.dnl and yield.inl, \
+                 or widen the output window (output_low)",
+                describe_unit(&wider),
+                reasons.join(" and ")
+            )));
+        }
+        candidate = wider;
+    }
+    Ok(done)
 }
 
 pub fn trace_header(spec: &Spec, seg: &Segmentation, target: &SigmaTarget, coefficients: &Coefficients) -> String {
@@ -492,11 +852,13 @@ pub fn trace_header(spec: &Spec, seg: &Segmentation, target: &SigmaTarget, coeff
     writeln!(text, "## Mismatch model\n").unwrap();
     writeln!(
         text,
-        "{} for a stack of n devices W by L, \
-         branch sigma = sigma(I1/I2) / 2, with A_VT = {:.4} mV um, A_beta = {:.4} % um, sigma_dW = {:.1} nm and sigma_dL = {:.1} nm \
-         (sg13_lv_nmos, from build/fit/pelgrom.toml). gm/ID is that of the whole stack at the operating point of each corner, \
-         with gm taken by steps of the gate, and Vov is VGS - VT of the same point.\n",
+        "The branch sigma is half the sigma of dI/I, the relative difference of the currents of two U, with\n\n    {}\n\n\
+         for a stack of n devices W by L, and {}. The coefficients are A_VT = {:.4} mV um, A_beta = {:.4} % um, \
+         sigma_dW = {:.1} nm and sigma_dL = {:.1} nm (sg13_lv_nmos, from build/fit/pelgrom.toml). The operating point is that \
+         of the whole stack at each corner, with gm taken by steps of the gate. The VT term is evaluated there as \
+         (gm/ID)^2 A_VT^2 / (W nL), which is the same number. Every table below gives VGS - VT beside 2 ID/gm.\n",
         mismatch::FORMULA,
+        mismatch::OVERDRIVE_RULE,
         coefficients.a_vt * 1e9,
         coefficients.a_beta * 1e8,
         coefficients.sigma_dw * 1e9,
@@ -506,63 +868,265 @@ pub fn trace_header(spec: &Spec, seg: &Segmentation, target: &SigmaTarget, coeff
     text
 }
 
-pub fn trace_candidate(candidate: &Candidate, target: f64) -> String {
-    let d = &candidate.device;
+/// VGS - VT and 2 ID/gm of a candidate at ff_cold.
+fn ff_overdrives(candidate: &Candidate) -> (f64, f64) {
+    match candidate.corner("ff_cold") {
+        Some(c) => (c.op.vov(), mismatch::gm_overdrive(c.op.gm_over_id())),
+        None => (f64::NAN, f64::NAN),
+    }
+}
+
+pub fn trace_search(trials: &[Trial], chosen: usize, overdrives: (f64, f64), units: usize, spec: &Spec) -> String {
+    let mut text = String::new();
+    writeln!(text, "## Overdrive search\n").unwrap();
+    let current = match spec.unit_current {
+        Some(branch) => format!(
+            "The specification fixes the branch current at {:.3} uA, so every point takes {:.3} uA per U, rounded up to 10 nA, and \
+             W = I / J is rounded up to 10 nm.",
+            branch * 1e6,
+            branch / 2.0 * 1e6
+        ),
+        None => format!(
+            "The current per U is bisected ({BISECTION_STEPS} steps from {:.1} uA to {:.1} uA, with W = I / J at each step) for the \
+             least that meets the target at every corner. It is rounded up to 10 nA, and W = I / J is rounded up to 10 nm.",
+            BISECTION_CURRENTS.0 * 1e6,
+            BISECTION_CURRENTS.1 * 1e6
+        ),
+    };
+    writeln!(
+        text,
+        "Every device is {} um long, and stacks of 1 to {MAX_STACK} devices are searched. For each depth the overdrive VGS - VT at \
+         ff_cold climbs from the fit's floor of {} V in steps of {OVERDRIVE_STEP} V, for at most {OVERDRIVE_POINTS} points and not \
+         above the top of the fit's range ({} V). At each point the current density J is that of a {} um wide device of the same \
+         stack at ff_cold, with its gate at VT + Vov and VT from its operating point at VGS = 0.5 V. {current} The gate area is \
+         W nL per U, and the design holds {units} U, four in each unary cell and two in each binary branch of both channels. \
+         The supply current is that of these U and of the {BIAS_UNITS} U of the bias cell (BIAS_UNITS), a count that the shared \
+         bias cell will replace with its own.\n",
+        MAX_LENGTH * 1e6,
+        overdrives.0,
+        overdrives.1,
+        REFERENCE_WIDTH * 1e6
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "A point is rejected when the cell droops more than {HEADROOM_DROOP_PCT} % at ss_hot (HEADROOM_DROOP_PCT), when the supply \
+         current exceeds {:.0} uA, which is the specification's supply_current stretch row of {:.0} uA less {:.0} uA left for the \
+         comparator (COMPARATOR_ROOM), or when the rounded point misses the target. Near its limit the droop rises with the \
+         overdrive, so a depth's climb ends after its first point whose droop fails. The accepted point of least gate area over every depth is \
+         chosen. The overdrives below are taken at ff_cold, the corner of highest gm/ID.\n",
+        SUPPLY_LIMIT * 1e6,
+        SUPPLY_STRETCH * 1e6,
+        COMPARATOR_ROOM * 1e6
+    )
+    .unwrap();
+    let best = &trials[chosen];
+    for stack in 1..=MAX_STACK {
+        let tried: Vec<(usize, &Trial)> = trials.iter().enumerate().filter(|(_, t)| t.stack() == stack).collect();
+        if tried.is_empty() {
+            continue;
+        }
+        writeln!(text, "### Stack of {stack}\n").unwrap();
+        writeln!(
+            text,
+            "| Vov step (V) | J (uA/um) | VGS - VT (V) | 2 ID/gm (V) | W (um) | I per U (uA) | I per branch (uA) | gate area per U (um2) \
+             | gate area of {units} U (um2) | supply (uA) | worst branch sigma (%) | droop (%) | verdict |\n\
+             |---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        )
+        .unwrap();
+        for (index, trial) in &tried {
+            let c = &trial.candidate;
+            let (vov, vov_gm) = ff_overdrives(c);
+            let droop = match trial.headroom {
+                Some(h) => format!("{:.4}", h.droop_pct),
+                None => "not simulated".to_string(),
+            };
+            let verdict = if *index == chosen {
+                "chosen".to_string()
+            } else if trial.accepted() {
+                format!("accepted, {:.1} um2 per U against {:.1} um2 for the chosen", c.gate_area() * 1e12, best.candidate.gate_area() * 1e12)
+            } else {
+                format!("rejected because {}", trial.rejections.join(" and "))
+            };
+            writeln!(
+                text,
+                "| {:.2} | {:.4} | {:.4} | {:.4} | {:.2} | {:.3} | {:.3} | {:.2} | {:.0} | {:.1} | {:.4} | {droop} | {verdict} |",
+                trial.overdrive,
+                trial.density,
+                vov,
+                vov_gm,
+                c.device.w * 1e6,
+                c.current * 1e6,
+                c.branch_current() * 1e6,
+                c.gate_area() * 1e12,
+                c.gate_area() * 1e12 * units as f64,
+                trial.supply * 1e6,
+                c.worst * 100.0
+            )
+            .unwrap();
+        }
+        let (_, last) = tried[tried.len() - 1];
+        let ending = if last.headroom_fails() {
+            format!("The climb stopped at {:.2} V, its first point whose droop exceeds {HEADROOM_DROOP_PCT} %.", last.overdrive)
+        } else if tried.len() == OVERDRIVE_POINTS {
+            format!("The climb ran its {OVERDRIVE_POINTS} points, up to {:.2} V.", last.overdrive)
+        } else {
+            format!("The climb stopped at {:.2} V, the last step inside the fit's range.", last.overdrive)
+        };
+        writeln!(text, "\n{ending}\n").unwrap();
+    }
+    text
+}
+
+fn corner_table(candidate: &Candidate) -> String {
     let mut text = String::new();
     writeln!(
         text,
-        "### Stack of {}: W = {:.2} um, L = {:.1} um each ({:.1} um in all), {:.3} uA per U ({:.3} uA per branch)\n",
-        candidate.stack,
-        d.w * 1e6,
-        d.l * 1e6,
-        d.l * 1e6 * candidate.stack as f64,
-        candidate.current * 1e6,
-        candidate.branch_current() * 1e6
+        "| corner | VGS (V) | VT (V) | VGS - VT (V) | 2 ID/gm (V) | gm/ID (1/V) | VDSsat (V) | branch sigma (%) |\n|---|---|---|---|---|---|---|---|"
     )
     .unwrap();
-    if let Some(density) = candidate.density {
-        writeln!(
-            text,
-            "W = I / J = {:.3} uA / {:.4} uA/um = {:.3} um, rounded up to {:.2} um, with J the current density at the overdrive floor at ff_cold.\n",
-            candidate.current * 1e6,
-            density,
-            candidate.current / density * 1e6,
-            d.w * 1e6
-        )
-        .unwrap();
-    }
-    writeln!(text, "| corner | VGS (V) | VT (V) | Vov (V) | gm/ID (1/V) | VDSsat (V) | branch sigma (%) |\n|---|---|---|---|---|---|---|").unwrap();
     for c in &candidate.corners {
         writeln!(
             text,
-            "| {} | {:.4} | {:.4} | {:.4} | {:.2} | {:.4} | {:.4} |",
+            "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.2} | {:.4} | {:.4} |",
             c.corner,
             c.op.vgs,
             c.op.vt,
             c.op.vov(),
+            mismatch::gm_overdrive(c.op.gm_over_id()),
             c.op.gm_over_id(),
             c.op.vdsat,
             c.sigma * 100.0
         )
         .unwrap();
     }
-    writeln!(text, "\nworst branch sigma = {:.4} % against the target of {:.4} %.", candidate.worst * 100.0, target * 100.0).unwrap();
-    if let Some(h) = candidate.headroom {
+    text
+}
+
+pub fn headroom_line(h: &Headroom) -> String {
+    format!(
+        "Headroom: the cell droops {:.4} % at ss_hot between VOUT = VDD = {} V and VOUT = output_low - V_drop = {} V - {} V = {} V \
+         (at most {HEADROOM_DROOP_PCT} %).",
+        h.droop_pct,
+        h.supply,
+        h.output_low,
+        h.ladder_budget,
+        (h.lowest_output() * 1e6).round() / 1e6
+    )
+}
+
+fn unit_sentence(candidate: &Candidate, units: usize) -> String {
+    let d = &candidate.device;
+    format!(
+        "Stack of {}, W = {:.2} um, L = {:.1} um each ({:.1} um in all), {:.3} uA per U and {:.3} uA per branch. Its gate area is \
+         {:.2} um2 per U and {:.0} um2 for the {units} U. The {units} U carry {:.1} uA, and with the {BIAS_UNITS} U of the bias \
+         cell the design draws {:.1} uA (at most {:.0} uA).",
+        candidate.stack,
+        d.w * 1e6,
+        d.l * 1e6,
+        d.l * 1e6 * candidate.stack as f64,
+        candidate.current * 1e6,
+        candidate.branch_current() * 1e6,
+        candidate.gate_area() * 1e12,
+        candidate.gate_area() * 1e12 * units as f64,
+        units as f64 * candidate.current * 1e6,
+        supply_current(units, candidate.current) * 1e6,
+        SUPPLY_LIMIT * 1e6
+    )
+}
+
+pub fn trace_chosen(trial: &Trial, units: usize, target: f64) -> String {
+    let c = &trial.candidate;
+    let (vov, vov_gm) = ff_overdrives(c);
+    let mut text = String::new();
+    writeln!(text, "## Chosen point\n").unwrap();
+    writeln!(
+        text,
+        "{} It was sized at the step of {:.2} V, where J = {:.4} uA/um, so W = I / J = {:.3} uA / {:.4} uA/um = {:.3} um, \
+         rounded up to {:.2} um. At ff_cold its VGS - VT is {vov:.4} V and its 2 ID/gm {vov_gm:.4} V.\n",
+        unit_sentence(c, units),
+        trial.overdrive,
+        trial.density,
+        c.current * 1e6,
+        trial.density,
+        c.current / trial.density * 1e6,
+        c.device.w * 1e6
+    )
+    .unwrap();
+    text.push_str(&corner_table(c));
+    writeln!(text, "\nworst branch sigma = {:.4} % against the target of {:.4} %.", c.worst * 100.0, target * 100.0).unwrap();
+    if let Some(h) = &trial.headroom {
+        writeln!(text, "{}", headroom_line(h)).unwrap();
+    }
+    writeln!(text).unwrap();
+    text
+}
+
+pub fn trace_gate(attempts: &[Attempt], units: usize, target: f64, spec: &Spec) -> String {
+    let mut text = String::new();
+    writeln!(text, "## Monte Carlo gate\n").unwrap();
+    let runs = if spec.unit_current.is_some() {
+        "The specification fixes the branch current, so the unit cannot be widened and one run decides.".to_string()
+    } else {
+        format!(
+            "A unit above the target is widened at the same overdrive, its current and W both by (measured / target)^2 and \
+             rounded up as in the search, and it is run again with the same seed. The kit draws the same deviates for the same \
+             seed and scales them with the geometry, so each instance keeps its draw and the new figure moves with the widening \
+             alone rather than with a fresh sample. At most {GATE_ATTEMPTS} runs are made, and the sizing fails when the last one \
+             is above the target."
+        )
+    };
+    writeln!(
+        text,
+        "The chosen unit is run in one netlist of {GATE_INSTANCES} instances at ff_cold (seed {GATE_SEED}, one ngspice run), \
+         with the gate at the VGS of its ff_cold operating point and VDS = {CHARACTERISATION_VDS} V. The measured branch sigma is sigma(I) / mean(I) of the instances \
+         over sqrt 2, because a branch is two U in parallel, and it scatters by {:.1} % from sampling alone. It must be at most \
+         the target of {:.4} %. {runs}\n",
+        100.0 * mismatch::sigma_scatter(GATE_INSTANCES),
+        target * 100.0
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "| run | W (um) | I per U (uA) | VGS (V) | instances | predicted branch sigma (%) | measured branch sigma (%) | measured / predicted \
+         | droop (%) | supply (uA) | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|"
+    )
+    .unwrap();
+    for (k, a) in attempts.iter().enumerate() {
+        let c = &a.candidate;
+        let vgs = c.corner("ff_cold").map(|p| p.op.vgs).unwrap_or(f64::NAN);
+        let verdict = match a.decision {
+            Gate::Pass => "passes".to_string(),
+            Gate::Widen(factor) => format!("above the target, widened by {factor:.4}"),
+        };
         writeln!(
             text,
-            "Headroom: the cell droops {:.4} % at ss_hot between VOUT = VDD = {} V and VOUT = output_low - V_drop = {} V - {} V = {} V \
-             (at most {HEADROOM_DROOP_PCT} %).",
-            h.droop_pct,
-            h.supply,
-            h.output_low,
-            h.ladder_budget,
-            (h.lowest_output() * 1e6).round() / 1e6
+            "| {} | {:.2} | {:.3} | {:.4} | {} | {:.4} | {:.4} | {:.3} | {:.4} | {:.1} | {verdict} |",
+            k + 1,
+            c.device.w * 1e6,
+            c.current * 1e6,
+            vgs,
+            a.instances,
+            a.predicted() * 100.0,
+            a.measured * 100.0,
+            a.measured / a.predicted(),
+            a.headroom.droop_pct,
+            a.supply * 1e6
         )
         .unwrap();
     }
-    match &candidate.rejected {
-        Some(reason) => writeln!(text, "Rejected: {reason}.\n").unwrap(),
-        None => writeln!(text).unwrap(),
+    let last = attempts.last().expect("the gate runs at least once");
+    writeln!(text, "\nThe unit written to dac11.toml is that of run {}. {}\n", attempts.len(), unit_sentence(&last.candidate, units)).unwrap();
+    if attempts.len() > 1 {
+        text.push_str(&corner_table(&last.candidate));
+        writeln!(
+            text,
+            "\nworst branch sigma = {:.4} % against the target of {:.4} %.\n{}\n",
+            last.candidate.worst * 100.0,
+            target * 100.0,
+            headroom_line(&last.headroom)
+        )
+        .unwrap();
     }
     text
 }
@@ -1028,7 +1592,7 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
         ngspice: &ngspice_path,
         folder: &staging.join("runs"),
         coefficients: *fit.coefficients(DeviceType::Nmos),
-        lowest_vov: fit.range.vov.0,
+        overdrives: fit.range.vov,
     };
     let result = choose(&context, &spec, &seg).and_then(|(unit, mut trace)| {
         let ladder = size_ladder(&context, &spec, &unit)?;
@@ -1045,123 +1609,18 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
 
 fn choose(context: &Context, spec: &Spec, seg: &Segmentation) -> Result<(Unit, String), Error> {
     let target = sigma_target(spec, seg);
+    let units = design_units(spec, seg);
     let mut trace = trace_header(spec, seg, &target, &context.coefficients);
-    writeln!(
-        trace,
-        "## Stack depths\n\nEach device is {} um long. W makes the overdrive at ff_cold {:.3} V, the lowest overdrive of the fit, \
-         at a current density taken from a {} um wide device; the current per U is then bisected ({BISECTION_STEPS} steps) for the \
-         lowest that meets the target at every corner. W is rounded up to 10 nm and the current up to 10 nA.\n",
-        MAX_LENGTH * 1e6,
-        context.lowest_vov,
-        2
-    )
-    .unwrap();
 
-    // one job for each stack depth, each a bisection of its own
-    let jobs: Vec<_> = (1..=MAX_STACK)
-        .map(|stack| {
-            let target = &target;
-            move || -> Result<Candidate, Error> {
-                let fixed = spec.unit_current.map(|branch| branch / 2.0);
-                let mut candidate = match fixed {
-                    Some(current) => {
-                        let density = width_for(context, stack)?;
-                        let width = (current / density).clamp(MIN_WIDTH, MAX_WIDTH);
-                        let mut c = evaluate(context, stack, width, current, &format!("stack{stack}_fixed"))?;
-                        c.density = Some(density);
-                        if c.worst > target.target {
-                            c.rejected = Some(format!("at the fixed current its branch sigma is {:.4} %", c.worst * 100.0));
-                        }
-                        c
-                    }
-                    None => size_stack(context, stack, target.target)?,
-                };
-                if candidate.rejected.is_none() {
-                    // W follows the rounded current, so that the trace's W = I / J holds
-                    let (current, _) = rounded(candidate.current, candidate.device.w);
-                    let width = match candidate.density {
-                        Some(density) => rounded(current, (current / density).clamp(MIN_WIDTH, MAX_WIDTH)).1,
-                        None => rounded(current, candidate.device.w).1,
-                    };
-                    let mut final_point = evaluate(context, stack, width, current, &format!("stack{stack}_rounded"))?;
-                    final_point.density = candidate.density;
-                    let checked = headroom(context, spec, &unit_of(&final_point), &format!("stack{stack}_headroom"))?;
-                    final_point.headroom = Some(checked);
-                    let droop = checked.droop_pct;
-                    if droop > HEADROOM_DROOP_PCT {
-                        final_point.rejected = Some(format!("the cell droops {droop:.3} % at ss_hot, more than {HEADROOM_DROOP_PCT} %"));
-                    } else if final_point.worst > target.target {
-                        final_point.rejected = Some(format!("rounded, its branch sigma is {:.4} %", final_point.worst * 100.0));
-                    }
-                    candidate = final_point;
-                }
-                Ok(candidate)
-            }
-        })
-        .collect();
-    let mut candidates = crate::pool::run(crate::pool::threads()?, jobs)?;
+    let trials = search(context, spec, units, target.target)?;
+    let chosen = least_area(&trials)?;
+    trace.push_str(&trace_search(&trials, chosen, context.overdrives, units, spec));
+    trace.push_str(&trace_chosen(&trials[chosen], units, target.target));
 
-    let chosen = candidates
-        .iter()
-        .filter(|c| c.rejected.is_none())
-        .min_by(|a, b| a.current.total_cmp(&b.current))
-        .cloned()
-        .ok_or_else(|| Error::Design("no stack depth meets the sigma target with its headroom".into()))?;
-    for candidate in &mut candidates {
-        if candidate.rejected.is_none() && candidate.stack != chosen.stack {
-            candidate.rejected = Some(format!(
-                "it needs {:.3} uA per branch, against {:.3} uA for a stack of {}",
-                candidate.branch_current() * 1e6,
-                chosen.branch_current() * 1e6,
-                chosen.stack
-            ));
-        }
-        trace.push_str(&trace_candidate(candidate, target.target));
-    }
-
-    // monte carlo of the chosen unit at the corner of highest gm/ID
-    let ff = CORNERS.iter().find(|c| c.name == "ff_cold").expect("ff_cold corner");
-    let point = chosen.corners.iter().find(|c| c.corner == "ff_cold").expect("ff_cold point");
-    let ratios = mismatch::run_pairs(
-        context.kit,
-        context.ngspice,
-        &context.folder.join("check_ff_cold"),
-        &chosen.device,
-        point.op.vgs,
-        CHARACTERISATION_VDS,
-        ff,
-        CHECK_PAIRS,
-        CHECK_SEED,
-    )?
-    .ratios;
-    let measured = mismatch::sigma(&ratios) / 2.0;
-    let unit = unit_of(&chosen);
-    let units = spec.channels as usize * (4 * seg.unary_cells() + 2 * seg.binary_branches());
-    writeln!(
-        trace,
-        "## Chosen unit\n\nStack of {}, W = {:.2} um, L = {:.1} um each, {:.3} uA per U, {:.3} uA per branch. The {units} U of both \
-         channels (four in each unary cell, two in each branch) carry {:.1} uA, bias not included.\n",
-        unit.stack,
-        unit.w_nm as f64 / 1000.0,
-        unit.l_nm as f64 / 1000.0,
-        unit.current * 1e6,
-        2.0 * unit.current * 1e6,
-        units as f64 * unit.current * 1e6,
-    )
-    .unwrap();
-    writeln!(
-        trace,
-        "Monte Carlo at ff_cold ({} pairs, {} instances, seed {CHECK_SEED}, VGS = {:.4} V, VDS = {CHARACTERISATION_VDS} V): \
-         measured branch sigma {:.4} %, predicted {:.4} %, ratio {:.3}.",
-        ratios.len(),
-        2 * ratios.len(),
-        point.op.vgs,
-        measured * 100.0,
-        point.sigma * 100.0,
-        point.sigma / measured
-    )
-    .unwrap();
-    Ok((unit, trace))
+    let attempts = run_gate(context, spec, units, &trials[chosen], target.target)?;
+    trace.push_str(&trace_gate(&attempts, units, target.target, spec));
+    let passed = attempts.last().expect("the gate runs at least once");
+    Ok((unit_of(&passed.candidate), trace))
 }
 
 #[cfg(test)]
@@ -1199,26 +1658,242 @@ mod tests {
     #[test]
     fn the_headroom_line_gives_the_voltages_of_the_run() {
         let device = Device { kind: DeviceType::Nmos, w: 2.75e-6, l: 10e-6, fingers: 1, stack: 2 };
-        let candidate = Candidate {
-            stack: 2,
-            device,
-            current: 0.38e-6,
-            corners: Vec::new(),
-            worst: 0.006,
-            headroom: Some(Headroom { supply: 1.1, output_low: 0.6, ladder_budget: 0.02, droop_pct: 0.125 }),
-            rejected: None,
-            density: None,
-        };
-        let text = trace_candidate(&candidate, 0.0063);
+        let candidate = Candidate { stack: 2, device, current: 0.38e-6, corners: Vec::new(), worst: 0.006 };
+        let levels = Headroom { supply: 1.1, output_low: 0.6, ladder_budget: 0.02, droop_pct: 0.125 };
+        let text = headroom_line(&levels);
         assert!(text.contains("between VOUT = VDD = 1.1 V and VOUT = output_low - V_drop = 0.6 V - 0.02 V = 0.58 V"), "{text}");
 
         // the deck runs at the voltages that the line reports
-        let levels = candidate.headroom.unwrap();
         let ss = CORNERS.iter().find(|c| c.name == "ss_hot").unwrap();
         let deck = headroom_deck(Path::new("/cells/dac_cell.spice"), &unit_of(&candidate), ss, &levels);
         assert!(deck.contains("vdd VDD 0 1.1\n") && deck.contains("voutp OUTP 0 1.1\n"), "{deck}");
         assert!(deck.contains(&format!("alter voutp dc = {}\n", levels.lowest_output())), "{deck}");
         assert!((levels.lowest_output() - 0.58).abs() < 1e-12);
+    }
+
+    fn nmos_stack(stack: u32, w: f64) -> Device {
+        Device { kind: DeviceType::Nmos, w, l: 10e-6, fingers: 1, stack }
+    }
+
+    /// A trial of `stack` devices 10 um long with `area_um2` of gate per U.
+    fn trial(stack: u32, area_um2: f64, rejections: &[&str]) -> Trial {
+        let device = nmos_stack(stack, area_um2 * 1e-12 / (stack as f64 * 10e-6));
+        Trial {
+            overdrive: 0.1,
+            density: 0.14,
+            candidate: Candidate { stack, device, current: 0.4e-6, corners: Vec::new(), worst: 0.006 },
+            headroom: None,
+            supply: 210e-6,
+            rejections: rejections.iter().map(|r| r.to_string()).collect(),
+        }
+    }
+
+    #[test]
+    fn the_least_accepted_area_wins_in_either_order() {
+        let small = trial(2, 20.0, &[]);
+        let large = trial(1, 28.0, &[]);
+        assert_eq!(least_area(&[small.clone(), large.clone()]).unwrap(), 0);
+        assert_eq!(least_area(&[large.clone(), small.clone()]).unwrap(), 1);
+        let three = [trial(3, 53.0, &[]), large.clone(), small.clone()];
+        assert_eq!(least_area(&three).unwrap(), 2);
+        assert!((three[2].candidate.gate_area() * 1e12 - 20.0).abs() < 1e-9);
+
+        // equal areas keep the earlier point
+        let mut higher = trial(2, 20.0, &[]);
+        higher.overdrive = 0.12;
+        assert_eq!(least_area(&[trial(2, 20.0, &[]), higher]).unwrap(), 0);
+    }
+
+    #[test]
+    fn a_rejected_point_never_wins() {
+        let smallest = trial(3, 10.0, &["the cell droops 0.3135 % at ss_hot, more than 0.25 %"]);
+        let accepted = trial(2, 28.0, &[]);
+        assert_eq!(least_area(&[smallest.clone(), accepted.clone()]).unwrap(), 1);
+        assert_eq!(least_area(&[accepted.clone(), smallest.clone()]).unwrap(), 0);
+        let supply = trial(1, 5.0, &["the design draws 773.2 uA, more than 360 uA"]);
+        assert_eq!(least_area(&[supply, smallest.clone(), accepted]).unwrap(), 2);
+    }
+
+    #[test]
+    fn no_accepted_point_fails_with_the_reasons() {
+        assert!(least_area(&[]).is_err());
+        let trials = [
+            trial(1, 60.0, &["the design draws 773.2 uA, more than 360 uA"]),
+            trial(3, 40.0, &["the cell droops 0.3135 % at ss_hot, more than 0.25 %"]),
+        ];
+        let err = least_area(&trials).unwrap_err();
+        assert!(matches!(err, Error::Design(_)), "{err}");
+        let message = err.to_string();
+        assert!(message.contains("a stack of 1 at 1 point up to 0.10 V, the last rejected because the design draws 773.2 uA"), "{message}");
+        assert!(message.contains("a stack of 3") && message.contains("droops 0.3135 %"), "{message}");
+        assert!(message.contains("output_low") && message.contains("yield.inl"), "{message}");
+    }
+
+    #[test]
+    fn each_limit_of_a_point_at_its_edge() {
+        let target = 0.0063;
+        let good = |width: f64, worst: f64, droop: Option<f64>, supply: f64| judge(width, worst, target, droop, supply);
+        assert!(good(2.75e-6, 0.0063, Some(0.25), SUPPLY_LIMIT).is_empty());
+        assert!(good(MIN_WIDTH, 0.006, Some(0.1), 200e-6).is_empty());
+        assert!(good(MAX_WIDTH, 0.006, Some(0.1), 200e-6).is_empty());
+
+        let one = |reasons: Vec<String>, words: &str| {
+            assert_eq!(reasons.len(), 1, "{reasons:?}");
+            assert!(reasons[0].contains(words), "{words}: {reasons:?}");
+        };
+        one(good(2.75e-6, 0.0063, Some(0.2501), 200e-6), "droops 0.2501 % at ss_hot, more than 0.25 %");
+        one(good(2.75e-6, 0.0063, Some(0.25), SUPPLY_LIMIT + 1e-9), "draws 360.0 uA, more than 360 uA");
+        one(good(2.75e-6, 0.006301, Some(0.25), 200e-6), "0.6301 % exceeds the target of 0.6300 %");
+        one(good(0.49e-6, 0.006, Some(0.1), 200e-6), "W = I / J = 0.490 um lies outside 0.5 um to 10 um");
+        one(good(10.01e-6, 0.006, Some(0.1), 200e-6), "10.010 um lies outside");
+        one(good(2.75e-6, 0.006, None, 200e-6), "headroom was not simulated");
+
+        // numbers that are not numbers never pass
+        one(good(2.75e-6, f64::NAN, Some(0.1), 200e-6), "branch sigma");
+        one(good(2.75e-6, 0.006, Some(f64::NAN), 200e-6), "droops");
+        one(good(2.75e-6, 0.006, Some(0.1), f64::NAN), "draws");
+        one(good(f64::NAN, 0.006, Some(0.1), 200e-6), "lies outside");
+        assert_eq!(good(0.4e-6, 0.007, Some(0.3), 400e-6).len(), 4);
+    }
+
+    #[test]
+    fn the_supply_limit_is_the_locked_stretch_row_less_the_comparator() {
+        let limits: toml::Value = toml::from_str(include_str!("../signoff/dac_matrix.limits.toml")).unwrap();
+        let rows = limits["spec"].as_array().unwrap();
+        let row = rows.iter().find(|r| r["name"].as_str() == Some("supply_current")).expect("a supply_current row");
+        assert_eq!(row["unit"].as_str(), Some("uA"));
+        assert_eq!(row["stretch"].as_bool(), Some(true));
+        assert_eq!(row["max"].as_float().or(row["max"].as_integer().map(|v| v as f64)), Some(SUPPLY_STRETCH * 1e6));
+        assert!((SUPPLY_LIMIT - 360e-6).abs() < 1e-15);
+    }
+
+    #[test]
+    fn the_design_counts_its_units_and_their_current() {
+        let spec = spec();
+        let seg = Segmentation::from_spec(&spec).unwrap();
+        assert_eq!(design_units(&spec, &seg), 520);
+        // (520 + 6) x 0.38 uA = 199.88 uA
+        assert!((supply_current(520, 0.38e-6) - 199.88e-6).abs() < 1e-15);
+    }
+
+    #[test]
+    fn the_climb_starts_at_the_floor_and_keeps_inside_the_fit() {
+        let steps = overdrives(0.1, 0.8);
+        assert_eq!(steps.len(), OVERDRIVE_POINTS);
+        assert_eq!((steps[0], steps[1], steps[10]), (0.1, 0.12, 0.3));
+        assert_eq!(overdrives(0.1, 0.15), vec![0.1, 0.12, 0.14]);
+        assert_eq!(overdrives(0.1, 0.3).len(), 11);
+        assert_eq!(overdrives(0.1, 0.2999).len(), 10);
+        assert_eq!(overdrives(0.1, 0.1), vec![0.1]);
+        assert!(overdrives(0.1, 0.09).is_empty());
+    }
+
+    #[test]
+    fn a_climb_ends_at_its_first_failed_droop() {
+        let droop = |pct: f64| {
+            let mut t = trial(2, 30.0, &[]);
+            t.headroom = Some(Headroom { supply: 1.08, output_low: 0.5, ladder_budget: 0.02, droop_pct: pct });
+            Some(t)
+        };
+        let kept = climb(vec![droop(0.19), droop(0.25), droop(0.2501), droop(0.2), None]);
+        assert_eq!(kept.len(), 3);
+        assert_eq!(kept[2].headroom.unwrap().droop_pct, 0.2501);
+        assert_eq!(climb(vec![droop(0.3), droop(0.1)]).len(), 1);
+        assert_eq!(climb(vec![droop(0.1), None, droop(0.1)]).len(), 1);
+        assert_eq!(climb(vec![droop(0.1), droop(f64::NAN), droop(0.1)]).len(), 2);
+        // a point whose headroom was not simulated does not end the climb
+        assert_eq!(climb(vec![Some(trial(1, 30.0, &["no current up to 8.0 uA per U meets the target"])), droop(0.1)]).len(), 2);
+        assert!(climb(Vec::new()).is_empty());
+    }
+
+    #[test]
+    fn the_gate_at_its_edges() {
+        let target = 0.0063;
+        assert_eq!(gate(0.0063, target, 1, GATE_ATTEMPTS).unwrap(), Gate::Pass);
+        assert_eq!(gate(0.006299, target, 1, GATE_ATTEMPTS).unwrap(), Gate::Pass);
+        assert_eq!(gate(0.006299, target, GATE_ATTEMPTS, GATE_ATTEMPTS).unwrap(), Gate::Pass);
+        let Gate::Widen(factor) = gate(0.006301, target, 1, GATE_ATTEMPTS).unwrap() else { panic!("just above the target passed") };
+        assert!((factor - (0.006301_f64 / 0.0063).powi(2)).abs() < 1e-12, "{factor}");
+        let Gate::Widen(factor) = gate(0.00667, target, GATE_ATTEMPTS - 1, GATE_ATTEMPTS).unwrap() else { panic!("widening stopped early") };
+        assert!((factor - 1.1209).abs() < 1e-4, "{factor}");
+
+        // the last attempt above the target fails the sizing with its figures
+        let err = gate(0.006301, target, GATE_ATTEMPTS, GATE_ATTEMPTS).unwrap_err();
+        assert!(matches!(err, Error::Design(_)), "{err}");
+        let message = err.to_string();
+        assert!(message.contains("attempt 4 of 4") && message.contains("0.6301 %") && message.contains("0.6300 %"), "{message}");
+        assert!(gate(0.0064, target, 1, 1).is_err());
+
+        // a sigma that is not a positive number fails
+        for measured in [f64::NAN, 0.0, -0.0064, f64::INFINITY] {
+            assert!(gate(measured, target, 1, GATE_ATTEMPTS).is_err(), "{measured}");
+        }
+        assert!(gate(0.006, 0.0, 1, GATE_ATTEMPTS).is_err());
+        assert!(gate(0.006, f64::NAN, 1, GATE_ATTEMPTS).is_err());
+    }
+
+    #[test]
+    fn the_measured_branch_sigma_by_hand() {
+        // 1.00 and 1.02: sigma 0.0141421, mean 1.01, so 0.0140021 / sqrt 2 = 0.0099010
+        let sigma = measured_branch_sigma(&[1.0e-6, 1.02e-6]);
+        assert!((sigma - 0.0099010).abs() < 1e-7, "{sigma}");
+        assert!((measured_branch_sigma(&[1.02e-6, 1.0e-6]) - sigma).abs() < 1e-15);
+        assert!(measured_branch_sigma(&[1e-6]).is_nan());
+        assert!(measured_branch_sigma(&[]).is_nan());
+        assert!(gate(measured_branch_sigma(&[1e-6]), 0.0063, 1, GATE_ATTEMPTS).is_err());
+    }
+
+    #[test]
+    fn widening_keeps_the_density() {
+        // 0.38 uA x 1.1 = 0.418 uA, up to 0.42 uA, and W = 0.42 / 0.1384 = 3.0347 um, up to 3.04 um
+        let (current, width) = widened(0.38e-6, 0.1384, 1.1);
+        assert!((current - 0.42e-6).abs() < 1e-15, "{current}");
+        assert!((width - 3.04e-6).abs() < 1e-15, "{width}");
+        let (current, width) = widened(0.38e-6, 0.1384, 1.0);
+        assert!((current - 0.38e-6).abs() < 1e-15 && (width - 2.75e-6).abs() < 1e-15, "{current} {width}");
+    }
+
+    fn corner_point(corner: &'static str, vgs: f64, vt: f64, gm_over_id: f64, sigma: f64) -> CornerPoint {
+        let id = 0.4e-6;
+        CornerPoint { corner, op: OperatingPoint { vgs, vds: 0.3, id, vt, gm: gm_over_id * id, gds: 1e-9, vdsat: 0.13 }, sigma }
+    }
+
+    #[test]
+    fn the_search_trace_gives_both_overdrives_and_every_verdict() {
+        let spec = spec();
+        let mut chosen = trial(2, 28.0, &[]);
+        chosen.overdrive = 0.16;
+        // 2 ID/gm = 2 / 13.0 = 0.1538 V beside VGS - VT = 0.3600 - 0.2000 = 0.1600 V
+        chosen.candidate.corners = vec![corner_point("ff_cold", 0.36, 0.2, 13.0, 0.0062)];
+        let mut other = trial(2, 53.0, &[]);
+        other.candidate.corners = vec![corner_point("ff_cold", 0.3, 0.2, 16.8, 0.0062)];
+        let mut dropped = trial(3, 40.0, &["the cell droops 0.3135 % at ss_hot, more than 0.25 %"]);
+        dropped.headroom = Some(Headroom { supply: 1.08, output_low: 0.5, ladder_budget: 0.02, droop_pct: 0.3135 });
+        let trials = [other, chosen, dropped];
+        let text = trace_search(&trials, 1, (0.1, 0.8), 520, &spec);
+        assert!(text.contains("| VGS - VT (V) | 2 ID/gm (V) |"), "{text}");
+        assert!(text.contains("| 0.16 | 0.1400 | 0.1600 | 0.1538 |"), "{text}");
+        assert!(text.contains("| 0.10 | 0.1400 | 0.1000 | 0.1190 |"), "{text}");
+        assert!(text.contains("| chosen |") && text.contains("accepted, 53.0 um2 per U against 28.0 um2 for the chosen"), "{text}");
+        assert!(text.contains("rejected because the cell droops 0.3135 %") && text.contains("| 0.3135 |"), "{text}");
+        assert!(text.contains("The climb stopped at 0.10 V, its first point whose droop exceeds 0.25 %."), "{text}");
+        assert!(text.contains("not simulated"), "{text}");
+        for constant in ["HEADROOM_DROOP_PCT", "COMPARATOR_ROOM", "BIAS_UNITS", "stretch row of 400 uA", "360 uA"] {
+            assert!(text.contains(constant), "{constant}: {text}");
+        }
+        let table = corner_table(&trials[1].candidate);
+        assert!(table.contains("| ff_cold | 0.3600 | 0.2000 | 0.1600 | 0.1538 | 13.00 |"), "{table}");
+    }
+
+    #[test]
+    fn the_header_prints_the_paper_form() {
+        let spec = spec();
+        let seg = Segmentation::from_spec(&spec).unwrap();
+        let target = SigmaTarget { dnl_sigma: 0.0086, inl_sigma: 0.0076, target: 0.0076 / SIGMA_MARGIN };
+        let coefficients = Coefficients { a_vt: 5.4583e-9, a_beta: 0.7573e-8, sigma_dw: 4e-9, sigma_dl: 2e-9 };
+        let text = trace_header(&spec, &seg, &target, &coefficients);
+        assert!(text.contains("sigma(dI/I)^2 = A_beta^2 / (W nL) + 4 A_VT^2 / (W nL Vov^2) + 2 (sigma_dW / W)^2 / n + 2 (sigma_dL / L)^2 / n"), "{text}");
+        assert!(text.contains(mismatch::OVERDRIVE_RULE), "{text}");
     }
 
     #[test]

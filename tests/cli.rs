@@ -166,6 +166,29 @@ fn an_ordinary_current_is_predicted() {
 }
 
 #[test]
+fn predict_prints_2_id_over_gm_beside_vgs_minus_vt() {
+    let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+    let out = Scratch::new("overdrives");
+    let output = predict("--device nmos --w 2u --l 3u --vov 0.2", &out);
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let value = |name: &str| -> f64 {
+        let prefix = format!("{name} = ");
+        text.lines().find_map(|l| l.strip_prefix(prefix.as_str())).unwrap_or_else(|| panic!("no {name}: {text}")).parse().unwrap()
+    };
+    assert_eq!(value("vov_v"), 0.2);
+
+    // by hand, 2 ID/gm = 2 / (gm/ID), within the rounding of both printed figures
+    let gm_over_id = value("gm_over_id_per_v");
+    let vov_gm = value("vov_gm_v");
+    assert!((vov_gm - 2.0 / gm_over_id).abs() < 1e-4, "{vov_gm} against 2 / {gm_over_id}");
+    // below strong inversion gm/ID falls short of 2 / (VGS - VT), so 2 ID/gm lies above VGS - VT
+    assert!(vov_gm > 0.2 && vov_gm < 0.3, "{vov_gm}");
+    assert!(text.contains("formula: sigma(dI/I)^2 = ") && text.contains("4 A_VT^2 / (W nL Vov^2)"), "{text}");
+    assert!(text.contains("Vov = 2 ID/gm from the operating point of the same device, which equals VGS - VT in strong inversion"), "{text}");
+}
+
+#[test]
 fn a_current_that_no_gate_voltage_carries_gives_the_cause() {
     let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
     let out = Scratch::new("no-gate");

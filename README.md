@@ -81,7 +81,9 @@ The fit caches on the hash of its inputs, and the sizing reruns only when the sp
 
 The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
 
-`make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point as `name = value` lines on standard output. It writes only its ngspice run folders, under `build/predict/` (`--out`). `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. Every current in the file must be positive and finite, and an error in the file is reported with its line and field under the label `input:`.
+`emesizer size` tries stacks of one to three 10 um devices, each at overdrives from the fit's floor upwards in 0.02 V steps up to the first point whose cell headroom at ss and 125 C fails, and at each point finds the least current that meets the branch sigma target at every corner. It takes the accepted point of least gate area, whose cell droops at most 0.25 % and whose design draws at most 360 uA (the 400 uA stretch row less 40 uA for the comparator). The chosen unit is then run at ff and -40 C in one Monte Carlo netlist of 1,000 instances, and W is widened at the same overdrive until the measured branch sigma meets the target, for at most four runs, or the sizing fails. `sizing/trace.md` lists every point tried with its verdict and every run of the gate.
+
+`make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point as `name = value` lines on standard output. The overdrive is printed twice, as `vov_v` (VGS - VT) and as `vov_gm_v` (2 ID/gm, the Vov of the formula). It writes only its ngspice run folders, under `build/predict/` (`--out`). `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. Every current in the file must be positive and finite, and an error in the file is reported with its line and field under the label `input:`.
 
 Parallel ngspice runs share one worker pool of `EMESIZER_JOBS` threads (default: the number of cores), each run with one thread and a fixed seed.
 
