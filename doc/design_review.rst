@@ -224,12 +224,66 @@ issue "gm/ID tables, one shared bias, and the unit cell that the matrix will til
    * - 12
      - A bias inside every cell spreads the cell current by 1.2 to 2.0% sigma at ff and -40 C, against 0.45%
        from its unit devices.
-     - Not built yet. The issue "gm/ID tables, one shared bias, and the unit cell that the matrix will tile"
-       builds the shared bias and the ``cell_match`` row (pending row ``dac_cell:spec:cell_match``).
+     - One bias cell, ``dac_bias``, now feeds every cell through VBN and VBC, and the locked ``cell_match`` row
+       judges two unary cells on one bias cell (see Later review of the plan, finding 10).
    * - 13
      - The unit is sized at the fit's lowest overdrive, which costs gate area.
      - For each stack depth the sizing climbs from the fit's floor in 0.02 V steps up to the first point whose
        headroom fails, and takes the accepted point of least gate area (``build/sizing/trace.md``,
        ``sizing::tests::the_least_accepted_area_wins_in_either_order``, ``a_rejected_point_never_wins``,
-       ``each_limit_of_a_point_at_its_edge``). The cascode and switch are still fixed in the specification rather
-       than sized from gm/ID tables (pending row ``emesizer:sizing``).
+       ``each_limit_of_a_point_at_its_edge``). The cascode, switch, logic and bias devices are sized from the
+       gm/ID tables for the headroom that the unit leaves (see Later review of the plan, finding 11).
+
+Later review of the plan
+------------------------
+
+Findings 10 to 15 of the plan's review (Design review of the first plan, section Later reviews), which
+followed the review of the first cells. The figures below come from the ``emesizer size``, ``emesizer build``
+and ``signoff run signoff/dac_cell.toml`` runs of the issue "gm/ID tables, one shared bias, and the unit
+cell that the matrix will tile".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - finding
+     - covered by
+   * - 10
+     - A bias inside every cell spread the cell current by 1.2 to 2.0% sigma at ff and -40 C, because its VBC
+       rested on two currents that matched only nominally.
+     - ``dac_bias`` is one cell for the matrix. VBC is the VGS of a diode at a mirrored copy of IREF, so it
+       follows the square root of one current. ``build/bias/bias.md`` prints VBC and the least VDS - VDSsat of
+       the cell's U at every corner, nominal and over 100 copies under mismatch (VBC sigma 4.0 to 4.7 mV). The
+       locked ``cell_match`` row runs ``benches/match.sp`` (two unary cells on one bias cell, 100 samples a
+       corner) and passed at 0.509% (tt), 0.392% (ss_hot) and 0.632% (ff_cold) against 0.76%. The fault
+       ``unit_half_length`` draws every U at half its length and must fail ``spec:cell_match``
+       (``signoff/dac_cell.toml``).
+   * - 11
+     - The unit was sized at the fit's lowest overdrive.
+     - The sizing climbs in overdrive for each stack depth and takes the accepted point of least gate area
+       (``sizing::tests::the_least_accepted_area_wins_in_either_order``). The cascode, switch, logic and the
+       bias cell's devices are sized from the gm/ID tables of ``emesizer gmid``, each with its lookup printed
+       in ``build/sizing/trace.md``. The chosen unit is a stack of two 1.12 um by 10 um devices at 0.56 uA,
+       11,648 um2 of gate for the 520 U against 28,600 um2 before.
+   * - 12
+     - At a new operating point the prediction is least tested.
+     - The chosen unit runs at ff_cold in one netlist of 1,000 instances, and W is widened at its overdrive
+       until the measured branch sigma meets the target, or the sizing fails
+       (``sizing::tests::the_gate_at_its_edges``). The first run measured 0.6486% against 0.6266% predicted, and
+       the widened unit 0.6306% against the target of 0.6326%.
+   * - 13
+     - Reading cell currents after extraction needs about 76 cold points a sample.
+     - Not built yet. The issue "The matrix's benches: linearity, carry, gain and compliance on the extracted
+       matrix, with their faults" times one extracted sample before its benches are finished (pending row
+       ``dac_matrix:*``).
+   * - 14
+     - Two mismatch formulas were in use.
+     - The trace, the fit report and ``emesizer predict`` print the paper's strong-inversion form with
+       Vov = 2 ID/gm from the same operating point, and VGS - VT beside it
+       (``mismatch::tests::the_paper_form_of_the_vt_term_is_the_evaluated_one``,
+       ``the_gm_overdrive_is_two_over_gm_over_id``, ``predict_prints_2_id_over_gm_beside_vgs_minus_vt`` in
+       ``tests/cli.rs``).
+   * - 15
+     - A dc bench rendered at 0.7 V passed every check.
+     - The ``compliance_floor`` row and the fault ``vout_low_raised`` (see Review of the first cells, finding 6).

@@ -376,8 +376,9 @@ mod tests {
     fn a_spread_picks_the_least_and_greatest_in_any_order() {
         let rising = spread(&[0.1, 0.2, 0.3]).unwrap();
         let falling = spread(&[0.3, 0.2, 0.1]).unwrap();
-        assert_eq!(rising, falling);
+        assert!((rising.0 - falling.0).abs() < 1e-15 && (rising.1 - falling.1).abs() < 1e-15);
         assert!((rising.0 - 0.2).abs() < 1e-12 && (rising.1 - 0.1).abs() < 1e-12);
+        assert_eq!((falling.2, falling.3), (0.1, 0.3));
         assert_eq!((rising.2, rising.3), (0.1, 0.3));
         assert!(spread(&[0.1]).is_err());
         assert!(spread(&[0.1, f64::NAN]).is_err());

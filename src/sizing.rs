@@ -62,7 +62,7 @@ pub const SUPPLY_STRETCH: f64 = 400e-6;
 /// Part of the stretch row left for the comparator.
 pub const COMPARATOR_ROOM: f64 = 40e-6;
 pub const SUPPLY_LIMIT: f64 = SUPPLY_STRETCH - COMPARATOR_ROOM;
-/// Currents of one U that the bias cell draws: IREF and its copy, one pair each.
+/// Currents of one U that the bias cell draws from the supply.
 pub const BIAS_UNITS: usize = crate::cells::dac_bias::SUPPLY_UNITS;
 /// Instances of the Monte Carlo gate of the chosen unit, one ngspice run.
 pub const GATE_INSTANCES: usize = 1_000;
@@ -266,13 +266,13 @@ pub fn parse_sizing(text: &str, origin: &str) -> Result<Sizing, Error> {
     let (unit, ladder, sources, raw) = parse_tables(text, origin)?;
     let ladder = ladder.ok_or_else(|| Error::Design(format!("{origin}: ladder: the table [ladder] is missing (run emesizer size again)")))?;
     let raw_devices = devices::RawDevices { cascode: raw.cascode, switch: raw.switch, logic: raw.logic, bias: raw.bias };
-    let devices = devices::parse(&raw_devices, origin)?;
     let sources = sources.ok_or_else(|| {
         Error::Design(format!(
             "{origin}: sources: the table [sources] is missing, so the sizing records no hashes of the specification and the fit \
              it was made from (run emesizer size again)"
         ))
     })?;
+    let devices = devices::parse(&raw_devices, origin)?;
     Ok(Sizing { unit, ladder, devices, sources })
 }
 
@@ -922,8 +922,8 @@ pub fn trace_search(trials: &[Trial], chosen: usize, overdrives: (f64, f64), uni
          above the top of the fit's range ({} V). At each point the current density J is that of a {} um wide device of the same \
          stack at ff_cold, with its gate at VT + Vov and VT from its operating point at VGS = 0.5 V. {current} The gate area is \
          W nL per U, and the design holds {units} U, four in each unary cell and two in each binary branch of both channels. \
-         The supply current is that of these U and the bias cell's draw of {BIAS_UNITS} U currents (BIAS_UNITS), IREF into \
-         its reference pair and the copy of its second pair.\n",
+         The supply current is that of these U and the bias cell's draw of {BIAS_UNITS} U currents (BIAS_UNITS): IREF into \
+         its reference pair, its second pair through the pmos diode and the mirror's copy into the VBC diode.\n",
         MAX_LENGTH * 1e6,
         overdrives.0,
         overdrives.1,
@@ -1715,7 +1715,9 @@ mod tests {
 
         // the deck runs at the voltages that the line reports
         let ss = CORNERS.iter().find(|c| c.name == "ss_hot").unwrap();
-        let deck = headroom_deck(Path::new("/cells/dac_cell.spice"), &unit_of(&candidate), ss, &levels);
+        let unit = unit_of(&candidate);
+        let sizes = devices::PROBE_DEVICES.sizes(&unit, &HEADROOM_FILTER);
+        let deck = headroom_deck(&[Path::new("/cells/dac_bias.spice"), Path::new("/cells/dac_cell.spice")], &sizes, ss, &levels);
         assert!(deck.contains("vdd VDD 0 1.1\n") && deck.contains("voutp OUTP 0 1.1\n"), "{deck}");
         assert!(deck.contains(&format!("alter voutp dc = {}\n", levels.lowest_output())), "{deck}");
         assert!((levels.lowest_output() - 0.58).abs() < 1e-12);
@@ -1800,7 +1802,7 @@ mod tests {
 
         // numbers that are not numbers never pass
         one(good(2.75e-6, f64::NAN, Some(0.1), 200e-6), "branch sigma");
-        one(good(2.75e-6, 0.006, Some(f64::NAN), 200e-6), "droops");
+        one(good(2.75e-6, 0.006, Some(f64::NAN), 200e-6), "no VBC diode places every U");
         one(good(2.75e-6, 0.006, Some(0.1), f64::NAN), "draws");
         one(good(f64::NAN, 0.006, Some(0.1), 200e-6), "lies outside");
         assert_eq!(good(0.4e-6, 0.007, Some(0.3), 400e-6).len(), 4);
@@ -2107,7 +2109,7 @@ mod tests {
     fn the_sizing_file_reads_back_with_its_ladder_and_sources() {
         let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
         let ladder = Ladder { w_nm: 500, l_nm: 30_650 };
-        let text = sizing_toml(&unit, &ladder, &sources());
+        let text = sizing_toml(&unit, &ladder, &devices::PROBE_DEVICES, &sources());
         assert!(text.contains("[ladder]\nw = \"0.5 um\"\nl = \"30.65 um\"\n"), "{text}");
         let read = parse_sizing(&text, "test").unwrap();
         assert_same_unit(read.unit, unit);
@@ -2129,7 +2131,7 @@ mod tests {
     #[test]
     fn a_bad_ladder_entry_is_refused() {
         let unit = Unit { stack: 2, w_nm: 2750, l_nm: 10_000, current: 0.38e-6 };
-        let good = sizing_toml(&unit, &Ladder { w_nm: 500, l_nm: 30_650 }, &sources());
+        let good = sizing_toml(&unit, &Ladder { w_nm: 500, l_nm: 30_650 }, &devices::PROBE_DEVICES, &sources());
         for (from, to, message) in [
             ("l = \"30.65 um\"", "l = \"30.655 um\"", "ladder.l"),
             ("l = \"30.65 um\"", "l = \"30.6x um\"", "ladder.l"),
@@ -2161,7 +2163,7 @@ mod tests {
         let without = format!("{}\n{}", unit.to_toml(), ladder.to_toml());
         let err = parse_sizing(&without, "test").unwrap_err().to_string();
         assert!(err.contains("records no hashes") && err.contains("run emesizer size again"), "{err}");
-        let good = sizing_toml(&unit, &ladder, &sources());
+        let good = sizing_toml(&unit, &ladder, &devices::PROBE_DEVICES, &sources());
         let five = "5".repeat(64);
         for (from, to, message) in [
             (five.clone(), "5".repeat(63), "sources.specification: '"),

@@ -322,7 +322,7 @@ mod tests {
     fn the_release_specification_reads() {
         let spec = parse(DAC11, "dac11").unwrap();
         assert_eq!(spec.bits, 11);
-        assert_eq!(spec.sizes.cascode, Size { w_nm: 4000, l_nm: 500, stack: 1 });
+        assert!((spec.output_low - 0.5).abs() < 1e-12);
         assert!((spec.supply_judged - 1.08).abs() < 1e-12);
         assert_eq!(spec.unit_current, None);
         let fixed = parse(&with("unit_current = \"sized\"", "unit_current = \"2.6 uA\""), "fixed").unwrap();
@@ -347,8 +347,11 @@ mod tests {
     fn an_unknown_key_is_named() {
         let err = error(&format!("{DAC11}\nspeed = 3\n"));
         assert!(err.contains("unknown field `speed`"), "{err}");
-        let err = error(&with("[sizes.cascode]", "[sizes.cascode]\nfingers = 2"));
+        let err = error(&with("[comparator]", "[comparator]\nfingers = 2"));
         assert!(err.contains("unknown field `fingers`"), "{err}");
+        // device sizes come from the sizing, not from the specification
+        let err = error(&format!("{DAC11}\n[sizes.cascode]\nw = \"4 um\"\nl = \"0.5 um\"\n"));
+        assert!(err.contains("unknown field `sizes`"), "{err}");
     }
 
     #[test]
@@ -411,17 +414,6 @@ mod tests {
             ("comparator.offset_sigma", "0.099 mV", "50.01 mV", "0.1 mV", "50 mV"),
             ("comparator.decision_time", "9.9 ps", "100.1 ns", "10 ps", "100 ns"),
             ("comparator.decision_overdrive", "0.099 mV", "100.1 mV", "0.1 mV", "100 mV"),
-            ("sizes.cascode.w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
-            ("sizes.cascode.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
-            ("sizes.switch.w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
-            ("sizes.switch.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
-            ("sizes.logic.nmos_w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
-            ("sizes.logic.pmos_w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
-            ("sizes.logic.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
-            ("sizes.bias.mirror_w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
-            ("sizes.bias.mirror_l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
-            ("sizes.bias.vbc_diode.w", "0.29 um", "10.01 um", "0.3 um", "10 um"),
-            ("sizes.bias.vbc_diode.l", "0.12 um", "10.01 um", "0.13 um", "10 um"),
         ];
         for (key, below, above, low, high) in quantities {
             for past in [below, above] {
@@ -436,8 +428,6 @@ mod tests {
         }
         let integers = [
             ("channels", 0, 3, 1, 2),
-            ("sizes.bias.diode_fingers", 0, 17, 8, 16),
-            ("sizes.bias.copy_fingers", 0, 17, 1, 7),
         ];
         for (key, below, above, low, high) in integers {
             for past in [below, above] {
@@ -453,12 +443,6 @@ mod tests {
             let err = error(&set(key, toml::Value::Integer(past)));
             assert!(err.contains(&format!("{key} = {past} is outside")), "{key} = {past}: {err}");
         }
-        let err = error(&with("[sizes.cascode]", "[sizes.cascode]\nstack = 2"));
-        assert!(err.contains("sizes.cascode.stack must be 1"), "{err}");
-        let err = error(&set("sizes.bias.copy_fingers", toml::Value::Integer(8)));
-        assert!(err.contains("fewer than diode_fingers"), "{err}");
-        let err = error(&set("sizes.switch.w", text("1.505 um")));
-        assert!(err.contains("10 nm grid"), "{err}");
         let err = error(&set("supply_judged", text("1.3 V")));
         assert!(err.contains("must not exceed supply"), "{err}");
     }
@@ -493,10 +477,11 @@ mod tests {
         let err = error(&with("output_low = \"0.5 V\"\n", ""));
         assert!(err.contains("output_low") && err.contains("top level"), "{err}");
         assert!(!err.contains("line 1, column 1") && !err.contains("column"), "{err}");
-        let err = error(&with("[sizes.cascode]\nw = \"4 um\"\n", "[sizes.cascode]\n"));
-        assert!(err.contains("`w`") && err.contains("[sizes.cascode]") && !err.contains("column"), "{err}");
-        let err = error(&with("[sizes.cascode]\nw = \"4 um\"\nl = \"0.5 um\"\n", ""));
-        assert!(err.contains("`cascode`") && err.contains("[sizes]") && !err.contains("column"), "{err}");
+        let err = error(&with("decision_time = \"1 ns\"\n", ""));
+        assert!(err.contains("`decision_time`") && err.contains("[comparator]") && !err.contains("column"), "{err}");
+        let comparator = &DAC11[DAC11.find("[comparator]").unwrap()..];
+        let err = error(&with(comparator, ""));
+        assert!(err.contains("`comparator`") && err.contains("top level") && !err.contains("column"), "{err}");
         let err = error(&with("dnl = \"0.5 LSB\"\n", ""));
         assert!(err.contains("`dnl`") && err.contains("[yield]"), "{err}");
     }
@@ -510,8 +495,6 @@ mod tests {
             ("unit_current", "0.199 uA", "outside 0.2 uA to 16 uA"),
             ("comparator.decision_time", "9.9 ps", "outside 10 ps to 100 ns"),
             ("comparator.offset_sigma", "50.01 mV", "outside 0.1 mV to 50 mV"),
-            ("sizes.cascode.w", "0.29 um", "outside 0.3 um to 10 um"),
-            ("sizes.cascode.l", "0.12 um", "outside 0.13 um to 10 um"),
         ] {
             let err = error(&set(key, text(past)));
             assert!(err.contains(&format!("{key} = {past} is {range}")), "{key} = {past}: {err}");
@@ -522,16 +505,14 @@ mod tests {
     fn the_hash_follows_the_values_and_not_the_writing() {
         let release = parse(DAC11, "dac11").unwrap().sha256();
         assert_eq!(release.len(), 64);
-        let rewritten = format!("# a comment\n\n{}", DAC11.replace(" = ", "   =   ").replace("\"1.2 V\"", "\"1200 mV\"").replace("\"0.5 um\"", "\"0.50 um\""));
+        let rewritten = format!("# a comment\n\n{}", DAC11.replace(" = ", "   =   ").replace("\"1.2 V\"", "\"1200 mV\"").replace("\"0.5 V\"", "\"0.50 V\""));
         assert_ne!(rewritten, DAC11);
         assert_eq!(parse(&rewritten, "rewritten").unwrap().sha256(), release);
         assert_eq!(parse(&set("kit", text("ihp-sg13g2")), "reordered").unwrap().sha256(), release);
-        for (key, value) in [("yield.dnl", "0.49 LSB"), ("output_low", "0.51 V"), ("unit_current", "2 uA"), ("sizes.switch.l", "0.14 um")] {
+        for (key, value) in [("yield.dnl", "0.49 LSB"), ("output_low", "0.51 V"), ("unit_current", "2 uA"), ("comparator.decision_time", "2 ns")] {
             assert_ne!(parse(&set(key, text(value)), "changed").unwrap().sha256(), release, "{key} = {value}");
         }
-        assert_ne!(parse(&set("sizes.bias.copy_fingers", toml::Value::Integer(6)), "changed").unwrap().sha256(), release);
-        // a stack of one written out is the default
-        assert_eq!(parse(&with("l = \"0.5 um\"", "l = \"0.5 um\"\nstack = 1"), "stack").unwrap().sha256(), release);
+        assert_ne!(parse(&set("channels", toml::Value::Integer(1)), "changed").unwrap().sha256(), release);
     }
 
     #[test]

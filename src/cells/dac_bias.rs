@@ -14,8 +14,10 @@ pub const NAME: &str = "dac_bias";
 pub const PORTS: [&str; 5] = ["IREF", "VBN", "VBC", "VDD", "VSS"];
 /// U in the cell; IREF is the current of the reference pair.
 pub const UNITS: usize = 4;
-/// Currents of one U that the cell draws from the supply: IREF and the copy.
-pub const SUPPLY_UNITS: usize = 4;
+/// Currents of one U that the cell draws from the supply: IREF into the
+/// reference pair, the second pair through the pmos diode and the mirror's copy
+/// into the VBC diode, a pair's current each.
+pub const SUPPLY_UNITS: usize = 6;
 
 pub fn describe(sizes: &Sizes) -> Result<Cell, Error> {
     let parts = Parts::new(sizes);

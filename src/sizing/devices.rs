@@ -42,6 +42,7 @@ pub(super) struct RawBias {
     mirror_l: String,
     diode_w: String,
     diode_l: String,
+    diode_stack: u32,
     cap_w: String,
     cap_l: String,
 }
@@ -68,7 +69,7 @@ impl Devices {
         let size = |table: &str, g: &Geometry| format!("[{table}]\nw = \"{}\"\nl = \"{}\"\n", um(g.w_nm), um(g.l_nm));
         format!(
             "{}\n{}\n[logic]\nnmos_w = \"{}\"\npmos_w = \"{}\"\nl = \"{}\"\n\n\
-             [bias]\nmirror_w = \"{}\"\nmirror_l = \"{}\"\ndiode_w = \"{}\"\ndiode_l = \"{}\"\ncap_w = \"{}\"\ncap_l = \"{}\"\n",
+             [bias]\nmirror_w = \"{}\"\nmirror_l = \"{}\"\ndiode_w = \"{}\"\ndiode_l = \"{}\"\ndiode_stack = {}\ncap_w = \"{}\"\ncap_l = \"{}\"\n",
             size("cascode", &self.cascode),
             size("switch", &self.switch),
             um(self.logic_n.w_nm),
@@ -78,6 +79,7 @@ impl Devices {
             um(self.mirror.l_nm),
             um(self.vbc_diode.w_nm),
             um(self.vbc_diode.l_nm),
+            self.vbc_diode.stack,
             um(self.filter_cap.w_nm),
             um(self.filter_cap.l_nm),
         )
@@ -106,7 +108,7 @@ pub const CASCODE_LENGTH_NM: i64 = 500;
 pub const CASCODE_GM_OVER_ID: f64 = 18.0;
 pub const SWITCH_LENGTH_NM: i64 = 130;
 /// Largest drop across an on switch at the cell current, ss_hot.
-pub const SWITCH_DROP: f64 = 2e-3;
+pub const SWITCH_DROP: f64 = 5e-3;
 /// |VDS| of the table read for a switch in triode.
 pub const TRIODE_VDS: f64 = 0.05;
 pub const LOGIC_LENGTH_NM: i64 = 130;
@@ -145,10 +147,18 @@ pub fn diode_length(widths: &[(i64, u32, i64)]) -> Option<(i64, u32, i64)> {
     widths.iter().copied().find(|&(_, _, w)| w >= 500 && w <= MAX_WIDTH_NM)
 }
 
-/// The next VGS of the VBC diode: shifted by the shortfall of the least U
-/// margin, since VBC moves the drain of every U one for one.
-pub fn next_diode_vgs(vgs: f64, least_margin: f64) -> f64 {
-    vgs + (U_MARGIN - least_margin)
+/// The next VGS of the VBC diode. The first step shifts it by the shortfall
+/// of the least U margin, since VBC moves the drain of every U about one for
+/// one; later steps take the slope from the last two steps (secant), held
+/// between 0.2 and 1.5 so that a noisy pair of steps cannot throw it far.
+pub fn next_diode_vgs(vgs: f64, least_margin: f64, previous: Option<(f64, f64)>) -> f64 {
+    let slope = match previous {
+        Some((vgs_before, margin_before)) if (vgs - vgs_before).abs() > 1e-6 => {
+            ((least_margin - margin_before) / (vgs - vgs_before)).clamp(0.2, 1.5)
+        }
+        _ => 1.0,
+    };
+    vgs + (U_MARGIN - least_margin) / slope
 }
 
 pub fn margin_settled(least_margin: f64) -> bool {
@@ -333,6 +343,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
         vbc_diode: single(MIN_WIDTH_NM, 10_000),
         filter_cap: FILTER_CAP,
     };
+    let mut previous = None;
     for step in 0..DIODE_STEPS {
         let mut widths = Vec::new();
         let mut entries = Vec::new();
@@ -367,7 +378,9 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
             text.push_str(&lookups);
             return Ok((devices, text));
         }
-        vgs = next_diode_vgs(vgs, least);
+        let next = next_diode_vgs(vgs, least, previous);
+        previous = Some((vgs, least));
+        vgs = next;
     }
     Err(Error::Design(format!(
         "the VBC diode did not bring the least U margin within {} mV of {} mV in {DIODE_STEPS} steps (see {}): \
@@ -392,6 +405,11 @@ fn bias_margins(context: &Context, spec: &Spec, unit: &Unit, devices: &Devices, 
     Ok(margins)
 }
 
+fn diode_stack(stack: u32) -> Result<u32, String> {
+    let most = DIODE_LENGTHS.iter().map(|&(_, stack)| stack).max().unwrap_or(1);
+    if (1..=most).contains(&stack) { Ok(stack) } else { Err(format!("{stack} is outside 1 to {most}")) }
+}
+
 /// The device tables of a sizing file, all four required.
 pub(super) fn parse(raw: &RawDevices, origin: &str) -> Result<Devices, Error> {
     let missing = |table: &str| Error::Design(format!("{origin}: {table}: the table [{table}] is missing (run emesizer size again)"));
@@ -414,28 +432,77 @@ pub(super) fn parse(raw: &RawDevices, origin: &str) -> Result<Devices, Error> {
         logic_n,
         logic_p,
         mirror: single(length("bias.mirror_w", &bias.mirror_w)?, length("bias.mirror_l", &bias.mirror_l)?),
-        vbc_diode: single(length("bias.diode_w", &bias.diode_w)?, length("bias.diode_l", &bias.diode_l)?),
+        vbc_diode: Geometry {
+            stack: diode_stack(bias.diode_stack).map_err(|e| bad("bias.diode_stack", e))?,
+            ..single(length("bias.diode_w", &bias.diode_w)?, length("bias.diode_l", &bias.diode_l)?)
+        },
         filter_cap: single(length("bias.cap_w", &bias.cap_w)?, length("bias.cap_l", &bias.cap_l)?),
     })
 }
+
+/// The devices of the plan's headroom probe, for tests that need a sizing file.
+pub const PROBE_DEVICES: Devices = Devices {
+    cascode: Geometry { w_nm: 4000, l_nm: 500, fingers: 1, stack: 1 },
+    switch: Geometry { w_nm: 2000, l_nm: 130, fingers: 1, stack: 1 },
+    logic_n: Geometry { w_nm: 500, l_nm: 130, fingers: 1, stack: 1 },
+    logic_p: Geometry { w_nm: 1000, l_nm: 130, fingers: 1, stack: 1 },
+    mirror: Geometry { w_nm: 2000, l_nm: 2000, fingers: 1, stack: 1 },
+    vbc_diode: Geometry { w_nm: 500, l_nm: 10_000, fingers: 1, stack: 1 },
+    filter_cap: FILTER_CAP,
+};
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    pub const DEVICES: Devices = Devices {
-        cascode: Geometry { w_nm: 4000, l_nm: 500, fingers: 1, stack: 1 },
-        switch: Geometry { w_nm: 2000, l_nm: 130, fingers: 1, stack: 1 },
-        logic_n: Geometry { w_nm: 500, l_nm: 130, fingers: 1, stack: 1 },
-        logic_p: Geometry { w_nm: 1000, l_nm: 130, fingers: 1, stack: 1 },
-        mirror: Geometry { w_nm: 2000, l_nm: 2000, fingers: 1, stack: 1 },
-        vbc_diode: Geometry { w_nm: 500, l_nm: 10_000, fingers: 1, stack: 1 },
-        filter_cap: Geometry { w_nm: 5000, l_nm: 5000, fingers: 1, stack: 1 },
-    };
+    const DEVICES: Devices = PROBE_DEVICES;
 
     fn parsed(text: &str) -> Result<Devices, Error> {
         let raw: RawDevices = toml::from_str(text).map_err(|e| Error::Design(e.to_string()))?;
         parse(&raw, "sizing")
+    }
+
+    #[test]
+    fn the_diode_steps_one_for_one_then_by_the_secant() {
+        assert!((next_diode_vgs(0.60, 0.03, None) - 0.62).abs() < 1e-12);
+        // the last step moved the margin by half the step in VGS
+        let next = next_diode_vgs(0.62, 0.04, Some((0.60, 0.03)));
+        assert!((next - 0.64).abs() < 1e-12, "{next}");
+        // a margin above the target steps down, from either side of the last point
+        let down = next_diode_vgs(0.64, 0.06, Some((0.62, 0.04)));
+        assert!((down - 0.63).abs() < 1e-12, "{down}");
+        let from_above = next_diode_vgs(0.62, 0.04, Some((0.64, 0.06)));
+        assert!((from_above - 0.63).abs() < 1e-12, "{from_above}");
+        // a slope outside 0.2 to 1.5 is held at its bound
+        let flat = next_diode_vgs(0.62, 0.030, Some((0.60, 0.0299)));
+        assert!((flat - 0.72).abs() < 1e-9, "{flat}");
+    }
+
+    #[test]
+    fn the_margin_settles_within_its_tolerance_only() {
+        assert!(margin_settled(U_MARGIN + MARGIN_TOLERANCE - 1e-6));
+        assert!(margin_settled(U_MARGIN - MARGIN_TOLERANCE + 1e-6));
+        assert!(!margin_settled(U_MARGIN + MARGIN_TOLERANCE + 1e-6));
+        assert!(!margin_settled(U_MARGIN - MARGIN_TOLERANCE - 1e-6));
+        assert!(!margin_settled(f64::NAN));
+    }
+
+    #[test]
+    fn widths_round_up_onto_the_grid_and_refuse_nonsense() {
+        assert_eq!(width_nm(1e-6, 1.0), Ok(1000));
+        assert_eq!(width_nm(1.001e-6, 1.0), Ok(1010));
+        assert_eq!(width_nm(1e-9, 1.0), Ok(MIN_WIDTH_NM));
+        assert!(width_nm(1e-6, 0.0).is_err());
+        assert!(width_nm(-1e-6, 1.0).is_err());
+        assert!(width_nm(f64::NAN, 1.0).is_err());
+    }
+
+    #[test]
+    fn the_diode_takes_the_shortest_length_at_least_half_a_micron_wide() {
+        assert_eq!(diode_length(&[(10_000, 1, 300), (10_000, 2, 600), (10_000, 3, 900)]), Some((10_000, 2, 600)));
+        assert_eq!(diode_length(&[(10_000, 1, 700), (10_000, 2, 1400), (10_000, 3, 2100)]), Some((10_000, 1, 700)));
+        assert_eq!(diode_length(&[(10_000, 1, 100), (10_000, 2, 200), (10_000, 3, 300)]), None);
+        assert_eq!(diode_length(&[(10_000, 1, 20_000), (10_000, 2, 40_000), (10_000, 3, 60_000)]), None);
     }
 
     #[test]
@@ -453,5 +520,11 @@ mod tests {
         let err = parsed(&text.replace("[switch]\nw = \"2 um\"", "[switch]\nw = \"0.12 um\"")).unwrap_err().to_string();
         assert!(err.contains("switch.w"), "{err}");
         assert!(parsed(&text.replace("[logic]", "[logic]\nfingers = 2")).is_err());
+        for stack in [0, 4] {
+            let err = parsed(&text.replace("diode_stack = 1", &format!("diode_stack = {stack}"))).unwrap_err().to_string();
+            assert!(err.contains("bias.diode_stack") && err.contains("outside 1 to 3"), "{err}");
+        }
+        let stacked = Devices { vbc_diode: Geometry { stack: 3, ..DEVICES.vbc_diode }, ..DEVICES };
+        assert_eq!(parsed(&stacked.to_toml()).unwrap(), stacked);
     }
 }
