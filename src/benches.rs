@@ -86,7 +86,8 @@ pub fn margin(path: &str, device: &str, stack: u32) -> String {
 pub const CELL_UNITS: [&str; 4] = ["MU1A", "MU1B", "MU2A", "MU2B"];
 
 /// The figures that the bias point deck prints.
-pub const BIAS_POINT_FIGURES: [&str; 9] = ["vbn", "vbc", "ref", "src1", "x", "margin_least", "margin_cascode", "cell_ua", "bias_ua"];
+pub const BIAS_POINT_FIGURES: [&str; 13] =
+    ["vbn", "vbc", "ref", "src1", "x", "margin0", "margin1", "margin2", "margin3", "margin_least", "margin_cascode", "cell_ua", "bias_ua"];
 
 /// The bias cell and a unary cell at one corner, OUTP at the lowest output
 /// voltage: the bias voltages, the least margin of the cell's U, the
@@ -97,6 +98,9 @@ pub fn bias_point_deck(netlists: &[&Path], spec: &Spec, sizes: &Sizes, corner: &
     deck.push_str(".control\nset num_threads=1\nop\n");
     for (k, unit) in CELL_UNITS.iter().enumerate() {
         writeln!(deck, "let margin{k} = {}", margin("xdut", unit, sizes.unit.stack)).unwrap();
+    }
+    for k in 0..CELL_UNITS.len() {
+        writeln!(deck, "echo \"margin{k} = $&margin{k}\"").unwrap();
     }
     deck.push_str("let margin_least = margin0\n");
     for k in 1..CELL_UNITS.len() {

@@ -225,8 +225,8 @@ fn bias_text(spec: &Spec, sizes: &Sizes, results: &[BiasCorner]) -> String {
          Schematic operating point from `emesizer build` at VDD = {} V, IREF = {:.4} uA (two U), one unary cell steered to OUTP \
          at VOUT = {} V, OUTN and DUMP at VDD. REF is the drain of the reference pair and SRC1 that of the cell's first pair. \
          The margin of a U is VDS - VDSsat of the drain-end device of its stack of {}, which is saturated while the stack is; \
-         the least over the cell's four U is given. The cascode margin is that of MC1.\n\n\
-         | corner | VBN (V) | VBC (V) | REF (V) | SRC1 (V) | X (V) | U margin, least (mV) | cascode margin (mV) | cell current (uA) | VDD current of the bias cell with IREF (uA) |\n\
+         the cascode margin is that of MC1.\n\n\
+         | corner | VBN (V) | VBC (V) | REF (V) | SRC1 (V) | X (V) | margin of MU1A, MU1B, MU2A, MU2B (mV) | cascode margin (mV) | cell current (uA) | VDD current of the bias cell with IREF (uA) |\n\
          |---|---|---|---|---|---|---|---|---|---|\n",
         spec.supply_judged,
         benches::iref(sizes.unit_current) * 1e6,
@@ -237,14 +237,17 @@ fn bias_text(spec: &Spec, sizes: &Sizes, results: &[BiasCorner]) -> String {
         let f = &result.nominal;
         writeln!(
             text,
-            "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.1} | {:.1} | {:.4} | {:.4} |",
+            "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.1}, {:.1}, {:.1}, {:.1} | {:.1} | {:.4} | {:.4} |",
             corner.name,
             f["vbn"],
             f["vbc"],
             f["ref"],
             f["src1"],
             f["x"],
-            f["margin_least"] * 1e3,
+            f["margin0"] * 1e3,
+            f["margin1"] * 1e3,
+            f["margin2"] * 1e3,
+            f["margin3"] * 1e3,
             f["margin_cascode"] * 1e3,
             f["cell_ua"],
             f["bias_ua"]

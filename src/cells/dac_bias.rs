@@ -4,7 +4,7 @@
 //! into the diode MVBC and sets VBC. VBC is the VGS of that diode at a copied
 //! current, so it follows the square root of that current and never rests on
 //! the difference of two currents. VBN leaves the cell through one ladder unit
-//! resistor onto a gate capacitor, so that it is a net of its own.
+//! resistor, so that it is a net of its own that the matrix can decouple.
 
 use crate::cells::dac_cell::{nmos, place, pmos, Parts};
 use crate::cells::{Cell, Device, Sizes};
@@ -26,7 +26,6 @@ pub fn describe(sizes: &Sizes) -> Result<Cell, Error> {
     cell.devices.push(nmos("MUBA", sizes.unit, "PB", "IREF", "VSS"));
     cell.devices.push(nmos("MUBB", sizes.unit, "PB", "IREF", "VSS"));
     cell.devices.push(nmos("MVBC", sizes.vbc_diode, "VBC", "VBC", "VSS"));
-    cell.devices.push(nmos("MCF", sizes.filter_cap, "VSS", "VBN", "VSS"));
     cell.devices.push(Device::resistor("RBN", sizes.ladder.w_nm, sizes.ladder.l_nm, "IREF", "VBN", "VSS"));
     cell.devices.push(pmos("MPD", sizes.mirror, "PB", "PB", "VDD"));
     cell.devices.push(pmos("MPC", sizes.mirror, "VBC", "PB", "VDD"));

@@ -132,7 +132,6 @@ pub const PROBE_SIZES: Sizes = Sizes {
     logic_p: Geometry { w_nm: 1000, l_nm: 130, fingers: 1, stack: 1 },
     mirror: Geometry { w_nm: 2000, l_nm: 2000, fingers: 1, stack: 1 },
     vbc_diode: Geometry { w_nm: 500, l_nm: 5000, fingers: 1, stack: 1 },
-    filter_cap: Geometry { w_nm: 5000, l_nm: 5000, fingers: 1, stack: 1 },
     ladder: crate::cells::Resistor { w_nm: 500, l_nm: 5000 },
 };
 

@@ -125,7 +125,6 @@ pub struct Sizes {
     /// the pmos mirror of the cascode bias, diode and copy alike
     pub mirror: Geometry,
     pub vbc_diode: Geometry,
-    pub filter_cap: Geometry,
     pub ladder: Resistor,
 }
 

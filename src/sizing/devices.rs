@@ -17,7 +17,6 @@ pub struct Devices {
     pub logic_p: Geometry,
     pub mirror: Geometry,
     pub vbc_diode: Geometry,
-    pub filter_cap: Geometry,
 }
 
 #[derive(serde::Deserialize)]
@@ -43,8 +42,6 @@ pub(super) struct RawBias {
     diode_w: String,
     diode_l: String,
     diode_stack: u32,
-    cap_w: String,
-    cap_l: String,
 }
 
 #[derive(serde::Deserialize)]
@@ -69,7 +66,7 @@ impl Devices {
         let size = |table: &str, g: &Geometry| format!("[{table}]\nw = \"{}\"\nl = \"{}\"\n", um(g.w_nm), um(g.l_nm));
         format!(
             "{}\n{}\n[logic]\nnmos_w = \"{}\"\npmos_w = \"{}\"\nl = \"{}\"\n\n\
-             [bias]\nmirror_w = \"{}\"\nmirror_l = \"{}\"\ndiode_w = \"{}\"\ndiode_l = \"{}\"\ndiode_stack = {}\ncap_w = \"{}\"\ncap_l = \"{}\"\n",
+             [bias]\nmirror_w = \"{}\"\nmirror_l = \"{}\"\ndiode_w = \"{}\"\ndiode_l = \"{}\"\ndiode_stack = {}\n",
             size("cascode", &self.cascode),
             size("switch", &self.switch),
             um(self.logic_n.w_nm),
@@ -80,8 +77,6 @@ impl Devices {
             um(self.vbc_diode.w_nm),
             um(self.vbc_diode.l_nm),
             self.vbc_diode.stack,
-            um(self.filter_cap.w_nm),
-            um(self.filter_cap.l_nm),
         )
     }
 
@@ -96,7 +91,6 @@ impl Devices {
             logic_p: self.logic_p,
             mirror: self.mirror,
             vbc_diode: self.vbc_diode,
-            filter_cap: self.filter_cap,
             ladder: Resistor { w_nm: ladder.w_nm, l_nm: ladder.l_nm },
         }
     }
@@ -127,7 +121,6 @@ pub const MIN_WIDTH_NM: i64 = 300;
 pub const MAX_WIDTH_NM: i64 = 10_000;
 /// The lengths that the VBC diode may take, shortest first: one 10 um device, or stacks of them.
 pub const DIODE_LENGTHS: [(i64, u32); 3] = [(10_000, 1), (10_000, 2), (10_000, 3)];
-pub const FILTER_CAP: Geometry = Geometry { w_nm: 5000, l_nm: 5000, fingers: 1, stack: 1 };
 
 const SIZING_CORNER: &str = "ss_hot";
 const MIRROR_CORNER: &str = "tt";
@@ -341,7 +334,6 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
         logic_p: single(logic_p_w, LOGIC_LENGTH_NM),
         mirror: single(mirror_w, MIRROR_LENGTH_NM),
         vbc_diode: single(MIN_WIDTH_NM, 10_000),
-        filter_cap: FILTER_CAP,
     };
     let mut previous = None;
     for step in 0..DIODE_STEPS {
@@ -362,7 +354,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
         let entry = entries[widths.iter().position(|&(l, s, _)| (l, s) == (l_nm, stack)).unwrap()];
         devices.vbc_diode = Geometry { w_nm, l_nm, fingers: 1, stack };
         let margins = bias_margins(context, spec, unit, &devices, &folder.join(format!("diode{step}")))?;
-        let (least_corner, least) = margins.iter().copied().min_by(|a, b| a.1.total_cmp(&b.1)).expect("three corners");
+        let (least_corner, least, _) = margins.iter().copied().min_by(|a, b| a.1.total_cmp(&b.1)).expect("three corners");
         writeln!(
             text,
             "| {step} | {vgs:.4} | {} | {:.4} | {:.2} | {:.1} | {least_corner} |",
@@ -374,6 +366,20 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
         .unwrap();
         if margin_settled(least) {
             writeln!(text, "\nThe least U margin, {:.1} mV at {least_corner}, lies within {} mV of {} mV.\n", least * 1e3, MARGIN_TOLERANCE * 1e3, U_MARGIN * 1e3).unwrap();
+            writeln!(
+                text,
+                "The cascode has the rest of the headroom. Its VDS - VDSsat (MC1, OUTP at {} V) in the same runs:\n\n\
+                 | corner | least U margin (mV) | cascode margin (mV) |\n|---|---|---|",
+                spec.output_low
+            )
+            .unwrap();
+            for (corner, u_margin, cascode_margin) in &margins {
+                writeln!(text, "| {corner} | {:.1} | {:.1} |", u_margin * 1e3, cascode_margin * 1e3).unwrap();
+            }
+            text.push_str(
+                "\nA cascode margin below zero is measured against the model's VDSsat, which lies high in weak inversion. \
+                 The droop at ss_hot, judged in the search above, is the criterion.\n",
+            );
             text.push_str("\nTable lookups (one W per table, see build/gmid/report.md):\n\n");
             text.push_str(&lookups);
             return Ok((devices, text));
@@ -391,8 +397,8 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
     )))
 }
 
-/// The least U margin of a unary cell on its bias cell at every corner, nominal.
-fn bias_margins(context: &Context, spec: &Spec, unit: &Unit, devices: &Devices, folder: &Path) -> Result<Vec<(&'static str, f64)>, Error> {
+/// The least U margin and the cascode margin of a unary cell on its bias cell at every corner, nominal.
+fn bias_margins(context: &Context, spec: &Spec, unit: &Unit, devices: &Devices, folder: &Path) -> Result<Vec<(&'static str, f64, f64)>, Error> {
     let sizes = devices.sizes(unit, &super::HEADROOM_FILTER);
     let netlists = super::cell_netlists(&sizes, folder)?;
     let netlists: Vec<&Path> = netlists.iter().map(|p| p.as_path()).collect();
@@ -400,7 +406,8 @@ fn bias_margins(context: &Context, spec: &Spec, unit: &Unit, devices: &Devices, 
     for corner in &crate::ngspice::CORNERS {
         let deck = crate::benches::bias_point_deck(&netlists, spec, &sizes, corner);
         let output = crate::ngspice::run(context.kit, context.ngspice, &folder.join(corner.name), &deck)?;
-        margins.push((corner.name, crate::ngspice::figures(&output, &["margin_least"])?["margin_least"]));
+        let found = crate::ngspice::figures(&output, &["margin_least", "margin_cascode"])?;
+        margins.push((corner.name, found["margin_least"], found["margin_cascode"]));
     }
     Ok(margins)
 }
@@ -436,7 +443,6 @@ pub(super) fn parse(raw: &RawDevices, origin: &str) -> Result<Devices, Error> {
             stack: diode_stack(bias.diode_stack).map_err(|e| bad("bias.diode_stack", e))?,
             ..single(length("bias.diode_w", &bias.diode_w)?, length("bias.diode_l", &bias.diode_l)?)
         },
-        filter_cap: single(length("bias.cap_w", &bias.cap_w)?, length("bias.cap_l", &bias.cap_l)?),
     })
 }
 
@@ -448,7 +454,6 @@ pub const PROBE_DEVICES: Devices = Devices {
     logic_p: Geometry { w_nm: 1000, l_nm: 130, fingers: 1, stack: 1 },
     mirror: Geometry { w_nm: 2000, l_nm: 2000, fingers: 1, stack: 1 },
     vbc_diode: Geometry { w_nm: 500, l_nm: 10_000, fingers: 1, stack: 1 },
-    filter_cap: FILTER_CAP,
 };
 
 #[cfg(test)]

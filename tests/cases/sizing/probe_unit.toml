@@ -28,5 +28,3 @@ mirror_l = "2 um"
 diode_w = "0.5 um"
 diode_l = "10 um"
 diode_stack = 1
-cap_w = "5 um"
-cap_l = "5 um"

@@ -22,7 +22,7 @@ Built and signed off so far are the two test cells of the matrix, `dac_cell` and
 
 | cell | contents | configuration |
 |---|---|---|
-| `dac_bias` | the one bias cell of the matrix: IREF into a pair of U under a cascode, whose gates give VBN, and a second pair of U on the same gates whose current a PMOS mirror copies into the diode that gives VBC; VBN leaves through one ladder unit resistor onto a gate capacitor | `signoff/dac_cell.toml` |
+| `dac_bias` | the one bias cell of the matrix: IREF into a pair of U under a cascode, whose gates give VBN, and a second pair of U on the same gates whose current a PMOS mirror copies into the diode that gives VBC; VBN leaves through one ladder unit resistor, so that it is a net of its own | `signoff/dac_cell.toml` |
 | `dac_cell` | one unary cell: two pairs of the unit device U on VBN, a cascode on VBC for each pair, switches to OUTP, OUTN and DUMP with their decoder | `signoff/dac_cell.toml` |
 | `dac_binary` | the four binary branches of a channel, each one pair of U with the same cascode, switches and decoder, and two R-2R ladders of rppd (one for each output, each 2R two unit R, a shorted dummy at each end) | `signoff/dac_cell.toml` |
 
