@@ -114,8 +114,11 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
             row.push((*device).clone());
         }
         if kind == DeviceKind::SubstrateTap {
-            // a closing tie on the NWell side of the substrate devices
-            row.push(new_tie(kind, net));
+            // a closing tie on the NWell side of the substrate devices, unless a long device
+            // just got one: two ties side by side leave their pSD closer than pSD.b
+            if row.last().is_none_or(|last| last.kind != kind) {
+                row.push(new_tie(kind, net));
+            }
             row.extend(resistors.iter().map(|r| (*r).clone()));
         }
     }
@@ -198,6 +201,12 @@ mod tests {
     #[test]
     fn a_long_device_gets_a_tie_on_each_side() {
         assert_eq!(row_of(&[1000, 20_000, 1000]), ["tie", "M0", "tie", "M1", "tie", "M2", "tie"]);
+    }
+
+    #[test]
+    fn a_long_device_at_the_end_shares_the_closing_tie() {
+        assert_eq!(row_of(&[1000, 20_000]), ["tie", "M0", "tie", "M1", "tie"]);
+        assert_eq!(row_of(&[20_000]), ["tie", "M0", "tie"]);
     }
 
     #[test]
