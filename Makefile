@@ -3,7 +3,7 @@ EMESIZER := target/release/emesizer
 SPEC := specs/dac11.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all program fit sizing views proof test rust-test signoff bench clean
+.PHONY: all program fit gmid sizing views proof test rust-test signoff bench clean
 
 all: views
 
@@ -13,7 +13,10 @@ program:
 fit: program
 	$(EMESIZER) fit
 
-sizing: fit build/sizing/dac11.toml
+gmid: program
+	$(EMESIZER) gmid
+
+sizing: fit gmid build/sizing/dac11.toml
 
 # the sizing reruns only when the specification, the fit or the program changed
 build/sizing/dac11.toml: $(SPEC) build/fit/pelgrom.toml $(EMESIZER)

@@ -3,6 +3,9 @@
 //! the gate held there; gm and gds are taken by small steps of the gate and
 //! the drain, so that they hold for a whole stack as well as for one device.
 
+pub mod sweep;
+pub mod table;
+
 use std::path::Path;
 
 use crate::kit::{models, Kit};

@@ -25,6 +25,8 @@ enum Command {
     Size(SpecAndOut),
     /// Fit the Pelgrom coefficients to the kit's Monte Carlo, or keep the fit whose inputs are unchanged
     Fit(Out),
+    /// Sweep the low-voltage devices into gm/ID tables, or keep the tables whose inputs are unchanged
+    Gmid(Out),
     /// Predict the sigma of the current ratio of a device pair, with its formula and operating point
     Predict(PredictArguments),
     /// Compare the predicted sigma with Monte Carlo on three geometries outside the fit
@@ -184,6 +186,7 @@ fn run(command: &Command) -> Result<(), String> {
             Ok(())
         }
         Command::Fit(arguments) => mismatch::commands::fit(&arguments.out),
+        Command::Gmid(arguments) => emesizer::gmid::sweep::command(&arguments.out),
         Command::Predict(arguments) => mismatch::commands::predict(&arguments.request()),
         Command::Proof(arguments) => mismatch::commands::proof(&arguments.out),
         Command::Linearity(arguments) => linearity(arguments),
@@ -270,6 +273,10 @@ mod tests {
             Command::Size(arguments) => assert_eq!((arguments.spec, arguments.out), ("specs/dac11.toml".into(), "build".into())),
             other => panic!("{other:?}"),
         }
+        match parse("gmid").unwrap().command {
+            Command::Gmid(arguments) => assert_eq!(arguments.out, PathBuf::from("build")),
+            other => panic!("{other:?}"),
+        }
         match parse("proof --out elsewhere").unwrap().command {
             Command::Proof(arguments) => assert_eq!(arguments.out, PathBuf::from("elsewhere")),
             other => panic!("{other:?}"),
@@ -285,5 +292,7 @@ mod tests {
         assert!(parse("build a.toml b.toml").is_err());
         assert!(parse("linearity --chips many").is_err());
         assert!(parse("fit --out").is_err());
+        assert!(parse("gmid --out").is_err());
+        assert!(parse("gmid build").is_err());
     }
 }

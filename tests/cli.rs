@@ -59,6 +59,7 @@ fn every_command_answers_help() {
         ("build", &["<SPEC>", "--out <DIR>", "[default: build]"][..]),
         ("size", &["<SPEC>", "--out <DIR>", "[default: build]"]),
         ("fit", &["--out <DIR>", "[default: build]"]),
+        ("gmid", &["--out <DIR>", "[default: build]"]),
         ("proof", &["--out <DIR>", "[default: build]"]),
         ("linearity", &["[FILE]", "$SIGNOFF_DIR/linearity.txt", "--spec", "specs/dac11.toml", "--chips", "--seed"]),
         (
@@ -76,7 +77,7 @@ fn every_command_answers_help() {
     let output = emesizer(&["--help"]);
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success());
-    for command in ["build", "size", "fit", "predict", "proof", "linearity"] {
+    for command in ["build", "size", "fit", "gmid", "predict", "proof", "linearity"] {
         assert!(text.contains(command), "{text}");
     }
 }

@@ -4,7 +4,7 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 
 ## Status
 
-Built and signed off so far are the two test cells of the matrix, `dac_cell` and `dac_binary`, together with the Pelgrom fit, the sizing of the unit device and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. Still to come are the shared bias cell and the `cell_match` row, the matrix of both channels, the comparator, the gm/ID tables, the self-test path, the LEF and Verilog-A views, the datasheet, the layout check and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+Built and signed off so far are the two test cells of the matrix, `dac_cell` and `dac_binary`, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. Still to come are the shared bias cell and the `cell_match` row, the matrix of both channels, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet, the layout check and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
 
 ## Prerequisites
 
@@ -74,12 +74,15 @@ On 8 cores, `.ci/run` on a clean clone at commit 3c11eed took 53 s for `make` (t
 | step | command | writes |
 |---|---|---|
 | characterise mismatch | `emesizer fit` | `fit/pelgrom.toml`, `fit/report.md` |
+| characterise gm/ID | `emesizer gmid` | `gmid/nmos.csv`, `gmid/pmos.csv`, `gmid/report.md` |
 | size the unit device | `emesizer size specs/dac11.toml` | `sizing/dac11.toml`, `sizing/trace.md` |
 | generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_cell`, `dac_binary`), `benches/`, `bias/bias.md` |
 
-The fit caches on the hash of its inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
+The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
 The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
+
+`emesizer gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W = 5 um, at L of 0.13, 0.5, 1, 2, 5 and 10 um and as stacks of two and three 10 um devices, at the three binding corners. |VGS| runs from 0 V to 1.2 V in steps of 5 mV at 17 values of |VDS| from 25 mV to 1.2 V. Each row holds ID, gm, gds, VT, VDSsat and Cgg with gm/ID, ID/W, gds/ID and fT, and `gmid/report.md` says how each column is obtained. Near |VGS| = 0, where the gate current of a long device can rival its channel current, a curve begins at the lowest |VGS| at which the gate current stays within 1% of the drain current, and the report lists those curves. The module `gmid::table` reads both tables and interpolates linearly in |VGS| and |VDS|, at a given |VGS| or at a given gm/ID on the branch where gm/ID falls with |VGS|. It refuses a point outside the swept ranges, a length or corner that is not tabulated (there is no interpolation in L) and a gm/ID that the branch does not reach. ID/W at a given |VGS| depends on W in the kit's models, so a size read from the tables for another W must be confirmed by an operating point at that W.
 
 `make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point as `name = value` lines on standard output. It writes only its ngspice run folders, under `build/predict/` (`--out`). `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. Every current in the file must be positive and finite, and an error in the file is reported with its line and field under the label `input:`.
 
