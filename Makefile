@@ -18,8 +18,8 @@ gmid: program
 
 sizing: fit gmid build/sizing/dac11.toml
 
-# the sizing reruns only when the specification, the fit or the program changed
-build/sizing/dac11.toml: $(SPEC) build/fit/pelgrom.toml $(EMESIZER)
+# the sizing reruns only when the specification, the fit, the gm/ID tables or the program changed
+build/sizing/dac11.toml: $(SPEC) build/fit/pelgrom.toml build/gmid/nmos.csv build/gmid/pmos.csv $(EMESIZER)
 	$(EMESIZER) size $(SPEC)
 
 views: sizing

@@ -380,7 +380,14 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
                 "\nA cascode margin below zero is measured against the model's VDSsat, which lies high in weak inversion. \
                  The droop at ss_hot, judged in the search above, is the criterion.\n",
             );
-            text.push_str("\nTable lookups (one W per table, see build/gmid/report.md):\n\n");
+            writeln!(
+                text,
+                "\nTable lookups. The tables are swept at W = {} um (build/gmid/report.md), and ID/W at another W differs by up to \
+                 about 10% near 2 um in this kit, so W read for the cascode, the switch, the logic and the mirror carries that error. \
+                 The VBC diode does not, because its W is set by the simulated margins.\n",
+                tables.width() * 1e6
+            )
+            .unwrap();
             text.push_str(&lookups);
             return Ok((devices, text));
         }
