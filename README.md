@@ -4,7 +4,7 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 
 ## Status
 
-Built and signed off so far are the two test cells of the matrix, `dac_cell` and `dac_binary`, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. Still to come are the shared bias cell and the `cell_match` row, the matrix of both channels, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet, the layout check and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. Still to come are the matrix of both channels, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet, the layout check and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
 
 ## Prerequisites
 
@@ -79,14 +79,14 @@ On 8 cores, `.ci/run` on a clean clone at commit 3c11eed took 53 s for `make` (t
 |---|---|---|
 | characterise mismatch | `emesizer fit` | `fit/pelgrom.toml`, `fit/report.md` |
 | characterise gm/ID | `emesizer gmid` | `gmid/nmos.csv`, `gmid/pmos.csv`, `gmid/report.md` |
-| size the unit device | `emesizer size specs/dac11.toml` | `sizing/dac11.toml`, `sizing/trace.md` |
-| generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_cell`, `dac_binary`), `benches/`, `bias/bias.md` |
+| size the cells | `emesizer size specs/dac11.toml` | `sizing/dac11.toml`, `sizing/trace.md` |
+| generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_bias`, `dac_cell`, `dac_binary`), `benches/` (`dc.sp`, `match.sp`), `bias/bias.md` |
 
 The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
 The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
 
-`emesizer size` tries stacks of one to three 10 um devices, each at overdrives from the fit's floor upwards in 0.02 V steps up to the first point whose cell headroom at ss and 125 C fails, and at each point finds the least current that meets the branch sigma target at every corner. It takes the accepted point of least gate area, whose cell droops at most 0.25 % and whose design draws at most 360 uA (the 400 uA stretch row less 40 uA for the comparator). The chosen unit is then run at ff and -40 C in one Monte Carlo netlist of 1,000 instances, and W is widened at the same overdrive until the measured branch sigma meets the target, for at most four runs, or the sizing fails. `sizing/trace.md` lists every point tried with its verdict and every run of the gate.
+`emesizer size` tries stacks of one to three 10 um devices, each at overdrives from the fit's floor upwards in 0.02 V steps up to the first point whose cell headroom at ss and 125 C fails, and at each point finds the least current that meets the branch sigma target at every corner. It takes the accepted point of least gate area, whose cell droops at most 0.25 % and whose design draws at most 360 uA (the 400 uA stretch row less 40 uA for the comparator). The chosen unit is then run at ff and -40 C in one Monte Carlo netlist of 1,000 instances, and W is widened at the same overdrive until the measured branch sigma meets the target, for at most four runs, or the sizing fails. `sizing/trace.md` lists every point tried with its verdict and every run of the gate. The headroom of each point is simulated on a unary cell and its bias cell, with the cascode, switch, logic and bias devices that go with that unit. The cascode is read from the gm/ID tables at gm/ID = 18 /V (ss and 125 C), the switch for a drop of at most 5 mV at the cell current, the logic for equal NMOS and PMOS drive with its edge time on the switch gate printed, and the PMOS mirror at gm/ID = 8 /V. The VBC diode starts from the tables and is then set by simulation until the least VDS - VDSsat of the cell's U over the three corners lies within 4 mV of 50 mV.
 
 `emesizer gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W = 5 um, at L of 0.13, 0.5, 1, 2, 5 and 10 um and as stacks of two and three 10 um devices, at the three binding corners. |VGS| runs from 0 V to 1.2 V in steps of 5 mV at 17 values of |VDS| from 25 mV to 1.2 V. Each row holds ID, gm, gds, VT, VDSsat and Cgg with gm/ID, ID/W, gds/ID and fT, and `gmid/report.md` says how each column is obtained. Near |VGS| = 0, where the gate current of a long device can rival its channel current, a curve begins at the lowest |VGS| at which the gate current stays within 1% of the drain current, and the report lists those curves. The module `gmid::table` reads both tables and interpolates linearly in |VGS| and |VDS|, at a given |VGS| or at a given gm/ID on the branch where gm/ID falls with |VGS|. It refuses a point outside the swept ranges, a length or corner that is not tabulated (there is no interpolation in L) and a gm/ID that the branch does not reach. ID/W at a given |VGS| depends on W in the kit's models, so a size read from the tables for another W must be confirmed by an operating point at that W.
 
@@ -109,7 +109,7 @@ Every command answers `--help` with its arguments, their defaults and units, and
 
 | path | holds |
 |---|---|
-| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `build`, `segment`, `placement`, `linearity`, `random` |
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `random` |
 | `examples/` | the benchmarks and the generator of the loop's fixture |
 | `specs/` | typed specifications |
 | `benches/` | testbench sources, rendered into `build/benches/` |
