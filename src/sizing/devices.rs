@@ -80,6 +80,18 @@ impl Devices {
         )
     }
 
+    /// The devices of `sizes`, without the unit and the ladder.
+    pub const fn of(sizes: &Sizes) -> Devices {
+        Devices {
+            cascode: sizes.cascode,
+            switch: sizes.switch,
+            logic_n: sizes.logic_n,
+            logic_p: sizes.logic_p,
+            mirror: sizes.mirror,
+            vbc_diode: sizes.vbc_diode,
+        }
+    }
+
     /// Every size of the cells, with the unit and the ladder resistor.
     pub fn sizes(&self, unit: &Unit, ladder: &Ladder) -> Sizes {
         Sizes {
@@ -454,14 +466,7 @@ pub(super) fn parse(raw: &RawDevices, origin: &str) -> Result<Devices, Error> {
 }
 
 /// The devices of the plan's headroom probe, for tests that need a sizing file.
-pub const PROBE_DEVICES: Devices = Devices {
-    cascode: Geometry { w_nm: 4000, l_nm: 500, fingers: 1, stack: 1 },
-    switch: Geometry { w_nm: 2000, l_nm: 130, fingers: 1, stack: 1 },
-    logic_n: Geometry { w_nm: 500, l_nm: 130, fingers: 1, stack: 1 },
-    logic_p: Geometry { w_nm: 1000, l_nm: 130, fingers: 1, stack: 1 },
-    mirror: Geometry { w_nm: 2000, l_nm: 2000, fingers: 1, stack: 1 },
-    vbc_diode: Geometry { w_nm: 500, l_nm: 10_000, fingers: 1, stack: 1 },
-};
+pub const PROBE_DEVICES: Devices = Devices::of(&crate::cells::dac_cell::PROBE_SIZES);
 
 #[cfg(test)]
 mod tests {
