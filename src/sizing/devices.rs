@@ -146,6 +146,19 @@ pub fn width_nm(current: f64, id_over_w: f64) -> Result<i64, String> {
     Ok(((nm / 10.0 - 1e-6).ceil() as i64 * 10).max(MIN_WIDTH_NM))
 }
 
+/// A width that the sizing draws, refused beyond MAX_WIDTH_NM.
+pub fn drawn(what: &str, width: Result<i64, String>) -> Result<i64, Error> {
+    let nm = width.map_err(|e| Error::Design(format!("{what}: {e}")))?;
+    if nm > MAX_WIDTH_NM {
+        return Err(Error::Design(format!(
+            "{what}: W = {} um is wider than the {} um that one finger may be",
+            nm as f64 / 1000.0,
+            MAX_WIDTH_NM as f64 / 1000.0
+        )));
+    }
+    Ok(nm)
+}
+
 /// The shortest length of DIODE_LENGTHS whose diode is at least 0.5 um wide
 /// at `id_over_w` for each of them.
 pub fn diode_length(widths: &[(i64, u32, i64)]) -> Option<(i64, u32, i64)> {
@@ -203,7 +216,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
     // cascode
     let cascode_entry = tables.lookup(DeviceType::Nmos, SIZING_CORNER, CASCODE_LENGTH_NM, 1, 0.2, By::GmOverId(CASCODE_GM_OVER_ID))?;
     entry_line(&mut lookups, "cascode", "nmos", SIZING_CORNER, CASCODE_LENGTH_NM, 1, &cascode_entry);
-    let cascode_w = width_nm(pair, cascode_entry.id_over_w).map_err(|e| Error::Design(format!("cascode: {e}")))?.min(MAX_WIDTH_NM);
+    let cascode_w = drawn("cascode", width_nm(pair, cascode_entry.id_over_w))?;
     writeln!(
         text,
         "Cascode: a pair's current {:.4} uA at gm/ID = {CASCODE_GM_OVER_ID} /V and L = {} um at {SIZING_CORNER}, where the table gives \
@@ -225,7 +238,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
     let switch_entry = tables.lookup(DeviceType::Nmos, SIZING_CORNER, SWITCH_LENGTH_NM, 1, TRIODE_VDS, By::Vgs(switch_vgs))?;
     entry_line(&mut lookups, "switch", "nmos", SIZING_CORNER, SWITCH_LENGTH_NM, 1, &switch_entry);
     let on_resistance_width = TRIODE_VDS / switch_entry.id_over_w;
-    let switch_w = width_nm(cell * on_resistance_width / SWITCH_DROP * 1.0, 1.0).map_err(|e| Error::Design(format!("switch: {e}")))?;
+    let switch_w = drawn("switch", width_nm(cell * on_resistance_width / SWITCH_DROP, 1.0))?;
     writeln!(
         text,
         "Switch: on with VGS = VDD - (output_low - V_drop) = {} V - {} V = {:.3} V at {SIZING_CORNER}. At |VDS| = {TRIODE_VDS} V the table gives \
@@ -257,7 +270,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
     entry_line(&mut lookups, "logic", "pmos", SIZING_CORNER, LOGIC_LENGTH_NM, 1, &drive_p);
     entry_line(&mut lookups, "switch gate", "nmos", SIZING_CORNER, SWITCH_LENGTH_NM, 1, &gate);
     let logic_n_w = LOGIC_NMOS_W_NM;
-    let logic_p_w = width_nm(drive_n.id_over_w * logic_n_w as f64 * 1e-9, drive_p.id_over_w).map_err(|e| Error::Design(format!("logic: {e}")))?;
+    let logic_p_w = drawn("logic pmos", width_nm(drive_n.id_over_w * logic_n_w as f64 * 1e-9, drive_p.id_over_w))?;
     let drive = drive_n.id_over_w * logic_n_w as f64 * 1e-9;
     let load = gate.cgg_over_w * switch_w as f64 * 1e-9;
     let edge = load * vdd / drive;
@@ -288,7 +301,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
     // pmos mirror of the bias cell
     let mirror_entry = tables.lookup(DeviceType::Pmos, MIRROR_CORNER, MIRROR_LENGTH_NM, 1, DIODE_VDS, By::GmOverId(MIRROR_GM_OVER_ID))?;
     entry_line(&mut lookups, "mirror", "pmos", MIRROR_CORNER, MIRROR_LENGTH_NM, 1, &mirror_entry);
-    let mirror_w = width_nm(pair, mirror_entry.id_over_w).map_err(|e| Error::Design(format!("mirror: {e}")))?;
+    let mirror_w = drawn("mirror", width_nm(pair, mirror_entry.id_over_w))?;
     writeln!(
         text,
         "Bias mirror: the copy of a pair's {:.4} uA at gm/ID = {MIRROR_GM_OVER_ID} /V and L = {} um at {MIRROR_CORNER}, ID/W = {:.4} A/m, \
@@ -512,6 +525,14 @@ mod tests {
         assert!(width_nm(1e-6, 0.0).is_err());
         assert!(width_nm(-1e-6, 1.0).is_err());
         assert!(width_nm(f64::NAN, 1.0).is_err());
+    }
+
+    #[test]
+    fn a_drawn_width_stops_at_one_finger() {
+        assert_eq!(drawn("cascode", Ok(MAX_WIDTH_NM)).unwrap(), MAX_WIDTH_NM);
+        let err = drawn("cascode", Ok(MAX_WIDTH_NM + 10)).unwrap_err().to_string();
+        assert!(err.contains("cascode: W = 10.01 um is wider"), "{err}");
+        assert!(drawn("switch", width_nm(1e-6, 0.0)).unwrap_err().to_string().contains("switch: no width"));
     }
 
     #[test]
