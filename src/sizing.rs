@@ -9,9 +9,10 @@
 //! fit's floor while the cell's headroom at ss and 125 C holds, and at each
 //! step the least current that meets the target is found by bisection. The
 //! accepted point of least gate area is then run in Monte Carlo and widened
-//! until its measured sigma meets the target. The unit resistor of the R-2R
-//! ladder is sized for the chosen branch current at the wcs resistor corner
-//! and 125 C.
+//! until its measured sigma meets the target. The cascode, switch, logic and
+//! bias devices that go with each unit are sized in `devices`. The unit
+//! resistor of the R-2R ladder is sized for the chosen branch current at the
+//! wcs resistor corner and 125 C.
 
 use std::fmt::Write;
 use std::path::Path;
