@@ -254,9 +254,11 @@ cell that the matrix will tile".
        rested on two currents that matched only nominally.
      - ``dac_bias`` is one cell for the matrix. VBC is the VGS of a diode at a mirrored copy of IREF, so it
        follows the square root of one current. ``build/bias/bias.md`` prints VBC and the least VDS - VDSsat of
-       the cell's U at every corner, nominal and over 100 copies under mismatch (VBC sigma 4.0 to 4.7 mV). The
+       the cell's U at every corner, nominal and over 100 copies under mismatch (VBC sigma 3.9 to 4.7 mV). The
        locked ``cell_match`` row runs ``benches/match.sp`` (two unary cells on one bias cell, 100 samples a
-       corner) and passed at 0.509% (tt), 0.392% (ss_hot) and 0.632% (ff_cold) against 0.76%. The fault
+       corner) and passed at 0.564% (tt), 0.447% (ss_hot) and 0.684% (ff_cold) against 0.76% in the CI run at
+       commit 96df766, where the prediction for the ratio of two cells is the branch sigma, 0.495%, 0.373% and
+       0.608%. The fault
        ``unit_half_length`` draws every U at half its length and must fail ``spec:cell_match``
        (``signoff/dac_cell.toml``).
    * - 11
