@@ -338,7 +338,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
         text,
         "VBC diode: it carries a pair's {:.4} uA from the mirror. At {SIZING_CORNER} the U stack's VDSsat is taken as 2 ID/gm = \
          2 / {:.3} /V = {:.4} V, and VBC = VGS_cascode + VDSsat + margin = {:.4} V + {:.4} V + {U_MARGIN} V = {:.4} V first \
-         (the table's VGS has no body effect). The simulated margins then move VGS one for one.\n",
+         (the table's VGS has no body effect). The simulated margins then move VGS, by the shortfall at the first step and by the slope of the last two steps after it.\n",
         pair * 1e6,
         unit_op.gm_over_id(),
         saturation,
