@@ -179,9 +179,8 @@ pub fn spread(values: &[f64]) -> Result<(f64, f64, f64, f64), Error> {
     if values.len() < 2 || values.iter().any(|v| !v.is_finite()) {
         return Err(Error::Simulation(format!("a spread needs at least two finite values, got {values:?}")));
     }
-    let n = values.len() as f64;
-    let mean = values.iter().sum::<f64>() / n;
-    let sigma = (values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt();
+    let mean = values.iter().sum::<f64>() / values.len() as f64;
+    let sigma = crate::mismatch::sigma(values);
     let least = values.iter().copied().fold(f64::INFINITY, f64::min);
     let greatest = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
     Ok((mean, sigma, least, greatest))
