@@ -183,9 +183,15 @@ pub fn margin_settled(least_margin: f64) -> bool {
     (least_margin - U_MARGIN).abs() <= MARGIN_TOLERANCE
 }
 
+/// A length as the trace prints it, "10 um" or "2 x 10 um" for a stack.
+fn length_text(l_nm: i64, stack: u32) -> String {
+    let one = format!("{} um", l_nm as f64 / 1000.0);
+    if stack > 1 { format!("{stack} x {one}") } else { one }
+}
+
 fn entry_line(text: &mut String, what: &str, kind: &str, corner: &str, l_nm: i64, stack: u32, e: &Entry) {
     use std::fmt::Write;
-    let length = if stack > 1 { format!("{stack} x {} um", l_nm as f64 / 1000.0) } else { format!("{} um", l_nm as f64 / 1000.0) };
+    let length = length_text(l_nm, stack);
     writeln!(
         text,
         "| {what} | {kind} | {corner} | {length} | {:.3} | {:.4} | {:.2} | {:.4} | {:.4} | {:.4} | {:.3e} | {:.3} |",
@@ -383,7 +389,7 @@ pub fn for_unit(context: &Context, spec: &Spec, unit: &Unit, folder: &Path) -> R
         writeln!(
             text,
             "| {step} | {vgs:.4} | {} | {:.4} | {:.2} | {:.1} | {least_corner} |",
-            if stack > 1 { format!("{stack} x {} um", l_nm as f64 / 1000.0) } else { format!("{} um", l_nm as f64 / 1000.0) },
+            length_text(l_nm, stack),
             entry.id_over_w,
             w_nm as f64 / 1000.0,
             least * 1e3
