@@ -47,6 +47,14 @@ pub mod layers {
     pub const METAL3: Layer = layer("Metal3", 30, 0);
     pub const METAL3_PIN: Layer = layer("Metal3.pin", 30, 2);
     pub const METAL3_TEXT: Layer = layer("Metal3.text", 30, 25);
+    pub const VIA3: Layer = layer("Via3", 49, 0);
+    pub const METAL4: Layer = layer("Metal4", 50, 0);
+    pub const METAL4_PIN: Layer = layer("Metal4.pin", 50, 2);
+    pub const METAL4_TEXT: Layer = layer("Metal4.text", 50, 25);
+    pub const VIA4: Layer = layer("Via4", 66, 0);
+    pub const METAL5: Layer = layer("Metal5", 67, 0);
+    pub const METAL5_PIN: Layer = layer("Metal5.pin", 67, 2);
+    pub const METAL5_TEXT: Layer = layer("Metal5.text", 67, 25);
     pub const NWELL: Layer = layer("NWell", 31, 0);
     pub const SUBSTRATE: Layer = layer("Substrate", 40, 0);
     pub const EXTBLOCK: Layer = layer("EXTBlock", 111, 0);
