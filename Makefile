@@ -3,7 +3,7 @@ EMESIZER := target/release/emesizer
 SPEC := specs/dac11.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all program fit gmid sizing views proof test rust-test signoff bench clean
+.PHONY: all program fit gmid sizing views proof test rust-test signoff names bench clean
 
 all: views
 
@@ -37,7 +37,11 @@ signoff: views
 		signoff run $$config; \
 	done
 
-test: views rust-test proof signoff
+# every labelled source and switch node of the matrix must survive extraction
+names: signoff
+	$(EMESIZER) check-names build/signoff/dac_matrix/netlists/dac_matrix.spice
+
+test: views rust-test proof signoff names
 
 bench:
 	$(CARGO) run --release --locked --example linearity_benchmark

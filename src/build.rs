@@ -8,14 +8,14 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 use crate::benches::{self, DC_BENCH, MATCH_BENCH};
-use crate::cells::{dac_bias, dac_binary, dac_cell, Library, Sizes};
+use crate::cells::{dac_bias, dac_binary, dac_cell, dac_matrix, Library, Sizes};
 use crate::kit::Kit;
 use crate::ngspice::{self, Corner, CORNERS};
 use crate::spec::{self, Spec};
 use crate::{views, Error};
 
 const VIEWS: [&str; 4] = ["spice", "gds", "benches", "bias"];
-const CELLS: [&str; 3] = [dac_bias::NAME, dac_cell::NAME, dac_binary::NAME];
+const CELLS: [&str; 4] = [dac_bias::NAME, dac_cell::NAME, dac_binary::NAME, dac_matrix::NAME];
 /// Copies of the bias cell and a unary cell in the mismatch deck of each corner.
 pub const BIAS_SAMPLES: usize = 100;
 pub const BIAS_SEED: u64 = 23;
@@ -287,6 +287,11 @@ fn stage(spec: &Spec, sizes: &Sizes, kit: &Kit, ngspice_path: &Path, staging: &P
     library.add(dac_bias::describe(sizes)?)?;
     library.add(dac_cell::describe(sizes)?)?;
     library.add(dac_binary::describe(sizes)?)?;
+    let seg = crate::segment::Segmentation::new(spec.unary_bits, spec.binary_bits)?;
+    let placement = crate::placement::Placement::new(&seg, spec.channels as usize, dac_bias::UNITS)?;
+    for cell in dac_matrix::describe(sizes, &seg, &placement)? {
+        library.add(cell)?;
+    }
     for cell in CELLS {
         library.check(cell)?;
         views::write_spice(&library, cell, &staging.join(format!("spice/{cell}.spice")))?;

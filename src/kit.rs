@@ -96,6 +96,8 @@ pub mod rules {
     pub const MN_C_VIA_ENCLOSURE: i64 = 5;
     pub const MN_C1_VIA_ENDCAP: i64 = 50;
     pub const MN_D_AREA: i64 = 144_000;
+    /// Mn.e: space to a line wider than 0.39 um over a parallel run of more than 1 um
+    pub const MN_E_WIDE_SPACE: i64 = 240;
 
     // Via1 and Via(n)
     pub const V1_A_WIDTH: i64 = 190;

@@ -6,6 +6,7 @@ pub mod kit;
 pub mod layout;
 pub mod linearity;
 pub mod mismatch;
+pub mod names;
 pub mod ngspice;
 pub mod placement;
 pub mod pool;

@@ -33,6 +33,17 @@ enum Command {
     Proof(Out),
     /// Run the behavioural linearity loop on one sample's cell currents
     Linearity(LinearityArguments),
+    /// Fail when an extracted matrix netlist lacks any labelled source or switch node
+    CheckNames(CheckNamesArguments),
+}
+
+#[derive(Args, Debug)]
+struct CheckNamesArguments {
+    /// Extracted netlist of dac_matrix
+    netlist: PathBuf,
+    /// Specification file (TOML) that gives the segmentation
+    #[arg(long, value_name = "SPEC", default_value = "specs/dac11.toml")]
+    spec: PathBuf,
 }
 
 #[derive(Args, Debug)]
@@ -190,6 +201,10 @@ fn run(command: &Command) -> Result<(), String> {
         Command::Predict(arguments) => mismatch::commands::predict(&arguments.request()),
         Command::Proof(arguments) => mismatch::commands::proof(&arguments.out),
         Command::Linearity(arguments) => linearity(arguments),
+        Command::CheckNames(arguments) => {
+            println!("{}", emesizer::names::command(&arguments.spec, &arguments.netlist).map_err(|e| e.to_string())?);
+            Ok(())
+        }
     }
 }
 

@@ -5,19 +5,47 @@
 //! device is the unit stack turned a quarter turn, so that its channel runs up
 //! the site. Sites are placed as references without rotation, on a lattice of
 //! `SITE_PITCH`, with their origin at the lower left of the pitch box.
+//!
+//! Each site carries a Metal1 VSS band along its row and two Metal2 rails up
+//! its column, VSS over the device and VBN over the gate contacts, so that
+//! abutting sites make the VSS mesh and the VBN lines. The switch cells of
+//! channel A stand in a column left of the array and those of channel B right
+//! of it, with their shared nets on Metal3 buses. Everything else at the top
+//! level is routed on Metal3 to Metal5 by `layout::maze`.
 
-use crate::layout::{Coord, Point};
+use std::collections::BTreeMap;
+
+use crate::cells::dac_binary::{ladder, BRANCHES};
+use crate::cells::dac_cell::{nmos, pmos, Parts};
+use crate::cells::{Cell, Device, DeviceKind, Instance, Sizes};
+use crate::kit::layers::*;
+use crate::kit::rules::*;
+use crate::layout::maze::{self, Direction, Grid, Level, Net, Obstacle};
+use crate::layout::route::Reach;
+use crate::layout::{bounding_box, mos, row, tap, Coord, Label, Point, Rect, Shape};
+use crate::placement::{Placement, Role, Site};
+use crate::segment::Segmentation;
+use crate::Error;
 
 pub const NAME: &str = "dac_matrix";
 pub const SITE: &str = "dac_site";
 pub const BIAS_SITE: &str = "dac_site_bias";
 pub const DUMMY_SITE: &str = "dac_dummy";
+pub const SWITCH: &str = "dac_switch";
+pub const BIT_SWITCH: &str = "dac_switch_bit";
+pub const SIGN: &str = "dac_sign";
+pub const LADDER: &str = "dac_ladder";
+pub const BIAS_STRIP: &str = "dac_bias_strip";
 
 /// Site pitch in x and y, multiples of the routing grid.
 pub const SITE_PITCH: (Coord, Coord) = (2800, 22_400);
 /// Where a site's drain leaves it on Metal3, from the site's origin. The top
 /// cell labels every active site there with the net of its drain.
 pub const DRAIN_PICKUP: Point = Point { x: 2520, y: 22_010 };
+/// Where a bias site's gate leaves it on Metal3.
+pub const GATE_PICKUP: Point = Point { x: 2520, y: 11_370 };
+/// Routing grid of the top level.
+pub const GRID_PITCH: Coord = 560;
 
 pub const CHANNELS: [&str; 2] = ["A", "B"];
 
@@ -41,6 +69,755 @@ pub fn binary_switch(channel: usize, bit: usize) -> String {
     format!("X_{}_B{bit}", CHANNELS[channel])
 }
 
+/// Ports of the matrix, as the plan's pin table lists them.
+pub fn ports(seg: &Segmentation) -> Vec<String> {
+    let mut ports = Vec::new();
+    for channel in CHANNELS {
+        ports.extend((0..seg.unary_cells()).map(|k| format!("T_{channel}[{k}]")));
+    }
+    for channel in CHANNELS {
+        ports.extend((0..seg.binary_branches()).map(|k| format!("B_{channel}[{k}]")));
+    }
+    ports.extend(["S_A", "S_B", "OUTP_A", "OUTN_A", "OUTP_B", "OUTN_B", "VREF", "DUMP", "IREF", "VDD", "VSS"].map(String::from));
+    ports
+}
+
+fn on_grid_at_least(value: Coord, phase: Coord) -> Coord {
+    phase + (value - phase).div_euclid(GRID_PITCH) * GRID_PITCH + if (value - phase).rem_euclid(GRID_PITCH) == 0 { 0 } else { GRID_PITCH }
+}
+
+fn transposed(shape: &Shape) -> Shape {
+    let r = shape.rect;
+    Shape { rect: Rect::new(r.y0, r.x0, r.y1, r.x1), ..shape.clone() }
+}
+
+fn moved(mut shape: Shape, dx: Coord, dy: Coord) -> Shape {
+    shape.rect = shape.rect.shifted(dx, dy);
+    shape
+}
+
+/// A via of `via` between two square pads of `pad` on `lower` and `upper`, centred at (x, y).
+fn stack(shapes: &mut Vec<Shape>, net: &str, x: Coord, y: Coord, layers: &[(Layer, Coord)], vias: &[Layer]) {
+    for (layer, pad) in layers {
+        shapes.push(Shape::on_net(*layer, Rect::centred(x, y, *pad, *pad), net));
+    }
+    for via in vias {
+        shapes.push(Shape::on_net(*via, Rect::centred(x, y, V1_A_WIDTH, V1_A_WIDTH), net));
+    }
+}
+
+use crate::kit::Layer;
+
+/// Metal pads of a pickup from Metal1 to Metal3: M1.d and Mn.d set their sides.
+const M1_PAD: Coord = 300;
+const MN_PAD: Coord = 380;
+
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum SiteKind {
+    Unit,
+    Bias,
+    Dummy,
+}
+
+/// Device offset in the site, the unit's Activ starting there after the quarter turn.
+const DEVICE_AT: (Coord, Coord) = (400, 1300);
+
+fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
+    let (name, ports): (&str, &[&str]) = match kind {
+        SiteKind::Unit => (SITE, &["D", "VBN", "VSS"]),
+        SiteKind::Bias => (BIAS_SITE, &["D", "G", "VBN", "VSS"]),
+        SiteKind::Dummy => (DUMMY_SITE, &["VBN", "VSS"]),
+    };
+    let mut cell = Cell::new(name, ports);
+    let (drain, gate) = match kind {
+        SiteKind::Unit => ("D", "VBN"),
+        SiteKind::Bias => ("D", "G"),
+        SiteKind::Dummy => ("VSS", "VSS"),
+    };
+    let unit = nmos("MU", sizes.unit, drain, gate, "VSS");
+    let drawing = mos::draw(&unit)?;
+    if drawing.activ.width() + DEVICE_AT.1 + 240 > SITE_PITCH.1 {
+        return Err(Error::Design(format!("a unit {} nm long does not fit a site {} nm high", drawing.activ.width(), SITE_PITCH.1)));
+    }
+    let (dx, dy) = DEVICE_AT;
+    cell.shapes.extend(drawing.shapes.iter().map(|s| moved(transposed(s), dx, dy)));
+    let activ = moved(Shape::new(ACTIV, drawing.activ), 0, 0).rect;
+    let activ = Rect::new(activ.y0 + dx, activ.x0 + dy, activ.y1 + dx, activ.x1 + dy);
+    cell.devices.push(unit);
+
+    // substrate tie under the source, centred on the device
+    let tie = Device::tap("TIE", DeviceKind::SubstrateTap, "VSS");
+    let tie_drawing = tap::draw(&tie)?;
+    let tie_x = (activ.x0 + activ.x1) / 2 - tap::SUBSTRATE_TIE / 2;
+    let tie_y = activ.y0 - 360 - tap::SUBSTRATE_TIE;
+    cell.shapes.extend(tie_drawing.shapes.into_iter().map(|s| moved(s, tie_x, tie_y)));
+    cell.devices.push(tie);
+
+    // VSS band along the row over the tie and the source strip
+    let (width, height) = SITE_PITCH;
+    let source_top = activ.y0 + CNT_C_ACTIV_ENCLOSURE + CNT_A_WIDTH;
+    let band = Rect::new(0, tie_y + 90, width, source_top);
+    cell.shapes.push(Shape::on_net(METAL1, band, "VSS"));
+
+    // column rails: VSS over the device, VBN over the gate contact
+    let vss_rail = Rect::new(560, 0, 1360, height);
+    let gate_pad = cell.shapes.iter().find(|s| s.layer == METAL1 && s.net.as_deref() == Some(gate) && s.rect.width() == mos::GATE_PAD).map(|s| s.rect);
+    let gate_pad = gate_pad.ok_or_else(|| Error::Design(format!("{name}: the unit has no gate pad")))?;
+    let vbn_rail = Rect::new(gate_pad.x0, 0, gate_pad.x1, height);
+    cell.shapes.push(Shape::on_net(METAL2, vss_rail, "VSS"));
+    cell.shapes.push(Shape::on_net(METAL2, vbn_rail, "VBN"));
+    let band_y = (band.y0 + band.y1) / 2;
+    for x in [700, 1220] {
+        cell.shapes.push(Shape::on_net(VIA1, Rect::centred(x, band_y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
+    }
+    let gate_centre = gate_pad.centre();
+    if gate_pad.x1 + MN_B_SPACE > DRAIN_PICKUP.x - MN_PAD / 2 {
+        return Err(Error::Design(format!("{name}: a unit {} nm wide leaves no room for the drain pickup", drawing.activ.height())));
+    }
+
+    // drain strip at the top of the device
+    let drain_strip = cell.shapes.iter().filter(|s| s.layer == METAL1 && s.net.as_deref() == Some(drain)).map(|s| s.rect).max_by_key(|r| r.y1);
+    let drain_strip = drain_strip.ok_or_else(|| Error::Design(format!("{name}: the unit has no drain strip")))?;
+    let pickup = DRAIN_PICKUP;
+    if (drain_strip.y0 + drain_strip.y1) / 2 != pickup.y {
+        return Err(Error::Design(format!("{name}: the drain strip lies at y = {} nm, off the pickup", (drain_strip.y0 + drain_strip.y1) / 2)));
+    }
+    match kind {
+        SiteKind::Unit | SiteKind::Bias => {
+            let reach = Rect::new(drain_strip.x0, pickup.y - M1_PAD / 2, pickup.x + M1_PAD / 2, pickup.y + M1_PAD / 2);
+            cell.shapes.push(Shape::on_net(METAL1, reach, "D"));
+            stack(&mut cell.shapes, "D", pickup.x, pickup.y, &[(METAL2, MN_PAD), (METAL3, MN_PAD)], &[VIA1, VIA2]);
+        }
+        SiteKind::Dummy => {
+            let tie = Rect::new(drain_strip.x0, pickup.y - M1_PAD / 2, drain_strip.x1, pickup.y + M1_PAD / 2);
+            cell.shapes.push(Shape::on_net(METAL1, tie, "VSS"));
+            cell.shapes.push(Shape::on_net(VIA1, Rect::centred(960, pickup.y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
+        }
+    }
+    match kind {
+        SiteKind::Unit => {
+            cell.shapes.push(Shape::on_net(VIA1, Rect::centred(gate_centre.x, gate_centre.y, V1_A_WIDTH, V1_A_WIDTH), "VBN"));
+        }
+        SiteKind::Bias => {
+            let gate = GATE_PICKUP;
+            let across = Rect::new(gate_pad.x0, gate_pad.y0, gate.x + M1_PAD / 2, gate_pad.y1);
+            let down = Rect::new(gate.x - M1_PAD / 2, gate.y - M1_PAD / 2, gate.x + M1_PAD / 2, gate_pad.y1);
+            cell.shapes.push(Shape::on_net(METAL1, across, "G"));
+            cell.shapes.push(Shape::on_net(METAL1, down, "G"));
+            stack(&mut cell.shapes, "G", gate.x, gate.y, &[(METAL2, MN_PAD), (METAL3, MN_PAD)], &[VIA1, VIA2]);
+        }
+        SiteKind::Dummy => {
+            let tie = Rect::new(810, gate_pad.y0, gate_pad.x1, gate_pad.y1);
+            cell.shapes.push(Shape::on_net(METAL1, tie, "VSS"));
+            cell.shapes.push(Shape::on_net(VIA1, Rect::centred(960, gate_centre.y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
+        }
+    }
+    Ok(cell)
+}
+
+/// A cell's shapes and labels mirrored about x = 0.
+fn mirrored(cell: &Cell, name: &str) -> Cell {
+    let mut copy = cell.clone();
+    copy.name = name.to_string();
+    for shape in &mut copy.shapes {
+        let r = shape.rect;
+        shape.rect = Rect::new(-r.x1, r.y0, -r.x0, r.y1);
+    }
+    for label in &mut copy.labels {
+        label.at.x = -label.at.x;
+    }
+    copy
+}
+
+/// Nets that every cell of a switch column shares on Metal3 buses, in the
+/// order of the buses from the cells outwards.
+const BUS_NETS: [&str; 8] = ["VBC", "S", "SB", "OUTP", "OUTN", "DUMP", "VDD", "VSS"];
+const BUS_PITCH: Coord = 2 * GRID_PITCH;
+const BUS_WIDTH: Coord = 300;
+
+struct ColumnCell {
+    cell: Cell,
+    /// nets whose tracks a maze terminal lands on, at these x in the cell
+    accesses: Vec<(String, Coord)>,
+}
+
+fn built(mut cell: Cell, order: &[&str], reaches: &[Reach]) -> Result<Cell, Error> {
+    row::build_reaching(&mut cell, order, reaches)?;
+    Ok(cell)
+}
+
+fn right_edge(cell: &Cell) -> Coord {
+    bounding_box(&cell.shapes).map(|b| b.x1).unwrap_or(0)
+}
+
+/// Lower edge of the devices of a row cell, below which its lower channel starts.
+fn track_below(cell: &Cell, net: &str, x: Coord) -> Option<Rect> {
+    cell.shapes
+        .iter()
+        .filter(|s| s.layer == METAL2 && s.net.as_deref() == Some(net) && s.rect.x0 < x && x < s.rect.x1)
+        .map(|s| s.rect)
+        .min_by_key(|r| r.y0)
+}
+
+fn track_any(cell: &Cell, net: &str, x: Coord) -> Option<Rect> {
+    cell.shapes.iter().filter(|s| s.layer == METAL2 && s.net.as_deref() == Some(net) && s.rect.x0 < x && x < s.rect.x1).map(|s| s.rect).next()
+}
+
+/// The row cells of a switch column, with the buses beyond the last jumper of
+/// any of them and the array-side accesses left of the devices. Drawn for
+/// channel B; channel A takes mirrored copies.
+struct Column {
+    unary: ColumnCell,
+    binary: ColumnCell,
+    sign: ColumnCell,
+    bus_x: Vec<Coord>,
+    pin_x: Coord,
+}
+
+fn column_cells(sizes: &Sizes) -> Result<Column, Error> {
+    let parts = Parts::new(sizes);
+    let gates = ["GP", "GN", "GD"];
+
+    let unary = || {
+        let mut cell = Cell::new(SWITCH, &["SRC1", "SRC2", "X", "OUTP", "OUTN", "DUMP", "T", "S", "SB", "VBC", "VDD", "VSS"]);
+        cell.devices.push(nmos("MC1", parts.cascode, "X", "VBC", "SRC1"));
+        cell.devices.push(nmos("MC2", parts.cascode, "X", "VBC", "SRC2"));
+        cell.devices.extend(parts.switches("", "X", ["OUTP", "OUTN", "DUMP"], gates));
+        let (n, p) = parts.decoder("", "T", gates);
+        cell.devices.extend(n);
+        cell.devices.extend(p);
+        cell
+    };
+    let binary = || {
+        let mut cell = Cell::new(BIT_SWITCH, &["SRC", "X", "OUTP", "OUTN", "DUMP", "B", "S", "SB", "VBC", "VDD", "VSS"]);
+        cell.devices.push(nmos("MC", parts.cascode, "X", "VBC", "SRC"));
+        cell.devices.extend(parts.switches("", "X", ["OUTP", "OUTN", "DUMP"], gates));
+        let (n, p) = parts.decoder("", "B", gates);
+        cell.devices.extend(n);
+        cell.devices.extend(p);
+        cell
+    };
+    let sign = || {
+        let mut cell = Cell::new(SIGN, &["S", "SB", "VDD", "VSS"]);
+        let (n, p) = parts.sign_inverter();
+        cell.devices.push(n);
+        cell.devices.push(p);
+        cell
+    };
+    let order = |cell: &Cell| -> Vec<String> {
+        let mut names: Vec<(u8, String)> =
+            cell.devices.iter().map(|d| (if d.kind == DeviceKind::Nmos { 0 } else { 1 }, d.name.clone())).collect();
+        names.sort_by_key(|(rank, _)| *rank);
+        names.into_iter().map(|(_, n)| n).collect()
+    };
+    let build = |cell: Cell, reaches: &[Reach]| -> Result<Cell, Error> {
+        let names = order(&cell);
+        built(cell, &names.iter().map(String::as_str).collect::<Vec<_>>(), reaches)
+    };
+
+    // buses beyond the widest plain cell
+    let widest = [unary(), binary(), sign()].into_iter().map(|c| build(c, &[]).map(|c| right_edge(&c))).collect::<Result<Vec<_>, _>>()?;
+    let base = on_grid_at_least(widest.into_iter().max().unwrap_or(0) + 600, 0);
+    let bus_x: Vec<Coord> = (0..BUS_NETS.len()).map(|k| base + k as Coord * BUS_PITCH).collect();
+    let pin_x = base + BUS_NETS.len() as Coord * BUS_PITCH + 400;
+    let bus = |net: &str| bus_x[BUS_NETS.iter().position(|n| *n == net).unwrap()];
+
+    let reaches = |nets: &[&str], pin: &str, accesses: &[(&str, Coord)]| -> Vec<Reach> {
+        let mut list: Vec<Reach> = nets.iter().map(|n| Reach::At(n.to_string(), bus(n))).collect();
+        if !pin.is_empty() {
+            list.push(Reach::At(pin.to_string(), pin_x));
+        }
+        list.extend(accesses.iter().map(|(n, x)| Reach::At(n.to_string(), *x)));
+        list
+    };
+    let unary_access = [("SRC1", -GRID_PITCH * 2), ("SRC2", -GRID_PITCH * 4)];
+    let binary_access = [("SRC", -GRID_PITCH * 2), ("OUTP", -GRID_PITCH * 4), ("OUTN", -GRID_PITCH * 6)];
+    let unary_cell = build(unary(), &reaches(&["VBC", "S", "SB", "OUTP", "OUTN", "DUMP", "VDD", "VSS"], "T", &unary_access))?;
+    let binary_cell = build(binary(), &reaches(&["VBC", "S", "SB", "DUMP", "VDD", "VSS"], "B", &binary_access))?;
+    let sign_cell = build(sign(), &reaches(&["S", "SB", "VDD", "VSS"], "", &[]))?;
+    let owned = |list: &[(&str, Coord)]| list.iter().map(|(n, x)| (n.to_string(), *x)).collect();
+    Ok(Column {
+        unary: ColumnCell { cell: unary_cell, accesses: owned(&unary_access) },
+        binary: ColumnCell { cell: binary_cell, accesses: owned(&binary_access) },
+        sign: ColumnCell { cell: sign_cell, accesses: Vec::new() },
+        bus_x,
+        pin_x,
+    })
+}
+
+/// A row cell whose listed ports get maze accesses right of its devices.
+fn row_with_accesses(mut cell: Cell, order: &[&str], nets: &[&str]) -> Result<ColumnCell, Error> {
+    let plain = built(cell.clone(), order, &[])?;
+    let base = on_grid_at_least(right_edge(&plain) + 600, 0);
+    let accesses: Vec<(String, Coord)> = nets.iter().enumerate().map(|(k, n)| (n.to_string(), base + 2 * GRID_PITCH * k as Coord)).collect();
+    let reaches: Vec<Reach> = accesses.iter().map(|(n, x)| Reach::At(n.clone(), *x)).collect();
+    row::build_reaching(&mut cell, order, &reaches)?;
+    Ok(ColumnCell { cell, accesses })
+}
+
+fn ladder_cell(sizes: &Sizes) -> Result<ColumnCell, Error> {
+    let mut cell = Cell::new(LADDER, &["OUTP", "P1", "P2", "P3", "VREF", "VSS"]);
+    cell.devices.push(Device::tap("TIE", DeviceKind::SubstrateTap, "VSS"));
+    // a port net leaves each resistor by its lower head where it can, so that
+    // every port has a track in the lower channel, which lies on the routing grid
+    for mut resistor in ladder("P", sizes.ladder, BRANCHES) {
+        let is_port = |net: &str| net == "VREF" || net == "OUTP" || net.starts_with('P') && net.len() == 2;
+        if is_port(&resistor.terminals[0]) && !is_port(&resistor.terminals[1]) {
+            resistor.terminals.swap(0, 1);
+        }
+        cell.devices.push(resistor);
+    }
+    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
+    let order: Vec<&str> = names.iter().map(String::as_str).collect();
+    row_with_accesses(cell, &order, &["OUTP", "P1", "P2", "P3", "VREF", "VSS"])
+}
+
+fn bias_strip(sizes: &Sizes) -> Result<ColumnCell, Error> {
+    let parts = Parts::new(sizes);
+    let mut cell = Cell::new(BIAS_STRIP, &["IREF", "REF", "PB", "VBN", "VBC", "VDD", "VSS"]);
+    cell.devices.push(nmos("MCR", parts.cascode, "IREF", "VBC", "REF"));
+    cell.devices.push(nmos("MVBC", sizes.vbc_diode, "VBC", "VBC", "VSS"));
+    cell.devices.push(Device::resistor("RBN", sizes.ladder.w_nm, sizes.ladder.l_nm, "IREF", "VBN", "VSS"));
+    cell.devices.push(pmos("MPD", sizes.mirror, "PB", "PB", "VDD"));
+    cell.devices.push(pmos("MPC", sizes.mirror, "VBC", "PB", "VDD"));
+    row_with_accesses(cell, &["MCR", "MVBC", "RBN", "MPD", "MPC"], &["IREF", "REF", "PB", "VBN", "VBC", "VDD", "VSS"])
+}
+
+/// Where the lowest track of a row cell's lower channel lies, in the cell.
+fn lowest_track(cell: &Cell) -> Result<Coord, Error> {
+    let lowest = cell.shapes.iter().filter(|s| s.layer == METAL2).map(|s| s.rect).min_by_key(|r| r.y0);
+    lowest.map(|r| (r.y0 + r.y1) / 2).ok_or_else(|| Error::Design(format!("{} has no tracks", cell.name)))
+}
+
+struct Top {
+    cell: Cell,
+    terminals: BTreeMap<String, Vec<Terminal>>,
+    obstacles: Vec<Obstacle>,
+    grid_phase: (Coord, Coord),
+}
+
+impl Top {
+    fn node(&self, x: Coord, y: Coord) -> Result<(Coord, Coord), Error> {
+        if (x - self.grid_phase.0).rem_euclid(GRID_PITCH) != 0 || (y - self.grid_phase.1).rem_euclid(GRID_PITCH) != 0 {
+            return Err(Error::Design(format!("a terminal at ({x}, {y}) nm lies off the routing grid")));
+        }
+        Ok((x, y))
+    }
+}
+
+/// Everything the matrix is made of: the cells below it, then the matrix itself.
+pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Result<Vec<Cell>, Error> {
+    let (cells_count, branches) = (seg.unary_cells(), seg.binary_branches());
+    if placement.channels() != 2 || branches != BRANCHES {
+        return Err(Error::Design(format!("the matrix holds two channels of {BRANCHES} binary branches")));
+    }
+    let unit_site = site(sizes, SiteKind::Unit)?;
+    let bias_site = site(sizes, SiteKind::Bias)?;
+    let dummy_site = site(sizes, SiteKind::Dummy)?;
+    let column = column_cells(sizes)?;
+    let ladder = ladder_cell(sizes)?;
+    let strip = bias_strip(sizes)?;
+    let mirror = |c: &ColumnCell, suffix: &str| ColumnCell {
+        cell: mirrored(&c.cell, &format!("{}_{suffix}", c.cell.name)),
+        accesses: c.accesses.iter().map(|(n, x)| (n.clone(), -x)).collect(),
+    };
+    let unary_a = mirror(&column.unary, "a");
+    let binary_a = mirror(&column.binary, "a");
+    let sign_a = mirror(&column.sign, "a");
+
+    let port_list = ports(seg);
+    let port_refs: Vec<&str> = port_list.iter().map(String::as_str).collect();
+    let mut top = Top { cell: Cell::new(NAME, &port_refs), terminals: BTreeMap::new(), obstacles: Vec::new(), grid_phase: (0, 0) };
+    let (pitch_x, pitch_y) = SITE_PITCH;
+    let extent = placement.extent();
+    let side = placement.side() as Coord;
+    let array = Rect::new(0, 0, side * pitch_x, side * pitch_y);
+    top.grid_phase = (DRAIN_PICKUP.x.rem_euclid(GRID_PITCH), DRAIN_PICKUP.y.rem_euclid(GRID_PITCH));
+    let (phase_x, phase_y) = top.grid_phase;
+
+    // sites
+    let origin = |site: Site| Point { x: (site.column + extent) as Coord * pitch_x, y: (site.row + extent) as Coord * pitch_y };
+    let mut bias_names = vec!["REF", "REF", "PB", "PB"].into_iter();
+    for (site, role) in placement.sites() {
+        let at = origin(site);
+        let name = format!("S{}_{}", site.row + extent, site.column + extent);
+        let drain = match role {
+            Role::Unary { channel, cell, pair, .. } => Some(unary_source(channel, cell, pair)),
+            Role::Binary { channel, bit, .. } => Some(binary_source(channel, bit)),
+            Role::Bias { .. } => Some(bias_names.next().ok_or_else(|| Error::Design("the matrix has more than four bias sites".into()))?.to_string()),
+            Role::Dummy => None,
+        };
+        let (cell, connections) = match (&role, &drain) {
+            (Role::Bias { .. }, Some(net)) => (BIAS_SITE, vec![net.clone(), "IREF".into(), "VBN".into(), "VSS".into()]),
+            (_, Some(net)) => (SITE, vec![net.clone(), "VBN".into(), "VSS".into()]),
+            _ => (DUMMY_SITE, vec!["VBN".into(), "VSS".into()]),
+        };
+        top.cell.instances.push(Instance { name, cell: cell.to_string(), connections, at });
+        if let Some(net) = drain {
+            let (x, y) = top.node(at.x + DRAIN_PICKUP.x, at.y + DRAIN_PICKUP.y)?;
+            top.cell.labels.push(Label { text: net.clone(), layer: METAL3_TEXT, at: Point { x, y } });
+            top.terminals.entry(net).or_default().push(Terminal { x, y });
+            if matches!(role, Role::Bias { .. }) {
+                let (x, y) = top.node(at.x + GATE_PICKUP.x, at.y + GATE_PICKUP.y)?;
+                top.terminals.entry("IREF".into()).or_default().push(Terminal { x, y });
+            }
+        }
+    }
+
+    // VBN lines: rails up past the array to a Metal3 bus above and one below it
+    let vbn_rail = unit_site.shapes.iter().find(|s| s.layer == METAL2 && s.net.as_deref() == Some("VBN")).unwrap().rect;
+    let vss_rail = unit_site.shapes.iter().find(|s| s.layer == METAL2 && s.net.as_deref() == Some("VSS")).unwrap().rect;
+    let top_bus = on_grid_at_least(array.y1 + 600, phase_y);
+    let bottom_bus = on_grid_at_least(array.y0 - 1300, phase_y);
+    let ring_inner = Rect::new(array.x0 - 1000, bottom_bus - 1000, array.x1 + 1000, top_bus + 1000);
+    let ring_width = 4000;
+    let ring_outer = ring_inner.grow(ring_width, ring_width);
+    for column in 0..side {
+        let x0 = column * pitch_x;
+        let rail = |y0, y1| Rect::new(x0 + vbn_rail.x0, y0, x0 + vbn_rail.x1, y1);
+        top.cell.shapes.push(Shape::on_net(METAL2, rail(array.y1, top_bus + 250), "VBN"));
+        top.cell.shapes.push(Shape::on_net(METAL2, rail(bottom_bus - 250, array.y0), "VBN"));
+        let centre = x0 + (vbn_rail.x0 + vbn_rail.x1) / 2;
+        for y in [top_bus, bottom_bus] {
+            top.cell.shapes.push(Shape::on_net(VIA2, Rect::centred(centre, y, VN_A_WIDTH, VN_A_WIDTH), "VBN"));
+        }
+        let vss = |y0, y1| Rect::new(x0 + vss_rail.x0, y0, x0 + vss_rail.x1, y1);
+        top.cell.shapes.push(Shape::on_net(METAL2, vss(array.y1, ring_inner.y1 + 100), "VSS"));
+        top.cell.shapes.push(Shape::on_net(METAL2, vss(ring_inner.y0 - 100, array.y0), "VSS"));
+    }
+    let bus_end = on_grid_at_least(array.x0 - 1400, phase_x) - GRID_PITCH;
+    for y in [top_bus, bottom_bus] {
+        let bus = Rect::new(bus_end - MN_PAD / 2, y - 150, array.x1, y + 150);
+        top.cell.shapes.push(Shape::on_net(METAL3, bus, "VBN"));
+        top.cell.shapes.push(Shape::on_net(METAL3, Rect::centred(bus_end, y, MN_PAD, MN_PAD), "VBN"));
+        top.obstacles.push(Obstacle { level: 0, rect: Rect::new(bus_end + 600, y - 150, array.x1, y + 150) });
+        top.terminals.entry("VBN".into()).or_default().push(Terminal { x: bus_end, y });
+    }
+
+    // VSS bands of the rows out to the ring at both sides
+    let band = unit_site.shapes.iter().find(|s| s.layer == METAL1 && s.net.as_deref() == Some("VSS") && s.rect.width() == pitch_x).unwrap().rect;
+    for row in 0..side {
+        let y0 = row * pitch_y;
+        top.cell.shapes.push(Shape::on_net(METAL1, Rect::new(ring_inner.x0 - 100, y0 + band.y0, array.x0, y0 + band.y1), "VSS"));
+        top.cell.shapes.push(Shape::on_net(METAL1, Rect::new(array.x1, y0 + band.y0, ring_inner.x1 + 100, y0 + band.y1), "VSS"));
+    }
+
+    // guard ring: p+ diffusion with contacts under Metal1 and Metal2
+    guard_ring(&mut top.cell.shapes, ring_inner, ring_width);
+    // Metal3 over the ring too; wide metal keeps Mn.e from the maze's wires
+    for side in ring_sides(ring_outer, ring_width) {
+        top.cell.shapes.push(Shape::on_net(METAL3, side, "VSS"));
+        top.obstacles.push(Obstacle { level: 0, rect: side.grow(MN_E_WIDE_SPACE - MN_B_SPACE, MN_E_WIDE_SPACE - MN_B_SPACE) });
+    }
+    // the maze meets the ring below its middle, off its Metal3
+    let vss_x = on_grid_at_least((array.x0 + array.x1) / 2, phase_x);
+    let vss_y = on_grid_at_least(ring_outer.y0 - 1200, phase_y) - 2 * GRID_PITCH;
+    top.cell.shapes.push(Shape::on_net(METAL2, Rect::new(vss_x - 500, vss_y - MN_PAD / 2, vss_x + 500, ring_outer.y0 + 500), "VSS"));
+    stack(&mut top.cell.shapes, "VSS", vss_x, vss_y, &[(METAL3, MN_PAD)], &[VIA2]);
+    top.terminals.entry("VSS".into()).or_default().push(Terminal { x: vss_x, y: vss_y });
+    top.cell.labels.push(Label { text: "VSS".into(), layer: METAL2_TEXT, at: Point { x: vss_x, y: ring_outer.y0 + ring_width / 2 } });
+
+    // switch columns: B right of the ring, A (mirrored) left of it
+    let gap = 16_000;
+    let reach = 6 * GRID_PITCH + MN_PAD;
+    let frame_b = on_grid_at_least(ring_outer.x1 + gap + reach, phase_x);
+    let frame_a = ring_outer.x0 - gap - reach;
+    let frame_a = frame_a - (frame_a - phase_x).rem_euclid(GRID_PITCH);
+    let mut order: Vec<Option<usize>> = (0..cells_count / 2).map(Some).collect();
+    order.push(None);
+    order.extend((cells_count / 2..cells_count).map(Some));
+    for (channel, frame) in [(0usize, frame_a), (1usize, frame_b)] {
+        let (unary, binary, sign) = if channel == 0 { (&unary_a, &binary_a, &sign_a) } else { (&column.unary, &column.binary, &column.sign) };
+        let flip = if channel == 0 { -1 } else { 1 };
+        let ch = CHANNELS[channel];
+        let mut entries: Vec<(&ColumnCell, Vec<String>, String, Option<(String, String)>)> = Vec::new();
+        entries.push((sign, vec![format!("S_{ch}"), format!("SB_{ch}"), "VDD".into(), "VSS".into()], format!("XSIGN_{ch}"), None));
+        for slot in &order {
+            match slot {
+                Some(k) => {
+                    let k = *k;
+                    let connections = vec![
+                        unary_source(channel, k, 0),
+                        unary_source(channel, k, 1),
+                        unary_switch(channel, k),
+                        format!("OUTP_{ch}"),
+                        format!("OUTN_{ch}"),
+                        "DUMP".into(),
+                        format!("T_{ch}[{k}]"),
+                        format!("S_{ch}"),
+                        format!("SB_{ch}"),
+                        "VBC".into(),
+                        "VDD".into(),
+                        "VSS".into(),
+                    ];
+                    entries.push((unary, connections, format!("XU_{ch}{k}"), Some(("T".into(), format!("T_{ch}[{k}]")))));
+                }
+                None => {
+                    for bit in (0..branches).rev() {
+                        let node = branches - 1 - bit;
+                        let (outp, outn) = if node == 0 { (format!("OUTP_{ch}"), format!("OUTN_{ch}")) } else { (format!("P{node}_{ch}"), format!("N{node}_{ch}")) };
+                        let connections = vec![
+                            binary_source(channel, bit),
+                            binary_switch(channel, bit),
+                            outp,
+                            outn,
+                            "DUMP".into(),
+                            format!("B_{ch}[{bit}]"),
+                            format!("S_{ch}"),
+                            format!("SB_{ch}"),
+                            "VBC".into(),
+                            "VDD".into(),
+                            "VSS".into(),
+                        ];
+                        entries.push((binary, connections, format!("XB_{ch}{bit}"), Some(("B".into(), format!("B_{ch}[{bit}]")))));
+                    }
+                }
+            }
+        }
+
+        // stack the cells so that every lower channel sits on the routing grid
+        let heights: Vec<(Coord, Coord, Coord)> = entries
+            .iter()
+            .map(|(c, ..)| {
+                let b = bounding_box(&c.cell.shapes).unwrap();
+                (b.y0, b.y1, lowest_track(&c.cell).unwrap())
+            })
+            .collect();
+        let total: Coord = heights.iter().map(|(y0, y1, _)| y1 - y0 + GRID_PITCH).sum();
+        let mut y = (array.y0 + array.y1) / 2 - total / 2;
+        let mut placed: Vec<(usize, Coord)> = Vec::new();
+        for (index, (y0, y1, track)) in heights.iter().enumerate() {
+            let mut origin_y = y - y0;
+            origin_y += (phase_y - (origin_y + track)).rem_euclid(GRID_PITCH);
+            placed.push((index, origin_y));
+            y = origin_y + y1 + GRID_PITCH / 2;
+        }
+        let column_bottom = placed[0].1 + heights[0].0;
+        let column_top = placed.last().unwrap().1 + heights.last().unwrap().1;
+
+        for ((entry, connections, name, pin), (index, origin_y)) in entries.iter().zip(&placed) {
+            let cell = &entry.cell;
+            let at = Point { x: frame, y: *origin_y };
+            top.cell.instances.push(Instance { name: name.clone(), cell: cell.name.clone(), connections: connections.clone(), at });
+            let connection = |port: &str| connections[cell.ports.iter().position(|p| p == port).unwrap()].clone();
+
+            // drops from the buses
+            for (net, &bx) in BUS_NETS.iter().zip(&column.bus_x) {
+                // a binary branch steers into its ladders, not onto the output buses
+                let on_ladder = cell.name.starts_with(BIT_SWITCH) && matches!(*net, "OUTP" | "OUTN");
+                if !cell.ports.iter().any(|p| p == net) || on_ladder {
+                    continue;
+                }
+                let x = flip * bx;
+                let track = track_any(cell, net, x).ok_or_else(|| Error::Design(format!("{}: no {net} track under its bus", cell.name)))?;
+                let y = origin_y + (track.y0 + track.y1) / 2;
+                top.cell.shapes.push(Shape::on_net(VIA2, Rect::centred(frame + x, y, VN_A_WIDTH, VN_A_WIDTH), &connection(net)));
+            }
+            if let Some((port, text)) = pin {
+                let x = flip * column.pin_x;
+                let track = track_any(cell, port, x).ok_or_else(|| Error::Design(format!("{}: no {port} track at its pin", cell.name)))?;
+                top.cell.labels.push(Label { text: text.clone(), layer: METAL2_TEXT, at: Point { x: frame + x, y: origin_y + (track.y0 + track.y1) / 2 } });
+            }
+            if let Some(x_port) = cell.ports.iter().position(|p| p == "X") {
+                let net = &connections[x_port];
+                let track = cell.shapes.iter().find(|s| s.layer == METAL2 && s.net.as_deref() == Some("X")).unwrap().rect;
+                top.cell.labels.push(Label { text: net.clone(), layer: METAL2_TEXT, at: Point { x: frame + track.centre().x, y: origin_y + track.centre().y } });
+            }
+            for (net, x) in &entry.accesses {
+                let track = track_below(cell, net, *x).ok_or_else(|| Error::Design(format!("{}: no {net} track at its access", cell.name)))?;
+                let (x, y) = top.node(frame + x, origin_y + (track.y0 + track.y1) / 2)?;
+                let net = connection(net);
+                stack(&mut top.cell.shapes, &net, x, y, &[(METAL3, MN_PAD)], &[VIA2]);
+                top.terminals.entry(net).or_default().push(Terminal { x, y });
+            }
+            for shape in cell.shapes.iter().filter(|s| s.layer == METAL3) {
+                top.obstacles.push(Obstacle { level: 0, rect: shape.rect.shifted(frame, *origin_y) });
+            }
+            let _ = index;
+        }
+
+        // buses, each with a maze terminal at its top end where it leaves the column
+        let bus_top = on_grid_at_least(column_top + 800, phase_y);
+        for (net, &bx) in BUS_NETS.iter().zip(&column.bus_x) {
+            let x = frame + flip * bx;
+            let net_name = match *net {
+                "S" | "SB" | "OUTP" | "OUTN" => format!("{net}_{ch}"),
+                other => other.to_string(),
+            };
+            let bus = Rect::new(x - BUS_WIDTH / 2, column_bottom, x + BUS_WIDTH / 2, bus_top);
+            top.cell.shapes.push(Shape::on_net(METAL3, bus, &net_name));
+            top.cell.shapes.push(Shape::on_net(METAL3, Rect::centred(x, bus_top, MN_PAD, MN_PAD), &net_name));
+            top.obstacles.push(Obstacle { level: 0, rect: Rect::new(x - BUS_WIDTH / 2, column_bottom, x + BUS_WIDTH / 2, bus_top - 600) });
+            if (x - phase_x).rem_euclid(GRID_PITCH) != 0 {
+                return Err(Error::Design(format!("the {net_name} bus lies off the routing grid")));
+            }
+            match *net {
+                "S" => top.cell.labels.push(Label { text: net_name.clone(), layer: METAL3_TEXT, at: Point { x, y: bus_top } }),
+                "SB" => {}
+                _ => top.terminals.entry(net_name.clone()).or_default().push(Terminal { x, y: bus_top }),
+            }
+            if matches!(*net, "OUTP" | "OUTN") || (*net == "DUMP" && channel == 0) || (*net == "VDD" && channel == 0) {
+                top.cell.labels.push(Label { text: net_name.clone(), layer: METAL3_TEXT, at: Point { x, y: bus_top } });
+            }
+        }
+
+        // the channel's two ladders above its column
+        let ladder_bottom = bus_top + 4000;
+        let lb = bounding_box(&ladder.cell.shapes).unwrap();
+        let ladder_track = lowest_track(&ladder.cell)?;
+        for (k, output) in ["P", "N"].iter().enumerate() {
+            let x = frame - (if channel == 0 { (k as Coord + 1) * (lb.width() + 4000) } else { -(k as Coord) * (lb.width() + 4000) }) ;
+            let x = x - (x - phase_x).rem_euclid(GRID_PITCH);
+            let mut origin_y = ladder_bottom - lb.y0;
+            origin_y += (phase_y - (origin_y + ladder_track)).rem_euclid(GRID_PITCH);
+            let head = if *output == "P" { format!("OUTP_{ch}") } else { format!("OUTN_{ch}") };
+            let connections = vec![head, format!("{output}1_{ch}"), format!("{output}2_{ch}"), format!("{output}3_{ch}"), "VREF".into(), "VSS".into()];
+            top.cell.instances.push(Instance { name: format!("XL{output}_{ch}"), cell: LADDER.into(), connections: connections.clone(), at: Point { x, y: origin_y } });
+            for (net, ax) in &ladder.accesses {
+                let track = track_below(&ladder.cell, net, *ax).ok_or_else(|| Error::Design(format!("ladder: no {net} track at its access")))?;
+                let (tx, ty) = top.node(x + ax, origin_y + (track.y0 + track.y1) / 2)?;
+                let port = ladder.cell.ports.iter().position(|p| p == net).unwrap();
+                let net = connections[port].clone();
+                stack(&mut top.cell.shapes, &net, tx, ty, &[(METAL3, MN_PAD)], &[VIA2]);
+                if net == "VREF" && channel == 0 && *output == "P" {
+                    top.cell.labels.push(Label { text: net.clone(), layer: METAL3_TEXT, at: Point { x: tx, y: ty } });
+                }
+                top.terminals.entry(net).or_default().push(Terminal { x: tx, y: ty });
+            }
+            for shape in ladder.cell.shapes.iter().filter(|s| s.layer == METAL3) {
+                top.obstacles.push(Obstacle { level: 0, rect: shape.rect.shifted(x, origin_y) });
+            }
+        }
+    }
+
+    // bias strip below the ring, centred
+    let sb = bounding_box(&strip.cell.shapes).unwrap();
+    let strip_track = lowest_track(&strip.cell)?;
+    let x = (array.x0 + array.x1) / 2 - sb.width() / 2 - sb.x0;
+    let x = x - (x - phase_x).rem_euclid(GRID_PITCH);
+    let mut origin_y = ring_outer.y0 - 6000 - sb.y1;
+    origin_y -= (origin_y + strip_track - phase_y).rem_euclid(GRID_PITCH);
+    let connections: Vec<String> = strip.cell.ports.clone();
+    top.cell.instances.push(Instance { name: "XBIAS".into(), cell: BIAS_STRIP.into(), connections: connections.clone(), at: Point { x, y: origin_y } });
+    for (net, ax) in &strip.accesses {
+        let track = track_below(&strip.cell, net, *ax).ok_or_else(|| Error::Design(format!("bias strip: no {net} track at its access")))?;
+        let (tx, ty) = top.node(x + ax, origin_y + (track.y0 + track.y1) / 2)?;
+        stack(&mut top.cell.shapes, net, tx, ty, &[(METAL3, MN_PAD)], &[VIA2]);
+        if net == "IREF" {
+            top.cell.labels.push(Label { text: net.clone(), layer: METAL3_TEXT, at: Point { x: tx, y: ty } });
+        }
+        top.terminals.entry(net.clone()).or_default().push(Terminal { x: tx, y: ty });
+    }
+    for shape in strip.cell.shapes.iter().filter(|s| s.layer == METAL3) {
+        top.obstacles.push(Obstacle { level: 0, rect: shape.rect.shifted(x, origin_y) });
+    }
+
+    // the maze
+    let mut extent_box = Rect::new(array.x0, array.y0, array.x1, array.y1);
+    for instance in &top.cell.instances {
+        extent_box = extent_box.union(&Rect::new(instance.at.x - 1, instance.at.y - 1, instance.at.x + 1, instance.at.y + 1));
+    }
+    let mut all = bounding_box(&top.cell.shapes).unwrap();
+    for (cell, instance) in top.cell.instances.iter().filter_map(|i| [&unit_site, &bias_site, &dummy_site, &unary_a.cell, &binary_a.cell, &sign_a.cell, &column.unary.cell, &column.binary.cell, &column.sign.cell, &ladder.cell, &strip.cell].into_iter().find(|c| c.name == i.cell).map(|c| (c, i))) {
+        if let Some(b) = bounding_box(&cell.shapes) {
+            all = all.union(&b.shifted(instance.at.x, instance.at.y));
+        }
+    }
+    let _ = extent_box;
+    let margin = 3 * GRID_PITCH;
+    let x0 = on_grid_at_least(all.x0 - margin, phase_x);
+    let y0 = on_grid_at_least(all.y0 - margin, phase_y);
+    let grid = Grid {
+        x0,
+        y0,
+        pitch: GRID_PITCH,
+        columns: ((all.x1 + margin - x0) / GRID_PITCH) as usize + 1,
+        rows: ((all.y1 + margin - y0) / GRID_PITCH) as usize + 1,
+    };
+    let levels = [
+        Level { metal: METAL3, direction: Direction::Vertical },
+        Level { metal: METAL4, direction: Direction::Horizontal },
+        Level { metal: METAL5, direction: Direction::Vertical },
+    ];
+    let mut nets: Vec<Net> = Vec::new();
+    for (name, terminals) in &top.terminals {
+        if terminals.len() < 2 {
+            return Err(Error::Design(format!("net {name} has {} maze terminal", terminals.len())));
+        }
+        let terminals = terminals
+            .iter()
+            .map(|t| maze::Terminal { column: ((t.x - x0) / GRID_PITCH) as usize, row: ((t.y - y0) / GRID_PITCH) as usize, level: 0 })
+            .collect();
+        nets.push(Net { name: name.clone(), terminals });
+    }
+    let wires = maze::route(&grid, &levels, &[VIA3, VIA4], &nets, &top.obstacles)?;
+    top.cell.shapes.extend(wires);
+
+    let mut cells = vec![unit_site, bias_site, dummy_site];
+    cells.extend([column.unary.cell, column.binary.cell, column.sign.cell, unary_a.cell, binary_a.cell, sign_a.cell, ladder.cell, strip.cell]);
+    cells.push(top.cell);
+    Ok(cells)
+}
+
+struct Terminal {
+    x: Coord,
+    y: Coord,
+}
+
+/// The four sides of a ring of `width` inside `outer`, abutting at the corners.
+fn ring_sides(outer: Rect, width: Coord) -> [Rect; 4] {
+    let inner = outer.grow(-width, -width);
+    [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+}
+
+/// Width of the guard ring's diffusion, in the middle of its metal.
+const RING_ACTIV: Coord = 1000;
+
+fn guard_ring(shapes: &mut Vec<Shape>, inner: Rect, width: Coord) {
+    let outer = inner.grow(width, width);
+    let metal = ring_sides(outer, width);
+    let inset = (width - RING_ACTIV) / 2;
+    let activ_outer = outer.grow(-inset, -inset);
+    let activ = ring_sides(activ_outer, RING_ACTIV);
+    for r in metal {
+        shapes.push(Shape::on_net(METAL1, r, "VSS"));
+        shapes.push(Shape::on_net(METAL2, r, "VSS"));
+    }
+    for r in activ {
+        shapes.push(Shape::on_net(ACTIV, r, "VSS"));
+        shapes.push(Shape::new(PSD, r.grow(PSD_C1_PACTIV_IN_PWELL, PSD_C1_PACTIV_IN_PWELL)));
+        shapes.push(Shape::new(SUBSTRATE, r));
+    }
+    // one row of contacts and one of Via1 down the middle of the diffusion
+    let middle = activ_outer.grow(-RING_ACTIV / 2, -RING_ACTIV / 2);
+    let pitch = CNT_A_WIDTH + CNT_B_SPACE + 20;
+    let mut along = |x0: Coord, y0: Coord, x1: Coord, y1: Coord| {
+        let (dx, dy) = if y0 == y1 { (1, 0) } else { (0, 1) };
+        let length = (x1 - x0).max(y1 - y0);
+        let count = length / pitch;
+        for k in 0..count {
+            let (x, y) = (x0 + dx * (k * pitch + pitch / 2), y0 + dy * (k * pitch + pitch / 2));
+            shapes.push(Shape::on_net(CONT, Rect::centred(x, y, CNT_A_WIDTH, CNT_A_WIDTH), "VSS"));
+        }
+        let via_pitch = 2 * pitch;
+        for k in 0..length / via_pitch {
+            let (x, y) = (x0 + dx * (k * via_pitch + via_pitch / 2), y0 + dy * (k * via_pitch + via_pitch / 2));
+            shapes.push(Shape::on_net(VIA1, Rect::centred(x, y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
+        }
+    };
+    let (a, b) = (middle.x0, middle.x1);
+    let (c, d) = (middle.y0, middle.y1);
+    along(a + 400, c, b - 400, c);
+    along(a + 400, d, b - 400, d);
+    along(a, c + 400, a, d - 400);
+    along(b, c + 400, b, d - 400);
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -51,5 +828,15 @@ mod tests {
         assert_eq!(binary_source(0, 3), "SRC_A_B3");
         assert_eq!(unary_switch(0, 62), "X_A62");
         assert_eq!(binary_switch(1, 0), "X_B_B0");
+    }
+
+    #[test]
+    fn the_ports_follow_the_pin_table() {
+        let seg = Segmentation::new(6, 4).unwrap();
+        let ports = ports(&seg);
+        assert_eq!(ports.len(), 63 * 2 + 4 * 2 + 11);
+        assert_eq!(ports[0], "T_A[0]");
+        assert_eq!(ports[126], "B_A[0]");
+        assert_eq!(ports.last().unwrap(), "VSS");
     }
 }

@@ -58,6 +58,11 @@ fn single_bulk<'a>(devices: &[&'a Device], kind: &str) -> Result<Option<&'a str>
 /// Places the devices named in `order` (NMOS, then resistors, then PMOS) in
 /// one row and routes them; adds the ties to `cell.devices`.
 pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
+    build_reaching(cell, order, &[])
+}
+
+/// As `build`, with some nets' tracks stretched beyond the devices.
+pub fn build_reaching(cell: &mut Cell, order: &[&str], reaches: &[route::Reach]) -> Result<(), Error> {
     let mut listed = BTreeSet::new();
     for name in order {
         if !listed.insert(*name) {
@@ -123,6 +128,8 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
         }
     }
     if substrate.is_none() {
+        // a row of resistors alone takes its listed substrate ties first
+        row.extend(of(DeviceKind::SubstrateTap).into_iter().cloned());
         row.extend(resistors.iter().map(|r| (*r).clone()));
     }
 
@@ -153,8 +160,11 @@ pub fn build(cell: &mut Cell, order: &[&str]) -> Result<(), Error> {
     }
 
     let area = bounding_box(&shapes).ok_or_else(|| Error::Design(format!("{}: nothing to place", cell.name)))?;
-    let (wires, labels) = route::route(&accesses, area, &cell.ports)?;
-    let ties: Vec<Device> = row.into_iter().filter(|d| matches!(d.kind, DeviceKind::SubstrateTap | DeviceKind::WellTap)).collect();
+    let (wires, labels) = route::route_reaching(&accesses, area, &cell.ports, reaches)?;
+    let ties: Vec<Device> = row
+        .into_iter()
+        .filter(|d| matches!(d.kind, DeviceKind::SubstrateTap | DeviceKind::WellTap) && cell.device(&d.name).is_none())
+        .collect();
     cell.devices.extend(ties);
     cell.shapes.extend(shapes);
     cell.shapes.extend(wires);
