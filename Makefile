@@ -2,10 +2,13 @@ CARGO ?= cargo
 EMESIZER := target/release/emesizer
 SPEC := specs/dac11.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT ?= klayout
+MATRIX_GDS ?= build/gds/dac_matrix.gds
+MATRIX_PICTURE ?= build/pictures/dac_matrix.png
 
-.PHONY: all program fit gmid sizing views proof test rust-test signoff bench clean
+.PHONY: all program fit gmid sizing views picture proof test rust-test signoff bench clean
 
-all: views
+all: views picture
 
 program:
 	$(CARGO) build --release --locked
@@ -24,6 +27,9 @@ build/sizing/dac11.toml: $(SPEC) build/fit/pelgrom.toml build/gmid/nmos.csv buil
 
 views: sizing
 	$(EMESIZER) build $(SPEC)
+
+picture: views
+	$(KLAYOUT) -b -r scripts/render_layout.py -rd gds=$(MATRIX_GDS) -rd png=$(MATRIX_PICTURE)
 
 proof: fit
 	$(EMESIZER) proof

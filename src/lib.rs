@@ -1,6 +1,7 @@
 pub mod benches;
 pub mod build;
 pub mod cells;
+pub mod check;
 pub mod gmid;
 pub mod kit;
 pub mod layout;

@@ -33,6 +33,8 @@ enum Command {
     Proof(Out),
     /// Run the behavioural linearity loop on one sample's cell currents
     Linearity(LinearityArguments),
+    /// Check the matrix GDS: sites on one lattice, each point filled once, dummies on the outer ring, a closed guard ring
+    CheckLayout(CheckLayoutArguments),
 }
 
 #[derive(Args, Debug)]
@@ -99,6 +101,12 @@ struct LinearityArguments {
     /// Seed of the chips' random draws
     #[arg(long, value_name = "NUMBER", default_value_t = Settings::default().seed, value_parser = whole::<u64>)]
     seed: u64,
+}
+
+#[derive(Args, Debug)]
+struct CheckLayoutArguments {
+    /// GDS file of dac_matrix
+    path: PathBuf,
 }
 
 fn device_type(name: &str) -> DeviceType {
@@ -173,6 +181,16 @@ fn linearity(arguments: &LinearityArguments) -> Result<(), String> {
     Ok(())
 }
 
+fn check_layout(arguments: &CheckLayoutArguments) -> Result<(), String> {
+    let report = emesizer::check::check_layout(&arguments.path);
+    print!("{report}");
+    match report.faults.len() {
+        0 => Ok(()),
+        1 => Err(format!("{} fails the layout check", report.file)),
+        count => Err(format!("{} fails the layout check for {count} reasons", report.file)),
+    }
+}
+
 fn run(command: &Command) -> Result<(), String> {
     match command {
         Command::Build(arguments) => {
@@ -190,6 +208,7 @@ fn run(command: &Command) -> Result<(), String> {
         Command::Predict(arguments) => mismatch::commands::predict(&arguments.request()),
         Command::Proof(arguments) => mismatch::commands::proof(&arguments.out),
         Command::Linearity(arguments) => linearity(arguments),
+        Command::CheckLayout(arguments) => check_layout(arguments),
     }
 }
 
@@ -288,6 +307,11 @@ mod tests {
             }
             other => panic!("{other:?}"),
         }
+        match parse("check-layout build/gds/dac_matrix.gds").unwrap().command {
+            Command::CheckLayout(arguments) => assert_eq!(arguments.path, PathBuf::from("build/gds/dac_matrix.gds")),
+            other => panic!("{other:?}"),
+        }
+        assert!(parse("check-layout").is_err());
         assert!(parse("build").is_err());
         assert!(parse("build a.toml b.toml").is_err());
         assert!(parse("linearity --chips many").is_err());
