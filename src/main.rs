@@ -33,6 +33,8 @@ enum Command {
     Proof(Out),
     /// Run the behavioural linearity loop on one sample's cell currents
     Linearity(LinearityArguments),
+    /// Check the matrix GDS: sites on one lattice, each point filled once, dummies on the outer ring, a closed guard ring
+    CheckLayout(CheckLayoutArguments),
     /// Fail when an extracted matrix netlist lacks any labelled source or switch node
     CheckNames(CheckNamesArguments),
 }
@@ -112,6 +114,12 @@ struct LinearityArguments {
     seed: u64,
 }
 
+#[derive(Args, Debug)]
+struct CheckLayoutArguments {
+    /// GDS file of dac_matrix
+    path: PathBuf,
+}
+
 fn device_type(name: &str) -> DeviceType {
     match name {
         "pmos" => DeviceType::Pmos,
@@ -184,6 +192,16 @@ fn linearity(arguments: &LinearityArguments) -> Result<(), String> {
     Ok(())
 }
 
+fn check_layout(arguments: &CheckLayoutArguments) -> Result<(), String> {
+    let report = emesizer::check::check_layout(&arguments.path);
+    print!("{report}");
+    match report.faults.len() {
+        0 => Ok(()),
+        1 => Err(format!("{} fails the layout check", report.file)),
+        count => Err(format!("{} fails the layout check for {count} reasons", report.file)),
+    }
+}
+
 fn run(command: &Command) -> Result<(), String> {
     match command {
         Command::Build(arguments) => {
@@ -201,6 +219,7 @@ fn run(command: &Command) -> Result<(), String> {
         Command::Predict(arguments) => mismatch::commands::predict(&arguments.request()),
         Command::Proof(arguments) => mismatch::commands::proof(&arguments.out),
         Command::Linearity(arguments) => linearity(arguments),
+        Command::CheckLayout(arguments) => check_layout(arguments),
         Command::CheckNames(arguments) => {
             println!("{}", emesizer::names::command(&arguments.spec, &arguments.netlist).map_err(|e| e.to_string())?);
             Ok(())
@@ -303,6 +322,11 @@ mod tests {
             }
             other => panic!("{other:?}"),
         }
+        match parse("check-layout build/gds/dac_matrix.gds").unwrap().command {
+            Command::CheckLayout(arguments) => assert_eq!(arguments.path, PathBuf::from("build/gds/dac_matrix.gds")),
+            other => panic!("{other:?}"),
+        }
+        assert!(parse("check-layout").is_err());
         assert!(parse("build").is_err());
         assert!(parse("build a.toml b.toml").is_err());
         assert!(parse("linearity --chips many").is_err());
