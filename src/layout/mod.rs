@@ -1,5 +1,6 @@
 //! Layout generators. Coordinates are integer nanometres, the GDS database unit.
 
+pub mod maze;
 pub mod mos;
 pub mod route;
 pub mod row;
