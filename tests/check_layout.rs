@@ -680,7 +680,6 @@ fn a_planned_dac11_drawing_passes_both_tests() {
 // the drawn matrix
 
 #[test]
-#[ignore = "needs build/gds/dac_matrix.gds from the matrix issue"]
 fn the_drawn_matrix_passes() {
     let path = root().join(DRAWN);
     assert!(path.is_file(), "{} is missing: run make first", path.display());
@@ -689,7 +688,6 @@ fn the_drawn_matrix_passes() {
 }
 
 #[test]
-#[ignore = "needs build/gds/dac_matrix.gds from the matrix issue"]
 fn gradients_cancel_on_the_drawn_matrix() {
     let path = root().join(DRAWN);
     let layout = Layout::read(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));

@@ -437,14 +437,17 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
 
     // sites
     let origin = |site: Site| Point { x: (site.column + extent) as Coord * pitch_x, y: (site.row + extent) as Coord * pitch_y };
-    let mut bias_names = vec!["REF", "REF", "PB", "PB"].into_iter();
+    // the reference pair takes bias sites 0 and 1, which lie at p and -p, and the copy pair 2 and 3
+    if placement.bias_sites().len() != 4 {
+        return Err(Error::Design(format!("the bias cell has four U, the placement {} bias sites", placement.bias_sites().len())));
+    }
     for (site, role) in placement.sites() {
         let at = origin(site);
         let name = format!("S{}_{}", site.row + extent, site.column + extent);
         let drain = match role {
             Role::Unary { channel, cell, pair, .. } => Some(unary_source(channel, cell, pair)),
             Role::Binary { channel, bit, .. } => Some(binary_source(channel, bit)),
-            Role::Bias { .. } => Some(bias_names.next().ok_or_else(|| Error::Design("the matrix has more than four bias sites".into()))?.to_string()),
+            Role::Bias { index } => Some(if index < 2 { "REF" } else { "PB" }.to_string()),
             Role::Dummy => None,
         };
         let (cell, connections) = match (&role, &drain) {
@@ -821,6 +824,7 @@ fn guard_ring(shapes: &mut Vec<Shape>, inner: Rect, width: Coord) {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cells::Library;
 
     #[test]
     fn names_carry_channel_cell_and_pair() {
@@ -828,6 +832,94 @@ mod tests {
         assert_eq!(binary_source(0, 3), "SRC_A_B3");
         assert_eq!(unary_switch(0, 62), "X_A62");
         assert_eq!(binary_switch(1, 0), "X_B_B0");
+    }
+
+    /// The parts of the headroom probe around a unit of the sized geometry.
+    fn sizes() -> Sizes {
+        let mut sizes = crate::cells::dac_cell::PROBE_SIZES;
+        sizes.unit = crate::cells::Geometry { w_nm: 1120, l_nm: 10_000, fingers: 1, stack: 2 };
+        sizes
+    }
+
+    fn feol(cell: &Cell) -> Vec<(Layer, Rect)> {
+        let mut shapes: Vec<(Layer, Rect)> =
+            cell.shapes.iter().filter(|s| [ACTIV, GATPOLY, CONT, PSD].contains(&s.layer)).map(|s| (s.layer, s.rect)).collect();
+        shapes.sort_by_key(|(layer, rect)| (layer.number, *rect));
+        shapes
+    }
+
+    #[test]
+    fn every_site_draws_the_same_device_and_rails() {
+        let sites: Vec<Cell> = [SiteKind::Unit, SiteKind::Bias, SiteKind::Dummy].into_iter().map(|k| site(&sizes(), k).unwrap()).collect();
+        assert_eq!(feol(&sites[0]), feol(&sites[1]));
+        assert_eq!(feol(&sites[0]), feol(&sites[2]));
+        let rails = |cell: &Cell| -> Vec<Rect> { cell.shapes.iter().filter(|s| s.layer == METAL2 && s.rect.height() == SITE_PITCH.1).map(|s| s.rect).collect() };
+        assert_eq!(rails(&sites[0]).len(), 2);
+        assert_eq!(rails(&sites[0]), rails(&sites[2]));
+        for cell in &sites {
+            let bounds = bounding_box(&cell.shapes).unwrap();
+            assert!(Rect::new(0, 0, SITE_PITCH.0, SITE_PITCH.1).contains(&bounds), "{} reaches beyond its pitch: {bounds:?}", cell.name);
+        }
+    }
+
+    #[test]
+    fn pickups_lie_on_the_routing_grid() {
+        assert_eq!(SITE_PITCH.0 % GRID_PITCH, 0);
+        assert_eq!(SITE_PITCH.1 % GRID_PITCH, 0);
+        assert_eq!((DRAIN_PICKUP.x - GATE_PICKUP.x) % GRID_PITCH, 0);
+        assert_eq!((DRAIN_PICKUP.y - GATE_PICKUP.y) % GRID_PITCH, 0);
+    }
+
+    #[test]
+    fn a_unit_off_the_site_is_refused() {
+        let err = site(&crate::cells::dac_cell::PROBE_SIZES, SiteKind::Unit).unwrap_err().to_string();
+        assert!(err.contains("no room for the drain pickup"), "{err}");
+        let mut long = sizes();
+        long.unit.l_nm = 10_500;
+        let err = site(&long, SiteKind::Dummy).unwrap_err().to_string();
+        assert!(err.contains("does not fit"), "{err}");
+        let mut short = sizes();
+        short.unit.l_nm = 9_000;
+        let err = site(&short, SiteKind::Unit).unwrap_err().to_string();
+        assert!(err.contains("off the pickup"), "{err}");
+    }
+
+    #[test]
+    fn every_pair_runs_from_two_opposite_sites_to_one_cascode() {
+        let seg = Segmentation::new(6, 4).unwrap();
+        let placement = Placement::new(&seg, 2, crate::cells::dac_bias::UNITS).unwrap();
+        let cells = describe(&sizes(), &seg, &placement).unwrap();
+        let top = cells.last().unwrap();
+        assert_eq!(top.name, NAME);
+        let count = |cell: &str| top.instances.iter().filter(|i| i.cell == cell).count();
+        assert_eq!((count(SITE), count(BIAS_SITE), count(DUMMY_SITE)), (520, 4, 101));
+        assert_eq!(count("dac_switch") + count("dac_switch_a"), 126);
+        assert_eq!(count("dac_switch_bit") + count("dac_switch_bit_a"), 8);
+        assert_eq!(count(LADDER), 4);
+
+        let centre = Point { x: placement.side() as Coord * SITE_PITCH.0, y: placement.side() as Coord * SITE_PITCH.1 };
+        let mut sites: BTreeMap<&str, Vec<Point>> = BTreeMap::new();
+        let mut cascodes: BTreeMap<&str, usize> = BTreeMap::new();
+        for instance in &top.instances {
+            if instance.cell == SITE || instance.cell == BIAS_SITE {
+                sites.entry(instance.connections[0].as_str()).or_default().push(instance.at);
+            } else if instance.cell.starts_with(SWITCH) {
+                for net in instance.connections.iter().filter(|n| n.starts_with("SRC_")) {
+                    *cascodes.entry(net.as_str()).or_default() += 1;
+                }
+            }
+        }
+        assert_eq!(sites.len(), 2 * (2 * 63 + 4) + 2);
+        for (net, points) in &sites {
+            assert_eq!(points.len(), 2, "{net}");
+            // origins at p and -p: their sum is the far corner of the lattice less one pitch
+            let sum = Point { x: points[0].x + points[1].x + SITE_PITCH.0, y: points[0].y + points[1].y + SITE_PITCH.1 };
+            assert_eq!(sum, centre, "{net} is not point-symmetric");
+            if net.starts_with("SRC_") {
+                assert_eq!(cascodes.get(net), Some(&1), "{net}");
+            }
+        }
+        assert!(Library::default().add(top.clone()).is_ok());
     }
 
     #[test]
