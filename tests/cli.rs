@@ -62,6 +62,8 @@ fn every_command_answers_help() {
         ("gmid", &["--out <DIR>", "[default: build]"]),
         ("proof", &["--out <DIR>", "[default: build]"]),
         ("linearity", &["[FILE]", "$SIGNOFF_DIR/linearity.txt", "--spec", "specs/dac11.toml", "--chips", "--seed"]),
+        ("check-layout", &["<PATH>"]),
+        ("check-names", &["<NETLIST>", "--spec", "specs/dac11.toml"]),
         (
             "predict",
             &["--device", "nmos, pmos", "--w <LENGTH>", "\"2um\"", "--l <LENGTH>", "--vov <VOLTAGE>", "--vgs", "--id <CURRENT>", "--corner", "tt, ss_hot, ff_cold", "--stack", "--fit", "--out"],
@@ -77,7 +79,7 @@ fn every_command_answers_help() {
     let output = emesizer(&["--help"]);
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success());
-    for command in ["build", "size", "fit", "gmid", "predict", "proof", "linearity"] {
+    for command in ["build", "size", "fit", "gmid", "predict", "proof", "linearity", "check-layout", "check-names"] {
         assert!(text.contains(command), "{text}");
     }
 }
@@ -220,4 +222,13 @@ fn a_size_outside_the_fit_keeps_its_note() {
     assert!(output.status.success(), "{}", stderr(&output));
     assert!(text.contains("note: the size lies outside the fitted range") && text.contains("extrapolation"), "{text}");
     assert!(out.join("predict").is_dir());
+}
+
+#[test]
+fn check_names_fails_on_a_missing_or_partial_netlist() {
+    let output = emesizer(&["check-names", "tests/cases/check-names/missing.spice"]);
+    assert_eq!(output.status.code(), Some(1), "{}", stderr(&output));
+    let output = emesizer(&["check-names", "tests/cases/check-names/partial.spice"]);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr(&output).contains("393 of 394 labelled nodes are missing"), "{}", stderr(&output));
 }
