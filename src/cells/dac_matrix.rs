@@ -512,13 +512,20 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
         top.cell.shapes.push(Shape::on_net(METAL3, side, "VSS"));
         top.obstacles.push(Obstacle { level: 0, rect: side.grow(MN_E_WIDE_SPACE - MN_B_SPACE, MN_E_WIDE_SPACE - MN_B_SPACE) });
     }
-    // the maze meets the ring below its middle, off its Metal3
+    // The ring is fed only at the middles of its left and right sides, by two
+    // straps of equal length from the VSS pin below it, so that the drop along
+    // the ring is even about the centre in both x and y, as the pairs need.
+    let feed = feed_straps(ring_outer);
+    for strap in &feed {
+        top.cell.shapes.push(Shape::on_net(METAL1, *strap, "VSS"));
+        top.cell.shapes.push(Shape::on_net(METAL2, *strap, "VSS"));
+    }
+    let pin = feed[0];
     let vss_x = on_grid_at_least((array.x0 + array.x1) / 2, phase_x);
-    let vss_y = on_grid_at_least(ring_outer.y0 - 1200, phase_y) - 2 * GRID_PITCH;
-    top.cell.shapes.push(Shape::on_net(METAL2, Rect::new(vss_x - 500, vss_y - MN_PAD / 2, vss_x + 500, ring_outer.y0 + 500), "VSS"));
+    let vss_y = on_grid_at_least(pin.y0 + 1000, phase_y);
     stack(&mut top.cell.shapes, "VSS", vss_x, vss_y, &[(METAL3, MN_PAD)], &[VIA2]);
     top.terminals.entry("VSS".into()).or_default().push(Terminal { x: vss_x, y: vss_y });
-    top.cell.labels.push(Label { text: "VSS".into(), layer: METAL2_TEXT, at: Point { x: vss_x, y: ring_outer.y0 + ring_width / 2 } });
+    top.cell.labels.push(Label { text: "VSS".into(), layer: METAL2_TEXT, at: Point { x: (array.x0 + array.x1) / 2, y: (pin.y0 + pin.y1) / 2 } });
 
     // switch columns: B right of the ring, A (mirrored) left of it
     let gap = 16_000;
@@ -698,7 +705,7 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
     let strip_track = lowest_track(&strip.cell)?;
     let x = (array.x0 + array.x1) / 2 - sb.width() / 2 - sb.x0;
     let x = x - (x - phase_x).rem_euclid(GRID_PITCH);
-    let mut origin_y = ring_outer.y0 - 6000 - sb.y1;
+    let mut origin_y = feed[0].y0 - 6000 - sb.y1;
     origin_y -= (origin_y + strip_track - phase_y).rem_euclid(GRID_PITCH);
     let connections: Vec<String> = strip.cell.ports.clone();
     top.cell.instances.push(Instance { name: "XBIAS".into(), cell: BIAS_STRIP.into(), connections: connections.clone(), at: Point { x, y: origin_y } });
@@ -775,6 +782,26 @@ fn ring_sides(outer: Rect, width: Coord) -> [Rect; 4] {
         Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
         Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
         Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+}
+
+/// Width of the VSS straps that feed the guard ring, and their space to it.
+const FEED_WIDTH: Coord = 6000;
+const FEED_SPACE: Coord = 3000;
+
+/// The straps from the VSS pin to the middles of the ring's sides: the pin's
+/// strap below the ring first, then the two that rise beside the ring, then
+/// the two that enter its sides.
+fn feed_straps(ring: Rect) -> [Rect; 5] {
+    let (left, right) = (ring.x0 - FEED_SPACE - FEED_WIDTH, ring.x1 + FEED_SPACE + FEED_WIDTH);
+    let bottom = ring.y0 - FEED_SPACE - FEED_WIDTH;
+    let middle = (ring.y0 + ring.y1) / 2;
+    [
+        Rect::new(left, bottom, right, ring.y0 - FEED_SPACE),
+        Rect::new(left, bottom, left + FEED_WIDTH, middle + FEED_WIDTH / 2),
+        Rect::new(right - FEED_WIDTH, bottom, right, middle + FEED_WIDTH / 2),
+        Rect::new(left, middle - FEED_WIDTH / 2, ring.x0 + 500, middle + FEED_WIDTH / 2),
+        Rect::new(ring.x1 - 500, middle - FEED_WIDTH / 2, right, middle + FEED_WIDTH / 2),
     ]
 }
 
