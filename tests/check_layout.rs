@@ -12,7 +12,12 @@ use gds21::{
 };
 
 use common::Scratch;
-use emesizer::cells::dac_matrix::{self, BIAS_SITE, DRAIN_PICKUP, DUMMY_SITE, SITE, SITE_PITCH};
+use emesizer::cells::dac_matrix::{self, BIAS_SITE, DUMMY_SITE, SITE};
+use emesizer::layout::Point;
+
+/// Pitch and drain pickup of the synthetic sites, those of the dac11 unit.
+const SITE_PITCH: (i64, i64) = (2800, 22_400);
+const DRAIN_PICKUP: Point = Point { x: 2520, y: 22_010 };
 use emesizer::check::gds::Layout;
 use emesizer::check::sources::Sources;
 use emesizer::kit::Layer;
@@ -649,11 +654,10 @@ fn labels_must_make_whole_pairs_and_cells() {
     on_dummy.top_extra.push(text("SRC_A1_1", DRAIN_PICKUP.x as i32, DRAIN_PICKUP.y as i32));
     has(&sources(&on_dummy).unwrap_err(), "label SRC_A1_1 at (2.52, 22.01) um names no dac_site");
 
-    // a database unit of 20 nm puts the pickup at half a unit
+    // the pickup is read from where the labels sit, so another database unit reads the same sites
     let mut coarse = matrix.library();
     coarse.units = GdsUnits::new(2e-2, 2e-8);
-    let faults = Sources::read(&Layout::from_library(&coarse).unwrap()).unwrap_err();
-    has(&faults, "the drain pickup falls off the database grid of 20 nm");
+    assert!(Sources::read(&Layout::from_library(&coarse).unwrap()).is_ok());
     coarse.units = GdsUnits::new(0.0, 0.0);
     assert!(Layout::from_library(&coarse).unwrap_err().contains("the database unit of 0 m is not a length"));
 

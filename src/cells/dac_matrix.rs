@@ -4,7 +4,7 @@
 //! is taken out for IREF, and `dac_dummy` with gate and drain tied to VSS. The
 //! device is the unit stack turned a quarter turn, so that its channel runs up
 //! the site. Sites are placed as references without rotation, on a lattice of
-//! `SITE_PITCH`, with their origin at the lower left of the pitch box.
+//! `site_plan`, with their origin at the lower left of the pitch box.
 //!
 //! Each site carries a Metal1 VSS band along its row and two Metal2 rails up
 //! its column, VSS over the device and VBN over the gate contacts, so that
@@ -17,7 +17,7 @@ use std::collections::BTreeMap;
 
 use crate::cells::dac_binary::{ladder, BRANCHES};
 use crate::cells::dac_cell::{nmos, pmos, Parts};
-use crate::cells::{Cell, Device, DeviceKind, Instance, Sizes};
+use crate::cells::{Cell, Device, DeviceKind, Geometry, Instance, Sizes};
 use crate::kit::layers::*;
 use crate::kit::rules::*;
 use crate::layout::maze::{self, Direction, Grid, Level, Net, Obstacle};
@@ -37,13 +37,17 @@ pub const SIGN: &str = "dac_sign";
 pub const LADDER: &str = "dac_ladder";
 pub const BIAS_STRIP: &str = "dac_bias_strip";
 
-/// Site pitch in x and y, multiples of the routing grid.
-pub const SITE_PITCH: (Coord, Coord) = (2800, 22_400);
-/// Where a site's drain leaves it on Metal3, from the site's origin. The top
-/// cell labels every active site there with the net of its drain.
-pub const DRAIN_PICKUP: Point = Point { x: 2520, y: 22_010 };
-/// Where a bias site's gate leaves it on Metal3.
-pub const GATE_PICKUP: Point = Point { x: 2520, y: 11_370 };
+/// The size of a site and where its pins leave it, from the site's origin.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct SitePlan {
+    /// pitch in x and y, multiples of the routing grid
+    pub pitch: (Coord, Coord),
+    /// where the drain leaves on Metal3; the top cell labels every active site
+    /// there with the net of its drain
+    pub drain_pickup: Point,
+    /// where a bias site's gate leaves on Metal3, on the same routing grid
+    pub gate_pickup: Point,
+}
 /// Routing grid of the top level.
 pub const GRID_PITCH: Coord = 560;
 
@@ -121,6 +125,48 @@ enum SiteKind {
 
 /// Device offset in the site, the unit's Activ starting there after the quarter turn.
 const DEVICE_AT: (Coord, Coord) = (400, 1300);
+/// Left edge of the VSS rail over the device, and its widest extent.
+const VSS_RAIL: (Coord, Coord) = (560, 800);
+
+fn up_to(value: Coord, step: Coord) -> Coord {
+    (value + step - 1).div_euclid(step) * step
+}
+
+/// The unit drawn a quarter turn round and moved into its site: its shapes,
+/// its Activ, its gate pad and its drain strip.
+fn turned_unit(unit: &Device) -> Result<(Vec<Shape>, Rect, Rect, Rect), Error> {
+    let drawing = mos::draw(unit)?;
+    let (dx, dy) = DEVICE_AT;
+    let shapes: Vec<Shape> = drawing.shapes.iter().map(|s| moved(transposed(s), dx, dy)).collect();
+    let a = drawing.activ;
+    let activ = Rect::new(a.y0 + dx, a.x0 + dy, a.y1 + dx, a.x1 + dy);
+    let metal = |net: &str| -> Vec<Rect> { shapes.iter().filter(|s| s.layer == METAL1 && s.net.as_deref() == Some(net)).map(|s| s.rect).collect() };
+    let gate_pad = metal(unit.gate()).into_iter().find(|r| r.width() == mos::GATE_PAD && r.height() == mos::GATE_PAD);
+    let drain_strip = metal(unit.drain()).into_iter().max_by_key(|r| r.y1);
+    match (gate_pad, drain_strip) {
+        (Some(pad), Some(strip)) => Ok((shapes, activ, pad, strip)),
+        _ => Err(Error::Design(format!("the unit {} has no gate pad or no drain strip", unit.name))),
+    }
+}
+
+/// The site that the unit of `unit` needs: the drain pickup right of the VBN
+/// rail at the height of the drain strip, the gate pickup on the same grid
+/// line just below the gate pad, and the pitch rounded up to the routing grid.
+pub fn site_plan(unit: Geometry) -> Result<SitePlan, Error> {
+    let (_, activ, gate_pad, drain_strip) = turned_unit(&nmos("MU", unit, "D", "G", "VSS"))?;
+    let rail_end = (VSS_RAIL.0 + VSS_RAIL.1).min(gate_pad.x0 - MN_E_WIDE_SPACE);
+    if rail_end - VSS_RAIL.0 < 400 {
+        return Err(Error::Design(format!("a unit {} nm wide leaves no room for the VSS rail over it", activ.width())));
+    }
+    let x = up_to(gate_pad.x1 + MN_B_SPACE + MN_PAD / 2, 20);
+    let drain_y = (drain_strip.y0 + drain_strip.y1) / 2;
+    let below_pad = drain_y - up_to(drain_y - (gate_pad.y0 - MN_PAD / 2), GRID_PITCH);
+    Ok(SitePlan {
+        pitch: (up_to(x + MN_PAD / 2 + 50, GRID_PITCH), up_to(activ.y1 + 240, GRID_PITCH)),
+        drain_pickup: Point { x, y: drain_y },
+        gate_pickup: Point { x, y: below_pad },
+    })
+}
 
 fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
     let (name, ports): (&str, &[&str]) = match kind {
@@ -128,6 +174,7 @@ fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
         SiteKind::Bias => (BIAS_SITE, &["D", "G", "VBN", "VSS"]),
         SiteKind::Dummy => (DUMMY_SITE, &["VBN", "VSS"]),
     };
+    let plan = site_plan(sizes.unit)?;
     let mut cell = Cell::new(name, ports);
     let (drain, gate) = match kind {
         SiteKind::Unit => ("D", "VBN"),
@@ -135,14 +182,8 @@ fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
         SiteKind::Dummy => ("VSS", "VSS"),
     };
     let unit = nmos("MU", sizes.unit, drain, gate, "VSS");
-    let drawing = mos::draw(&unit)?;
-    if drawing.activ.width() + DEVICE_AT.1 + 240 > SITE_PITCH.1 {
-        return Err(Error::Design(format!("a unit {} nm long does not fit a site {} nm high", drawing.activ.width(), SITE_PITCH.1)));
-    }
-    let (dx, dy) = DEVICE_AT;
-    cell.shapes.extend(drawing.shapes.iter().map(|s| moved(transposed(s), dx, dy)));
-    let activ = moved(Shape::new(ACTIV, drawing.activ), 0, 0).rect;
-    let activ = Rect::new(activ.y0 + dx, activ.x0 + dy, activ.y1 + dx, activ.x1 + dy);
+    let (shapes, activ, gate_pad, drain_strip) = turned_unit(&unit)?;
+    cell.shapes.extend(shapes);
     cell.devices.push(unit);
 
     // substrate tie under the source, centred on the device
@@ -154,34 +195,27 @@ fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
     cell.devices.push(tie);
 
     // VSS band along the row over the tie and the source strip
-    let (width, height) = SITE_PITCH;
+    let (width, height) = plan.pitch;
     let source_top = activ.y0 + CNT_C_ACTIV_ENCLOSURE + CNT_A_WIDTH;
     let band = Rect::new(0, tie_y + 90, width, source_top);
     cell.shapes.push(Shape::on_net(METAL1, band, "VSS"));
 
     // column rails: VSS over the device, VBN over the gate contact
-    let vss_rail = Rect::new(560, 0, 1360, height);
-    let gate_pad = cell.shapes.iter().find(|s| s.layer == METAL1 && s.net.as_deref() == Some(gate) && s.rect.width() == mos::GATE_PAD).map(|s| s.rect);
-    let gate_pad = gate_pad.ok_or_else(|| Error::Design(format!("{name}: the unit has no gate pad")))?;
+    let rail_end = (VSS_RAIL.0 + VSS_RAIL.1).min(gate_pad.x0 - MN_E_WIDE_SPACE);
+    let vss_rail = Rect::new(VSS_RAIL.0, 0, rail_end, height);
     let vbn_rail = Rect::new(gate_pad.x0, 0, gate_pad.x1, height);
     cell.shapes.push(Shape::on_net(METAL2, vss_rail, "VSS"));
     cell.shapes.push(Shape::on_net(METAL2, vbn_rail, "VBN"));
     let band_y = (band.y0 + band.y1) / 2;
-    for x in [700, 1220] {
+    let rail_x = (vss_rail.x0 + vss_rail.x1) / 2;
+    let rail_vias: Vec<Coord> = if vss_rail.width() >= 780 { vec![rail_x - 260, rail_x + 260] } else { vec![rail_x] };
+    for x in rail_vias {
         cell.shapes.push(Shape::on_net(VIA1, Rect::centred(x, band_y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
     }
     let gate_centre = gate_pad.centre();
-    if gate_pad.x1 + MN_B_SPACE > DRAIN_PICKUP.x - MN_PAD / 2 {
-        return Err(Error::Design(format!("{name}: a unit {} nm wide leaves no room for the drain pickup", drawing.activ.height())));
-    }
 
     // drain strip at the top of the device
-    let drain_strip = cell.shapes.iter().filter(|s| s.layer == METAL1 && s.net.as_deref() == Some(drain)).map(|s| s.rect).max_by_key(|r| r.y1);
-    let drain_strip = drain_strip.ok_or_else(|| Error::Design(format!("{name}: the unit has no drain strip")))?;
-    let pickup = DRAIN_PICKUP;
-    if (drain_strip.y0 + drain_strip.y1) / 2 != pickup.y {
-        return Err(Error::Design(format!("{name}: the drain strip lies at y = {} nm, off the pickup", (drain_strip.y0 + drain_strip.y1) / 2)));
-    }
+    let pickup = plan.drain_pickup;
     match kind {
         SiteKind::Unit | SiteKind::Bias => {
             let reach = Rect::new(drain_strip.x0, pickup.y - M1_PAD / 2, pickup.x + M1_PAD / 2, pickup.y + M1_PAD / 2);
@@ -191,7 +225,7 @@ fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
         SiteKind::Dummy => {
             let tie = Rect::new(drain_strip.x0, pickup.y - M1_PAD / 2, drain_strip.x1, pickup.y + M1_PAD / 2);
             cell.shapes.push(Shape::on_net(METAL1, tie, "VSS"));
-            cell.shapes.push(Shape::on_net(VIA1, Rect::centred(960, pickup.y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
+            cell.shapes.push(Shape::on_net(VIA1, Rect::centred(rail_x, pickup.y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
         }
     }
     match kind {
@@ -199,7 +233,7 @@ fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
             cell.shapes.push(Shape::on_net(VIA1, Rect::centred(gate_centre.x, gate_centre.y, V1_A_WIDTH, V1_A_WIDTH), "VBN"));
         }
         SiteKind::Bias => {
-            let gate = GATE_PICKUP;
+            let gate = plan.gate_pickup;
             let across = Rect::new(gate_pad.x0, gate_pad.y0, gate.x + M1_PAD / 2, gate_pad.y1);
             let down = Rect::new(gate.x - M1_PAD / 2, gate.y - M1_PAD / 2, gate.x + M1_PAD / 2, gate_pad.y1);
             cell.shapes.push(Shape::on_net(METAL1, across, "G"));
@@ -207,9 +241,9 @@ fn site(sizes: &Sizes, kind: SiteKind) -> Result<Cell, Error> {
             stack(&mut cell.shapes, "G", gate.x, gate.y, &[(METAL2, MN_PAD), (METAL3, MN_PAD)], &[VIA1, VIA2]);
         }
         SiteKind::Dummy => {
-            let tie = Rect::new(810, gate_pad.y0, gate_pad.x1, gate_pad.y1);
+            let tie = Rect::new(rail_x - M1_PAD / 2, gate_pad.y0, gate_pad.x1, gate_pad.y1);
             cell.shapes.push(Shape::on_net(METAL1, tie, "VSS"));
-            cell.shapes.push(Shape::on_net(VIA1, Rect::centred(960, gate_centre.y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
+            cell.shapes.push(Shape::on_net(VIA1, Rect::centred(rail_x, gate_centre.y, V1_A_WIDTH, V1_A_WIDTH), "VSS"));
         }
     }
     Ok(cell)
@@ -428,11 +462,12 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
     let port_list = ports(seg);
     let port_refs: Vec<&str> = port_list.iter().map(String::as_str).collect();
     let mut top = Top { cell: Cell::new(NAME, &port_refs), terminals: BTreeMap::new(), obstacles: Vec::new(), grid_phase: (0, 0) };
-    let (pitch_x, pitch_y) = SITE_PITCH;
+    let plan = site_plan(sizes.unit)?;
+    let (pitch_x, pitch_y) = plan.pitch;
     let extent = placement.extent();
     let side = placement.side() as Coord;
     let array = Rect::new(0, 0, side * pitch_x, side * pitch_y);
-    top.grid_phase = (DRAIN_PICKUP.x.rem_euclid(GRID_PITCH), DRAIN_PICKUP.y.rem_euclid(GRID_PITCH));
+    top.grid_phase = (plan.drain_pickup.x.rem_euclid(GRID_PITCH), plan.drain_pickup.y.rem_euclid(GRID_PITCH));
     let (phase_x, phase_y) = top.grid_phase;
 
     // sites
@@ -457,11 +492,11 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
         };
         top.cell.instances.push(Instance { name, cell: cell.to_string(), connections, at });
         if let Some(net) = drain {
-            let (x, y) = top.node(at.x + DRAIN_PICKUP.x, at.y + DRAIN_PICKUP.y)?;
+            let (x, y) = top.node(at.x + plan.drain_pickup.x, at.y + plan.drain_pickup.y)?;
             top.cell.labels.push(Label { text: net.clone(), layer: METAL3_TEXT, at: Point { x, y } });
             top.terminals.entry(net).or_default().push(Terminal { x, y });
             if matches!(role, Role::Bias { .. }) {
-                let (x, y) = top.node(at.x + GATE_PICKUP.x, at.y + GATE_PICKUP.y)?;
+                let (x, y) = top.node(at.x + plan.gate_pickup.x, at.y + plan.gate_pickup.y)?;
                 top.terminals.entry("IREF".into()).or_default().push(Terminal { x, y });
             }
         }
@@ -880,35 +915,39 @@ mod tests {
         let sites: Vec<Cell> = [SiteKind::Unit, SiteKind::Bias, SiteKind::Dummy].into_iter().map(|k| site(&sizes(), k).unwrap()).collect();
         assert_eq!(feol(&sites[0]), feol(&sites[1]));
         assert_eq!(feol(&sites[0]), feol(&sites[2]));
-        let rails = |cell: &Cell| -> Vec<Rect> { cell.shapes.iter().filter(|s| s.layer == METAL2 && s.rect.height() == SITE_PITCH.1).map(|s| s.rect).collect() };
+        let pitch = site_plan(sizes().unit).unwrap().pitch;
+        let rails = |cell: &Cell| -> Vec<Rect> { cell.shapes.iter().filter(|s| s.layer == METAL2 && s.rect.height() == pitch.1).map(|s| s.rect).collect() };
         assert_eq!(rails(&sites[0]).len(), 2);
         assert_eq!(rails(&sites[0]), rails(&sites[2]));
         for cell in &sites {
             let bounds = bounding_box(&cell.shapes).unwrap();
-            assert!(Rect::new(0, 0, SITE_PITCH.0, SITE_PITCH.1).contains(&bounds), "{} reaches beyond its pitch: {bounds:?}", cell.name);
+            assert!(Rect::new(0, 0, pitch.0, pitch.1).contains(&bounds), "{} reaches beyond its pitch: {bounds:?}", cell.name);
         }
     }
 
     #[test]
-    fn pickups_lie_on_the_routing_grid() {
-        assert_eq!(SITE_PITCH.0 % GRID_PITCH, 0);
-        assert_eq!(SITE_PITCH.1 % GRID_PITCH, 0);
-        assert_eq!((DRAIN_PICKUP.x - GATE_PICKUP.x) % GRID_PITCH, 0);
-        assert_eq!((DRAIN_PICKUP.y - GATE_PICKUP.y) % GRID_PITCH, 0);
+    fn the_site_follows_its_unit_on_the_routing_grid() {
+        let plan = site_plan(sizes().unit).unwrap();
+        assert_eq!(plan, SitePlan { pitch: (2800, 22_400), drain_pickup: Point { x: 2520, y: 22_010 }, gate_pickup: Point { x: 2520, y: 11_370 } });
+        let probe = site_plan(crate::cells::dac_cell::PROBE_SIZES.unit).unwrap();
+        for plan in [plan, probe] {
+            assert_eq!((plan.pitch.0 % GRID_PITCH, plan.pitch.1 % GRID_PITCH), (0, 0));
+            assert_eq!(plan.drain_pickup.x, plan.gate_pickup.x);
+            assert_eq!((plan.drain_pickup.y - plan.gate_pickup.y) % GRID_PITCH, 0);
+            assert!(plan.drain_pickup.x + MN_PAD / 2 <= plan.pitch.0 && plan.drain_pickup.y + MN_PAD / 2 <= plan.pitch.1);
+        }
+        // the probe unit is 1.5 um wide and one device of 8 um long
+        assert_eq!(probe.pitch, (3360, 10_640));
     }
 
     #[test]
-    fn a_unit_off_the_site_is_refused() {
-        let err = site(&crate::cells::dac_cell::PROBE_SIZES, SiteKind::Unit).unwrap_err().to_string();
-        assert!(err.contains("no room for the drain pickup"), "{err}");
-        let mut long = sizes();
-        long.unit.l_nm = 10_500;
-        let err = site(&long, SiteKind::Dummy).unwrap_err().to_string();
-        assert!(err.contains("does not fit"), "{err}");
-        let mut short = sizes();
-        short.unit.l_nm = 9_000;
-        let err = site(&short, SiteKind::Unit).unwrap_err().to_string();
-        assert!(err.contains("off the pickup"), "{err}");
+    fn a_unit_too_narrow_for_its_rails_is_refused() {
+        let mut narrow = sizes();
+        narrow.unit.w_nm = 500;
+        let err = site(&narrow, SiteKind::Unit).unwrap_err().to_string();
+        assert!(err.contains("no room for the VSS rail"), "{err}");
+        narrow.unit.w_nm = 540;
+        assert!(site(&narrow, SiteKind::Dummy).is_ok());
     }
 
     #[test]
@@ -924,7 +963,8 @@ mod tests {
         assert_eq!(count("dac_switch_bit") + count("dac_switch_bit_a"), 8);
         assert_eq!(count(LADDER), 4);
 
-        let centre = Point { x: placement.side() as Coord * SITE_PITCH.0, y: placement.side() as Coord * SITE_PITCH.1 };
+        let pitch = site_plan(sizes().unit).unwrap().pitch;
+        let centre = Point { x: placement.side() as Coord * pitch.0, y: placement.side() as Coord * pitch.1 };
         let mut sites: BTreeMap<&str, Vec<Point>> = BTreeMap::new();
         let mut cascodes: BTreeMap<&str, usize> = BTreeMap::new();
         for instance in &top.instances {
@@ -940,7 +980,7 @@ mod tests {
         for (net, points) in &sites {
             assert_eq!(points.len(), 2, "{net}");
             // origins at p and -p: their sum is the far corner of the lattice less one pitch
-            let sum = Point { x: points[0].x + points[1].x + SITE_PITCH.0, y: points[0].y + points[1].y + SITE_PITCH.1 };
+            let sum = Point { x: points[0].x + points[1].x + pitch.0, y: points[0].y + points[1].y + pitch.1 };
             assert_eq!(sum, centre, "{net} is not point-symmetric");
             if net.starts_with("SRC_") {
                 assert_eq!(cascodes.get(net), Some(&1), "{net}");

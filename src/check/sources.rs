@@ -59,21 +59,30 @@ impl Sources {
             origins.entry(site.at).or_default().push(site.kind);
         }
 
-        let nm = layout.units_per_um / 1000.0;
-        let pickup = (dac_matrix::DRAIN_PICKUP.x as f64 * nm, dac_matrix::DRAIN_PICKUP.y as f64 * nm);
-        if pickup.0.fract() != 0.0 || pickup.1.fract() != 0.0 {
-            return Err(vec![format!("the drain pickup falls off the database grid of {} nm", 1.0 / nm)]);
-        }
-        let pickup = Point { x: pickup.0 as i64, y: pickup.1 as i64 };
-
-        // labels to sites
-        let mut named: BTreeMap<Source, Vec<Point>> = BTreeMap::new();
-        let mut labels: BTreeMap<Point, Vec<String>> = BTreeMap::new();
+        // The pickup is where the labels sit in their sites: the offset from
+        // the site below and left of a label that most labels share.
         let is_label = |t: &&super::gds::Text| {
             t.layer == layers::METAL3_TEXT.number
                 && t.texttype == layers::METAL3_TEXT.datatype
                 && t.string.starts_with("SRC_")
         };
+        let columns: BTreeSet<i64> = origins.keys().map(|p| p.x).collect();
+        let rows: BTreeSet<i64> = origins.keys().map(|p| p.y).collect();
+        let below_left = |at: Point| Some(Point { x: *columns.range(..=at.x).next_back()?, y: *rows.range(..=at.y).next_back()? });
+        let mut offsets: BTreeMap<Point, usize> = BTreeMap::new();
+        for text in layout.texts.iter().filter(is_label) {
+            if let Some(origin) = below_left(text.at) {
+                *offsets.entry(Point { x: text.at.x - origin.x, y: text.at.y - origin.y }).or_default() += 1;
+            }
+        }
+        let pickup = offsets.iter().max_by(|a, b| a.1.cmp(b.1).then(b.0.cmp(a.0))).map(|(offset, _)| *offset);
+        let Some(pickup) = pickup else {
+            return Err(vec!["no source label lies in any site".into()]);
+        };
+
+        // labels to sites
+        let mut named: BTreeMap<Source, Vec<Point>> = BTreeMap::new();
+        let mut labels: BTreeMap<Point, Vec<String>> = BTreeMap::new();
         for text in layout.texts.iter().filter(is_label) {
             let Some(source) = Source::parse(&text.string) else {
                 faults.push(format!("label {} at {} is no source net", text.string, layout.at(text.at)));

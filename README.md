@@ -4,7 +4,7 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 
 ## Status
 
-Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. Still to come are the matrix of both channels, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet, the layout check and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults, but its rows wait for the matrix benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
 
 ## Prerequisites
 
@@ -25,16 +25,26 @@ Built and signed off so far are the three cells that the matrix will tile, `dac_
 | `dac_bias` | the one bias cell of the matrix: IREF into a pair of U under a cascode, whose gates give VBN, and a second pair of U on the same gates whose current a PMOS mirror copies into the diode that gives VBC; VBN leaves through one ladder unit resistor, so that it is a net of its own | `signoff/dac_cell.toml` |
 | `dac_cell` | one unary cell: two pairs of the unit device U on VBN, a cascode on VBC for each pair, switches to OUTP, OUTN and DUMP with their decoder | `signoff/dac_cell.toml` |
 | `dac_binary` | the four binary branches of a channel, each one pair of U with the same cascode, switches and decoder, and two R-2R ladders of rppd (one for each output, each 2R two unit R, a shorted dummy at each end) | `signoff/dac_cell.toml` |
+| `dac_matrix` | both channels: 126 unary cells and 8 binary branches whose 520 U, with the bias cell's 4, share one array of 25 by 25 sites inside a ring of dummy U and a p+ guard ring, a column of switch cells for each channel, four R-2R ladders and the rest of the bias cell | `signoff/dac_matrix.toml` |
 
 | cell | ports |
 |---|---|
 | `dac_bias` | IREF VBN VBC VDD VSS |
 | `dac_cell` | OUTP OUTN DUMP T S VBN VBC VDD VSS |
 | `dac_binary` | OUTP OUTN DUMP B0 B1 B2 B3 S VBN VBC VREF VDD VSS |
+| `dac_matrix` | T_A[0:62] T_B[0:62] B_A[0:3] B_B[0:3] S_A S_B OUTP_A OUTN_A OUTP_B OUTN_B VREF DUMP IREF VDD VSS |
 
 IREF is the current of one pair of U, so every U carries IREF / 2. VBC is the VGS of a diode at a copy of IREF, so it follows the square root of one current and does not rest on two currents that match only nominally. The sizing sets the diode so that the least VDS - VDSsat of every U lies at 50 mV over the three corners, and `build/bias/bias.md` prints VBC and that margin at every corner, nominal and over 100 copies under mismatch.
 
 The dc bench (`benches/dc.sp`) holds both cells on one bias cell. It steers each to either output with the output, and for the binary segment VREF, at VDD and at the lowest output voltage, every branch alone and all four together. It prints the worst change of current as `droop_pct`, the highest output voltage at which a low point was taken as `vout_low_v` (judged by the `compliance_floor` row), the ladder weights (output current over device current), the deepest ladder node below VREF and the current per U of a branch against a unary cell. The match bench (`benches/match.sp`) holds one bias cell and two unary cells, each steered to its own output at the lowest output voltage, and prints `ratio_pct`, 100 (I1/I2 - 1), whose sigma over 100 samples at each corner the `cell_match` row judges.
+
+### The matrix
+
+Every U of the matrix sits on its own site of one array, and every site holds exactly one U with the same neighbours on every side. A site is 2.8 um by 22.4 um and holds the unit stack turned a quarter turn, a substrate tie under its source, a Metal1 VSS band along its row and two Metal2 rails up its column, VSS over the device and VBN over the gate contacts, so that abutting sites make the VSS mesh and the VBN lines. The sites come from `placement`: the two U of every pair at p and -p about the centre, the binary branches and the bias cell's four U nearest the centre, and the outer ring of sites (and five inner ones) dummy U with gate and drain tied to VSS. The guard ring is fed with VSS only at the middles of its left and right sides, by two straps of equal length from the VSS pin below it.
+
+The switch cells of channel A stand in a column left of the array and those of channel B in one right of it, each cell the two cascodes, three switches and decoder of one unary cell (one cascode for a binary branch), drawn from the same parts as `dac_cell`. Their shared nets run on Metal3 buses along the column. The two ladders of each channel stand above its column and the bias cell's cascode, VBC diode, PMOS mirror and VBN resistor below the array. Every other connection of the top level, among them each pair's source node from its two sites to its cascode, is routed on Metal3 to Metal5 by the grid router `layout::maze`. The source node of each pair is labelled on both of its sites by channel, cell and pair (`SRC_A12_0`, `SRC_B_B3` for a binary branch), and the switch node of each cell at its switch cell (`X_A12`, `X_B_B3`), so that a bench can find the devices on them in the extracted netlist. `make` renders `build/pictures/dac_matrix.png` from the GDS with KLayout.
+
+`emesizer check-layout build/gds/dac_matrix.gds` reads the GDS and fails when the sites do not fill one lattice with dummies on its outer ring, when a dummy site is empty, or when the p+ diffusion does not enclose every site. `emesizer check-names NETLIST` fails when the extracted netlist lacks any labelled source or switch node. `make test` runs both, the second on the netlist that `signoff run signoff/dac_matrix.toml` extracted.
 
 ## Specification
 
@@ -80,7 +90,8 @@ On 8 cores, `.ci/run` on a clean clone at commit 96df766 took 126 s for `make` (
 | characterise mismatch | `emesizer fit` | `fit/pelgrom.toml`, `fit/report.md` |
 | characterise gm/ID | `emesizer gmid` | `gmid/nmos.csv`, `gmid/pmos.csv`, `gmid/report.md` |
 | size the cells | `emesizer size specs/dac11.toml` | `sizing/dac11.toml`, `sizing/trace.md` |
-| generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_bias`, `dac_cell`, `dac_binary`), `benches/` (`dc.sp`, `match.sp`), `bias/bias.md` |
+| generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_bias`, `dac_cell`, `dac_binary`, `dac_matrix`), `benches/` (`dc.sp`, `match.sp`), `bias/bias.md` |
+| picture | `klayout -b -r scripts/render_layout.py` | `pictures/dac_matrix.png` |
 
 The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
@@ -109,7 +120,8 @@ Every command answers `--help` with its arguments, their defaults and units, and
 
 | path | holds |
 |---|---|
-| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `random` |
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `random` |
+| `scripts/` | the KLayout script that renders the matrix picture |
 | `examples/` | the benchmarks and the generator of the loop's fixture |
 | `specs/` | typed specifications |
 | `benches/` | testbench sources, rendered into `build/benches/` |
