@@ -25,7 +25,7 @@ Findings of the plan's review (Design review of the first plan).
        one to three are compared (``build/sizing/trace.md``). The chosen unit is run at ff_cold in one Monte
        Carlo netlist of 1,000 instances, and W is widened until the measured branch sigma meets the target, or
        the sizing fails (``sizing::tests::the_gate_at_its_edges``). The dnl and inl rows at ff_cold wait for the
-       matrix (pending row ``dac_matrix:*``).
+       matrix's linearity bench (pending rows ``dac_matrix:spec:dnl`` and ``dac_matrix:spec:inl``).
    * - 2
      - A sigma estimated from about 126 residuals scatters by 6.4%, so a yield margin of a few percent is not
        a margin.
@@ -276,9 +276,11 @@ cell that the matrix will tile".
        the widened unit 0.6306% against the target of 0.6326%.
    * - 13
      - Reading cell currents after extraction needs about 76 cold points a sample.
-     - Not built yet. The issue "The matrix's benches: linearity, carry, gain and compliance on the extracted
-       matrix, with their faults" times one extracted sample before its benches are finished (pending row
-       ``dac_matrix:*``).
+     - The drawn matrix labels every pair's source node on both of its sites and every cell's switch node, and
+       ``emesizer check-names`` finds all 394 names in the netlist that ``signoff`` extracts (see The matrix
+       layout). The benches are not built yet. The issue "The matrix's benches: linearity, carry, gain and
+       compliance on the extracted matrix, with their faults" times one extracted sample before its benches
+       are finished (pending rows ``dac_matrix:spec:*``).
    * - 14
      - Two mismatch formulas were in use.
      - The trace, the fit report and ``emesizer predict`` print the paper's strong-inversion form with
@@ -289,3 +291,58 @@ cell that the matrix will tile".
    * - 15
      - A dc bench rendered at 0.7 V passed every check.
      - The ``compliance_floor`` row and the fault ``vout_low_raised`` (see Review of the first cells, finding 6).
+
+The matrix layout
+-----------------
+
+``dac_matrix`` holds both channels in one array of 25 by 25 sites of 2.8 um by 22.4 um, 70 um by 560 um.
+Each site holds one U, the stack of two 1.12 um by 10 um devices turned a quarter turn, with a substrate tie
+under its source, a Metal1 VSS band along its row and two Metal2 rails up its column (VSS over the device, VBN
+over the gate contacts). Abutting sites therefore make the VSS mesh on two metals and the VBN lines, and every
+U sees the same neighbours and the same rails. The outer ring of sites and five inner ones hold dummy U with
+gate and drain tied to VSS. A p+ guard ring under Metal1 to Metal3, 4 um wide, encloses the array, and VSS
+reaches it only at the middles of its left and right sides, by two 6 um straps of equal length from the VSS
+pin below it. The switch cells of channel A stand in a column left of the array and those of channel B right
+of it, 67 cells of 38.6 um by 12.9 um each, so the columns are 880 um tall against the array's 570 um. The
+ladders stand above the columns and the rest of the bias cell below the array. The top level is routed by
+``layout::maze`` on Metal3 to Metal5. The site's pitch and pickups follow the sized unit
+(``dac_matrix::tests::the_site_follows_its_unit_on_the_routing_grid``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40
+
+   * - figure
+     - value
+   * - size
+     - 240.6 um by 935.9 um
+   * - area (stretch row, at most 30,000 um2)
+     - 225,189 um2, missed by a factor of 7.5
+   * - U gate of the 520 U of the cells
+     - 11,648 um2, 5.2% of the area (14,000 um2 and 6.2% with the bias cell's 4 U and the 101 dummies)
+   * - sites
+     - 39,200 um2, 17% of the area; the two switch columns take 2 by 48 um by 880 um, 37%
+   * - extracted devices
+     - 2,587 NMOS, 674 PMOS and 61 rppd, with 57,556 wire resistors and 118,790 capacitors under ``rc``
+   * - labelled nodes
+     - 394 (every pair's source node on both of its sites, every cell's switch node), all found in the
+       extracted netlist by ``emesizer check-names``
+
+The area row is a stretch row. The switch cells alone take about 67,000 um2, because each is laid out as
+one row with its own channels of Metal2 tracks, and the routing channels beside the array and the empty
+space beside the array in the taller columns take most of the rest. Two cells side by side in each row of
+a column, and buses over the devices instead of beyond them, are the first steps to a smaller matrix.
+
+The run times of ``signoff run signoff/dac_matrix.toml`` on 8 cores, from the CI run at commit CIREV, were
+DRC DRCS s, LVS LVSS s and RC extraction PEXS s, and the two layout faults FAULTS s, against the plan's budget of
+8 minutes for DRC, LVS and extraction.
+
+``emesizer check-layout`` fails when the sites do not fill one lattice, when a point of its outer ring
+holds anything but a dummy, when a dummy site is empty or when the p+ diffusion does not enclose every site
+(``tests/check_layout.rs``). The faults ``guard_ring`` (the ring's diffusion, contacts, Metal1 and Metal2
+deleted) and ``dummy_removed`` (one dummy of the right edge left out) must each fail it. The placement's
+gradient test also runs on the sites read back from the drawn GDS
+(``check_layout::gradients_cancel_on_the_drawn_matrix``). Not checked by the check are the guard ring's
+contacts and metal, which LVS covers as part of VSS, and the VSS drop across the mesh, which the benches of
+the issue "The matrix's benches: linearity, carry, gain and compliance on the extracted matrix, with their
+faults" will see in the extracted netlist.

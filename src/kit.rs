@@ -105,6 +105,7 @@ pub mod rules {
     pub const V1_C_M1_ENCLOSURE: i64 = 10;
     pub const V1_C1_M1_ENDCAP: i64 = 50;
     pub const VN_A_WIDTH: i64 = 190;
+    pub const VN_B_SPACE: i64 = 220;
     pub const VN_C1_ENDCAP: i64 = 50;
 
     // implants and wells

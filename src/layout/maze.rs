@@ -24,8 +24,8 @@ use crate::Error;
 pub const PAD: Coord = 380;
 /// Metal past the centre of a wire's last node, half a via and Mn.c1.
 pub const WIRE_END: Coord = VN_A_WIDTH / 2 + MN_C1_VIA_ENDCAP;
-/// Vn.b of the SG13G2 Layout Rules, which `kit::rules` does not carry yet.
-pub const VIA_SPACE: Coord = 220;
+/// Space between two vias of one level (Vn.b).
+pub const VIA_SPACE: Coord = VN_B_SPACE;
 /// Wire ends on neighbouring nodes of one line, wires on neighbouring lines
 /// and vias on neighbouring nodes all keep their spacing from this pitch on.
 pub const MIN_PITCH: Coord = larger(2 * WIRE_END + MN_B_SPACE, larger(MN_A_WIDTH + MN_B_SPACE, VN_A_WIDTH + VIA_SPACE));
