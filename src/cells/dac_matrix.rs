@@ -312,24 +312,26 @@ fn column_cells(sizes: &Sizes) -> Result<Column, Error> {
     let parts = Parts::new(sizes);
     let gates = ["GP", "GN", "GD"];
 
-    let unary = || {
-        let mut cell = Cell::new(SWITCH, &["SRC1", "SRC2", "X", "OUTP", "OUTN", "DUMP", "T", "S", "SB", "VBC", "VDD", "VSS"]);
-        cell.devices.push(nmos("MC1", parts.cascode, "X", "VBC", "SRC1"));
-        cell.devices.push(nmos("MC2", parts.cascode, "X", "VBC", "SRC2"));
+    // cascodes on their own sources into X, then the switches and the decoder of the line
+    let switch_cell = |name: &str, ports: &[&str], sources: &[&str], line: &str| {
+        let mut cell = Cell::new(name, ports);
+        for (k, source) in sources.iter().enumerate() {
+            let cascode = if sources.len() == 1 { "MC".to_string() } else { format!("MC{}", k + 1) };
+            cell.devices.push(nmos(&cascode, parts.cascode, "X", "VBC", source));
+        }
         cell.devices.extend(parts.switches("", "X", ["OUTP", "OUTN", "DUMP"], gates));
-        let (n, p) = parts.decoder("", "T", gates);
+        let (n, p) = parts.decoder("", line, gates);
         cell.devices.extend(n);
         cell.devices.extend(p);
         cell
     };
+    let unary = || {
+        let ports = ["SRC1", "SRC2", "X", "OUTP", "OUTN", "DUMP", "T", "S", "SB", "VBC", "VDD", "VSS"];
+        switch_cell(SWITCH, &ports, &["SRC1", "SRC2"], "T")
+    };
     let binary = || {
-        let mut cell = Cell::new(BIT_SWITCH, &["SRC", "X", "OUTP", "OUTN", "DUMP", "B", "S", "SB", "VBC", "VDD", "VSS"]);
-        cell.devices.push(nmos("MC", parts.cascode, "X", "VBC", "SRC"));
-        cell.devices.extend(parts.switches("", "X", ["OUTP", "OUTN", "DUMP"], gates));
-        let (n, p) = parts.decoder("", "B", gates);
-        cell.devices.extend(n);
-        cell.devices.extend(p);
-        cell
+        let ports = ["SRC", "X", "OUTP", "OUTN", "DUMP", "B", "S", "SB", "VBC", "VDD", "VSS"];
+        switch_cell(BIT_SWITCH, &ports, &["SRC"], "B")
     };
     let sign = || {
         let mut cell = Cell::new(SIGN, &["S", "SB", "VDD", "VSS"]);
