@@ -19,6 +19,7 @@ use crate::cells::dac_binary::{ladder, BRANCHES};
 use crate::cells::dac_cell::{nmos, pmos, Parts};
 use crate::cells::{Cell, Device, DeviceKind, Geometry, Instance, Sizes};
 use crate::kit::layers::*;
+use crate::kit::Layer;
 use crate::kit::rules::*;
 use crate::layout::maze::{self, Direction, Grid, Level, Net, Obstacle};
 use crate::layout::route::Reach;
@@ -100,7 +101,7 @@ fn moved(mut shape: Shape, dx: Coord, dy: Coord) -> Shape {
     shape
 }
 
-/// A via of `via` between two square pads of `pad` on `lower` and `upper`, centred at (x, y).
+/// Square pads on `layers` with the `vias` between them, all centred at (x, y).
 fn stack(shapes: &mut Vec<Shape>, net: &str, x: Coord, y: Coord, layers: &[(Layer, Coord)], vias: &[Layer]) {
     for (layer, pad) in layers {
         shapes.push(Shape::on_net(*layer, Rect::centred(x, y, *pad, *pad), net));
@@ -110,7 +111,6 @@ fn stack(shapes: &mut Vec<Shape>, net: &str, x: Coord, y: Coord, layers: &[(Laye
     }
 }
 
-use crate::kit::Layer;
 
 /// Metal pads of a pickup from Metal1 to Metal3: M1.d and Mn.d set their sides.
 const M1_PAD: Coord = 300;
@@ -284,7 +284,7 @@ fn right_edge(cell: &Cell) -> Coord {
     bounding_box(&cell.shapes).map(|b| b.x1).unwrap_or(0)
 }
 
-/// Lower edge of the devices of a row cell, below which its lower channel starts.
+/// The lowest Metal2 track of `net` in a row cell that spans x.
 fn track_below(cell: &Cell, net: &str, x: Coord) -> Option<Rect> {
     cell.shapes
         .iter()
@@ -632,17 +632,17 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
             .collect();
         let total: Coord = heights.iter().map(|(y0, y1, _)| y1 - y0 + GRID_PITCH).sum();
         let mut y = (array.y0 + array.y1) / 2 - total / 2;
-        let mut placed: Vec<(usize, Coord)> = Vec::new();
-        for (index, (y0, y1, track)) in heights.iter().enumerate() {
+        let mut placed: Vec<Coord> = Vec::new();
+        for (y0, y1, track) in &heights {
             let mut origin_y = y - y0;
             origin_y += (phase_y - (origin_y + track)).rem_euclid(GRID_PITCH);
-            placed.push((index, origin_y));
+            placed.push(origin_y);
             y = origin_y + y1 + GRID_PITCH / 2;
         }
-        let column_bottom = placed[0].1 + heights[0].0;
-        let column_top = placed.last().unwrap().1 + heights.last().unwrap().1;
+        let column_bottom = placed[0] + heights[0].0;
+        let column_top = placed.last().unwrap() + heights.last().unwrap().1;
 
-        for ((entry, connections, name, pin), (index, origin_y)) in entries.iter().zip(&placed) {
+        for ((entry, connections, name, pin), origin_y) in entries.iter().zip(&placed) {
             let cell = &entry.cell;
             let at = Point { x: frame, y: *origin_y };
             top.cell.instances.push(Instance { name: name.clone(), cell: cell.name.clone(), connections: connections.clone(), at });
@@ -680,7 +680,6 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
             for shape in cell.shapes.iter().filter(|s| s.layer == METAL3) {
                 top.obstacles.push(Obstacle { level: 0, rect: shape.rect.shifted(frame, *origin_y) });
             }
-            let _ = index;
         }
 
         // buses, each with a maze terminal at its top end where it leaves the column
@@ -760,17 +759,12 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
     }
 
     // the maze
-    let mut extent_box = Rect::new(array.x0, array.y0, array.x1, array.y1);
-    for instance in &top.cell.instances {
-        extent_box = extent_box.union(&Rect::new(instance.at.x - 1, instance.at.y - 1, instance.at.x + 1, instance.at.y + 1));
-    }
     let mut all = bounding_box(&top.cell.shapes).unwrap();
     for (cell, instance) in top.cell.instances.iter().filter_map(|i| [&unit_site, &bias_site, &dummy_site, &unary_a.cell, &binary_a.cell, &sign_a.cell, &column.unary.cell, &column.binary.cell, &column.sign.cell, &ladder.cell, &strip.cell].into_iter().find(|c| c.name == i.cell).map(|c| (c, i))) {
         if let Some(b) = bounding_box(&cell.shapes) {
             all = all.union(&b.shifted(instance.at.x, instance.at.y));
         }
     }
-    let _ = extent_box;
     let margin = 3 * GRID_PITCH;
     let x0 = on_grid_at_least(all.x0 - margin, phase_x);
     let y0 = on_grid_at_least(all.y0 - margin, phase_y);
