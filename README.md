@@ -79,7 +79,7 @@ On a fresh machine:
 | `make` | builds the program and writes every view under `build/` |
 | `make test` | runs the Rust tests, the project's own checks and `signoff run` on every configuration in `signoff/` |
 
-On 8 cores, `.ci/run` on a clean clone at commit 96df766 took 126 s for `make` (the program, the fit, the gm/ID tables, the sizing and the views, all from cold) and 253 s for `make test`. In that run's `signoff run signoff/dac_cell.toml` the spec check took 30 s and the faults check, with its four faults, 154 s.
+On 8 cores, `.ci/run` on a clean clone at commit b4eae1e took 121 s for `make` (the program, the fit, the gm/ID tables, the sizing, the views and the picture, all from cold) and 375 s for `make test`. In that run's `signoff run signoff/dac_cell.toml` the spec check took 22 s and the faults check, with its four faults, 144 s. `signoff run signoff/dac_matrix.toml` took 14 s for DRC, 14 s for LVS, 89 s for the RC extraction and 47 s for its two faults, and ended in `SIGNOFF OPEN`, its rows waiting for the matrix benches.
 
 `make bench` times the behavioural linearity loop on 10,000 virtual chips and compares one Monte Carlo netlist of 40 instances with 40 separate runs. It is a benchmark, not a test.
 
