@@ -87,8 +87,14 @@ pub fn ports(seg: &Segmentation) -> Vec<String> {
     ports
 }
 
+/// The nearest line of the routing grid, whose lines lie at `phase` plus whole pitches, at or above `value`.
 fn on_grid_at_least(value: Coord, phase: Coord) -> Coord {
-    phase + (value - phase).div_euclid(GRID_PITCH) * GRID_PITCH + if (value - phase).rem_euclid(GRID_PITCH) == 0 { 0 } else { GRID_PITCH }
+    phase + up_to(value - phase, GRID_PITCH)
+}
+
+/// The nearest line of the routing grid at or below `value`.
+fn on_grid_at_most(value: Coord, phase: Coord) -> Coord {
+    value - (value - phase).rem_euclid(GRID_PITCH)
 }
 
 fn transposed(shape: &Shape) -> Shape {
@@ -353,17 +359,17 @@ fn column_cells(sizes: &Sizes) -> Result<Column, Error> {
 
     // buses beyond the widest plain cell
     let widest = [unary(), binary(), sign()].into_iter().map(|c| build(c, &[]).map(|c| right_edge(&c))).collect::<Result<Vec<_>, _>>()?;
-    let base = on_grid_at_least(widest.into_iter().max().unwrap_or(0) + 600, 0);
+    let base = up_to(widest.into_iter().max().unwrap_or(0) + 600, GRID_PITCH);
     let bus_x: Vec<Coord> = (0..BUS_NETS.len()).map(|k| base + k as Coord * BUS_PITCH).collect();
     let pin_x = base + BUS_NETS.len() as Coord * BUS_PITCH + 400;
     let bus = |net: &str| bus_x[BUS_NETS.iter().position(|n| *n == net).unwrap()];
 
     let reaches = |nets: &[&str], pin: &str, accesses: &[(&str, Coord)]| -> Vec<Reach> {
-        let mut list: Vec<Reach> = nets.iter().map(|n| Reach::At(n.to_string(), bus(n))).collect();
+        let mut list: Vec<Reach> = nets.iter().map(|n| Reach { net: n.to_string(), x: bus(n) }).collect();
         if !pin.is_empty() {
-            list.push(Reach::At(pin.to_string(), pin_x));
+            list.push(Reach { net: pin.to_string(), x: pin_x });
         }
-        list.extend(accesses.iter().map(|(n, x)| Reach::At(n.to_string(), *x)));
+        list.extend(accesses.iter().map(|(n, x)| Reach { net: n.to_string(), x: *x }));
         list
     };
     let unary_access = [("SRC1", -GRID_PITCH * 2), ("SRC2", -GRID_PITCH * 4)];
@@ -384,9 +390,9 @@ fn column_cells(sizes: &Sizes) -> Result<Column, Error> {
 /// A row cell whose listed ports get maze accesses right of its devices.
 fn row_with_accesses(mut cell: Cell, order: &[&str], nets: &[&str]) -> Result<ColumnCell, Error> {
     let plain = built(cell.clone(), order, &[])?;
-    let base = on_grid_at_least(right_edge(&plain) + 600, 0);
+    let base = up_to(right_edge(&plain) + 600, GRID_PITCH);
     let accesses: Vec<(String, Coord)> = nets.iter().enumerate().map(|(k, n)| (n.to_string(), base + 2 * GRID_PITCH * k as Coord)).collect();
-    let reaches: Vec<Reach> = accesses.iter().map(|(n, x)| Reach::At(n.clone(), *x)).collect();
+    let reaches: Vec<Reach> = accesses.iter().map(|(n, x)| Reach { net: n.clone(), x: *x }).collect();
     row::build_reaching(&mut cell, order, &reaches)?;
     Ok(ColumnCell { cell, accesses })
 }
@@ -568,8 +574,7 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
     let gap = 16_000;
     let reach = 6 * GRID_PITCH + MN_PAD;
     let frame_b = on_grid_at_least(ring_outer.x1 + gap + reach, phase_x);
-    let frame_a = ring_outer.x0 - gap - reach;
-    let frame_a = frame_a - (frame_a - phase_x).rem_euclid(GRID_PITCH);
+    let frame_a = on_grid_at_most(ring_outer.x0 - gap - reach, phase_x);
     let mut order: Vec<Option<usize>> = (0..cells_count / 2).map(Some).collect();
     order.push(None);
     order.extend((cells_count / 2..cells_count).map(Some));
@@ -713,7 +718,7 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
         let ladder_track = lowest_track(&ladder.cell)?;
         for (k, output) in ["P", "N"].iter().enumerate() {
             let x = frame - (if channel == 0 { (k as Coord + 1) * (lb.width() + 4000) } else { -(k as Coord) * (lb.width() + 4000) }) ;
-            let x = x - (x - phase_x).rem_euclid(GRID_PITCH);
+            let x = on_grid_at_most(x, phase_x);
             let mut origin_y = ladder_bottom - lb.y0;
             origin_y += (phase_y - (origin_y + ladder_track)).rem_euclid(GRID_PITCH);
             let head = if *output == "P" { format!("OUTP_{ch}") } else { format!("OUTN_{ch}") };
@@ -740,7 +745,7 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
     let sb = bounding_box(&strip.cell.shapes).unwrap();
     let strip_track = lowest_track(&strip.cell)?;
     let x = (array.x0 + array.x1) / 2 - sb.width() / 2 - sb.x0;
-    let x = x - (x - phase_x).rem_euclid(GRID_PITCH);
+    let x = on_grid_at_most(x, phase_x);
     let mut origin_y = feed[0].y0 - 6000 - sb.y1;
     origin_y -= (origin_y + strip_track - phase_y).rem_euclid(GRID_PITCH);
     let connections: Vec<String> = strip.cell.ports.clone();

@@ -61,33 +61,12 @@ pub fn route(accesses: &[Access], area: Rect, ports: &[String]) -> Result<(Vec<S
     route_reaching(accesses, area, ports, &[])
 }
 
-/// Where a net's track must reach beyond its own devices, so that a wire of
-/// the level above can land on it there.
+/// An x that a net's track must reach beyond its own devices, so that a wire
+/// of the level above can land on it there.
 #[derive(Clone, Debug, PartialEq)]
-pub enum Reach {
-    /// this far left of the devices
-    BeforeStart(String, Coord),
-    /// this far right of the last jumper, or of the devices where there is none
-    PastJumpers(String, Coord),
-    /// at this x
-    At(String, Coord),
-}
-
-impl Reach {
-    fn net(&self) -> &str {
-        match self {
-            Reach::BeforeStart(net, _) | Reach::PastJumpers(net, _) | Reach::At(net, _) => net,
-        }
-    }
-}
-
-/// Right edge of the jumpers that a row of `jumpers` jumpers gets.
-pub fn jumpers_end(area: Rect, jumpers: usize) -> Coord {
-    if jumpers == 0 {
-        area.x1
-    } else {
-        area.x1 + JUMPER_OFFSET + (jumpers as Coord - 1) * JUMPER_PITCH + JUMPER_WIDTH / 2
-    }
+pub struct Reach {
+    pub net: String,
+    pub x: Coord,
 }
 
 /// As `route`, with each reached net's track (below the row where the net
@@ -104,19 +83,13 @@ pub fn route_reaching(accesses: &[Access], area: Rect, ports: &[String], reaches
         .enumerate()
         .map(|(k, net)| (net.to_string(), area.x1 + JUMPER_OFFSET + k as Coord * JUMPER_PITCH))
         .collect();
-    let end = jumpers_end(area, jumpers.len());
     let mut reached: BTreeMap<(String, Side), Vec<Coord>> = BTreeMap::new();
     for reach in reaches {
-        let net = reach.net();
+        let net = reach.net.as_str();
         let side = if below.contains(net) { Side::Below } else if above.contains(net) { Side::Above } else {
             return Err(Error::Design(format!("net {net} is to reach beyond the row, but no device of the row carries it")));
         };
-        let x = match reach {
-            Reach::BeforeStart(_, d) => area.x0 - d,
-            Reach::PastJumpers(_, d) => end + d,
-            Reach::At(_, x) => *x,
-        };
-        reached.entry((net.to_string(), side)).or_default().push(x);
+        reached.entry((net.to_string(), side)).or_default().push(reach.x);
     }
 
     let mut tracks: Vec<Track> = by_net
@@ -231,13 +204,13 @@ mod tests {
     fn a_reach_stretches_the_track_and_an_unknown_net_is_refused() {
         let accesses = [access("D", 1500, Side::Below), access("G", 500, Side::Above)];
         let area = Rect::new(0, 0, 4000, 2000);
-        let reaches = [Reach::BeforeStart("D".into(), 1000), Reach::PastJumpers("G".into(), 600)];
+        let reaches = [Reach { net: "D".into(), x: -1000 }, Reach { net: "G".into(), x: 4600 }];
         let (shapes, _) = route_reaching(&accesses, area, &[], &reaches).unwrap();
         let track = |net: &str| shapes.iter().find(|s| s.layer == METAL2 && s.net.as_deref() == Some(net)).unwrap().rect;
         assert_eq!(track("D").x0, -1000 - TRACK_OVERHANG);
         assert_eq!(track("D").x1, 1500 + TRACK_OVERHANG);
         assert_eq!(track("G").x1, 4600 + TRACK_OVERHANG);
-        let err = route_reaching(&accesses, area, &[], &[Reach::At("X".into(), 0)]).unwrap_err();
+        let err = route_reaching(&accesses, area, &[], &[Reach { net: "X".into(), x: 0 }]).unwrap_err();
         assert!(err.to_string().contains("net X"), "{err}");
     }
 
