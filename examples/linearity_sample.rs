@@ -1,30 +1,32 @@
 //! Writes tests/cases/linearity/sample.txt: one chip of dac11 as the
 //! linearity bench would measure it, drawn on the matrix placement with every
 //! U at 2 uA, a branch sigma of 0.63 % (the sizing target), an even VSS-like
-//! profile and small ladder errors. Run from the project root:
+//! profile and small ladder errors. Sites are in micrometres on the dac11
+//! site of 2.8 um by 22.4 um. Run from the project root:
 //! cargo run --release --example linearity_sample
 
 use emesizer::linearity::{Branch, Channel, Sample, UnaryCell};
-use emesizer::placement::{Placement, Site};
+use emesizer::placement::{Pitch, Placement, Site};
 use emesizer::random::Random;
 use emesizer::segment::Segmentation;
 
 const UNIT_CURRENT: f64 = 2e-6;
 const BRANCH_SIGMA: f64 = 0.0063;
-const CURVATURE: f64 = 2e-5;
+const CURVATURE_PER_UM2: f64 = 4e-8;
 const LADDER_SIGMA: f64 = 5e-4;
 const SEED: u64 = 20_261_223;
 
 fn main() {
     let seg = Segmentation::new(6, 4).expect("dac11 segmentation");
-    let placement = Placement::new(&seg, 2, 3).expect("dac11 places");
+    let placement = Placement::new(&seg, 2, 4, Pitch { x: 2.8, y: 22.4 }).expect("dac11 places");
     let mut random = Random::new(SEED);
     // a branch is two U, so one U has sqrt(2) times the branch sigma
     let unit_sigma = BRANCH_SIGMA * std::f64::consts::SQRT_2;
+    let coordinates = |site: Site| placement.position(site);
     let unit = |site: Site, random: &mut Random| {
-        UNIT_CURRENT * (1.0 + CURVATURE * site.radius_squared() as f64) * (1.0 + unit_sigma * random.normal())
+        let (x, y) = coordinates(site);
+        UNIT_CURRENT * (1.0 + CURVATURE_PER_UM2 * (x * x + y * y)) * (1.0 + unit_sigma * random.normal())
     };
-    let coordinates = |site: Site| (site.column as f64, site.row as f64);
 
     let mut channels = Vec::new();
     for (index, name) in ["A", "B"].iter().enumerate() {

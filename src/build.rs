@@ -288,7 +288,8 @@ fn stage(spec: &Spec, sizes: &Sizes, kit: &Kit, ngspice_path: &Path, staging: &P
     library.add(dac_cell::describe(sizes)?)?;
     library.add(dac_binary::describe(sizes)?)?;
     let seg = crate::segment::Segmentation::new(spec.unary_bits, spec.binary_bits)?;
-    let placement = crate::placement::Placement::new(&seg, spec.channels as usize, dac_bias::UNITS)?;
+    let pitch = crate::placement::Pitch::from_nm(dac_matrix::site_plan(sizes.unit)?.pitch);
+    let placement = crate::placement::Placement::new(&seg, spec.channels as usize, dac_bias::UNITS, pitch)?;
     for cell in dac_matrix::describe(sizes, &seg, &placement)? {
         library.add(cell)?;
     }

@@ -253,15 +253,19 @@ fn a_sizing_without_its_fit_is_refused() {
 fn a_negative_ladder_current_is_refused() {
     let folder = Scratch::new("negative-ladder");
     let text = std::fs::read_to_string(root().join("tests/cases/linearity/sample.txt")).unwrap();
-    let line = "binary 0 4.0239753604009425e-6 5.033401947660048e-7 ";
-    assert!(text.contains(line));
+    // the OUTP ladder current of channel A's 1 LSB branch, made negative
+    let (index, line) = text.lines().enumerate().find(|(_, l)| l.starts_with("binary 0 ")).expect("a branch of bit 0");
+    let mut fields: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+    let negative = format!("-{}", fields[3]);
+    fields[3] = negative.clone();
     let file = folder.join("linearity.txt");
-    std::fs::write(&file, text.replacen(line, "binary 0 4.0239753604009425e-6 -5.033401947660048e-7 ", 1)).unwrap();
+    std::fs::write(&file, text.replacen(line, &fields.join(" "), 1)).unwrap();
     let output = run(&["linearity", file.to_str().unwrap()], None, &[]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "the file was read: {}", String::from_utf8_lossy(&output.stdout));
     assert!(output.stdout.is_empty(), "figures were printed: {}", String::from_utf8_lossy(&output.stdout));
-    assert!(stderr.contains("input: line 67: OUTP ladder current '-5.033401947660048e-7' must be a positive, finite current"), "{stderr}");
+    let message = format!("input: line {}: OUTP ladder current '{negative}' must be a positive, finite current", index + 1);
+    assert!(stderr.contains(&message), "{stderr}");
     assert!(!stderr.contains("simulation:"), "{stderr}");
 }
 

@@ -1,5 +1,5 @@
 //! `emesizer check-layout` on small matrices written with gds21, and the
-//! linear gradient test on the sites read back from a drawn matrix.
+//! gradient tests on the sites read back from a drawn matrix.
 
 mod common;
 
@@ -22,7 +22,8 @@ use emesizer::check::gds::Layout;
 use emesizer::check::sources::Sources;
 use emesizer::kit::Layer;
 use emesizer::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, METAL3_TEXT, NSD, PSD};
-use emesizer::placement::{Currents, Placement, Role, Site};
+use emesizer::placement::profile::{self, Profile};
+use emesizer::placement::{Currents, Pitch, Placement, Role, Site};
 use emesizer::random::Random;
 use emesizer::segment::{Linearity, Segmentation, transfer};
 
@@ -499,8 +500,9 @@ fn curve(seg: &Segmentation, currents: &Currents) -> Vec<f64> {
     transfer(seg, &currents.unary, &ladder, &ladder)
 }
 
-/// Applies linear gradients in x and y (per micrometre of the site origins)
-/// and requires both channels' transfer, and B minus A, to be exact at every code.
+/// Applies linear gradients in x and y (per micrometre from the lattice
+/// centre) and requires both channels' transfer, and B minus A, to be exact
+/// at every code.
 fn gradients_cancel(sources: &Sources, seg: &Segmentation, seed: u64) -> Result<(), String> {
     if sources.channels() != 2 {
         return Err(format!("the labels name {} channels, not 2", sources.channels()));
@@ -531,13 +533,28 @@ fn gradients_cancel(sources: &Sources, seg: &Segmentation, seed: u64) -> Result<
     Ok(())
 }
 
+/// The figures of every quadratic profile on the sites read back, and the
+/// lines of those beyond their limits.
+fn profiles(sources: &Sources, seg: &Segmentation) -> (Vec<profile::Figures>, Vec<String>) {
+    let figures: Vec<profile::Figures> = Profile::ALL
+        .iter()
+        .map(|&p| {
+            let channels: Vec<Currents> =
+                (0..2).map(|channel| sources.currents(seg, channel, |x, y| p.factor(x, y)).unwrap()).collect();
+            profile::figures(seg, p, &channels).unwrap()
+        })
+        .collect();
+    let misses = profile::misses(&figures);
+    (figures, misses)
+}
+
 fn small() -> Segmentation {
     Segmentation::new(2, 2).unwrap()
 }
 
 /// The planned sites of two channels, drawn as a matrix with its drain labels.
 fn planned_with(seg: &Segmentation, bias_devices: usize) -> (Placement, Matrix) {
-    let placement = Placement::new(seg, 2, bias_devices).unwrap();
+    let placement = Placement::new(seg, 2, bias_devices, Pitch::from_nm(SITE_PITCH)).unwrap();
     let extent = placement.extent();
     let side = placement.side() as i32;
     let mut matrix = Matrix::new(side, side, (SITE_PITCH.0 as i32, SITE_PITCH.1 as i32));
@@ -561,6 +578,10 @@ fn sources(matrix: &Matrix) -> Result<Sources, Vec<String>> {
     Sources::read(&Layout::from_library(&matrix.library()).unwrap())
 }
 
+fn sources_of(matrix: &Matrix) -> Sources {
+    sources(matrix).unwrap()
+}
+
 #[test]
 fn gradients_cancel_on_a_point_symmetric_drawing() {
     let (placement, matrix) = planned();
@@ -569,9 +590,7 @@ fn gradients_cancel_on_a_point_symmetric_drawing() {
     assert!(out.contains("81 sites on a 9 by 9 lattice, 48 dummies"), "{out}");
 
     let sources = sources(&matrix).unwrap();
-    let extent = placement.extent();
-    let origin =
-        |site: Site| ((site.column + extent) as f64 * 2800.0 / 1000.0, (site.row + extent) as f64 * 22_400.0 / 1000.0);
+    let origin = |site: Site| placement.position(site);
     let sorted = |mut sites: Vec<(f64, f64)>| {
         sites.sort_by(|a, b| a.partial_cmp(b).unwrap());
         sites
@@ -678,7 +697,34 @@ fn a_planned_dac11_drawing_passes_both_tests() {
     let folder = Scratch::new("check-planned-dac11");
     let out = passes(&matrix.write(&folder, "dac11"));
     assert!(out.contains(": 625 sites on a 25 by 25 lattice, 102 dummies, guard ring closed"), "{out}");
-    gradients_cancel(&sources(&matrix).unwrap(), &seg, 0x5eed_0001).unwrap();
+    let sources = sources(&matrix).unwrap();
+    gradients_cancel(&sources, &seg, 0x5eed_0001).unwrap();
+    let (_, misses) = profiles(&sources, &seg);
+    assert!(misses.is_empty(), "{misses:#?}");
+}
+
+#[test]
+fn the_sites_read_back_sit_where_the_placement_put_them() {
+    // under every profile the currents from the drawing equal those of the placement, wherever the lattice lies
+    let seg = Segmentation::new(6, 4).unwrap();
+    let (placement, matrix) = planned_with(&seg, 3);
+    let mut moved = matrix.clone();
+    for site in moved.sites.iter_mut() {
+        site.x += 1_234_560;
+        site.y -= 7_770_000;
+    }
+    for drawing in [&matrix, &moved] {
+        let sources = sources_of(drawing);
+        for p in Profile::ALL {
+            for channel in 0..2 {
+                let read = sources.currents(&seg, channel, |x, y| p.factor(x, y)).unwrap();
+                let planned = placement.currents(channel, |x, y| p.factor(x, y));
+                for (r, q) in read.unary.iter().chain(&read.branches).zip(planned.unary.iter().chain(&planned.branches)) {
+                    assert!((r - q).abs() < 1e-9, "{} profile, channel {channel}: {r} read against {q} planned", p.name());
+                }
+            }
+        }
+    }
 }
 
 // the drawn matrix
@@ -696,5 +742,9 @@ fn gradients_cancel_on_the_drawn_matrix() {
     let path = root().join(DRAWN);
     let layout = Layout::read(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
     let sources = Sources::read(&layout).unwrap_or_else(|faults| panic!("{}:\n{}", path.display(), faults.join("\n")));
-    gradients_cancel(&sources, &Segmentation::new(6, 4).unwrap(), 0x5eed_0001).unwrap();
+    let seg = Segmentation::new(6, 4).unwrap();
+    gradients_cancel(&sources, &seg, 0x5eed_0001).unwrap();
+    let (figures, misses) = profiles(&sources, &seg);
+    println!("{}: sites read back from the GDS\n{}", path.display(), profile::table(&figures));
+    assert!(misses.is_empty(), "{misses:#?}");
 }

@@ -954,7 +954,8 @@ mod tests {
     #[test]
     fn every_pair_runs_from_two_opposite_sites_to_one_cascode() {
         let seg = Segmentation::new(6, 4).unwrap();
-        let placement = Placement::new(&seg, 2, crate::cells::dac_bias::UNITS).unwrap();
+        let pitch = crate::placement::Pitch::from_nm(site_plan(sizes().unit).unwrap().pitch);
+        let placement = Placement::new(&seg, 2, crate::cells::dac_bias::UNITS, pitch).unwrap();
         let cells = describe(&sizes(), &seg, &placement).unwrap();
         let top = cells.last().unwrap();
         assert_eq!(top.name, NAME);

@@ -5,7 +5,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use super::gds::Layout;
-use super::{Kind, sites};
+use super::{Axis, Kind, sites};
 use crate::cells::dac_matrix::{self, CHANNELS};
 use crate::kit::layers;
 use crate::layout::Point;
@@ -43,10 +43,13 @@ impl Source {
 }
 
 /// Site origins of every unary cell (pair 0 first) and binary branch, by
-/// channel and cell or bit.
+/// channel and cell or bit, and the centre of the lattice that every site
+/// reference of the top structure spans.
 #[derive(Clone, Debug)]
 pub struct Sources {
     units_per_um: f64,
+    /// lattice centre, in database units from the origin of the site there
+    centre: (f64, f64),
     unary: BTreeMap<(usize, usize), Vec<Point>>,
     binary: BTreeMap<(usize, usize), Vec<Point>>,
 }
@@ -54,6 +57,15 @@ pub struct Sources {
 impl Sources {
     pub fn read(layout: &Layout) -> Result<Sources, Vec<String>> {
         let (found, mut faults) = sites(layout);
+        let axes = (
+            Axis::fit(&found.iter().map(|s| s.at.x).collect::<Vec<_>>()),
+            Axis::fit(&found.iter().map(|s| s.at.y).collect::<Vec<_>>()),
+        );
+        let (Some(x_axis), Some(y_axis)) = axes else {
+            return Err(vec!["the top structure places no site".into()]);
+        };
+        let middle = |axis: Axis| axis.start as f64 + axis.pitch as f64 * (axis.count - 1) as f64 / 2.0;
+        let centre = (middle(x_axis), middle(y_axis));
         let mut origins: BTreeMap<Point, Vec<Kind>> = BTreeMap::new();
         for site in &found {
             origins.entry(site.at).or_default().push(site.kind);
@@ -162,7 +174,7 @@ impl Sources {
             sites.sort();
             (key, sites.into_iter().map(|(_, site)| site).collect())
         });
-        Ok(Sources { units_per_um: layout.units_per_um, unary: unary.collect(), binary })
+        Ok(Sources { units_per_um: layout.units_per_um, centre, unary: unary.collect(), binary })
     }
 
     /// Channels named by the labels, counted up to the last one.
@@ -170,7 +182,9 @@ impl Sources {
         self.unary.keys().chain(self.binary.keys()).map(|(channel, _)| channel + 1).max().unwrap_or(0)
     }
 
-    /// Site origins of a unary cell, pair 0 first, in micrometres.
+    /// Sites of a unary cell, pair 0 first, in micrometres from the centre
+    /// of the lattice to the centre of each site. Every site has the same
+    /// pitch, so that is also its origin less the origin of the centre site.
     pub fn unary_cell(&self, channel: usize, cell: usize) -> Option<Vec<(f64, f64)>> {
         self.unary.get(&(channel, cell)).map(|sites| self.in_um(sites))
     }
@@ -180,11 +194,14 @@ impl Sources {
     }
 
     fn in_um(&self, sites: &[Point]) -> Vec<(f64, f64)> {
-        sites.iter().map(|p| (p.x as f64 / self.units_per_um, p.y as f64 / self.units_per_um)).collect()
+        sites
+            .iter()
+            .map(|p| ((p.x as f64 - self.centre.0) / self.units_per_um, (p.y as f64 - self.centre.1) / self.units_per_um))
+            .collect()
     }
 
     /// Currents of a channel in LSB when every U carries its nominal current
-    /// times `factor` of its origin in micrometres. Every cell and branch of
+    /// times `factor` of its position in micrometres from the lattice centre. Every cell and branch of
     /// the segmentation must be drawn, and no other.
     pub fn currents(
         &self,
