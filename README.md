@@ -40,11 +40,13 @@ The dc bench (`benches/dc.sp`) holds both cells on one bias cell. It steers each
 
 ### The matrix
 
-Every U of the matrix sits on its own site of one array, and every site holds exactly one U with the same neighbours on every side. A site is 2.8 um by 22.4 um and holds the unit stack turned a quarter turn, a substrate tie under its source, a Metal1 VSS band along its row and two Metal2 rails up its column, VSS over the device and VBN over the gate contacts, so that abutting sites make the VSS mesh and the VBN lines. The sites come from `placement`: the two U of every pair at p and -p about the centre, the binary branches and the bias cell's four U nearest the centre, and the outer ring of sites (and five inner ones) dummy U with gate and drain tied to VSS. The guard ring is fed with VSS only at the middles of its left and right sides, by two straps of equal length from the VSS pin below it.
+Every U of the matrix sits on its own site of one array, and every site holds exactly one U with the same neighbours on every side. A site is 2.8 um by 22.4 um and holds the unit stack turned a quarter turn, a substrate tie under its source, a Metal1 VSS band along its row and two Metal2 rails up its column, VSS over the device and VBN over the gate contacts, so that abutting sites make the VSS mesh and the VBN lines. The sites come from `placement`, which works in micrometres from the drawn pitch. The two U of every pair sit at p and -p about the centre, and channel B is the mirror image of channel A about the vertical axis. A pair on the row or column through the centre is its own mirror image, so those pairs go to unary cells, dealt between the channels so that their sums of x^2 and y^2 agree exactly. Every other pair of one channel has its mirror twin in the other, the binary branches and the bias cell's four U take the innermost of these, and the twins are turned so that the running xy sum of the unary sequence stays near zero. The outer ring of sites and five inner ones hold dummy U with gate and drain tied to VSS. The guard ring is fed with VSS only at the middles of its left and right sides, by two straps of equal length from the VSS pin below it.
 
 The switch cells of channel A stand in a column left of the array and those of channel B in one right of it, each cell the two cascodes, three switches and decoder of one unary cell (one cascode for a binary branch), drawn from the same parts as `dac_cell`. Their shared nets run on Metal3 buses along the column. The two ladders of each channel stand above its column and the bias cell's cascode, VBC diode, PMOS mirror and VBN resistor below the array. Every other connection of the top level, among them each pair's source node from its two sites to its cascode, is routed on Metal3 to Metal5 by the grid router `layout::maze`. The source node of each pair is labelled on both of its sites by channel, cell and pair (`SRC_A12_0`, `SRC_B_B3` for a binary branch), and the switch node of each cell at its switch cell (`X_A12`, `X_B_B3`), so that a bench can find the devices on them in the extracted netlist. `make` renders `build/pictures/dac_matrix.png` from the GDS with KLayout.
 
-`emesizer check-layout build/gds/dac_matrix.gds` reads the GDS and fails when the sites do not fill one lattice with dummies on its outer ring, when a dummy site is empty, or when the p+ diffusion does not enclose every site. `emesizer check-names NETLIST` fails when the extracted netlist lacks any labelled source or switch node. `make test` runs both, the second on the netlist that `signoff run signoff/dac_matrix.toml` extracted.
+`emesizer check-layout build/gds/dac_matrix.gds` reads the GDS and fails when the sites do not fill one lattice with dummies on its outer ring, when a dummy site is empty, or when the p+ diffusion does not enclose every site. The placement's tests apply random linear gradients in micrometres, which must cancel exactly in each channel and in A minus B at every code, and quadratic profiles along x, y, r and xy that reach 1.44% at 268.8 um, under which each channel's INL must stay within 0.15 LSB and the full scales of A and B within 0.005% of each other. The same figures are judged on the sites that `tests/check_layout.rs` reads back from the drawn GDS, at their centres measured from the centre of the lattice.
+
+`emesizer check-names NETLIST` fails when the extracted netlist lacks any labelled source or switch node. `make test` runs both, the second on the netlist that `signoff run signoff/dac_matrix.toml` extracted.
 
 ## Specification
 
