@@ -10,12 +10,15 @@
 //! its column, VSS over the device and VBN over the gate contacts, so that
 //! abutting sites make the VSS mesh and the VBN lines. The switch cells of
 //! channel A stand in a column left of the array and those of channel B right
-//! of it, with their shared nets on Metal3 buses. Everything else at the top
-//! level is routed on Metal3 to Metal5 by `layout::maze`.
+//! of it, with their shared nets on Metal3 buses. VREF and the connections
+//! from the ladders' output nodes to the output pins are drawn as wide Metal3
+//! (see `vref_feed` and `output_connection`). Everything else at the top level
+//! is routed on Metal3 to Metal5 by `layout::maze`.
 
 use std::collections::BTreeMap;
 
-use crate::cells::dac_binary::{ladder, BRANCHES};
+use crate::cells::dac_binary::BRANCHES;
+use crate::cells::dac_ladder::{self, OUTPUT_END};
 use crate::cells::dac_cell::{nmos, pmos, Parts};
 use crate::cells::{Cell, Device, DeviceKind, Geometry, Instance, Sizes};
 use crate::kit::layers::*;
@@ -35,7 +38,7 @@ pub const DUMMY_SITE: &str = "dac_dummy";
 pub const SWITCH: &str = "dac_switch";
 pub const BIT_SWITCH: &str = "dac_switch_bit";
 pub const SIGN: &str = "dac_sign";
-pub const LADDER: &str = "dac_ladder";
+pub const LADDER: &str = dac_ladder::NAME;
 pub const BIAS_STRIP: &str = "dac_bias_strip";
 
 /// The size of a site and where its pins leave it, from the site's origin.
@@ -274,6 +277,15 @@ fn mirrored(cell: &Cell, name: &str) -> Cell {
 const BUS_NETS: [&str; 8] = ["VBC", "S", "SB", "OUTP", "OUTN", "DUMP", "VDD", "VSS"];
 const BUS_PITCH: Coord = 2 * GRID_PITCH;
 const BUS_WIDTH: Coord = 300;
+/// The output buses rise this far past the others to their pins.
+const PIN_RISE: Coord = 4 * GRID_PITCH;
+/// Width and length of the narrow piece of an output strap above its pin.
+const NECK: Coord = 600;
+/// Space from an output strap to the maze terminal that bit 3 reaches it by.
+const TAP_SPACE: Coord = 800;
+const VREF_BUS_HEIGHT: Coord = 8000;
+/// Maze obstacles around wide metal keep Mn.e rather than Mn.b.
+const WIDE_MARGIN: Coord = MN_E_WIDE_SPACE - MN_B_SPACE;
 
 struct ColumnCell {
     cell: Cell,
@@ -397,23 +409,6 @@ fn row_with_accesses(mut cell: Cell, order: &[&str], nets: &[&str]) -> Result<Co
     Ok(ColumnCell { cell, accesses })
 }
 
-fn ladder_cell(sizes: &Sizes) -> Result<ColumnCell, Error> {
-    let mut cell = Cell::new(LADDER, &["OUTP", "P1", "P2", "P3", "VREF", "VSS"]);
-    cell.devices.push(Device::tap("TIE", DeviceKind::SubstrateTap, "VSS"));
-    // a port net leaves each resistor by its lower head where it can, so that
-    // every port has a track in the lower channel, which lies on the routing grid
-    for mut resistor in ladder("P", sizes.ladder, BRANCHES) {
-        let is_port = |net: &str| net == "VREF" || net == "OUTP" || net.starts_with('P') && net.len() == 2;
-        if is_port(&resistor.terminals[0]) && !is_port(&resistor.terminals[1]) {
-            resistor.terminals.swap(0, 1);
-        }
-        cell.devices.push(resistor);
-    }
-    let names: Vec<String> = cell.devices.iter().map(|d| d.name.clone()).collect();
-    let order: Vec<&str> = names.iter().map(String::as_str).collect();
-    row_with_accesses(cell, &order, &["OUTP", "P1", "P2", "P3", "VREF", "VSS"])
-}
-
 fn bias_strip(sizes: &Sizes) -> Result<ColumnCell, Error> {
     let parts = Parts::new(sizes);
     let mut cell = Cell::new(BIAS_STRIP, &["IREF", "REF", "PB", "VBN", "VBC", "VDD", "VSS"]);
@@ -457,7 +452,7 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
     let bias_site = site(sizes, SiteKind::Bias)?;
     let dummy_site = site(sizes, SiteKind::Dummy)?;
     let column = column_cells(sizes)?;
-    let ladder = ladder_cell(sizes)?;
+    let ladder = dac_ladder::draw(sizes.ladder, BRANCHES, GRID_PITCH)?;
     let strip = bias_strip(sizes)?;
     let mirror = |c: &ColumnCell, suffix: &str| ColumnCell {
         cell: mirrored(&c.cell, &format!("{}_{suffix}", c.cell.name)),
@@ -550,10 +545,15 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
 
     // guard ring: p+ diffusion with contacts under Metal1 and Metal2
     guard_ring(&mut top.cell.shapes, ring_inner, ring_width);
-    // Metal3 over the ring too; wide metal keeps Mn.e from the maze's wires
+    // Metal3 over the ring too, on Via2 and open where the VBN buses cross it;
+    // wide metal keeps Mn.e from the maze's wires
+    let crossing: Vec<Rect> = top.cell.shapes.iter().filter(|s| s.layer == METAL3 && s.net.as_deref() != Some("VSS")).map(|s| s.rect).collect();
     for side in ring_sides(ring_outer, ring_width) {
-        top.cell.shapes.push(Shape::on_net(METAL3, side, "VSS"));
-        top.obstacles.push(Obstacle { level: 0, rect: side.grow(MN_E_WIDE_SPACE - MN_B_SPACE, MN_E_WIDE_SPACE - MN_B_SPACE) });
+        for piece in around(side, &crossing, RING_GAP) {
+            top.cell.shapes.push(Shape::on_net(METAL3, piece, "VSS"));
+            ring_vias(&mut top.cell.shapes, piece);
+        }
+        top.obstacles.push(Obstacle { level: 0, rect: side.grow(WIDE_MARGIN, WIDE_MARGIN) });
     }
     // The ring is fed only at the middles of its left and right sides, by two
     // straps of equal length from the VSS pin below it, so that the drop along
@@ -578,6 +578,7 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
     let mut order: Vec<Option<usize>> = (0..cells_count / 2).map(Some).collect();
     order.push(None);
     order.extend((cells_count / 2..cells_count).map(Some));
+    let mut vref_straps: Vec<Rect> = Vec::new();
     for (channel, frame) in [(0usize, frame_a), (1usize, frame_b)] {
         let (unary, binary, sign) = if channel == 0 { (&unary_a, &binary_a, &sign_a) } else { (&column.unary, &column.binary, &column.sign) };
         let flip = if channel == 0 { -1 } else { 1 };
@@ -687,59 +688,69 @@ pub fn describe(sizes: &Sizes, seg: &Segmentation, placement: &Placement) -> Res
             }
         }
 
-        // buses, each with a maze terminal at its top end where it leaves the column
+        // buses, each with a maze terminal at its top end where it leaves the column;
+        // the output buses rise further to their pins, where only the ladders' own straps join them
         let bus_top = on_grid_at_least(column_top + 800, phase_y);
+        let pin_y = bus_top + PIN_RISE;
         for (net, &bx) in BUS_NETS.iter().zip(&column.bus_x) {
             let x = frame + flip * bx;
             let net_name = match *net {
                 "S" | "SB" | "OUTP" | "OUTN" => format!("{net}_{ch}"),
                 other => other.to_string(),
             };
-            let bus = Rect::new(x - BUS_WIDTH / 2, column_bottom, x + BUS_WIDTH / 2, bus_top);
+            let output = matches!(*net, "OUTP" | "OUTN");
+            let end = if output { pin_y } else { bus_top };
+            let bus = Rect::new(x - BUS_WIDTH / 2, column_bottom, x + BUS_WIDTH / 2, end);
             top.cell.shapes.push(Shape::on_net(METAL3, bus, &net_name));
-            top.cell.shapes.push(Shape::on_net(METAL3, Rect::centred(x, bus_top, MN_PAD, MN_PAD), &net_name));
-            top.obstacles.push(Obstacle { level: 0, rect: Rect::new(x - BUS_WIDTH / 2, column_bottom, x + BUS_WIDTH / 2, bus_top - 600) });
+            top.cell.shapes.push(Shape::on_net(METAL3, Rect::centred(x, end, MN_PAD, MN_PAD), &net_name));
+            let free = if output { -MN_PAD } else { 600 };
+            top.obstacles.push(Obstacle { level: 0, rect: Rect::new(x - BUS_WIDTH / 2, column_bottom, x + BUS_WIDTH / 2, end - free) });
             if (x - phase_x).rem_euclid(GRID_PITCH) != 0 {
                 return Err(Error::Design(format!("the {net_name} bus lies off the routing grid")));
             }
             match *net {
                 "S" => top.cell.labels.push(Label { text: net_name.clone(), layer: METAL3_TEXT, at: Point { x, y: bus_top } }),
-                "SB" => {}
+                "SB" | "OUTP" | "OUTN" => {}
                 _ => top.terminals.entry(net_name.clone()).or_default().push(Terminal { x, y: bus_top }),
             }
-            if matches!(*net, "OUTP" | "OUTN") || (*net == "DUMP" && channel == 0) || (*net == "VDD" && channel == 0) {
-                top.cell.labels.push(Label { text: net_name.clone(), layer: METAL3_TEXT, at: Point { x, y: bus_top } });
+            if output || (*net == "DUMP" && channel == 0) || (*net == "VDD" && channel == 0) {
+                top.cell.labels.push(Label { text: net_name.clone(), layer: METAL3_TEXT, at: Point { x, y: end } });
             }
         }
 
-        // the channel's two ladders above its column
-        let ladder_bottom = bus_top + 4000;
-        let lb = bounding_box(&ladder.cell.shapes).unwrap();
-        let ladder_track = lowest_track(&ladder.cell)?;
+        // the channel's two ladders above its column, each on the far side of its
+        // own output bus, its output plate joined to the bus's pin by a strap
+        let neck_top = pin_y + NECK;
+        let tap_y = on_grid_at_least(neck_top + 2 * GRID_PITCH, phase_y);
+        let access_y = tap_y + 2 * GRID_PITCH;
+        let origin_y = access_y - ladder.accesses[0].1.y;
         for (k, output) in ["P", "N"].iter().enumerate() {
-            let x = frame - (if channel == 0 { (k as Coord + 1) * (lb.width() + 4000) } else { -(k as Coord) * (lb.width() + 4000) }) ;
-            let x = on_grid_at_most(x, phase_x);
-            let mut origin_y = ladder_bottom - lb.y0;
-            origin_y += (phase_y - (origin_y + ladder_track)).rem_euclid(GRID_PITCH);
-            let head = if *output == "P" { format!("OUTP_{ch}") } else { format!("OUTN_{ch}") };
-            let connections = vec![head, format!("{output}1_{ch}"), format!("{output}2_{ch}"), format!("{output}3_{ch}"), "VREF".into(), "VSS".into()];
+            let bus_x = frame + flip * column.bus_x[3 + k];
+            let side = if k == 0 { -flip } else { flip };
+            let x = if side < 0 {
+                on_grid_at_most(bus_x + NECK / 2 - ladder.output.x1, phase_x)
+            } else {
+                on_grid_at_least(bus_x - NECK / 2 - ladder.output.x0, phase_x)
+            };
+            let head = format!("OUT{output}_{ch}");
+            let connections = vec![head.clone(), format!("{output}1_{ch}"), format!("{output}2_{ch}"), format!("{output}3_{ch}"), "VREF".into(), "VSS".into()];
             top.cell.instances.push(Instance { name: format!("XL{output}_{ch}"), cell: LADDER.into(), connections: connections.clone(), at: Point { x, y: origin_y } });
-            for (net, ax) in &ladder.accesses {
-                let track = track_below(&ladder.cell, net, *ax).ok_or_else(|| Error::Design(format!("ladder: no {net} track at its access")))?;
-                let (tx, ty) = top.node(x + ax, origin_y + (track.y0 + track.y1) / 2)?;
-                let port = ladder.cell.ports.iter().position(|p| p == net).unwrap();
+            for (net, at) in &ladder.accesses {
+                let (tx, ty) = top.node(x + at.x, origin_y + at.y)?;
+                let port = ladder.cell.ports.iter().position(|p| p == net).ok_or_else(|| Error::Design(format!("ladder: no port {net}")))?;
                 let net = connections[port].clone();
                 stack(&mut top.cell.shapes, &net, tx, ty, &[(METAL3, MN_PAD)], &[VIA2]);
-                if net == "VREF" && channel == 0 && *output == "P" {
-                    top.cell.labels.push(Label { text: net.clone(), layer: METAL3_TEXT, at: Point { x: tx, y: ty } });
-                }
                 top.terminals.entry(net).or_default().push(Terminal { x: tx, y: ty });
             }
             for shape in ladder.cell.shapes.iter().filter(|s| s.layer == METAL3) {
                 top.obstacles.push(Obstacle { level: 0, rect: shape.rect.shifted(x, origin_y) });
             }
+            vref_straps.push(ladder.vref.shifted(x, origin_y));
+
+            output_connection(&mut top, &head, Point { x: bus_x, y: pin_y }, side, tap_y, ladder.output.shifted(x, origin_y))?;
         }
     }
+    vref_feed(&mut top, &vref_straps)?;
 
     // bias strip below the ring, centred
     let sb = bounding_box(&strip.cell.shapes).unwrap();
@@ -810,6 +821,51 @@ struct Terminal {
     y: Coord,
 }
 
+/// The output connection of a ladder: a strap of Metal3 from the ladder's
+/// output plate down to a neck onto the pin at the top of its output bus,
+/// the strap on the side of the bus given by `side` (-1 left, 1 right), and
+/// a maze terminal beside it for the branch of bit 3.
+fn output_connection(top: &mut Top, net: &str, pin: Point, side: Coord, tap_y: Coord, plate: Rect) -> Result<(), Error> {
+    let neck_top = pin.y + NECK;
+    let edge = pin.x - side * NECK / 2;
+    let strap = Rect::new(edge, neck_top, edge + side * OUTPUT_END, plate.y1);
+    if !strap.overlaps(&plate) || tap_y < neck_top + GRID_PITCH {
+        return Err(Error::Design(format!("the {net} strap does not reach from its ladder to its pin")));
+    }
+    let neck = Rect::new(pin.x - NECK / 2, pin.y - MN_PAD / 2, pin.x + NECK / 2, neck_top + NECK / 2);
+    let (phase_x, _) = top.grid_phase;
+    let tx = if side < 0 { on_grid_at_most(strap.x0 - TAP_SPACE, phase_x) } else { on_grid_at_least(strap.x1 + TAP_SPACE, phase_x) };
+    let (tx, ty) = top.node(tx, tap_y)?;
+    let stub = Rect::new(tx, ty - BUS_WIDTH / 2, if side < 0 { strap.x0 } else { strap.x1 }, ty + BUS_WIDTH / 2);
+    for rect in [strap, neck, stub, Rect::centred(tx, ty, MN_PAD, MN_PAD)] {
+        top.cell.shapes.push(Shape::on_net(METAL3, rect, net));
+    }
+    top.terminals.entry(net.to_string()).or_default().push(Terminal { x: tx, y: ty });
+    // the maze keeps off all of it but the stub's end at the terminal
+    let held = if side < 0 { Rect::new(stub.x0 + 600, stub.y0, stub.x1, stub.y1) } else { Rect::new(stub.x0, stub.y0, stub.x1 - 600, stub.y1) };
+    for rect in [strap.grow(WIDE_MARGIN, WIDE_MARGIN), neck, held] {
+        top.obstacles.push(Obstacle { level: 0, rect });
+    }
+    Ok(())
+}
+
+/// VREF: one bus over the ladders with its pin in the middle, and a strap of
+/// its own from it down into each ladder's VREF strap.
+fn vref_feed(top: &mut Top, straps: &[Rect]) -> Result<(), Error> {
+    let (Some(y0), Some(x0), Some(x1)) = (straps.iter().map(|r| r.y1).max(), straps.iter().map(|r| r.x0).min(), straps.iter().map(|r| r.x1).max()) else {
+        return Err(Error::Design("the matrix has no ladders to feed with VREF".into()));
+    };
+    let bus = Rect::new(x0, y0, x1, y0 + VREF_BUS_HEIGHT);
+    let mut shapes = vec![bus];
+    shapes.extend(straps.iter().map(|r| Rect::new(r.x0, r.y0, r.x1, bus.y0 + VREF_BUS_HEIGHT / 2)));
+    for rect in shapes {
+        top.cell.shapes.push(Shape::on_net(METAL3, rect, "VREF"));
+        top.obstacles.push(Obstacle { level: 0, rect: rect.grow(WIDE_MARGIN, WIDE_MARGIN) });
+    }
+    top.cell.labels.push(Label { text: "VREF".into(), layer: METAL3_TEXT, at: bus.centre() });
+    Ok(())
+}
+
 /// The four sides of a ring of `width` inside `outer`, abutting at the corners.
 fn ring_sides(outer: Rect, width: Coord) -> [Rect; 4] {
     let inner = outer.grow(-width, -width);
@@ -843,6 +899,56 @@ fn feed_straps(ring: Rect) -> [Rect; 5] {
 
 /// Width of the guard ring's diffusion, in the middle of its metal.
 const RING_ACTIV: Coord = 1000;
+/// Space from the ring's Metal3 to another net's Metal3 that crosses the ring.
+const RING_GAP: Coord = 600;
+/// Pitch of the Via2 row down the middle of the ring's Metal3.
+const RING_VIA_PITCH: Coord = 1440;
+
+/// The pieces of a ring side left along its length once every rectangle in
+/// `blocks` that overlaps it is cut out with `gap` round it.
+fn around(side: Rect, blocks: &[Rect], gap: Coord) -> Vec<Rect> {
+    let along_x = side.width() >= side.height();
+    let (start, end) = if along_x { (side.x0, side.x1) } else { (side.y0, side.y1) };
+    let mut cuts: Vec<(Coord, Coord)> = blocks
+        .iter()
+        .filter(|b| b.overlaps(&side.grow(gap, gap)))
+        .map(|b| if along_x { (b.x0 - gap, b.x1 + gap) } else { (b.y0 - gap, b.y1 + gap) })
+        .collect();
+    cuts.sort();
+    let mut pieces = Vec::new();
+    let mut from = start;
+    for (a, b) in cuts {
+        if a > from {
+            pieces.push((from, a.min(end)));
+        }
+        from = from.max(b);
+    }
+    if from < end {
+        pieces.push((from, end));
+    }
+    pieces
+        .into_iter()
+        .filter(|(a, b)| b > a)
+        .map(|(a, b)| if along_x { Rect::new(a, side.y0, b, side.y1) } else { Rect::new(side.x0, a, side.x1, b) })
+        .collect()
+}
+
+/// A row of Via2 down the middle of a piece of the ring's Metal3.
+fn ring_vias(shapes: &mut Vec<Shape>, piece: Rect) {
+    let along_x = piece.width() >= piece.height();
+    let (start, end, middle) = if along_x { (piece.x0, piece.x1, piece.centre().y) } else { (piece.y0, piece.y1, piece.centre().x) };
+    let room = end - start - 2 * RING_GAP - VN_A_WIDTH;
+    if room < 0 {
+        return;
+    }
+    let count = room / RING_VIA_PITCH + 1;
+    let first = (start + end) / 2 - (count - 1) * RING_VIA_PITCH / 2;
+    for k in 0..count {
+        let at = first + k * RING_VIA_PITCH;
+        let (x, y) = if along_x { (at, middle) } else { (middle, at) };
+        shapes.push(Shape::on_net(VIA2, Rect::centred(x, y, VN_A_WIDTH, VN_A_WIDTH), "VSS"));
+    }
+}
 
 fn guard_ring(shapes: &mut Vec<Shape>, inner: Rect, width: Coord) {
     let outer = inner.grow(width, width);
@@ -988,6 +1094,71 @@ mod tests {
             }
         }
         assert!(Library::default().add(top.clone()).is_ok());
+    }
+
+    #[test]
+    fn each_ladder_meets_its_output_bus_only_at_the_pin() {
+        let seg = Segmentation::new(6, 4).unwrap();
+        let placement = Placement::new(&seg, 2, crate::cells::dac_bias::UNITS).unwrap();
+        let cells = describe(&sizes(), &seg, &placement).unwrap();
+        let top = cells.last().unwrap();
+        for port in &top.ports {
+            assert_eq!(top.labels.iter().filter(|l| &l.text == port).count(), 1, "{port}");
+        }
+        let metal3 = |net: &str| -> Vec<Rect> { top.shapes.iter().filter(|s| s.layer == METAL3 && s.net.as_deref() == Some(net)).map(|s| s.rect).collect() };
+        for net in ["OUTP_A", "OUTN_A", "OUTP_B", "OUTN_B"] {
+            let pin = top.labels.iter().find(|l| l.text == net).unwrap().at;
+            let pad = Rect::centred(pin.x, pin.y, MN_PAD, MN_PAD);
+            let shapes = metal3(net);
+            let bus = *shapes.iter().find(|r| r.width() == BUS_WIDTH && r.y1 == pin.y).unwrap();
+            let touching: Vec<&Rect> = shapes.iter().filter(|r| **r != bus && **r != pad && r.overlaps(&bus.grow(1, 1))).collect();
+            assert_eq!(touching.len(), 1, "{net}: {touching:?}");
+            let neck = touching[0];
+            assert!(pad.contains(&Rect::new(bus.x0.max(neck.x0), bus.y0.max(neck.y0), bus.x1.min(neck.x1), bus.y1.min(neck.y1))), "{net}");
+        }
+        let vref = top.labels.iter().find(|l| l.text == "VREF").unwrap().at;
+        let feed = metal3("VREF");
+        let bus = feed.iter().find(|r| r.contains(&Rect::centred(vref.x, vref.y, 2, 2)) && r.height() == VREF_BUS_HEIGHT).unwrap();
+        assert_eq!(feed.iter().filter(|r| *r != bus && r.overlaps(bus)).count(), 4);
+
+        // the ring's Metal3 sits on Via2 and meets no other net's Metal3
+        let ring: Vec<Rect> = metal3("VSS").into_iter().filter(|r| r.width().min(r.height()) == 4000).collect();
+        assert!(ring.len() >= 4);
+        let vias = top.shapes.iter().filter(|s| s.layer == VIA2 && ring.iter().any(|r| r.contains(&s.rect))).count();
+        assert!(vias > 100, "{vias}");
+        for shape in top.shapes.iter().filter(|s| s.layer == METAL3 && s.net.as_deref() != Some("VSS")) {
+            assert!(!ring.iter().any(|r| r.overlaps(&shape.rect)), "{:?} on {:?} touches the ring", shape.rect, shape.net);
+        }
+    }
+
+    #[test]
+    fn a_ring_side_opens_round_every_crossing_metal() {
+        let side = Rect::new(0, 0, 4000, 100_000);
+        let crossings = [Rect::new(-2000, 50_000, 9000, 50_300), Rect::new(-2000, 20_000, 1000, 20_300), Rect::new(6000, 0, 7000, 100_000)];
+        assert_eq!(around(side, &crossings, 600), [Rect::new(0, 0, 4000, 19_400), Rect::new(0, 20_900, 4000, 49_400), Rect::new(0, 50_900, 4000, 100_000)]);
+        // the same cuts in the other order, and one at the end
+        let reversed = [crossings[1], crossings[0], Rect::new(-100, 99_000, 100, 101_000)];
+        assert_eq!(around(side, &reversed, 600), [Rect::new(0, 0, 4000, 19_400), Rect::new(0, 20_900, 4000, 49_400), Rect::new(0, 50_900, 4000, 98_400)]);
+        let along = Rect::new(0, 0, 100_000, 4000);
+        assert_eq!(around(along, &[Rect::new(10_000, -500, 10_300, 500)], 600), [Rect::new(0, 0, 9400, 4000), Rect::new(10_900, 0, 100_000, 4000)]);
+        assert!(around(side, &[Rect::new(-1, -1, 4001, 100_001)], 600).is_empty());
+    }
+
+    #[test]
+    fn the_ring_vias_run_down_the_middle_of_each_piece() {
+        let mut shapes = Vec::new();
+        ring_vias(&mut shapes, Rect::new(0, 0, 4000, 20_000));
+        assert!(shapes.len() >= 13, "{}", shapes.len());
+        for shape in &shapes {
+            assert_eq!(shape.layer, VIA2);
+            assert_eq!(shape.rect.centre().x, 2000);
+            assert!(shape.rect.y0 >= RING_GAP && shape.rect.y1 <= 20_000 - RING_GAP, "{:?}", shape.rect);
+        }
+        let mut none = Vec::new();
+        ring_vias(&mut none, Rect::new(0, 0, 1300, 1000));
+        assert!(none.is_empty());
+        ring_vias(&mut none, Rect::new(0, 0, 1400, 1000));
+        assert_eq!(none.len(), 1);
     }
 
     #[test]

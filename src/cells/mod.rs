@@ -5,6 +5,7 @@
 pub mod dac_bias;
 pub mod dac_binary;
 pub mod dac_cell;
+pub mod dac_ladder;
 pub mod dac_matrix;
 
 use std::collections::{BTreeMap, BTreeSet};

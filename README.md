@@ -40,9 +40,13 @@ The dc bench (`benches/dc.sp`) holds both cells on one bias cell. It steers each
 
 ### The matrix
 
-Every U of the matrix sits on its own site of one array, and every site holds exactly one U with the same neighbours on every side. A site is 2.8 um by 22.4 um and holds the unit stack turned a quarter turn, a substrate tie under its source, a Metal1 VSS band along its row and two Metal2 rails up its column, VSS over the device and VBN over the gate contacts, so that abutting sites make the VSS mesh and the VBN lines. The sites come from `placement`: the two U of every pair at p and -p about the centre, the binary branches and the bias cell's four U nearest the centre, and the outer ring of sites (and five inner ones) dummy U with gate and drain tied to VSS. The guard ring is fed with VSS only at the middles of its left and right sides, by two straps of equal length from the VSS pin below it.
+Every U of the matrix sits on its own site of one array, and every site holds exactly one U with the same neighbours on every side. A site is 2.8 um by 22.4 um and holds the unit stack turned a quarter turn, a substrate tie under its source, a Metal1 VSS band along its row and two Metal2 rails up its column, VSS over the device and VBN over the gate contacts, so that abutting sites make the VSS mesh and the VBN lines. The sites come from `placement`: the two U of every pair at p and -p about the centre, the binary branches and the bias cell's four U nearest the centre, and the outer ring of sites (and five inner ones) dummy U with gate and drain tied to VSS. The guard ring is fed with VSS only at the middles of its left and right sides, by two straps of equal length from the VSS pin below it. Its Metal1, Metal2 and Metal3 are joined by rows of Via1 and Via2 along the ring, and its Metal3 is open where the VBN buses cross it.
 
-The switch cells of channel A stand in a column left of the array and those of channel B in one right of it, each cell the two cascodes, three switches and decoder of one unary cell (one cascode for a binary branch), drawn from the same parts as `dac_cell`. Their shared nets run on Metal3 buses along the column. The two ladders of each channel stand above its column and the bias cell's cascode, VBC diode, PMOS mirror and VBN resistor below the array. Every other connection of the top level, among them each pair's source node from its two sites to its cascode, is routed on Metal3 to Metal5 by the grid router `layout::maze`. The source node of each pair is labelled on both of its sites by channel, cell and pair (`SRC_A12_0`, `SRC_B_B3` for a binary branch), and the switch node of each cell at its switch cell (`X_A12`, `X_B_B3`), so that a bench can find the devices on them in the extracted netlist. `make` renders `build/pictures/dac_matrix.png` from the GDS with KLayout.
+The switch cells of channel A stand in a column left of the array and those of channel B in one right of it, each cell the two cascodes, three switches and decoder of one unary cell (one cascode for a binary branch), drawn from the same parts as `dac_cell`. Their shared nets run on Metal3 buses along the column. The bias cell's cascode, VBC diode, PMOS mirror and VBN resistor stand below the array.
+
+The two ladders of each channel stand above its column, one on each side of the channel's output buses. A ladder (`dac_ladder`) holds its fifteen units upright in one row, the two units of every 2R shunt side by side and joined at their lower heads, so that every shunt's VREF head lies at the top and rises on Metal1 into a VREF strap that carries Via1 and Via2 along its whole length. The output node lies below the strap under fifteen Via1 cuts and joins a Metal3 output plate across the row. One Metal3 VREF bus, 8 um wide, runs over all four ladders with the VREF pin at its middle, and each ladder's VREF strap rises into it. Each output plate reaches its output pin by a Metal3 strap of its own, 3 um wide, which meets the column's output bus only at the pin, where the port label sits. The output buses rise 2.24 um past the other buses to their pins, and the switch of bit 3 joins the ladder's strap through the maze. The resistance that a ladder's shunts share to the VREF pin and that of its output connection are each a few ohms, and no unary cell's current flows in either.
+
+Every other connection of the top level, among them each pair's source node from its two sites to its cascode, is routed on Metal3 to Metal5 by the grid router `layout::maze`. The source node of each pair is labelled on both of its sites by channel, cell and pair (`SRC_A12_0`, `SRC_B_B3` for a binary branch), and the switch node of each cell at its switch cell (`X_A12`, `X_B_B3`), so that a bench can find the devices on them in the extracted netlist. `make` renders `build/pictures/dac_matrix.png` from the GDS with KLayout.
 
 `emesizer check-layout build/gds/dac_matrix.gds` reads the GDS and fails when the sites do not fill one lattice with dummies on its outer ring, when a dummy site is empty, or when the p+ diffusion does not enclose every site. `emesizer check-names NETLIST` fails when the extracted netlist lacks any labelled source or switch node. `make test` runs both, the second on the netlist that `signoff run signoff/dac_matrix.toml` extracted.
 
