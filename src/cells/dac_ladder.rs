@@ -8,8 +8,10 @@
 //! along its whole length up to Metal3, where the top level feeds it from
 //! above. The output node (the upper heads of RPH0A and RPS1) sits below the
 //! strap under a via array to the output plate, a Metal3 band across the
-//! whole row from which the output connection leaves at either end. Nodes 1 to
-//! 3 leave below the row for the maze.
+//! whole row from which the output connection leaves at either end. Each of
+//! nodes 1 to 3 joins its series unit's lower head to its shunt's upper head
+//! by Metal2 in the gap between two bodies, with a Via1 array at each end, and
+//! leaves below the row for the maze.
 
 use crate::cells::dac_binary::{ladder, ladder_node};
 use crate::cells::{Cell, Device, DeviceKind, Resistor};
@@ -30,13 +32,17 @@ const NODE_HEIGHT: Coord = 2000;
 const STRAP_HEIGHT: Coord = 1200;
 /// Space between wide metals of two nets (Mn.e with margin).
 const WIDE_SPACE: Coord = 300;
-/// Width of a Metal2 wire and side of a Via1 or Via2 landing.
-const WIRE: Coord = 240;
+/// Side of a Via1 or Via2 landing.
 const LANDING: Coord = 300;
+/// Metal2 that joins a node's lower head to its upper ones, in the gap between two bodies.
+const CROSSING: Coord = 400;
+/// Metal1 under a node's lower head that holds its cut array.
+const FOOT_WIDTH: Coord = 1260;
+const FOOT_HEIGHT: Coord = 1200;
 /// Metal1 that ties a dummy's lower head to its upper one, outside the row.
 const LINK: Coord = 300;
 /// The maze accesses lie this far below the lower heads.
-const ACCESS_DROP: Coord = 1500;
+const ACCESS_DROP: Coord = WIDE_SPACE + FOOT_HEIGHT + 600;
 /// Via cut pitch of an array: V1.b1 and Vn.b1 across, V1.b and Vn.b along.
 const CUT_PITCH: (Coord, Coord) = (V1_A_WIDTH + 290, V1_A_WIDTH + V1_B_SPACE);
 
@@ -131,12 +137,12 @@ pub fn draw(unit: Resistor, nodes: usize, pitch: Coord) -> Result<Ladder, Error>
     let node_top = upper.y0 + NODE_HEIGHT;
     let strap = Rect::new(outline_left - WIDE_SPACE - LINK, node_top + WIDE_SPACE, outline_right + WIDE_SPACE + LINK, node_top + WIDE_SPACE + STRAP_HEIGHT);
 
-    // neighbours with one net on a side share a Metal1 bar; the output node's reaches up to the plate
+    // neighbours with one net on a side share a Metal1 bar; a node's bar at
+    // the top reaches up to the output plate, room for a cut array
     let output = ladder_node("P", 0);
     for pair in units.windows(2) {
         if pair[0].top == pair[1].top && pair[0].top != "VREF" {
-            let top = if pair[0].top == output { node_top } else { pair[0].upper.y1 };
-            cell.shapes.push(Shape::on_net(METAL1, Rect::new(pair[0].upper.x0, pair[0].upper.y0, pair[1].upper.x1, top), &pair[0].top));
+            cell.shapes.push(Shape::on_net(METAL1, Rect::new(pair[0].upper.x0, pair[0].upper.y0, pair[1].upper.x1, node_top), &pair[0].top));
         }
         if pair[0].bottom == pair[1].bottom && pair[0].bottom != "VREF" {
             cell.shapes.push(Shape::on_net(METAL1, Rect::new(pair[0].lower.x0, pair[0].lower.y0, pair[1].lower.x1, pair[0].lower.y1), &pair[0].bottom));
@@ -174,8 +180,10 @@ pub fn draw(unit: Resistor, nodes: usize, pitch: Coord) -> Result<Ladder, Error>
     cuts(&mut cell.shapes, VIA2, &output, lower_plate);
     cell.shapes.push(Shape::on_net(METAL3, plate, &output));
 
-    // nodes 1 up: the series unit's lower head over the shunt to the shunt's upper head
+    // nodes 1 up: from a foot under the series unit's lower head, past the
+    // shunt, to the node's bar at the top; the branch comes in at the foot
     let access_y = lower.y0 - ACCESS_DROP;
+    let foot_top = lower.y0 - WIDE_SPACE;
     let mut accesses = Vec::new();
     for node in 1..nodes {
         let net = ladder_node("P", node);
@@ -188,14 +196,20 @@ pub fn draw(unit: Resistor, nodes: usize, pitch: Coord) -> Result<Ladder, Error>
             return Err(Error::Design(format!("ladder: the series unit of node {net} does not stand two places right of its shunt")));
         }
         let gap = units[shunt].upper.x1 + (units[shunt + 1].upper.x0 - units[shunt].upper.x1) / 2;
-        let above = units[shunt].upper.centre();
-        let below = units[series].lower.centre();
-        landing(&mut cell.shapes, &net, above);
-        landing(&mut cell.shapes, &net, below);
-        // the bends are as tall as the landings, which leaves no notch beside them
-        cell.shapes.push(Shape::on_net(METAL2, Rect::new(above.x, above.y - LANDING / 2, gap + WIRE / 2, above.y + LANDING / 2), &net));
-        cell.shapes.push(Shape::on_net(METAL2, Rect::new(gap - WIRE / 2, below.y, gap + WIRE / 2, above.y), &net));
-        cell.shapes.push(Shape::on_net(METAL2, Rect::new(gap - WIRE / 2, below.y - LANDING / 2, below.x, below.y + LANDING / 2), &net));
+        let bar = Rect::new(units[shunt - 1].upper.x0, units[shunt].upper.y0, units[shunt].upper.x1, node_top);
+        if units[shunt - 1].top != net {
+            return Err(Error::Design(format!("ladder: node {net} has one upper head only")));
+        }
+        let head = units[series].lower;
+        let below = head.centre();
+        let foot = Rect::new(below.x - FOOT_WIDTH / 2, foot_top - FOOT_HEIGHT, below.x + FOOT_WIDTH / 2, foot_top);
+        cell.shapes.push(Shape::on_net(METAL1, Rect::new(head.x0, foot_top, head.x1, head.y0 + 1), &net));
+        cell.shapes.push(Shape::on_net(METAL1, foot, &net));
+        cuts(&mut cell.shapes, VIA1, &net, bar);
+        cuts(&mut cell.shapes, VIA1, &net, foot);
+        cell.shapes.push(Shape::on_net(METAL2, Rect::new(bar.x0, bar.y0, gap + CROSSING / 2, bar.y1), &net));
+        cell.shapes.push(Shape::on_net(METAL2, Rect::new(gap - CROSSING / 2, foot.y0, gap + CROSSING / 2, bar.y1), &net));
+        cell.shapes.push(Shape::on_net(METAL2, Rect::new(gap - CROSSING / 2, foot.y0, foot.x1, foot.y1), &net));
         let x = (below.x + pitch / 2).div_euclid(pitch) * pitch;
         drop_to(&mut cell.shapes, &net, below, Point { x, y: access_y });
         accesses.push((net, Point { x, y: access_y }));
@@ -284,6 +298,10 @@ mod tests {
         assert_eq!(count(VIA1, "OUTP"), 15);
         assert!(count(VIA2, "OUTP") >= 60, "{}", count(VIA2, "OUTP"));
         assert!(count(VIA1, "VREF") >= 90 && count(VIA2, "VREF") >= 90);
+        // 3 by 5 under each node's upper heads and 3 by 3 in the foot under its lower one
+        for net in ["P1", "P2", "P3"] {
+            assert_eq!(count(VIA1, net), 15 + 9, "{net}");
+        }
     }
 
     #[test]
