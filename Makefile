@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 MATRIX_GDS ?= build/gds/dac_matrix.gds
 MATRIX_PICTURE ?= build/pictures/dac_matrix.png
 
-.PHONY: all program fit gmid sizing views picture proof test rust-test signoff names bench clean
+.PHONY: all program fit gmid sizing views picture proof test rust-test signoff names warm bench clean
 
 all: views picture
 
@@ -47,7 +47,11 @@ signoff: views
 names: signoff
 	$(EMESIZER) check-names build/signoff/dac_matrix/netlists/dac_matrix.spice
 
-test: views rust-test proof signoff names
+# the warm-started op of the reference's state must reproduce its cold op on the netlist that signoff extracted
+warm: signoff
+	$(EMESIZER) check-warm tests/cases/warm/reference.txt build/signoff/dac_matrix/netlists/dac_matrix.spice
+
+test: views rust-test proof signoff names warm
 
 bench:
 	$(CARGO) run --release --locked --example linearity_benchmark

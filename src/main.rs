@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use clap::builder::{PossibleValuesParser, TypedValueParser};
 use clap::{ArgGroup, Args, Parser, Subcommand};
 
+use emesizer::extracted::{Check, Context, Reference};
 use emesizer::gmid::{Bias, Device, DeviceType};
 use emesizer::linearity::Settings;
 use emesizer::mismatch::{self, Given, Request};
@@ -37,6 +38,75 @@ enum Command {
     CheckLayout(CheckLayoutArguments),
     /// Fail when an extracted matrix netlist lacks any labelled source or switch node
     CheckNames(CheckNamesArguments),
+    /// Ladder bench of the extracted matrix: the weight of every bit of the four ladders and the feed drop at full scale
+    Ladder(LadderArguments),
+    /// Write the cold operating point of one state of the extracted matrix as the reference of check-warm
+    ColdReference(ColdReferenceArguments),
+    /// Fail when the warm-started operating point of the reference's state differs from its cold op by more than 0.01%
+    CheckWarm(CheckWarmArguments),
+}
+
+#[derive(Args, Debug)]
+struct ProjectArguments {
+    /// Specification file (TOML) that gives the segmentation, supply and lowest output voltage
+    #[arg(long, value_name = "SPEC", default_value = "specs/dac11.toml")]
+    spec: PathBuf,
+    /// Build folder with the sizing, the schematic netlist and the shared cache of nodesets
+    #[arg(long, value_name = "DIR", default_value = "build")]
+    build: PathBuf,
+}
+
+impl ProjectArguments {
+    fn project(&self) -> emesizer::extracted::Project {
+        emesizer::extracted::Project { spec: self.spec.clone(), build: self.build.clone() }
+    }
+}
+
+#[derive(Args, Debug)]
+struct LadderArguments {
+    /// Extracted netlist of dac_matrix [default: $SIGNOFF_NETLIST]
+    netlist: Option<PathBuf>,
+    /// Corner with the program's nominal models and the specification's supply [default: signoff's corner, header and supply]
+    #[arg(long, value_parser = PossibleValuesParser::new(CORNERS.map(|c| c.name)).map(|name| corner(&name)))]
+    corner: Option<&'static Corner>,
+    /// Folder of the runs, one subfolder for each state [default: $SIGNOFF_DIR, or BUILD/ladder/CORNER with --corner]
+    #[arg(long, value_name = "DIR")]
+    out: Option<PathBuf>,
+    #[command(flatten)]
+    project: ProjectArguments,
+}
+
+#[derive(Args, Debug)]
+struct ColdReferenceArguments {
+    /// Extracted netlist of dac_matrix
+    netlist: PathBuf,
+    /// Steering state of the ladder bench
+    #[arg(long, default_value = "b0_p")]
+    state: String,
+    /// Corner, with the program's nominal models and the specification's supply
+    #[arg(long, default_value = "tt", value_parser = PossibleValuesParser::new(CORNERS.map(|c| c.name)).map(|name| corner(&name)))]
+    corner: &'static Corner,
+    /// GDS that the netlist was extracted from
+    #[arg(long, value_name = "FILE", default_value = "build/gds/dac_matrix.gds")]
+    gds: PathBuf,
+    /// Reference file to write
+    #[arg(long, value_name = "FILE", default_value = "tests/cases/warm/reference.txt")]
+    to: PathBuf,
+    #[command(flatten)]
+    project: ProjectArguments,
+}
+
+#[derive(Args, Debug)]
+struct CheckWarmArguments {
+    /// Cold reference written by cold-reference
+    reference: PathBuf,
+    /// Extracted netlist of dac_matrix
+    netlist: PathBuf,
+    /// GDS that the netlist was extracted from
+    #[arg(long, value_name = "FILE", default_value = "build/gds/dac_matrix.gds")]
+    gds: PathBuf,
+    #[command(flatten)]
+    project: ProjectArguments,
 }
 
 #[derive(Args, Debug)]
@@ -202,6 +272,52 @@ fn check_layout(arguments: &CheckLayoutArguments) -> Result<(), String> {
     }
 }
 
+fn cold_reference(arguments: &ColdReferenceArguments) -> Result<(), String> {
+    let check = Check {
+        project: arguments.project.project(),
+        netlist: arguments.netlist.clone(),
+        gds: arguments.gds.clone(),
+        corner: arguments.corner,
+        state: arguments.state.clone(),
+    };
+    let generator = format!(
+        "emesizer cold-reference {} --state {} --corner {} --gds {} --to {}",
+        arguments.netlist.display(),
+        arguments.state,
+        arguments.corner.name,
+        arguments.gds.display(),
+        arguments.to.display()
+    );
+    let (reference, outcome) = check.cold_reference(&generator).map_err(|e| e.to_string())?;
+    emesizer::write_file(&arguments.to, reference.write().as_bytes()).map_err(|e| e.to_string())?;
+    println!(
+        "cold-reference: {} currents of state {} at {}, cold op in {} iterations, {:.1} s, written to {}",
+        reference.currents.len(),
+        reference.state,
+        reference.corner,
+        outcome.iterations,
+        outcome.seconds,
+        arguments.to.display()
+    );
+    Ok(())
+}
+
+fn check_warm(arguments: &CheckWarmArguments) -> Result<(), String> {
+    let text = std::fs::read_to_string(&arguments.reference).map_err(|e| format!("cannot read {}: {e}", arguments.reference.display()))?;
+    let reference = Reference::parse(&text).map_err(|e| format!("{}: {e}", arguments.reference.display()))?;
+    let corner = CORNERS.iter().find(|c| c.name == reference.corner).ok_or_else(|| format!("{}: there is no corner {}", arguments.reference.display(), reference.corner))?;
+    let check = Check {
+        project: arguments.project.project(),
+        netlist: arguments.netlist.clone(),
+        gds: arguments.gds.clone(),
+        corner,
+        state: reference.state.clone(),
+    };
+    let report = check.warm_against(&reference).map_err(|e| format!("{}: {e}", arguments.reference.display()))?;
+    println!("{report}");
+    Ok(())
+}
+
 fn run(command: &Command) -> Result<(), String> {
     match command {
         Command::Build(arguments) => {
@@ -224,6 +340,14 @@ fn run(command: &Command) -> Result<(), String> {
             println!("{}", emesizer::names::command(&arguments.spec, &arguments.netlist).map_err(|e| e.to_string())?);
             Ok(())
         }
+        Command::Ladder(arguments) => {
+            let project = arguments.project.project();
+            let context = Context::new(arguments.corner, arguments.netlist.clone(), arguments.out.clone(), "ladder", &project.build).map_err(|e| e.to_string())?;
+            print!("{}", emesizer::extracted::ladder_bench(&project, context).map_err(|e| e.to_string())?);
+            Ok(())
+        }
+        Command::ColdReference(arguments) => cold_reference(arguments),
+        Command::CheckWarm(arguments) => check_warm(arguments),
     }
 }
 

@@ -64,6 +64,9 @@ fn every_command_answers_help() {
         ("linearity", &["[FILE]", "$SIGNOFF_DIR/linearity.txt", "--spec", "specs/dac11.toml", "--chips", "--seed"]),
         ("check-layout", &["<PATH>"]),
         ("check-names", &["<NETLIST>", "--spec", "specs/dac11.toml"]),
+        ("ladder", &["[NETLIST]", "$SIGNOFF_NETLIST", "--corner", "tt, ss_hot, ff_cold", "--out <DIR>", "$SIGNOFF_DIR", "--spec", "--build"]),
+        ("cold-reference", &["<NETLIST>", "--state", "b0_p", "--corner", "--gds", "build/gds/dac_matrix.gds", "--to <FILE>"]),
+        ("check-warm", &["<REFERENCE>", "<NETLIST>", "--gds", "build/gds/dac_matrix.gds", "--build"]),
         (
             "predict",
             &["--device", "nmos, pmos", "--w <LENGTH>", "\"2um\"", "--l <LENGTH>", "--vov <VOLTAGE>", "--vgs", "--id <CURRENT>", "--corner", "tt, ss_hot, ff_cold", "--stack", "--fit", "--out"],
@@ -79,7 +82,7 @@ fn every_command_answers_help() {
     let output = emesizer(&["--help"]);
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success());
-    for command in ["build", "size", "fit", "gmid", "predict", "proof", "linearity", "check-layout", "check-names"] {
+    for command in ["build", "size", "fit", "gmid", "predict", "proof", "linearity", "check-layout", "check-names", "ladder", "cold-reference", "check-warm"] {
         assert!(text.contains(command), "{text}");
     }
 }
@@ -231,4 +234,39 @@ fn check_names_fails_on_a_missing_or_partial_netlist() {
     let output = emesizer(&["check-names", "tests/cases/check-names/partial.spice"]);
     assert_eq!(output.status.code(), Some(1));
     assert!(stderr(&output).contains("393 of 394 labelled nodes are missing"), "{}", stderr(&output));
+}
+
+/// The program outside signoff: none of the variables that signoff sets for a command bench.
+fn outside_signoff(args: &[&str]) -> Output {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_emesizer"));
+    for (name, _) in std::env::vars().filter(|(name, _)| name.starts_with("SIGNOFF_")) {
+        command.env_remove(name);
+    }
+    command.current_dir(root()).args(args).output().expect("emesizer runs")
+}
+
+#[test]
+fn the_ladder_bench_fails_without_its_netlist_or_corner() {
+    program_error(&outside_signoff(&["ladder"]), &["NETLIST", "$SIGNOFF_NETLIST"]);
+    program_error(&outside_signoff(&["ladder", "tests/cases/warm/reference.txt"]), &["SIGNOFF_CORNER is not set"]);
+    let out = Scratch::new("ladder-missing-netlist");
+    let output = outside_signoff(&["ladder", "tests/cases/warm/missing.spice", "--corner", "tt", "--out", out.to_str().unwrap()]);
+    program_error(&output, &["cannot read the extracted netlist", "missing.spice"]);
+}
+
+#[test]
+fn check_warm_fails_on_another_layout_and_names_the_generator() {
+    // the GDS stands in for any other layout: the check compares digests before it simulates
+    let output = emesizer(&["check-warm", "tests/cases/warm/reference.txt", "tests/cases/check-names/partial.spice", "--gds", "tests/cases/nokit.toml"]);
+    program_error(&output, &["another layout", "make it again with `emesizer cold-reference"]);
+}
+
+#[test]
+fn check_warm_fails_on_a_missing_or_garbled_reference_or_netlist() {
+    let output = emesizer(&["check-warm", "tests/cases/warm/missing.txt", "tests/cases/check-names/partial.spice"]);
+    program_error(&output, &["cannot read", "missing.txt"]);
+    let output = emesizer(&["check-warm", "tests/cases/warm/cold-tt.stderr", "tests/cases/check-names/partial.spice"]);
+    program_error(&output, &["cold-tt.stderr", "first line"]);
+    let output = emesizer(&["check-warm", "tests/cases/warm/reference.txt", "tests/cases/warm/missing.spice", "--gds", "tests/cases/nokit.toml"]);
+    program_error(&output, &["missing.spice"]);
 }

@@ -46,6 +46,20 @@ The switch cells of channel A stand in a column left of the array and those of c
 
 `emesizer check-layout build/gds/dac_matrix.gds` reads the GDS and fails when the sites do not fill one lattice with dummies on its outer ring, when a dummy site is empty, or when the p+ diffusion does not enclose every site. `emesizer check-names NETLIST` fails when the extracted netlist lacks any labelled source or switch node. `make test` runs both, the second on the netlist that `signoff run signoff/dac_matrix.toml` extracted.
 
+### Benches of the extracted matrix
+
+The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (139 iterations and 67 s at tt on the current layout), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). On the current layout that takes a schematic op of 8 to 12 s and a warm op of 17 iterations and 20 to 25 s a state.
+
+The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the SHA-256 of the netlist's lines without comments, the nodesets of each state in `CORNER/STATE.nodeset`. Every run of signoff's corners and samples therefore shares one schematic op for each corner and state. An entry is written under an exclusive lock and moved into place whole, and one that is missing, cut short, garbled or made from another schematic deck is made again, never used. The runs go through the worker pool (`EMESIZER_JOBS`). A run is judged by what ngspice writes on stderr: singular-matrix warnings followed by completed dynamic gmin stepping pass, while source stepping, a transient op, failed gmin stepping, an error or any message that the judge does not know fail the run, as does a missing or unparsed figure.
+
+| bench | command | states | figures |
+|---|---|---|---|
+| `ladder` | `emesizer ladder` | zero, bit k of both channels into OUTP and into OUTN for each k, full scale into each output | `weight_a_p_b0` to `weight_b_n_b3`, `ladder_weight_pct`, `feed_uv` |
+
+Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
+
+`make test` ends with `emesizer check-warm tests/cases/warm/reference.txt NETLIST` on the netlist that signoff extracted. It runs one state warm at tt and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
+
 ## Specification
 
 A specification is a TOML file in which every quantity carries its unit, with an SI prefix where needed ("0.5 V", "2 uA", "0.13 um"). A missing, unknown or out-of-range key stops the program with the key's name before anything is simulated or written. Lengths lie on the 10 nm grid.
@@ -120,7 +134,7 @@ Every command answers `--help` with its arguments, their defaults and units, and
 
 | path | holds |
 |---|---|
-| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `random` |
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `extracted`, `random` |
 | `scripts/` | the KLayout script that renders the matrix picture |
 | `examples/` | the benchmarks and the generator of the loop's fixture |
 | `specs/` | typed specifications |
