@@ -115,6 +115,35 @@ impl Entry {
     }
 }
 
+/// A share of the machine for the runs of every process that uses one
+/// folder: signoff runs the corners and samples of a command bench at the
+/// same time, each with its own worker pool, so a run holds one of `count`
+/// lock files while ngspice runs.
+#[derive(Clone, Debug)]
+pub struct Slots {
+    pub folder: PathBuf,
+    pub count: usize,
+}
+
+impl Slots {
+    /// A slot, held until the file is dropped; waits while every slot is taken.
+    pub fn take(&self) -> Result<File, Error> {
+        std::fs::create_dir_all(&self.folder).map_err(|e| io(&self.folder, "create", e))?;
+        loop {
+            for k in 0..self.count.max(1) {
+                let path = self.folder.join(format!("slot-{k}.lock"));
+                let file = OpenOptions::new().create(true).truncate(false).write(true).open(&path).map_err(|e| io(&path, "open", e))?;
+                match file.try_lock() {
+                    Ok(()) => return Ok(file),
+                    Err(std::fs::TryLockError::WouldBlock) => continue,
+                    Err(std::fs::TryLockError::Error(e)) => return Err(io(&path, "lock", e)),
+                }
+            }
+            std::thread::sleep(std::time::Duration::from_millis(100));
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -187,6 +216,25 @@ mod tests {
         assert!(!entry.path.exists());
         let (body, _) = entry.fetch(|| Ok(BODY.to_string())).unwrap();
         assert_eq!(body, BODY);
+    }
+
+    #[test]
+    fn no_more_runs_than_slots_hold_one_at_a_time() {
+        let folder = Scratch::new("cache-slots");
+        let slots = Slots { folder: folder.to_path_buf(), count: 2 };
+        let (running, most) = (AtomicUsize::new(0), AtomicUsize::new(0));
+        std::thread::scope(|scope| {
+            for _ in 0..6 {
+                scope.spawn(|| {
+                    let _slot = slots.take().unwrap();
+                    let now = running.fetch_add(1, Ordering::SeqCst) + 1;
+                    most.fetch_max(now, Ordering::SeqCst);
+                    std::thread::sleep(std::time::Duration::from_millis(30));
+                    running.fetch_sub(1, Ordering::SeqCst);
+                });
+            }
+        });
+        assert_eq!(most.load(Ordering::SeqCst), 2);
     }
 
     #[test]

@@ -57,6 +57,7 @@ impl Project {
             schematic: build.join("spice").join(format!("{}.spice", crate::cells::dac_matrix::NAME)),
             cache: build.join("warm"),
             header,
+            slots: cache::Slots { folder: build.join("warm").join("slots"), count: crate::pool::threads()? },
         };
         Ok((setup, seg))
     }

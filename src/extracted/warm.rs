@@ -11,7 +11,7 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use super::cache::{Entry, Source};
+use super::cache::{Entry, Slots, Source};
 use super::judge::{judge, Convergence};
 use super::netlist::{self, Netlist};
 use super::state::{held_pins, Bias, State, INSTANCE};
@@ -76,6 +76,8 @@ pub struct Setup {
     pub cache: PathBuf,
     /// the header that signoff wrote for this run; the nominal models where there is none
     pub header: Option<PathBuf>,
+    /// the ngspice runs that every bench process may have at one time
+    pub slots: Slots,
 }
 
 /// The extracted netlist as the runs read it: a copy without capacitors,
@@ -245,9 +247,12 @@ fn measure(probes: &[Probe]) -> String {
 
 impl Setup {
     fn run(&self, folder: &Path, deck: &str) -> Result<(String, Convergence, f64), Error> {
+        let slot = self.slots.take()?;
         let start = Instant::now();
-        let printed = crate::ngspice::run_printed(&self.kit, &self.ngspice, folder, deck)?;
+        let printed = crate::ngspice::run_printed(&self.kit, &self.ngspice, folder, deck);
         let seconds = start.elapsed().as_secs_f64();
+        drop(slot);
+        let printed = printed?;
         crate::write_file(&folder.join("ngspice.stderr"), printed.stderr.as_bytes())?;
         let convergence = judge(&printed.stderr).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))?;
         Ok((printed.stdout, convergence, seconds))
@@ -269,14 +274,16 @@ impl Setup {
     }
 
     /// The nodesets of a state from the cache, made from the schematic's
-    /// operating point in `folder` where the cache has none that fits.
-    pub fn nodesets(&self, extracted: &Extracted, state: &State, folder: &Path) -> Result<(Vec<String>, Source), Error> {
+    /// operating point in `folder` where the cache has none that fits, and
+    /// the seconds that ngspice took for it.
+    pub fn nodesets(&self, extracted: &Extracted, state: &State, folder: &Path) -> Result<(Vec<String>, Source, f64), Error> {
         let deck = self.schematic_deck(state)?;
         let schematic = std::fs::read(&self.schematic).map_err(|e| Error::Io(format!("cannot read {}: {e}", self.schematic.display())))?;
         let key = crate::sha256_hex(format!("{deck}\n{}\n{}", crate::sha256_hex(&schematic), extracted.hash).as_bytes());
         let path = self.cache.join(&extracted.hash).join(&self.models.corner).join(format!("{}.nodeset", state.name));
+        let mut seconds = 0.0;
         let (body, source) = Entry::new(path, &key).fetch(|| {
-            self.run(folder, &deck)?;
+            (_, _, seconds) = self.run(folder, &deck)?;
             let raw = std::fs::read_to_string(folder.join("op.raw")).map_err(|e| Error::Io(format!("cannot read {}: {e}", folder.join("op.raw").display())))?;
             let voltages = read_raw(&raw).map_err(|e| Error::Input(format!("{}: {e}", folder.join("op.raw").display())))?;
             let held = held_pins(&extracted.netlist.ports);
@@ -286,7 +293,7 @@ impl Setup {
             }
             Ok(lines.iter().map(|line| format!("{line}\n")).collect())
         })?;
-        Ok((body.lines().map(str::to_string).collect(), source))
+        Ok((body.lines().map(str::to_string).collect(), source, seconds))
     }
 
     /// One operating point of the extracted netlist in `folder`, from
@@ -317,9 +324,7 @@ impl Setup {
 
     /// A state's operating point started from its nodesets, in `folder`/schematic and `folder`/extracted.
     pub fn warm(&self, extracted: &Extracted, state: &State, probes: &[Probe], folder: &Path) -> Result<Warm, Error> {
-        let start = Instant::now();
-        let (nodesets, source) = self.nodesets(extracted, state, &folder.join("schematic"))?;
-        let nodeset_seconds = start.elapsed().as_secs_f64();
+        let (nodesets, source, nodeset_seconds) = self.nodesets(extracted, state, &folder.join("schematic"))?;
         let outcome = self.operating_point(extracted, state, Some(&nodesets), probes, &folder.join("extracted"))?;
         Ok(Warm { outcome, nodesets: source, nodeset_seconds })
     }
@@ -330,6 +335,7 @@ impl Setup {
 pub struct Warm {
     pub outcome: Outcome,
     pub nodesets: Source,
+    /// the schematic op's run, where the nodesets were made
     pub nodeset_seconds: f64,
 }
 
