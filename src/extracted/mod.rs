@@ -36,9 +36,13 @@ impl Project {
         std::path::absolute(&self.build).map_err(|e| Error::Io(format!("{}: {e}", self.build.display())))
     }
 
+    fn cache(&self) -> Result<PathBuf, Error> {
+        Ok(self.absolute_build()?.join("warm"))
+    }
+
     /// The extracted netlist, read before anything else is.
     pub fn extracted(&self, netlist: &Path) -> Result<Extracted, Error> {
-        warm::prepare(netlist, &self.absolute_build()?.join("warm"))
+        warm::prepare(netlist, &self.cache()?)
     }
 
     /// The setup at `models`, the supply `vdd` or else the judged supply of
@@ -48,16 +52,16 @@ impl Project {
         let spec = crate::spec::read(&self.spec)?;
         let seg = Segmentation::from_spec(&spec)?;
         let sizing = crate::sizing::read_matching(&self.build.join("sizing/dac11.toml"), &spec, &self.spec, &self.build.join("fit/pelgrom.toml"))?;
-        let build = self.absolute_build()?;
+        let (build, cache) = (self.absolute_build()?, self.cache()?);
         let setup = Setup {
             kit: Kit::from_env(&spec.kit)?,
             ngspice: crate::ngspice::find_ngspice()?,
             models,
             bias: Bias { vdd: vdd.unwrap_or(spec.supply_judged), vout: spec.output_low, iref: crate::benches::iref(sizing.sizes().unit_current) },
             schematic: build.join("spice").join(format!("{}.spice", crate::cells::dac_matrix::NAME)),
-            cache: build.join("warm"),
+            slots: cache::Slots { folder: cache.join("slots"), count: crate::pool::threads()? },
+            cache,
             header,
-            slots: cache::Slots { folder: build.join("warm").join("slots"), count: crate::pool::threads()? },
         };
         Ok((setup, seg))
     }

@@ -4,7 +4,7 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 
 ## Status
 
-Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults, but its rows wait for the matrix benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults. Its ladder bench runs on the extracted netlist, and its `ladder_weights` row fails on the current layout (channel B's 1/8 weight is 5.1% to 7.8% heavy over the corners), while its other rows wait for the linearity, carry and dc benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
 
 ## Prerequisites
 
@@ -48,7 +48,7 @@ The switch cells of channel A stand in a column left of the array and those of c
 
 ### Benches of the extracted matrix
 
-The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (139 iterations and 67 s at tt on the current layout), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). On the current layout that takes a schematic op of 8 to 12 s and a warm op of 17 iterations and 20 to 25 s a state.
+The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (139 iterations and 67 s at tt on the current layout), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). On the current layout that takes a schematic op of 8 to 15 s and a warm op of 13 to 18 iterations and 18 to 29 s a state. With `EMESIZER_JOBS=3` and signoff running the three corners at once, the ladder bench (11 states a corner) took 482 s of the spec check.
 
 The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the SHA-256 of the netlist's lines without comments, the nodesets of each state in `CORNER/STATE.nodeset`. Every run of signoff's corners and samples therefore shares one schematic op for each corner and state. An entry is written under an exclusive lock and moved into place whole, and one that is missing, cut short, garbled or made from another schematic deck is made again, never used. The runs go through the worker pool, and signoff runs the corners (and later the samples) of a command bench at the same time, so every run also holds one of `EMESIZER_JOBS` lock files under `build/warm/slots/` while ngspice runs, and all the bench's processes together run at most that many ngspice processes. A run is judged by what ngspice writes on stderr: singular-matrix warnings followed by completed dynamic gmin stepping pass, while source stepping, a transient op, failed gmin stepping, an error or any message that the judge does not know fail the run, as does a missing or unparsed figure.
 
