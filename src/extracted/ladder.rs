@@ -113,14 +113,14 @@ pub fn figures(results: &BTreeMap<String, BTreeMap<String, f64>>, seg: &Segmenta
     let branches = seg.binary_branches();
     let mut weights = Vec::new();
     let mut worst: Option<(f64, String)> = None;
-    for channel in 0..CHANNELS.len() {
+    for (channel, label) in CHANNELS.iter().enumerate() {
         for (letter, output) in OUTPUTS {
             let pin = format!("i_{}", output_pin(output, channel).to_ascii_lowercase());
             for bit in 0..branches {
                 let state = bit_state(bit, letter);
                 let branch = value(results, &state, &format!("cascode_{}_b{bit}", channel_letter(channel)))?.abs();
                 if branch == 0.0 {
-                    return Err(Error::Simulation(format!("state {state}: the cascode of branch {bit} of channel {} carries no current", CHANNELS[channel])));
+                    return Err(Error::Simulation(format!("state {state}: the cascode of branch {bit} of channel {label} carries no current")));
                 }
                 let weight = (value(results, &state, &pin)? - value(results, ZERO, &pin)?) / branch;
                 let ideal = 0.5_f64.powi((branches - 1 - bit) as i32);

@@ -151,10 +151,10 @@ pub fn compare(reference: &BTreeMap<String, f64>, warm: &BTreeMap<String, f64>) 
     let mut beyond = Vec::new();
     for (name, cold) in reference {
         let difference = (warm[name] - cold).abs() / cold.abs();
-        if !(difference <= TOLERANCE) {
+        if difference.is_nan() || difference > TOLERANCE {
             beyond.push(format!("{name} {:e} against {cold:e}", warm[name]));
         }
-        if !(difference <= worst.0) {
+        if difference.is_nan() || difference > worst.0 {
             worst = (difference, name.clone());
         }
     }
