@@ -48,9 +48,9 @@ The switch cells of channel A stand in a column left of the array and those of c
 
 ### Benches of the extracted matrix
 
-The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (139 iterations and 67 s at tt on the current layout), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). On the current layout that takes a schematic op of 8 to 15 s and a warm op of 13 to 18 iterations and 18 to 29 s a state. With `EMESIZER_JOBS=3` and signoff running the three corners at once, the ladder bench (11 states a corner) took 482 s of the spec check.
+The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (139 iterations and 58 to 67 s at tt on the current layout), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). On the current layout that takes a schematic op of 8 to 15 s and a warm op of 13 to 18 iterations and 18 to 29 s a state. The extracted runs use `reltol=1e-5`, because with ngspice's default of 1e-3 a warm op at ss_hot stopped one iteration early, with channel B's cascode currents 0.04% off the converged point. With `EMESIZER_JOBS=3` and signoff running the three corners at once, the ladder bench (11 states a corner, about 300 s of ngspice each) ended after 139 to 301 s, within a spec check of 390 s.
 
-The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the SHA-256 of the netlist's lines without comments, the nodesets of each state in `CORNER/STATE.nodeset`. Every run of signoff's corners and samples therefore shares one schematic op for each corner and state. An entry is written under an exclusive lock and moved into place whole, and one that is missing, cut short, garbled or made from another schematic deck is made again, never used. The runs go through the worker pool, and signoff runs the corners (and later the samples) of a command bench at the same time, so every run also holds one of `EMESIZER_JOBS` lock files under `build/warm/slots/` while ngspice runs, and all the bench's processes together run at most that many ngspice processes. A run is judged by what ngspice writes on stderr: singular-matrix warnings followed by completed dynamic gmin stepping pass, while source stepping, a transient op, failed gmin stepping, an error or any message that the judge does not know fail the run, as does a missing or unparsed figure.
+The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the SHA-256 of the netlist's lines without comments, the nodesets of each state in `CORNER/STATE.nodeset`. The runs of signoff's corners and samples therefore share one schematic op for each corner and state. A new extraction has a new hash, even of the same GDS, so every signoff run makes its schematic ops again. An entry is written under an exclusive lock and moved into place whole, and one that is missing, cut short, garbled or made from another schematic deck is made again, never used. The runs go through the worker pool, and signoff runs the corners (and later the samples) of a command bench at the same time, so every run also holds one of `EMESIZER_JOBS` lock files under `build/warm/slots/` while ngspice runs, and all the bench's processes together run at most that many ngspice processes. A run is judged by what ngspice writes on stderr: singular-matrix warnings followed by completed dynamic gmin stepping pass, while source stepping, a transient op, failed gmin stepping, an error or any message that the judge does not know fail the run, as does a missing or unparsed figure.
 
 | bench | command | states | figures |
 |---|---|---|---|
