@@ -40,7 +40,7 @@ Findings of the plan's review (Design review of the first plan).
      - In part. The loop keeps the measured ladder weights and any residual beyond 5 sigma as fixed errors
        (``linearity::tests::a_shorted_four_lsb_shunt_fails_inl``, ``a_half_current_cell_fails_dnl`` and
        ``outliers_just_past_five_sigma``). The faults ``short_2r`` and ``unary_w_halved`` on the matrix are
-       not planted yet, because the matrix is not drawn.
+       not planted yet. They wait for the linearity bench of the matrix.
    * - 4
      - A binary branch on one site cannot cancel a linear gradient.
      - Every source of ``dac_cell`` is a pair of U
@@ -123,8 +123,8 @@ first case concerns the loop, which is built now and meets its rule.
        Built: ``linearity::tests::a_branch_missing_one_unit_fails_dnl`` halves the DUMP and ladder
        currents of the 8 LSB branch, and the loop keeps the branch as a fixed error and gives a dnl_p99
        above the 0.5 LSB limit. On the fixture ``tests/cases/linearity/sample.txt`` with that branch of
-       channel A halved, ``emesizer linearity`` gave dnl_p99 4.36 LSB and inl_p95 4.14 LSB, against 0.43
-       and 0.87 LSB on the fixture itself.
+       channel A halved, ``emesizer linearity`` gave dnl_p99 4.33 LSB and inl_p95 4.12 LSB, against 0.37
+       and 0.86 LSB on the fixture itself (the fixture as regenerated on the placement in microns).
    * - 2
      - Self-test can pass a cell at half current. No bench sets TEST or joins the matrix to the comparator,
        and the plan gives no load, window factor or smallest error to detect. With a 2.6 uA cell and a
@@ -302,10 +302,12 @@ over the gate contacts). Abutting sites therefore make the VSS mesh on two metal
 U sees the same neighbours and the same rails. The outer ring of sites and five inner ones hold dummy U with
 gate and drain tied to VSS. A p+ guard ring under Metal1 to Metal3, 4 um wide, encloses the array, and VSS
 reaches it only at the middles of its left and right sides, by two 6 um straps of equal length from the VSS
-pin below it. The switch cells of channel A stand in a column left of the array and those of channel B right
+pin below it. Rows of Via1 and Via2 join the ring's Metal1, Metal2 and Metal3 along the whole ring, and its
+Metal3 is open where the two VBN buses cross it. The switch cells of channel A stand in a column left of the array and those of channel B right
 of it, 67 cells of 38.6 um by 12.9 um each, so the columns are 880 um tall against the array's 570 um. The
 ladders stand above the columns and the rest of the bias cell below the array. The top level is routed by
-``layout::maze`` on Metal3 to Metal5. The site's pitch and pickups follow the sized unit
+``layout::maze`` on Metal3 to Metal5, except VREF and the ladders' output connections, which are drawn
+straps (see After the matrix was drawn). The site's pitch and pickups follow the sized unit
 (``dac_matrix::tests::the_site_follows_its_unit_on_the_routing_grid``).
 
 .. list-table::
@@ -315,15 +317,15 @@ ladders stand above the columns and the rest of the bias cell below the array. T
    * - figure
      - value
    * - size
-     - 240.6 um by 935.9 um
+     - 224.0 um by 942.4 um
    * - area (stretch row, at most 30,000 um2)
-     - 225,189 um2, missed by a factor of 7.5
+     - 211,113 um2, missed by a factor of 7.0
    * - U gate of the 520 U of the cells
      - 11,648 um2, 5.2% of the area (14,000 um2 and 6.2% with the bias cell's 4 U and the 101 dummies)
    * - sites
-     - 39,200 um2, 17% of the area; the two switch columns take 2 by 48 um by 880 um, 37%
+     - 39,200 um2, 19% of the area; the two switch columns take 2 by 48 um by 880 um, 40%
    * - extracted devices
-     - 2,587 NMOS, 674 PMOS and 61 rppd, with 57,556 wire resistors and 118,790 capacitors under ``rc``
+     - 2,587 NMOS, 674 PMOS and 61 rppd, with 61,645 wire resistors and 118,448 capacitors under ``rc``
    * - labelled nodes
      - 394 (every pair's source node on both of its sites, every cell's switch node), all found in the
        extracted netlist by ``emesizer check-names``
@@ -346,3 +348,154 @@ gradient test also runs on the sites read back from the drawn GDS
 contacts and metal, which LVS covers as part of VSS, and the VSS drop across the mesh, which the benches of
 the issue "The matrix's benches: linearity, carry, gain and compliance on the extracted matrix, with their
 faults" will see in the extracted netlist.
+
+After the matrix was drawn
+--------------------------
+
+Findings 16, 17, 18, 22, 23 and 25 of the plan's review (Design review of the first plan, section After the
+matrix was drawn). The figures below come from the runs of the issue "Matrix repairs: channel B mirrored in
+microns, the ladders' VREF, and the first warm-started bench of the extracted matrix": the placement's unit
+tests and ``tests/check_layout.rs``, and one ``signoff run signoff/dac_matrix.toml`` on the repaired matrix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - finding
+     - covered by
+   * - 16
+     - Channel B was channel A turned a quarter turn, and the placement sorted and tested in site steps, so a
+       quadratic profile per micron gave INL of 0.311 LSB (A) and 0.262 LSB (B).
+     - ``placement`` works in micrometres from the drawn pitch, and channel B is channel A mirrored about the
+       vertical axis (``placement::tests::channel_b_is_channel_a_mirrored_off_the_axes``). Random linear
+       gradients cancel to 1e-9 of full scale in each channel and in A minus B at every code
+       (``linear_gradients_cancel_in_both_channels_and_their_difference``), and under the quadratic profiles
+       of the table below each channel's INL stays within 0.15 LSB and the full scales of A and B within 0.005%
+       (``quadratic_profiles_meet_the_inl_and_gain_limits``). The same figures are judged on the sites read back
+       from the drawn GDS at their physical centres (``check_layout::gradients_cancel_on_the_drawn_matrix``),
+       which gave the same table, and ``the_sites_read_back_sit_where_the_placement_put_them`` holds the read
+       positions to the planned ones.
+   * - 17
+     - Channel B's shunts reached the VREF pin through 122 to 167 ohm, and its 1 LSB branch weighed
+       1.056 LSB.
+     - The ladders are drawn by hand (``dac_ladder``) with every shunt's VREF head under one strap, one VREF
+       bus runs over the four ladders with its pin at the middle, and each ladder's output node reaches its pin
+       on a strap of its own (see the table of resistances below). The ``ladder`` bench of the extracted matrix
+       prints every weight, and the project's row ``ladder_weights`` holds the worst to 0.5%: it read 0.045%
+       (tt), 0.040% (ss_hot) and 0.050% (ff_cold), against 7.0%, 6.3% and 7.8% on the layout before the repair.
+   * - 18
+     - One cold op of the extracted matrix took 95 to 150 s, every op after ``alter`` starts cold, and every
+       cold op prints singular-matrix warnings.
+     - Each state is its own ngspice run, started from ``.nodeset`` lines of the schematic's operating point
+       of the same state and corner, kept in a cache under a lock (``extracted::cache``). Runs are judged by
+       their convergence notes (``extracted::judge``, on real ngspice logs in ``tests/cases/warm/``). ``make
+       warm`` runs ``emesizer check-warm``, which holds the 404 pin and cascode currents of one warm state at
+       tt within 0.01% of the cold op in ``tests/cases/warm/reference.txt``: the worst was 1.7e-6 of pin
+       OUTN_A, on an extraction other than the one that made the reference. On the repaired matrix at tt the
+       cold op of that state took 136 iterations and 49 s, the warm op 18 iterations and 20 to 24 s, and the
+       schematic op 7 to 10 s.
+   * - 22
+     - The budget table did not add up, and every sample of a command bench would repeat its nominal
+       solution.
+     - In part. The nominal solutions are shared through the cache by every corner and sample of one
+       extraction. The sign-off run of this issue took 12 s for DRC, 14 s for LVS, 91 s for the extraction,
+       211 s for the spec check (the ladder bench at three corners, run at once) and 60 s for the two layout
+       faults, 272 s from start to end because signoff runs some checks at the same time. The linearity, carry and dc benches and their times belong to the issue "The
+       matrix's benches: linearity, carry, gain and compliance on the extracted matrix, with their faults".
+   * - 23
+     - The VREF rule bounded only the spread between shunts, while the common drop from the shunt tops to the
+       ladder's output node moves the weights.
+     - The project's row ``ladder_feed`` holds the largest difference between any shunt top and its
+       ladder's output node, with both channels at full scale, to 20 uV. It read 14.50 uV (tt), 14.59 uV
+       (ss_hot) and 14.35 uV (ff_cold), against 89 to 258 uV before the repair. Most of the 14.5 uV is the
+       single contact on the rppd head of the series unit at the output node, which carries 7 LSB. That contact
+       is part of every unit and leaves the division exact, while the resistance that the shunts share is
+       about 1 to 2 ohm.
+   * - 25
+     - A mirror about the vertical axis maps every pair on either axis onto itself, the innermost among them.
+     - Binary branches and the bias take the innermost pairs off the axes
+       (``placement::tests::binary_and_bias_take_the_innermost_twins``). The pairs on the axes go to unary cells,
+       dealt by an exact search over the sums of k^2 on each axis
+       (``a_deal_finds_the_least_difference`` compares it with every deal of ten pairs), so that both channels
+       hold ten axis pairs with sums of x^2 of 3,465.28 um2 and of y^2 of 221,777.92 um2 each
+       (``axis_pairs_are_dealt_with_equal_squares``). The two axis pairs left over and the centre are the five
+       inner dummies.
+
+Quadratic profiles of 1.44% at 268.8 um (1 + c x^2, 1 + c y^2, 1 + c r^2 and 1 + c xy about the centre),
+on the planned sites and on the sites read back from the drawn GDS alike:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 20
+
+   * - profile
+     - INL of A (LSB)
+     - INL of B (LSB)
+     - full scale of B against A
+   * - x
+     - 0.0023
+     - 0.0017
+     - below 1e-5 %
+   * - y
+     - 0.1131
+     - 0.1108
+     - below 1e-5 %
+   * - r
+     - 0.1131
+     - 0.1101
+     - below 1e-5 %
+   * - xy
+     - 0.0107
+     - 0.0107
+     - below 1e-5 %
+
+For comparison, channel B drawn as channel A turned a quarter turn on the same sites gave 0.145 LSB under the
+y profile and full scales 0.0035% apart. That still meets both limits on this square lattice, so the test
+that expected it to fail (``placement::tests::the_quarter_turn_misses_the_limits_in_microns``) is kept as
+an ignored, listed miss.
+
+Resistances of the VREF feed and the output connections, worked out by hand from the drawn shapes (Metal2 to
+Metal5 at 88 mohm/sq typical and 103 at wcs, Metal1 at 110 and 135, each Via1 to Via4 cut 9 ohm typical and
+20 ohm at wcs). The extracted column gives the figure read from the extracted netlist at typical values,
+which every corner shares, because ``signoff`` extracts the matrix once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 10 10 15
+
+   * - path
+     - shape
+     - typical (ohm)
+     - wcs (ohm)
+     - extracted (ohm)
+   * - VREF bus, pin to the strap of a P ladder
+     - 78.96 um of 8 um Metal3, 9.9 squares
+     - 0.87
+     - 1.02
+     -
+   * - VREF bus, pin to the strap of an N ladder
+     - 101.36 um of 8 um Metal3, 12.7 squares
+     - 1.11
+     - 1.31
+     -
+   * - a ladder's own VREF strap
+     - Metal3 of 0.35 squares, 93 Via2 and 93 Via1
+     - 0.22
+     - 0.47
+     -
+   * - VREF resistance that a ladder's shunts share, P and N ladders
+     -
+     - 1.09 and 1.33
+     - 1.49 and 1.78
+     - 0.93 to 1.08 and 1.16 to 1.31
+   * - output connection, from the output node to its pin
+     - 15 Via1 and 75 Via2 cuts, the Metal3 output plate, a 3 um Metal3 strap of 8.7 squares and a neck at the pin
+     - 1.84 to 2.25
+     - 3.10 to 3.59
+     - 1.71 to 2.23
+
+The output connection carries 15 LSB (2.1 uA) from the pin to the tap of bit 3 and 7 LSB from there to the
+output node. Nodes 1 to 3 cross from their series unit's lower head to their shunt's upper head on Metal2 with
+15 and 9 Via1 cuts, 6.7 ohm in series with one unit R alone. A ladder that leaves its output plate at the
+far end (A-P and B-N) carries 0.5 ohm more, which moves no weight by more than 0.03%.

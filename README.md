@@ -4,7 +4,7 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 
 ## Status
 
-Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults. Its ladder bench runs on the extracted netlist, and its `ladder_weights` row fails on the current layout (channel B's 1/8 weight is 5.1% to 7.8% heavy over the corners), while its other rows wait for the linearity, carry and dc benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults. Its ladder bench runs on the extracted netlist, and the project's own rows `ladder_weights` and `ladder_feed` hold at all three corners, while its locked rows wait for the linearity, carry and dc benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
 
 ## Prerequisites
 
@@ -54,7 +54,7 @@ Every other connection of the top level, among them each pair's source node from
 
 ### Benches of the extracted matrix
 
-The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (139 iterations and 58 to 67 s at tt on the current layout), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). On the current layout that takes a schematic op of 8 to 15 s and a warm op of 13 to 18 iterations and 18 to 29 s a state. The extracted runs use `reltol=1e-5`, because with ngspice's default of 1e-3 a warm op at ss_hot stopped one iteration early, with channel B's cascode currents 0.04% off the converged point. With `EMESIZER_JOBS=3` and signoff running the three corners at once, the ladder bench (11 states a corner, about 300 s of ngspice each) ended after 139 to 301 s, within a spec check of 390 s.
+The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (136 iterations and 49 s at tt for the state `b0_p` in the run that made the cold reference), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). In the sign-off run of the repaired ladders that took a schematic op of 7 to 10 s and a warm op of 14 to 18 iterations and 17 to 21 s a state. The extracted runs use `reltol=1e-5`, because with ngspice's default of 1e-3 a warm op at ss_hot stopped one iteration early, with channel B's cascode currents 0.04% off the converged point. With signoff running the three corners at once on 8 cores, the ladder bench (11 states a corner) took a spec check of 211 s.
 
 The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the SHA-256 of the netlist's lines without comments, the nodesets of each state in `CORNER/STATE.nodeset`. The runs of signoff's corners and samples therefore share one schematic op for each corner and state. A new extraction has a new hash, even of the same GDS, so every signoff run makes its schematic ops again. An entry is written under an exclusive lock and moved into place whole, and one that is missing, cut short, garbled or made from another schematic deck is made again, never used. The runs go through the worker pool, and signoff runs the corners (and later the samples) of a command bench at the same time, so every run also holds one of `EMESIZER_JOBS` lock files under `build/warm/slots/` while ngspice runs, and all the bench's processes together run at most that many ngspice processes. A run is judged by what ngspice writes on stderr: singular-matrix warnings followed by completed dynamic gmin stepping pass, while source stepping, a transient op, failed gmin stepping, an error or any message that the judge does not know fail the run, as does a missing or unparsed figure.
 
@@ -62,7 +62,7 @@ The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the
 |---|---|---|---|
 | `ladder` | `emesizer ladder` | zero, bit k of both channels into OUTP and into OUTN for each k, full scale into each output | `weight_a_p_b0` to `weight_b_n_b3`, `ladder_weight_pct`, `feed_uv` |
 
-Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
+Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads, which the `ladder_feed` row holds to 20 uV, because a resistance Rc that the shunts share moves the 1/8 weight by about 7 Rc/R. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
 
 `make test` ends with `emesizer check-warm tests/cases/warm/reference.txt NETLIST` on the netlist that signoff extracted. It runs one state warm at tt and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
 
