@@ -1057,12 +1057,18 @@ mod tests {
         assert!(site(&narrow, SiteKind::Dummy).is_ok());
     }
 
-    #[test]
-    fn every_pair_runs_from_two_opposite_sites_to_one_cascode() {
+    /// The dac11 matrix of the probe's parts, with its placement.
+    fn dac11_matrix() -> (Placement, Vec<Cell>) {
         let seg = Segmentation::new(6, 4).unwrap();
         let pitch = crate::placement::Pitch::from_nm(site_plan(sizes().unit).unwrap().pitch);
         let placement = Placement::new(&seg, 2, crate::cells::dac_bias::UNITS, pitch).unwrap();
         let cells = describe(&sizes(), &seg, &placement).unwrap();
+        (placement, cells)
+    }
+
+    #[test]
+    fn every_pair_runs_from_two_opposite_sites_to_one_cascode() {
+        let (placement, cells) = dac11_matrix();
         let top = cells.last().unwrap();
         assert_eq!(top.name, NAME);
         let count = |cell: &str| top.instances.iter().filter(|i| i.cell == cell).count();
@@ -1099,10 +1105,7 @@ mod tests {
 
     #[test]
     fn each_ladder_meets_its_output_bus_only_at_the_pin() {
-        let seg = Segmentation::new(6, 4).unwrap();
-        let pitch = crate::placement::Pitch::from_nm(site_plan(sizes().unit).unwrap().pitch);
-        let placement = Placement::new(&seg, 2, crate::cells::dac_bias::UNITS, pitch).unwrap();
-        let cells = describe(&sizes(), &seg, &placement).unwrap();
+        let (_, cells) = dac11_matrix();
         let top = cells.last().unwrap();
         for port in &top.ports {
             assert_eq!(top.labels.iter().filter(|l| &l.text == port).count(), 1, "{port}");
