@@ -335,9 +335,10 @@ one row with its own channels of Metal2 tracks, and the routing channels beside 
 space beside the array in the taller columns take most of the rest. Two cells side by side in each row of
 a column, and buses over the devices instead of beyond them, are the first steps to a smaller matrix.
 
-In the CI run at commit b4eae1e on 8 cores (``.ci/run`` on a clean clone, 497 s in all), ``signoff run
-signoff/dac_matrix.toml`` took 14 s for DRC, 14 s for LVS and 89 s for the RC extraction, and 47 s for the
-two layout faults, against the plan's budget of 8 minutes for DRC, LVS and extraction.
+In the CI run at commit 1d84c33 on 8 cores (``.ci/run`` on a clean clone, 862 s in all), ``signoff run
+signoff/dac_matrix.toml`` took 17 s for DRC, 29 s for LVS and 131 s for the RC extraction, 270 s for the
+spec check (the ladder bench) and 73 s for the two layout faults, against the plan's budget of 8 minutes for
+DRC, LVS and extraction.
 
 ``emesizer check-layout`` fails when the sites do not fill one lattice, when a point of its outer ring
 holds anything but a dummy, when a dummy site is empty or when the p+ diffusion does not enclose every site

@@ -54,7 +54,7 @@ Every other connection of the top level, among them each pair's source node from
 
 ### Benches of the extracted matrix
 
-The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (136 iterations and 49 s at tt for the state `b0_p` in the run that made the cold reference), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). In the sign-off run of the repaired ladders that took a schematic op of 7 to 10 s and a warm op of 14 to 18 iterations and 17 to 21 s a state. The extracted runs use `reltol=1e-5`, because with ngspice's default of 1e-3 a warm op at ss_hot stopped one iteration early, with channel B's cascode currents 0.04% off the converged point. With signoff running the three corners at once on 8 cores, the ladder bench (11 states a corner) took a spec check of 211 s.
+The matrix's benches are `command` benches of `signoff/dac_matrix.toml`, run by the program, which includes `$SIGNOFF_HEADER` and a copy of `$SIGNOFF_NETLIST` in its own decks and works in `$SIGNOFF_DIR`. Each steering state is one ngspice run with `.options klu` and one thread, on a copy of the extracted netlist without capacitors. A cold operating point of the extracted matrix needs gmin stepping (136 iterations and 49 s at tt for the state `b0_p` in the run that made the cold reference), so each state starts from the schematic's operating point of the same state and corner, with nominal models, written as `.nodeset` lines on one piece of every extracted net that the schematic names (the schematic's node `xdut.xxu_a0.gp` is the extracted net `xxu_a0_gp`). In the sign-off run of the repaired ladders that took a schematic op of 7 to 10 s and a warm op of 14 to 18 iterations and 17 to 21 s a state. The extracted runs use `reltol=1e-5`, because with ngspice's default of 1e-3 a warm op at ss_hot stopped one iteration early, with channel B's cascode currents 0.04% off the converged point. With signoff running the three corners at once on 8 cores, the ladder bench (11 states a corner) took a spec check of 211 s on a quiet machine and 270 s in CI.
 
 The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the SHA-256 of the netlist's lines without comments, the nodesets of each state in `CORNER/STATE.nodeset`. The runs of signoff's corners and samples therefore share one schematic op for each corner and state. A new extraction has a new hash, even of the same GDS, so every signoff run makes its schematic ops again. An entry is written under an exclusive lock and moved into place whole, and one that is missing, cut short, garbled or made from another schematic deck is made again, never used. The runs go through the worker pool, and signoff runs the corners (and later the samples) of a command bench at the same time, so every run also holds one of `EMESIZER_JOBS` lock files under `build/warm/slots/` while ngspice runs, and all the bench's processes together run at most that many ngspice processes. A run is judged by what ngspice writes on stderr: singular-matrix warnings followed by completed dynamic gmin stepping pass, while source stepping, a transient op, failed gmin stepping, an error or any message that the judge does not know fail the run, as does a missing or unparsed figure.
 
@@ -99,7 +99,7 @@ On a fresh machine:
 | `make` | builds the program and writes every view under `build/` |
 | `make test` | runs the Rust tests, the project's own checks and `signoff run` on every configuration in `signoff/` |
 
-On 8 cores, `.ci/run` on a clean clone at commit b4eae1e took 121 s for `make` (the program, the fit, the gm/ID tables, the sizing, the views and the picture, all from cold) and 375 s for `make test`. In that run's `signoff run signoff/dac_cell.toml` the spec check took 22 s and the faults check, with its four faults, 144 s. `signoff run signoff/dac_matrix.toml` took 14 s for DRC, 14 s for LVS, 89 s for the RC extraction and 47 s for its two faults, and ended in `SIGNOFF OPEN`, its rows waiting for the matrix benches.
+On 8 cores, `.ci/run` on a clean clone at commit 1d84c33 took 148 s for `make` (the program, the fit, the gm/ID tables, the sizing, the views and the picture, all from cold) and 714 s for `make test`, 862 s in all. In that run's `signoff run signoff/dac_cell.toml` the spec check took 28 s and the faults check, with its four faults, 204 s. `signoff run signoff/dac_matrix.toml` took 17 s for DRC, 29 s for LVS, 131 s for the RC extraction, 270 s for the spec check (the ladder bench at three corners) and 73 s for its two layout faults, and ended in `SIGNOFF OPEN`, its locked rows waiting for the linearity, carry and dc benches.
 
 `make bench` times the behavioural linearity loop on 10,000 virtual chips and compares one Monte Carlo netlist of 40 instances with 40 separate runs. It is a benchmark, not a test.
 
