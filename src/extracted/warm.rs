@@ -258,11 +258,11 @@ impl Setup {
         Ok((printed.stdout, convergence, seconds))
     }
 
-    /// The schematic deck of a state, writing every node voltage into op.raw.
-    pub fn schematic_deck(&self, state: &State) -> Result<String, Error> {
-        let text = std::fs::read_to_string(&self.schematic).map_err(|e| Error::Io(format!("cannot read the schematic netlist {}: {e}", self.schematic.display())))?;
+    /// The schematic deck of a state, writing every node voltage into op.raw;
+    /// `text` is the schematic netlist.
+    pub fn schematic_deck(&self, state: &State, text: &str) -> Result<String, Error> {
         let cell = crate::cells::dac_matrix::NAME;
-        let ports = schematic_ports(&text, cell)?;
+        let ports = schematic_ports(text, cell)?;
         Ok(format!(
             "* {cell} schematic, state {} at {}\n{}.include {}\n{}.options klu\n.control\nset num_threads=1\nop\nset filetype=ascii\nwrite op.raw\n.endc\n.end\n",
             state.name,
@@ -277,9 +277,9 @@ impl Setup {
     /// operating point in `folder` where the cache has none that fits, and
     /// the seconds that ngspice took for it.
     pub fn nodesets(&self, extracted: &Extracted, state: &State, folder: &Path) -> Result<(Vec<String>, Source, f64), Error> {
-        let deck = self.schematic_deck(state)?;
-        let schematic = std::fs::read(&self.schematic).map_err(|e| Error::Io(format!("cannot read {}: {e}", self.schematic.display())))?;
-        let key = crate::sha256_hex(format!("{deck}\n{}\n{}", crate::sha256_hex(&schematic), extracted.hash).as_bytes());
+        let schematic = std::fs::read_to_string(&self.schematic).map_err(|e| Error::Io(format!("cannot read the schematic netlist {}: {e}", self.schematic.display())))?;
+        let deck = self.schematic_deck(state, &schematic)?;
+        let key = crate::sha256_hex(format!("{deck}\n{}\n{}", crate::sha256_hex(schematic.as_bytes()), extracted.hash).as_bytes());
         let path = self.cache.join(&extracted.hash).join(&self.models.corner).join(format!("{}.nodeset", state.name));
         let mut seconds = 0.0;
         let (body, source) = Entry::new(path, &key).fetch(|| {
