@@ -385,6 +385,9 @@ tests and ``tests/check_layout.rs``, and one ``signoff run signoff/dac_matrix.to
        on a strap of its own (see the table of resistances below). The ``ladder`` bench of the extracted matrix
        prints every weight, and the project's row ``ladder_weights`` holds the worst to 0.5%: it read 0.045%
        (tt), 0.040% (ss_hot) and 0.050% (ff_cold), against 7.0%, 6.3% and 7.8% on the layout before the repair.
+       The fault ``vref_bus_narrow`` draws the VREF bus 0.3 um tall instead of 8 um and must fail the row. In
+       a sign-off run of this issue it read 1.37% to 1.72% (and ``feed_uv`` 64 to 65 uV), against 1.1% to 1.5%
+       that 7 Rc/R gives for the 23 to 30 ohm of the narrow bus.
    * - 18
      - One cold op of the extracted matrix took 95 to 150 s, every op after ``alter`` starts cold, and every
        cold op prints singular-matrix warnings.
