@@ -98,11 +98,11 @@ pub fn stack_lines(device: &Device, prefix: &str, drain: &str, gate: &str, sourc
 const STEP_GATE: f64 = 1e-3;
 const STEP_DRAIN: f64 = 10e-3;
 
-fn deck(device: &Device, bias: Bias, vds: f64, corner: &Corner) -> String {
+fn deck(device: &Device, bias: Bias, vds: f64, vsb: f64, corner: &Corner) -> String {
     let sign = if device.kind == DeviceType::Nmos { 1.0 } else { -1.0 };
     let model = device.kind.model();
-    // pmos: source and bulk at the supply node, gate and drain below it
-    let (source, supply) = if sign > 0.0 { ("0", "") } else { ("s", "vs s 0 1.2\n") };
+    // pmos: source at the supply node, gate and drain below it; the bulk |VSB| beyond the source
+    let (source, supply) = if sign > 0.0 { ("0", format!("vb b 0 {}\n", -vsb)) } else { ("s", format!("vs s 0 1.2\nvb b s {vsb}\n")) };
     let gate_of = |v: f64| if sign > 0.0 { v } else { 1.2 - v };
     let drain = gate_of(vds);
     let mut text = format!(
@@ -115,7 +115,7 @@ fn deck(device: &Device, bias: Bias, vds: f64, corner: &Corner) -> String {
         corner.temp,
         gate_of(0.6),
     );
-    text.push_str(&stack_lines(device, "m", "d", "g", source, source));
+    text.push_str(&stack_lines(device, "m", "d", "g", source, "b"));
     // vgs lives in the const plot, which every later analysis can read
     text.push_str(".control\nset num_threads=1\n");
     match bias {
@@ -218,7 +218,23 @@ pub fn operating_point(
     vds: f64,
     corner: &Corner,
 ) -> Result<OperatingPoint, Error> {
-    let printed = ngspice::run_printed(kit, ngspice_path, folder, &deck(device, bias, vds, corner))?;
+    operating_point_at(kit, ngspice_path, folder, device, bias, vds, 0.0, corner)
+}
+
+/// The operating point with the bulk |VSB| beyond the source, as a device whose source sits above
+/// its bulk in a cell.
+#[allow(clippy::too_many_arguments)]
+pub fn operating_point_at(
+    kit: &Kit,
+    ngspice_path: &Path,
+    folder: &Path,
+    device: &Device,
+    bias: Bias,
+    vds: f64,
+    vsb: f64,
+    corner: &Corner,
+) -> Result<OperatingPoint, Error> {
+    let printed = ngspice::run_printed(kit, ngspice_path, folder, &deck(device, bias, vds, vsb, corner))?;
     if let Bias::Current(current) = bias
         && let Some(cause) = sweep_failure(&printed.stdout, &printed.stderr)
     {

@@ -30,6 +30,8 @@ pub enum Error {
     Design(String),
     Simulation(String),
     Input(String),
+    /// a gm/ID table that cannot give the point asked for
+    Table(String),
     Io(String),
     /// a command-line argument and what is wrong with its value
     Argument(&'static str, String),
@@ -44,6 +46,7 @@ impl fmt::Display for Error {
             Error::Design(m) => write!(f, "design: {m}"),
             Error::Simulation(m) => write!(f, "simulation: {m}"),
             Error::Input(m) => write!(f, "input: {m}"),
+            Error::Table(m) => write!(f, "table: {m}"),
             Error::Io(m) => write!(f, "{m}"),
             Error::Argument(name, m) => write!(f, "{name}: {m}"),
         }

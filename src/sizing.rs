@@ -19,6 +19,7 @@ use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
 pub mod devices;
+pub mod drawn;
 
 pub use devices::Devices;
 

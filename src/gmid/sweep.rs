@@ -11,9 +11,14 @@ use crate::mismatch::{self, MODEL_L, MODEL_W, SUPPLY};
 use crate::ngspice::{self, Corner, CORNERS};
 use crate::{pool, Error};
 
-/// W of every table. ID/W at a given |VGS| changes with W in this kit's models, so an entry read
-/// for another W is only a starting point.
-pub const WIDTH: f64 = 5e-6;
+/// W of the sweeps. ID/W at a given |VGS| changes with W in this kit's models (the 1.85 um cascode
+/// carried 28% less than the 5 um sweep gave), so a lookup interpolates between them in 1/W, the
+/// dependence of the narrow-width effects.
+pub const WIDTHS: [f64; 4] = [0.5e-6, 1e-6, 2e-6, 5e-6];
+
+/// |VSB| of the sweeps. The cascode and the switches of a cell sit 0.3 V to 0.5 V above their bulk at
+/// VSS, which raises VT by about 60 mV at 0.5 V.
+pub const BULK_VOLTAGES: [f64; 3] = [0.0, 0.25, 0.5];
 
 /// L of each device and the number of devices in series with one gate.
 pub const LENGTHS: [(f64, u32); 8] =
@@ -33,8 +38,8 @@ pub const GATE_STEP: f64 = 0.005;
 /// current is mostly gate and junction leakage and can change sign, so gm/ID means nothing there.
 pub const GATE_LEAKAGE_LIMIT: f64 = 0.01;
 
-pub const COLUMNS: [&str; 17] = [
-    "corner", "type", "l_um", "stack", "w_um", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s", "vt_v", "vdsat_v", "cgg_f", "gm_over_id",
+pub const COLUMNS: [&str; 18] = [
+    "corner", "type", "l_um", "stack", "w_um", "vsb_v", "vds_v", "vgs_v", "id_a", "gm_s", "gds_s", "vt_v", "vdsat_v", "cgg_f", "gm_over_id",
     "id_over_w", "gds_over_id", "ft_hz",
 ];
 
@@ -45,7 +50,8 @@ const KIT_MODELS: [&str; 3] = ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g
 /// What is swept for both device types. `Plan::full` is the plan of `emesizer gmid`.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Plan {
-    pub width: f64,
+    pub widths: Vec<f64>,
+    pub bulk_voltages: Vec<f64>,
     pub lengths: Vec<(f64, u32)>,
     pub corners: Vec<Corner>,
     pub drain_voltages: Vec<f64>,
@@ -55,7 +61,8 @@ pub struct Plan {
 impl Plan {
     pub fn full() -> Plan {
         Plan {
-            width: WIDTH,
+            widths: WIDTHS.to_vec(),
+            bulk_voltages: BULK_VOLTAGES.to_vec(),
             lengths: LENGTHS.to_vec(),
             corners: CORNERS.to_vec(),
             drain_voltages: DRAIN_VOLTAGES.to_vec(),
@@ -71,8 +78,21 @@ impl Plan {
 
     pub fn check(&self) -> Result<(), Error> {
         let plan = |message: String| Err(Error::Design(format!("gm/ID plan: {message}")));
-        if !(MODEL_W.0..=MODEL_W.1).contains(&self.width) {
-            return plan(format!("W = {} um lies outside the model's {} um to {} um: choose a W within it", um(self.width), um(MODEL_W.0), um(MODEL_W.1)));
+        if let Some(&width) = self.widths.iter().find(|w| !(MODEL_W.0..=MODEL_W.1).contains(*w)) {
+            return plan(format!("W = {} um lies outside the model's {} um to {} um: choose a W within it", um(width), um(MODEL_W.0), um(MODEL_W.1)));
+        }
+        if self.widths.is_empty() || self.widths.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return plan(format!("W of {:?} um: give at least one, each once, in rising order", self.widths.iter().map(|&w| um(w)).collect::<Vec<_>>()));
+        }
+        if self.bulk_voltages.is_empty()
+            || self.bulk_voltages.iter().any(|&v| !(0.0..=SUPPLY / 2.0).contains(&v))
+            || self.bulk_voltages.windows(2).any(|pair| pair[1] <= pair[0])
+        {
+            return plan(format!(
+                "|VSB| of {:?} V: give at least one, each from 0 V to {} V, once and in rising order",
+                self.bulk_voltages,
+                SUPPLY / 2.0
+            ));
         }
         for &(length, stack) in &self.lengths {
             if !(MODEL_L.0..=MODEL_L.1).contains(&length) || stack == 0 {
@@ -107,8 +127,10 @@ impl Plan {
         let mut runs = Vec::new();
         for kind in KINDS {
             for &(length, stack) in &self.lengths {
-                for &corner in &self.corners {
-                    runs.push(Run { device: Device { kind, w: self.width, l: length, fingers: 1, stack }, corner });
+                for &width in &self.widths {
+                    for &corner in &self.corners {
+                        runs.push(Run { device: Device { kind, w: width, l: length, fingers: 1, stack }, corner });
+                    }
                 }
             }
         }
@@ -116,7 +138,7 @@ impl Plan {
     }
 }
 
-/// One ngspice run: one device type, length and corner at every |VDS| of the plan.
+/// One ngspice run: one device type, length, width and corner at every |VSB| and |VDS| of the plan.
 #[derive(Clone, Copy, Debug)]
 struct Run {
     device: Device,
@@ -125,7 +147,7 @@ struct Run {
 
 impl Run {
     fn name(&self) -> String {
-        format!("{}_l{}_stack{}_{}", self.device.kind.name(), um(self.device.l), self.device.stack, self.corner.name)
+        format!("{}_l{}_stack{}_w{}_{}", self.device.kind.name(), um(self.device.l), self.device.stack, um(self.device.w), self.corner.name)
     }
 }
 
@@ -137,6 +159,7 @@ pub struct Row {
     pub l: f64,
     pub stack: u32,
     pub w: f64,
+    pub vsb: f64,
     pub vds: f64,
     pub vgs: f64,
     pub id: f64,
@@ -160,7 +183,7 @@ fn instance(device_index: u32, kind: DeviceType) -> String {
 }
 
 /// The vectors of every sweep: the drain current, VT and VDSsat of the device at the source end, then
-/// gm, gds, gmb, cgg and the gate current of each device from the source end. The gate current is
+/// gm, gds, gmb, cgg, the two overlap capacitances and the gate current of each device from the source end. The gate current is
 /// read from the devices, because the branch current of the gate source comes in steps of 14 fA,
 /// as large as the whole current of a long stack near |VGS| = 0.
 fn vectors(device: &Device) -> Vec<String> {
@@ -173,10 +196,10 @@ fn vectors(device: &Device) -> Vec<String> {
     names
 }
 
-const FIGURES: [&str; 5] = ["gm", "gds", "gmb", "cgg", "ige"];
+const FIGURES: [&str; 7] = ["gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "ige"];
 
-fn sweep_file(index: usize) -> String {
-    format!("vds{index}.txt")
+fn sweep_file(bulk: usize, drain: usize) -> String {
+    format!("vsb{bulk}_vds{drain}.txt")
 }
 
 fn deck(plan: &Plan, run: &Run) -> String {
@@ -192,31 +215,34 @@ fn deck(plan: &Plan, run: &Run) -> String {
         run.corner.temp
     );
 
-    // vg and vd hold the magnitudes
-    let source = match device.kind {
+    // vg, vd and vb hold the magnitudes, the bulk on the far side of the source
+    let (source, bulk_sign) = match device.kind {
         DeviceType::Nmos => {
-            text.push_str("vg g 0 0\nvd d 0 0\n");
-            "0"
+            text.push_str("vg g 0 0\nvd d 0 0\nvb b 0 0\n");
+            ("0", -1.0)
         }
         DeviceType::Pmos => {
-            text.push_str(&format!("vs s 0 {SUPPLY}\nvg s g 0\nvd s d 0\n"));
-            "s"
+            text.push_str(&format!("vs s 0 {SUPPLY}\nvg s g 0\nvd s d 0\nvb b s 0\n"));
+            ("s", 1.0)
         }
     };
-    text.push_str(&stack_lines(device, "m", "d", "g", source, source));
+    text.push_str(&stack_lines(device, "m", "d", "g", source, "b"));
 
     text.push_str(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n");
     let vectors = vectors(device).join(" ");
     writeln!(text, "save {vectors}").unwrap();
-    for (index, &vds) in plan.drain_voltages.iter().enumerate() {
-        write!(text, "alter vd dc = {vds}\ndc vg 0 {SUPPLY} {}\nwrdata {} {vectors}\n", plan.gate_step, sweep_file(index)).unwrap();
+    for (bulk, &vsb) in plan.bulk_voltages.iter().enumerate() {
+        writeln!(text, "alter vb dc = {}", bulk_sign * vsb).unwrap();
+        for (drain, &vds) in plan.drain_voltages.iter().enumerate() {
+            write!(text, "alter vd dc = {vds}\ndc vg 0 {SUPPLY} {}\nwrdata {} {vectors}\n", plan.gate_step, sweep_file(bulk, drain)).unwrap();
+        }
     }
     text.push_str(".endc\n.end\n");
     text
 }
 
 /// gm and gds of devices in series with one gate, from the gm, gds and gmb of each device listed from
-/// the source end, with every bulk at the source of the stack. Each inner node is carried as a linear
+/// the source end, with every bulk at one node held at a fixed voltage. Each inner node is carried as a linear
 /// function of the stack's current for a unit drive, from the source end up.
 pub fn series(devices: &[(f64, f64, f64)]) -> (f64, f64) {
     let (mut slope, mut offset) = (0.0, 0.0);
@@ -229,7 +255,25 @@ pub fn series(devices: &[(f64, f64, f64)]) -> (f64, f64) {
 }
 
 /// The first line of an ngspice log that tells of a fallback or a failure, which a sweep must not pass.
+/// A dynamic gmin stepping that ngspice reports completed before anything else about gmin is passed,
+/// because it ends in a converged point of the same circuit: the 10 um stacks at W = 0.5 um and 1 um
+/// with the bulk reverse biased need it at single points of their sweeps, in either direction.
 pub fn untrusted_line(log: &str) -> Option<&str> {
+    let lines: Vec<&str> = log.lines().map(str::trim).collect();
+    let mut completed = vec![false; lines.len()];
+    for (k, line) in lines.iter().enumerate() {
+        if line.to_lowercase().contains("starting dynamic gmin stepping")
+            && let Some(next) = (k + 1..lines.len()).find(|&n| lines[n].to_lowercase().contains("gmin stepping"))
+            && lines[next].to_lowercase().contains("dynamic gmin stepping completed")
+        {
+            completed[k] = true;
+            completed[next] = true;
+        }
+    }
+    lines.iter().zip(&completed).find(|(line, done)| !**done && untrusted(line)).map(|(line, _)| *line)
+}
+
+fn untrusted(line: &str) -> bool {
     const SIGNS: [&str; 9] = [
         "error",
         "warning",
@@ -241,10 +285,8 @@ pub fn untrusted_line(log: &str) -> Option<&str> {
         "singular matrix",
         "aborted",
     ];
-    log.lines().map(str::trim).find(|line| {
-        let lowered = line.to_lowercase();
-        SIGNS.iter().any(|sign| lowered.contains(sign))
-    })
+    let lowered = line.to_lowercase();
+    SIGNS.iter().any(|sign| lowered.contains(sign))
 }
 
 /// Reads a `wrdata` file of the vectors `names` over the swept |VGS|, one column a vector.
@@ -319,20 +361,21 @@ fn read_run(folder: &Path, plan: &Plan, run: &Run) -> Result<Vec<Row>, Error> {
     let device = &run.device;
     let gates = plan.gate_voltages();
     let names = vectors(device);
-    let mut rows = Vec::with_capacity(plan.drain_voltages.len() * gates.len());
-    for (index, &vds) in plan.drain_voltages.iter().enumerate() {
-        let path = folder.join(sweep_file(index));
+    let mut rows = Vec::with_capacity(plan.bulk_voltages.len() * plan.drain_voltages.len() * gates.len());
+    for (bulk, drain, vsb, vds) in plan.bulk_voltages.iter().enumerate().flat_map(|(bulk, &vsb)| plan.drain_voltages.iter().enumerate().map(move |(drain, &vds)| (bulk, drain, vsb, vds))) {
+        let path = folder.join(sweep_file(bulk, drain));
         let origin = path.display().to_string();
         let text = std::fs::read_to_string(&path).map_err(|e| Error::Simulation(format!("cannot read {origin}: {e}")))?;
         let columns = read_vectors(&text, &origin, &names, &gates)?;
         let per_device: Vec<&[Vec<f64>]> = columns[3..].chunks(FIGURES.len()).collect();
-        let gate: Vec<f64> = (0..gates.len()).map(|k| per_device.iter().map(|device| device[4][k]).sum()).collect();
+        let gate: Vec<f64> = (0..gates.len()).map(|k| per_device.iter().map(|device| device[6][k]).sum()).collect();
         let first = first_kept(&columns[0], &gate, &origin)?;
         let id = magnitudes(&columns[0][first..], &gates[first..], &origin)?;
         for (k, &vgs) in gates.iter().enumerate().skip(first) {
             let figures: Vec<(f64, f64, f64)> = per_device.iter().map(|device| (device[0][k], device[1][k], device[2][k])).collect();
             let (gm, gds) = series(&figures);
-            let cgg: f64 = per_device.iter().map(|device| device[3][k]).sum();
+            // the model's cgg leaves out the overlap capacitances, which are most of a short device's gate
+            let cgg: f64 = per_device.iter().map(|device| device[3][k] + device[4][k] + device[5][k]).sum();
             if !(gm.is_finite() && gds.is_finite() && cgg > 0.0) {
                 return Err(Error::Simulation(format!(
                     "{origin}: at |VGS| = {vgs} V the stack gives gm = {gm:e} S, gds = {gds:e} S and cgg = {cgg:e} F, where each must be finite and cgg positive"
@@ -344,6 +387,7 @@ fn read_run(folder: &Path, plan: &Plan, run: &Run) -> Result<Vec<Row>, Error> {
                 l: device.l,
                 stack: device.stack,
                 w: device.w,
+                vsb,
                 vds,
                 vgs,
                 id: id[k - first],
@@ -375,12 +419,13 @@ pub fn csv_header() -> String {
 
 pub fn csv_line(row: &Row) -> String {
     format!(
-        "{},{},{},{},{},{},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}\n",
+        "{},{},{},{},{},{},{},{},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e},{:.6e}\n",
         row.corner,
         row.kind.name(),
         um(row.l),
         row.stack,
         um(row.w),
+        row.vsb,
         row.vds,
         row.vgs,
         row.id,
@@ -400,8 +445,9 @@ fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 
-/// Hash of everything the tables depend on: the decks, the kit's model files, its .spiceinit and PSP
-/// model, the ngspice binary and the code that writes the decks and reads their output.
+/// Hash of everything the tables and their report depend on: the decks, the kit's model files, its
+/// .spiceinit and PSP model, the ngspice binary, the code that writes the decks and reads their output,
+/// and the lookup that the report's interpolation check runs.
 pub fn inputs_hash(kit: &Kit, ngspice_path: &Path, plan: &Plan) -> Result<String, Error> {
     let mut hasher = Sha256::new();
     let mut part = |label: &str, bytes: &[u8]| {
@@ -421,6 +467,7 @@ pub fn inputs_hash(kit: &Kit, ngspice_path: &Path, plan: &Plan) -> Result<String
         part(&file.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default(), &bytes);
     }
     part("code", include_str!("sweep.rs").as_bytes());
+    part("code", include_str!("table.rs").as_bytes());
     part("code", include_str!("../gmid.rs").as_bytes());
     part("code", include_str!("../ngspice.rs").as_bytes());
     Ok(hex(&hasher.finalize()))
@@ -486,10 +533,62 @@ pub fn run(out: &Path, plan: &Plan) -> Result<Outcome, Error> {
         crate::write_file(file, text.as_bytes())?;
         written.push((file.clone(), count, text.len() as u64));
     }
-    Tables::read(&folder).map_err(|e| Error::Design(format!("the tables just written do not read back: {e}")))?;
-    crate::write_file(&report_file, report(plan, &swept.concat()).as_bytes())?;
+    let read = Tables::read(&folder).map_err(|e| Error::Design(format!("the tables just written do not read back: {e}")))?;
+    let check = interpolation_check(&kit, &ngspice_path, &runs_folder.join("interpolation"), plan, &read)?;
+    crate::write_file(&report_file, format!("{}\n{check}", report(plan, &swept.concat())).as_bytes())?;
     crate::write_file(&hash_file, format!("{hash}\n").as_bytes())?;
     Ok(Outcome::Swept { runs: runs.len(), rows: written })
+}
+
+/// The point of the interpolation check: the first single device and corner of the plan, halfway
+/// between its first two widths in 1/W, its first two |VSB| and two |VDS| near 0.2 V, and halfway
+/// between two steps of |VGS| near 0.45 V.
+pub fn check_point(plan: &Plan) -> (Device, Corner, f64, f64, f64) {
+    let (length, stack) = plan.lengths.iter().copied().find(|&(_, stack)| stack == 1).unwrap_or(plan.lengths[0]);
+    let w = match plan.widths.as_slice() {
+        [first, second, ..] => 2.0 / (1.0 / first + 1.0 / second),
+        _ => plan.widths[0],
+    };
+    let w = (w * 1e8).round() / 1e8;
+    let vsb = match plan.bulk_voltages.as_slice() {
+        [first, second, ..] => (first + second) / 2.0,
+        _ => plan.bulk_voltages[0],
+    };
+    let drains = &plan.drain_voltages;
+    let upper = drains.iter().position(|&v| v >= 0.2).unwrap_or(drains.len() - 1).max(1).min(drains.len() - 1);
+    let vds = if drains.len() > 1 { (drains[upper - 1] + drains[upper]) / 2.0 } else { drains[0] };
+    let vgs = microvolt_rounded(((0.45 / plan.gate_step).floor() + 0.5) * plan.gate_step);
+    (Device { kind: DeviceType::Nmos, w, l: length, fingers: 1, stack }, plan.corners[0], vsb, vds, vgs)
+}
+
+/// The table's entry against a direct operating point at `check_point`, as a section of the report.
+fn interpolation_check(kit: &Kit, ngspice_path: &Path, folder: &Path, plan: &Plan, tables: &Tables) -> Result<String, Error> {
+    let (device, corner, vsb, vds, vgs) = check_point(plan);
+    let op = super::operating_point_at(kit, ngspice_path, folder, &device, super::Bias::Vgs(vgs), vds, vsb, &corner)?;
+    let l_nm = (device.l * 1e9).round() as i64;
+    let entry = tables.lookup(device.kind, corner.name, l_nm, device.stack, super::table::At { w: device.w, vsb, vds }, super::table::By::Vgs(vgs))?;
+    Ok(interpolation_text(&device, &corner, vsb, vds, vgs, &entry, &op))
+}
+
+pub fn interpolation_text(device: &Device, corner: &Corner, vsb: f64, vds: f64, vgs: f64, entry: &super::table::Entry, op: &super::OperatingPoint) -> String {
+    let mut text = format!(
+        "## Interpolation\n\nOne point between grid values in every axis, {} L = {} um at {}, W = {} um, |VSB| = {vsb} V, |VDS| = {vds} V and \
+         |VGS| = {vgs} V, was read from the table and simulated directly at that W and bias (runs/interpolation).\n\n\
+         | figure | table | direct | difference (%) |\n|---|---|---|---|\n",
+        device.kind.model(),
+        um(device.l),
+        corner.name,
+        um(device.w)
+    );
+    for (figure, table, direct) in [
+        ("ID/W (A/m)", entry.id_over_w, op.id / device.w),
+        ("gm/ID (1/V)", entry.gm_over_id, op.gm_over_id()),
+        ("VT (V)", entry.vt, op.vt),
+        ("gds/ID (1/V)", entry.gds_over_id, op.gds / op.id),
+    ] {
+        writeln!(text, "| {figure} | {table:.5} | {direct:.5} | {:+.3} |", (table / direct - 1.0) * 100.0).unwrap();
+    }
+    text
 }
 
 fn listed(values: &[f64]) -> String {
@@ -542,37 +641,37 @@ pub fn report(plan: &Plan, rows: &[Row]) -> String {
     writeln!(
         text,
         "The tables nmos.csv and pmos.csv were written by `emesizer gmid` from ngspice DC sweeps of sg13_lv_nmos and \
-         sg13_lv_pmos on the {KIT_NAME} kit. Every table is swept at W = {} um in one finger, at L of {} um for single devices{}, \
-         at the corners {}. |VGS| runs from 0 V to {SUPPLY} V in steps of {} V at |VDS| of {} V. Source and bulk are at 0 V for \
-         nmos and at the {SUPPLY} V supply node for pmos, and every voltage and current is given as a magnitude. Each \
-         combination of type, length and corner is one ngspice run with one thread, in its own folder under runs/.\n",
-        um(plan.width),
+         sg13_lv_pmos on the {KIT_NAME} kit. Every table is swept at W of {} um in one finger, at L of {} um for single devices{}, \
+         at the corners {}. |VGS| runs from 0 V to {SUPPLY} V in steps of {} V at |VDS| of {} V, with the bulk {} V beyond the \
+         source (below it for nmos, above it for pmos). The source is at 0 V for nmos and at the {SUPPLY} V supply node for \
+         pmos, and every voltage and current is given as a magnitude. Each combination of type, length, width and corner is \
+         one ngspice run with one thread, in its own folder under runs/.\n",
+        listed(&plan.widths.iter().map(|&w| um(w)).collect::<Vec<_>>()),
         listed(&singles),
         if stacks.is_empty() { String::new() } else { format!(", and as stacks of {} in series with one gate", listed_names(&stacks)) },
         listed_names(&corners),
         plan.gate_step,
         listed(&plan.drain_voltages),
+        listed(&plan.bulk_voltages),
     )
     .unwrap();
     writeln!(
         text,
-        "W = {} um lies in the middle of the model's range of {} um to {} um and near the widest devices of the design. The \
-         kit's models give a current per width at a given |VGS| that depends on W itself, so an entry sizes a device of \
-         another W only approximately, and the size chosen from it must be confirmed by an operating point at its own W.\n",
-        um(plan.width),
-        um(MODEL_W.0),
-        um(MODEL_W.1)
+        "The kit's models give a current per width at a given |VGS| that depends on W itself, through the narrow-width \
+         effects, which go as 1/W. A lookup therefore interpolates linearly in 1/W between the two tabulated widths around \
+         the device's own W, linearly in |VSB| between the two tabulated values around its own, and linearly in |VDS| and \
+         |VGS|. A W or |VSB| outside the swept range is refused.\n"
     )
     .unwrap();
     text.push_str("## Columns\n\n| column | unit | obtained as |\n|---|---|---|\n");
     for (column, unit, how) in [
         ("corner, type", "", "the corner's name, and nmos or pmos"),
         ("l_um, stack, w_um", "um", "L of each device, the number of devices in series, and W"),
-        ("vds_v, vgs_v", "V", "|VDS| across the whole stack and |VGS| of the device at the source end"),
+        ("vsb_v, vds_v, vgs_v", "V", "|VSB| and |VGS| of the device at the source end, and |VDS| across the whole stack"),
         ("id_a", "A", "the current into the drain terminal, gate and junction leakage included"),
         ("gm_s, gds_s", "S", "the model's gm, gds and gmb of every device of the stack, combined by the small-signal equations of devices in series (for a single device, its own gm and gds)"),
         ("vt_v, vdsat_v", "V", "the model's vth and vdss of the device at the source end"),
-        ("cgg_f", "F", "the model's cgg, summed over every device of the stack"),
+        ("cgg_f", "F", "the model's cgg with its gate-source and gate-drain overlap capacitances cgsol and cgdol, which cgg leaves out, summed over every device of the stack"),
         ("gm_over_id", "1/V", "gm_s / id_a"),
         ("id_over_w", "A/m", "id_a / W"),
         ("gds_over_id", "1/V", "gds_s / id_a"),
@@ -607,9 +706,11 @@ pub fn report(plan: &Plan, rows: &[Row]) -> String {
         }
     }
     text.push_str(
-        "\nA run fails, and no table is written, when ngspice reports an error, a warning or a fallback such as gmin or \
-         source stepping, when a sweep stops short of its last point, or when a tabulated drain current changes sign or a \
-         gate capacitance is not positive.\n",
+        "\nA run fails, and no table is written, when ngspice reports an error, a warning or a fallback such as source \
+         stepping or a gmin stepping that did not complete, when a sweep stops short of its last point, or when a tabulated \
+         drain current changes sign or a gate capacitance is not positive. A dynamic gmin stepping that completes ends in a \
+         converged point and is passed: the 10 um stacks at W of 0.5 um and 1 um with the bulk reverse biased need it at \
+         single points of their sweeps.\n",
     );
     text
 }
@@ -641,7 +742,7 @@ mod tests {
     use super::*;
 
     fn run_of(kind: DeviceType, l: f64, stack: u32) -> Run {
-        Run { device: Device { kind, w: WIDTH, l, fingers: 1, stack }, corner: CORNERS[0] }
+        Run { device: Device { kind, w: WIDTHS[3], l, fingers: 1, stack }, corner: CORNERS[0] }
     }
 
     #[test]
@@ -650,7 +751,8 @@ mod tests {
         plan.check().unwrap();
         let gates = plan.gate_voltages();
         assert_eq!((gates.len(), gates[0], gates[116], gates[240]), (241, 0.0, 0.58, 1.2));
-        assert_eq!(plan.runs().len(), 2 * 8 * 3);
+        assert_eq!(plan.runs().len(), 2 * 8 * 4 * 3);
+        assert_eq!((plan.widths.clone(), plan.bulk_voltages.clone()), (vec![0.5e-6, 1e-6, 2e-6, 5e-6], vec![0.0, 0.25, 0.5]));
         for vds in [0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.9, 1.2] {
             assert!(plan.drain_voltages.contains(&vds), "{vds}");
         }
@@ -660,7 +762,12 @@ mod tests {
     fn a_bad_plan_is_refused() {
         let full = Plan::full();
         for (plan, words) in [
-            (Plan { width: 20e-6, ..full.clone() }, "W = 20 um"),
+            (Plan { widths: vec![1e-6, 20e-6], ..full.clone() }, "W = 20 um"),
+            (Plan { widths: vec![2e-6, 1e-6], ..full.clone() }, "rising order"),
+            (Plan { widths: vec![], ..full.clone() }, "at least one"),
+            (Plan { bulk_voltages: vec![0.0, 0.61], ..full.clone() }, "|VSB| of [0.0, 0.61] V"),
+            (Plan { bulk_voltages: vec![-0.1, 0.2], ..full.clone() }, "from 0 V to 0.6 V"),
+            (Plan { bulk_voltages: vec![0.5, 0.25], ..full.clone() }, "in rising order"),
             (Plan { lengths: vec![(0.1e-6, 1)], ..full.clone() }, "L = 0.1 um"),
             (Plan { lengths: vec![(1e-6, 0)], ..full.clone() }, "a stack of 0"),
             (Plan { gate_step: 0.007, ..full.clone() }, "step of 0.007 V"),
@@ -679,22 +786,23 @@ mod tests {
         let plan = Plan { drain_voltages: vec![0.05, 0.6], ..Plan::full() };
         let text = deck(&plan, &run_of(DeviceType::Nmos, 1e-6, 1));
         assert!(text.starts_with("gm/ID sweep of sg13_lv_nmos w=5e-6 l=1e-6 stack 1 at tt\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"), "{text}");
-        assert!(text.contains("vg g 0 0\nvd d 0 0\nxm1 d g 0 0 sg13_lv_nmos w=5e-6 l=1e-6 ng=1\n"), "{text}");
+        assert!(text.contains("vg g 0 0\nvd d 0 0\nvb b 0 0\nxm1 d g 0 b sg13_lv_nmos w=5e-6 l=1e-6 ng=1\n"), "{text}");
         assert!(text.contains("set num_threads=1\n"));
         let figures = "vd#branch @n.xm1.nsg13_lv_nmos[vth] @n.xm1.nsg13_lv_nmos[vdss] @n.xm1.nsg13_lv_nmos[gm] \
-                       @n.xm1.nsg13_lv_nmos[gds] @n.xm1.nsg13_lv_nmos[gmb] @n.xm1.nsg13_lv_nmos[cgg] @n.xm1.nsg13_lv_nmos[ige]";
-        assert!(text.contains(&format!("save {figures}\nalter vd dc = 0.05\ndc vg 0 1.2 0.005\nwrdata vds0.txt {figures}\n")), "{text}");
-        assert!(text.contains(&format!("alter vd dc = 0.6\ndc vg 0 1.2 0.005\nwrdata vds1.txt {figures}\n.endc\n")), "{text}");
+                       @n.xm1.nsg13_lv_nmos[gds] @n.xm1.nsg13_lv_nmos[gmb] @n.xm1.nsg13_lv_nmos[cgg] @n.xm1.nsg13_lv_nmos[cgsol] @n.xm1.nsg13_lv_nmos[cgdol] @n.xm1.nsg13_lv_nmos[ige]";
+        assert!(text.contains(&format!("save {figures}\nalter vb dc = -0\nalter vd dc = 0.05\ndc vg 0 1.2 0.005\nwrdata vsb0_vds0.txt {figures}\n")), "{text}");
+        assert!(text.contains(&format!("alter vb dc = -0.25\nalter vd dc = 0.05\ndc vg 0 1.2 0.005\nwrdata vsb1_vds0.txt {figures}\n")), "{text}");
+        assert!(text.contains(&format!("alter vb dc = -0.5\nalter vd dc = 0.05\ndc vg 0 1.2 0.005\nwrdata vsb2_vds0.txt {figures}\nalter vd dc = 0.6\ndc vg 0 1.2 0.005\nwrdata vsb2_vds1.txt {figures}\n.endc\n")), "{text}");
     }
 
     #[test]
     fn a_stack_deck_saves_every_device() {
         let plan = Plan { drain_voltages: vec![0.3], ..Plan::full() };
         let text = deck(&plan, &run_of(DeviceType::Pmos, 10e-6, 2));
-        assert!(text.contains("vs s 0 1.2\nvg s g 0\nvd s d 0\nxm1 m_1 g s s sg13_lv_pmos"), "{text}");
-        assert!(text.contains("xm2 d g m_1 s sg13_lv_pmos"), "{text}");
+        assert!(text.contains("vs s 0 1.2\nvg s g 0\nvd s d 0\nvb b s 0\nxm1 m_1 g s b sg13_lv_pmos"), "{text}");
+        assert!(text.contains("xm2 d g m_1 b sg13_lv_pmos") && text.contains("alter vb dc = 0.5\n"), "{text}");
         assert!(
-            text.contains("@n.xm1.nsg13_lv_pmos[vdss] @n.xm1.nsg13_lv_pmos[gm] @n.xm1.nsg13_lv_pmos[gds] @n.xm1.nsg13_lv_pmos[gmb] @n.xm1.nsg13_lv_pmos[cgg] @n.xm1.nsg13_lv_pmos[ige] @n.xm2.nsg13_lv_pmos[gm] @n.xm2.nsg13_lv_pmos[gds] @n.xm2.nsg13_lv_pmos[gmb] @n.xm2.nsg13_lv_pmos[cgg] @n.xm2.nsg13_lv_pmos[ige]\n"),
+            text.contains("@n.xm1.nsg13_lv_pmos[vdss] @n.xm1.nsg13_lv_pmos[gm] @n.xm1.nsg13_lv_pmos[gds] @n.xm1.nsg13_lv_pmos[gmb] @n.xm1.nsg13_lv_pmos[cgg] @n.xm1.nsg13_lv_pmos[cgsol] @n.xm1.nsg13_lv_pmos[cgdol] @n.xm1.nsg13_lv_pmos[ige] @n.xm2.nsg13_lv_pmos[gm] @n.xm2.nsg13_lv_pmos[gds] @n.xm2.nsg13_lv_pmos[gmb] @n.xm2.nsg13_lv_pmos[cgg] @n.xm2.nsg13_lv_pmos[cgsol] @n.xm2.nsg13_lv_pmos[cgdol] @n.xm2.nsg13_lv_pmos[ige]\n"),
             "{text}"
         );
         assert!(!text.contains("xm2.nsg13_lv_pmos[vth]"), "{text}");
@@ -788,6 +896,14 @@ mod tests {
         for line in ["Warning: singular matrix: check node m_1", "Note: Starting dynamic gmin stepping", "Error: no such vector vd#branch", "Note: Starting true source stepping", "doAnalyses: TRAN:  Timestep too small"] {
             assert_eq!(untrusted_line(&format!("{clean}{line}\n")), Some(line));
         }
+        // a completed dynamic gmin stepping passes, one that failed, was cut off or stands alone does not
+        let start = " Reference value :  7.95000e-01Note: Starting dynamic gmin stepping";
+        assert_eq!(untrusted_line(&format!("{clean}{start}\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 241\n")), None);
+        assert_eq!(untrusted_line(&format!("{clean}{start}\nWarning: Dynamic gmin stepping failed\n")), Some(start.trim()));
+        assert_eq!(untrusted_line(&format!("{clean}{start}\n")), Some(start.trim()));
+        assert_eq!(untrusted_line(&format!("{clean}Note: Dynamic gmin stepping completed\n")), Some("Note: Dynamic gmin stepping completed"));
+        let twice = format!("{clean}{start}\nNote: Dynamic gmin stepping completed\n{start}\nNote: Starting true source stepping\n");
+        assert_eq!(untrusted_line(&twice), Some(start.trim()));
     }
 
     #[test]
@@ -798,6 +914,7 @@ mod tests {
             l: 10e-6,
             stack: 3,
             w: 5e-6,
+            vsb: 0.25,
             vds: 0.05,
             vgs: 0.58,
             id: 2e-6,
@@ -809,13 +926,13 @@ mod tests {
         };
         assert_eq!(
             csv_line(&row),
-            "ss_hot,pmos,10,3,5,0.05,0.58,2.000000e-6,3.000000e-5,1.000000e-7,3.500000e-1,1.000000e-1,1.000000e-12,1.500000e1,4.000000e-1,5.000000e-2,4.774648e6\n"
+            "ss_hot,pmos,10,3,5,0.25,0.05,0.58,2.000000e-6,3.000000e-5,1.000000e-7,3.500000e-1,1.000000e-1,1.000000e-12,1.500000e1,4.000000e-1,5.000000e-2,4.774648e6\n"
         );
         assert_eq!(csv_header().trim_end().split(',').count(), COLUMNS.len());
     }
 
     fn row(corner: &'static str, l: f64, vds: f64, vgs: f64) -> Row {
-        Row { corner, kind: DeviceType::Pmos, l, stack: 1, w: 5e-6, vds, vgs, id: 1e-6, gm: 1e-5, gds: 1e-7, vt: 0.3, vdsat: 0.1, cgg: 1e-14 }
+        Row { corner, kind: DeviceType::Pmos, l, stack: 1, w: 5e-6, vsb: 0.0, vds, vgs, id: 1e-6, gm: 1e-5, gds: 1e-7, vt: 0.3, vdsat: 0.1, cgg: 1e-14 }
     }
 
     #[test]

@@ -117,9 +117,9 @@ The fit and the gm/ID tables cache on the hash of their inputs, and the sizing r
 
 The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
 
-`emesizer size` tries stacks of one to three 10 um devices, each at overdrives from the fit's floor upwards in 0.02 V steps up to the first point whose cell headroom at ss and 125 C fails, and at each point finds the least current that meets the branch sigma target at every corner. It takes the accepted point of least gate area, whose cell droops at most 0.25 % and whose design draws at most 360 uA (the 400 uA stretch row less 40 uA for the comparator). The chosen unit is then run at ff and -40 C in one Monte Carlo netlist of 1,000 instances, and W is widened at the same overdrive until the measured branch sigma meets the target, for at most four runs, or the sizing fails. `sizing/trace.md` lists every point tried with its verdict and every run of the gate. The headroom of each point is simulated on a unary cell and its bias cell, with the cascode, switch, logic and bias devices that go with that unit. The cascode is read from the gm/ID tables at gm/ID = 18 /V (ss and 125 C), the switch for a drop of at most 5 mV at the cell current, the logic for equal NMOS and PMOS drive with its edge time on the switch gate printed, and the PMOS mirror at gm/ID = 8 /V. The VBC diode starts from the tables and is then set by simulation until the least VDS - VDSsat of the cell's U over the three corners lies within 4 mV of 50 mV.
+`emesizer size` tries stacks of one to three 10 um devices, each at overdrives from the fit's floor upwards in 0.02 V steps up to the first point whose cell headroom at ss and 125 C fails, and at each point finds the least current that meets the branch sigma target at every corner. It takes the accepted point of least gate area, whose cell droops at most 0.25 % and whose design draws at most 360 uA (the 400 uA stretch row less 40 uA for the comparator). The chosen unit is then run at ff and -40 C in one Monte Carlo netlist of 1,000 instances, and W is widened at the same overdrive until the measured branch sigma meets the target, for at most four runs, or the sizing fails. `sizing/trace.md` lists every point tried with its verdict and every run of the gate. The headroom of each point is simulated on a unary cell and its bias cell, with the cascode, switch, logic and bias devices that go with that unit. The cascode is read from the gm/ID tables at gm/ID = 18 /V (ss and 125 C) with its source at the cell's voltage above the bulk, the switch for a drop of at most 5 mV at the cell current with its source 0.475 V above the bulk, the logic for a pull-up through two PMOS in series that drives what the NMOS pulls down, and the PMOS mirror at gm/ID = 8 /V. Every lookup is read at the device's own W and |VSB|. Each of these devices is then run at its drawn W and L with its source and bulk where the cell puts them, and `sizing/trace.md` prints the table's figure beside the drawn device's. A first run more than 5% from the table, or one that misses its goal, corrects W from its own figure and runs again, and the sizing fails when four runs leave the goal missed. The gate edge of the switch is the sum of C dV / I over the drawn gate node from 10% to 90% of VDD, with the overlap capacitances that the model's cgg leaves out. The VBC diode starts from the tables and is then set by simulation until the least VDS - VDSsat of the cell's U over the three corners lies within 4 mV of 50 mV, and the sizing runs again from the cascode's source voltage in that cell when it lies more than 25 mV from the one assumed.
 
-`emesizer gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W = 5 um, at L of 0.13, 0.5, 1, 2, 5 and 10 um and as stacks of two and three 10 um devices, at the three binding corners. |VGS| runs from 0 V to 1.2 V in steps of 5 mV at 17 values of |VDS| from 25 mV to 1.2 V. Each row holds ID, gm, gds, VT, VDSsat and Cgg with gm/ID, ID/W, gds/ID and fT, and `gmid/report.md` says how each column is obtained. Near |VGS| = 0, where the gate current of a long device can rival its channel current, a curve begins at the lowest |VGS| at which the gate current stays within 1% of the drain current, and the report lists those curves. The module `gmid::table` reads both tables and interpolates linearly in |VGS| and |VDS|, at a given |VGS| or at a given gm/ID on the branch where gm/ID falls with |VGS|. It refuses a point outside the swept ranges, a length or corner that is not tabulated (there is no interpolation in L) and a gm/ID that the branch does not reach. ID/W at a given |VGS| depends on W in the kit's models, so a size read from the tables for another W must be confirmed by an operating point at that W.
+`emesizer gmid` sweeps `sg13_lv_nmos` and `sg13_lv_pmos` at W of 0.5, 1, 2 and 5 um, at L of 0.13, 0.5, 1, 2, 5 and 10 um and as stacks of two and three 10 um devices, at |VSB| of 0, 0.25 and 0.5 V and at the three binding corners. |VGS| runs from 0 V to 1.2 V in steps of 5 mV at 17 values of |VDS| from 25 mV to 1.2 V. Each row holds ID, gm, gds, VT, VDSsat and Cgg with gm/ID, ID/W, gds/ID and fT, and `gmid/report.md` says how each column is obtained. Cgg includes the gate's overlap capacitances, which the model's own cgg leaves out and which are most of a short device's gate (an AC simulation of a 3.6 um switch held off at ss and 125 C gave 4.43 fF, of which cgg was 0.28 fF). `tests/sizing_drawn.rs` compares the switch gate's Cgg in the sizing trace with an AC simulation. Near |VGS| = 0, where the gate current of a long device can rival its channel current, a curve begins at the lowest |VGS| at which the gate current stays within 1% of the drain current, and the report lists those curves. The module `gmid::table` reads both tables and interpolates at the device's own W (in 1/W), |VSB|, |VDS| and |VGS|, at a given |VGS| or at a given gm/ID on the branch where gm/ID falls with |VGS|. ID/W and fT are interpolated in their logarithms along W, |VSB| and |VGS|, and linearly along |VDS|. The report ends with one point between grid values in every axis against a direct simulation. A lookup refuses a point outside the swept ranges, a length or corner that is not tabulated (there is no interpolation in L) and a gm/ID that the branch does not reach, each as a `table:` error that names the table and the point, and a table that is cut short or misses a width, a |VSB| or a |VDS| is refused when it is read.
 
 `make proof` (part of `make test`) compares the predicted sigma of a pair's current ratio with a 1,000-ratio Monte Carlo on three geometries outside the fit and fails beyond 25%. `emesizer predict --device nmos --w 2u --l 3u --vov 0.2 --corner ff_cold` prints one prediction with its formula and operating point as `name = value` lines on standard output. The overdrive is printed twice, as `vov_v` (VGS - VT) and as `vov_gm_v` (2 ID/gm, the Vov of the formula). It writes only its ngspice run folders, under `build/predict/` (`--out`). `emesizer linearity [FILE]` is the post script of the linearity bench: it reads one sample's cell currents (format `emesizer-linearity 1`, see `tests/cases/linearity/sample.txt`) and prints `dnl_p99_lsb`, `inl_p95_lsb` and `gain_mismatch_pct`. Every current in the file must be positive and finite, and an error in the file is reported with its line and field under the label `input:`.
 
