@@ -2,6 +2,7 @@ pub mod benches;
 pub mod build;
 pub mod cells;
 pub mod check;
+pub mod device;
 pub mod extracted;
 pub mod gmid;
 pub mod kit;

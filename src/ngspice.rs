@@ -38,6 +38,10 @@ pub fn find_ngspice() -> Result<PathBuf, Error> {
     find_program("ngspice", std::env::var("PATH").ok().as_deref())
 }
 
+pub fn tools() -> Result<(Kit, PathBuf), Error> {
+    Ok((Kit::from_env(KIT_NAME)?, find_ngspice()?))
+}
+
 /// Runs `deck` in `folder` and returns what ngspice printed on stdout.
 pub fn run(kit: &Kit, ngspice: &Path, folder: &Path, deck: &str) -> Result<String, Error> {
     run_printed(kit, ngspice, folder, deck).map(|printed| printed.stdout)

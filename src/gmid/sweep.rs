@@ -7,7 +7,7 @@ use sha2::{Digest, Sha256};
 use super::table::Tables;
 use super::{stack_lines, Device, DeviceType};
 use crate::kit::{Kit, KIT_NAME};
-use crate::mismatch::{self, MODEL_L, MODEL_W, SUPPLY};
+use crate::device::{MODEL_L, MODEL_W, SUPPLY};
 use crate::ngspice::{self, Corner, CORNERS};
 use crate::{pool, Error};
 
@@ -422,6 +422,7 @@ pub fn inputs_hash(kit: &Kit, ngspice_path: &Path, plan: &Plan) -> Result<String
     }
     part("code", include_str!("sweep.rs").as_bytes());
     part("code", include_str!("../gmid.rs").as_bytes());
+    part("code", include_str!("../device.rs").as_bytes());
     part("code", include_str!("../ngspice.rs").as_bytes());
     Ok(hex(&hasher.finalize()))
 }
@@ -449,7 +450,7 @@ fn remove_if_present(file: &Path) -> Result<(), Error> {
 /// interrupted sweep is never taken as done.
 pub fn run(out: &Path, plan: &Plan) -> Result<Outcome, Error> {
     plan.check()?;
-    let (kit, ngspice_path) = mismatch::tools()?;
+    let (kit, ngspice_path) = ngspice::tools()?;
     let folder = out.join("gmid");
     let hash_file = folder.join("inputs.sha256");
     let report_file = folder.join("report.md");

@@ -140,7 +140,7 @@ Every command answers `--help` with its arguments, their defaults and units, and
 
 | path | holds |
 |---|---|
-| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `extracted`, `random` |
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `device`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `extracted`, `random` |
 | `scripts/` | the KLayout script that renders the matrix picture |
 | `examples/` | the benchmarks and the generator of the loop's fixture |
 | `specs/` | typed specifications |
