@@ -6,6 +6,8 @@ pub const SUPPLY: f64 = 1.2;
 /// Size range of the kit's models per device, in metres (W per finger).
 pub const MODEL_W: (f64, f64) = (0.15e-6, 10e-6);
 pub const MODEL_L: (f64, f64) = (0.13e-6, 10e-6);
+/// Grid of every drawn W and L.
+pub const GRID_NM: i64 = 10;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum DeviceType {

@@ -140,10 +140,10 @@ struct PredictArguments {
     /// Device type
     #[arg(long, value_parser = PossibleValuesParser::new(["nmos", "pmos"]).map(|name| device_type(&name)))]
     device: DeviceType,
-    /// Gate width per finger, a length in metres with an optional SI prefix and unit ("2u", "2um", "2e-6")
+    /// Gate width per finger on the 10 nm grid, a length in metres with an optional SI prefix and unit ("2u", "2um", "2e-6")
     #[arg(long, value_name = "LENGTH", value_parser = length, allow_negative_numbers = true)]
     w: f64,
-    /// Gate length of each device of the stack, a length as for --w
+    /// Gate length of each device of the stack on the 10 nm grid, a length as for --w
     #[arg(long, value_name = "LENGTH", value_parser = length, allow_negative_numbers = true)]
     l: f64,
     /// Overdrive VGS - VT in volts ("0.2", "200mV"), within the fit's range of overdrives

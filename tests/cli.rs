@@ -150,6 +150,14 @@ fn a_size_outside_the_model_names_the_argument() {
 }
 
 #[test]
+fn an_off_grid_size_is_refused_before_any_simulation() {
+    let out = Scratch::new("off-grid");
+    program_error(&predict("--device nmos --w 2u --l 3.005u --vov 0.2", &out), &["--l: L = 3.005 um lies off the 10 nm grid", "3 um or 3.01 um"]);
+    program_error(&predict("--device pmos --w 2.005um --l 3u --id 2u", &out), &["--w: W = 2.005 um lies off the 10 nm grid", "2 um or 2.01 um"]);
+    assert!(!out.join("predict").exists(), "a run folder was written");
+}
+
+#[test]
 fn a_missing_fit_fails() {
     let out = Scratch::new("no-fit");
     let output = emesizer(&["predict", "--device", "nmos", "--w", "2u", "--l", "3u", "--vov", "0.2", "--fit", "tests/cases/predict/none.toml", "--out", out.to_str().unwrap()]);
@@ -214,6 +222,22 @@ fn an_overdrive_found_by_simulation_is_checked() {
     let out = Scratch::new("simulated");
     program_error(&predict("--device nmos --w 2u --l 3u --vgs 0.9", &out), &["--vgs: Vov = VGS - VT = 0.9 V - ", "give a VGS from "]);
     program_error(&predict("--device nmos --w 2u --l 3u --id 20u", &out), &["--id: 20 uA gives Vov = ", "give a smaller current"]);
+}
+
+#[test]
+fn the_current_printed_at_the_floor_of_the_fit_is_taken_back() {
+    let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
+    let out = Scratch::new("floor");
+    let output = predict("--device nmos --w 2u --l 3u --vov 0.1", &out);
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    assert!(output.status.success(), "{}", stderr(&output));
+    let current = text.lines().find_map(|l| l.strip_prefix("id_ua = ")).unwrap_or_else(|| panic!("no id_ua: {text}"));
+
+    // VGS - VT of that current lands within microvolts of 0.1 V, on either side
+    let output = predict(&format!("--device nmos --w 2u --l 3u --id {current}u"), &out);
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", stderr(&output));
+    assert!(text.contains("vov_v = 0.1000\n"), "{text}");
 }
 
 #[test]

@@ -2,6 +2,7 @@ use std::fmt::Write;
 use std::path::PathBuf;
 
 use super::*;
+use crate::device::GRID_NM;
 use crate::gmid::{self, Bias};
 
 /// A number with an optional SI prefix and unit symbol ("2u", "2um", "0.55",
@@ -37,9 +38,9 @@ fn volts(value: f64) -> f64 {
     (value * 1e6).round() / 1e6
 }
 
-/// Refuses a device outside the model's range: W per finger from 0.15 um to
-/// 10 um, L from 0.13 um to 10 um. Sizes are compared in picometres, so that
-/// a value at an end is taken.
+/// Refuses a device outside the model's range, W per finger from 0.15 um to
+/// 10 um and L from 0.13 um to 10 um, or off the 10 nm grid. Sizes are
+/// compared in picometres, so that a value at an end or on the grid is taken.
 pub fn check_size(device: &Device) -> Result<(), Error> {
     if device.fingers == 0 {
         return Err(Error::Design("a device needs at least one finger".into()));
@@ -73,6 +74,19 @@ pub fn check_size(device: &Device) -> Result<(), Error> {
             ),
         ));
     }
+    for (argument, name, value) in [("--w", "W", finger), ("--l", "L", device.l)] {
+        if picometres(value) % (GRID_NM * 1000) != 0 {
+            let below = picometres(value).div_euclid(GRID_NM * 1000) * GRID_NM * 1000;
+            let [lower, upper] = [below, below + GRID_NM * 1000].map(|pm| micrometres(pm as f64 * 1e-12));
+            return Err(Error::Argument(
+                argument,
+                format!(
+                    "{name} = {} um lies off the {GRID_NM} nm grid of drawn sizes: give a multiple of {GRID_NM} nm, such as {lower} um or {upper} um",
+                    micrometres(value)
+                ),
+            ));
+        }
+    }
     Ok(())
 }
 
@@ -92,10 +106,14 @@ impl Given {
     }
 }
 
-/// Refuses a bias whose overdrive lies outside the fit's range `fitted` or
-/// whose |VGS| lies above the supply. Either figure is None while it is not
-/// known yet, before the operating point has been simulated. Voltages are
-/// compared in microvolts, so that a value at an end is taken.
+/// Widening of each end of the fit's range of overdrives. ngspice gives VGS and VT to 6 significant digits,
+/// 1 uV below 1 V and 10 uV from 1 V up, so VGS - VT of a bias at an end can fall a few microvolts outside it.
+pub const OVERDRIVE_TOLERANCE_UV: i64 = 10;
+
+/// Refuses a bias whose overdrive lies outside the fit's range `fitted`, widened by
+/// OVERDRIVE_TOLERANCE_UV at each end, or whose |VGS| lies above the supply. Either figure is None while it
+/// is not known yet, before the operating point has been simulated. Voltages are compared in microvolts, so
+/// that a value at an end is taken.
 pub fn check_bias(given: Given, vgs: Option<f64>, vov: Option<f64>, fitted: (f64, f64)) -> Result<(), Error> {
     let microvolts = |value: f64| (value * 1e6).round() as i64;
     let refuse = |message: String| Err(Error::Argument(given.argument(), message));
@@ -118,10 +136,15 @@ pub fn check_bias(given: Given, vgs: Option<f64>, vov: Option<f64>, fitted: (f64
     }
     if let Some(vov) = vov {
         let (low, high) = fitted;
-        if vov.is_finite() && (microvolts(low)..=microvolts(high)).contains(&microvolts(vov)) {
+        let widened = microvolts(low) - OVERDRIVE_TOLERANCE_UV..=microvolts(high) + OVERDRIVE_TOLERANCE_UV;
+        if vov.is_finite() && widened.contains(&microvolts(vov)) {
             return Ok(());
         }
-        let range = format!("the fit's range of {} V to {} V", volts(low), volts(high));
+        let range = format!(
+            "the fit's range of {} V to {} V (each end widened by {OVERDRIVE_TOLERANCE_UV} uV, the resolution of VGS and VT from ngspice)",
+            volts(low),
+            volts(high)
+        );
         return refuse(match (given, vt) {
             (Given::Bias(Bias::Vgs(vgs)), Some(vt)) => format!(
                 "Vov = VGS - VT = {} V - {} V = {} V lies outside {range}: give a VGS from {} V to {} V",
@@ -332,6 +355,31 @@ mod tests {
     }
 
     #[test]
+    fn an_off_grid_size_names_its_option_and_the_grid() {
+        let size = |w: &str, l: &str, fingers: u32| {
+            check_size(&Device { fingers, ..nmos(parse_value(w, "m").unwrap(), parse_value(l, "m").unwrap()) })
+        };
+        assert!(size("2u", "3.01u", 1).is_ok());
+        assert!(size("2.01u", "3u", 1).is_ok());
+        assert!(size("0.15u", "0.13u", 1).is_ok());
+        assert!(size("4.02u", "3u", 2).is_ok());
+        let err = size("2u", "3.005u", 1).unwrap_err().to_string();
+        assert!(err.starts_with("--l: L = 3.005 um lies off the 10 nm grid of drawn sizes") && err.ends_with("such as 3 um or 3.01 um"), "{err}");
+        let err = size("2u", "3.0099u", 1).unwrap_err().to_string();
+        assert!(err.starts_with("--l: L = 3.0099 um") && err.ends_with("3 um or 3.01 um"), "{err}");
+        let err = size("2.005u", "3u", 1).unwrap_err().to_string();
+        assert!(err.starts_with("--w: W = 2.005 um lies off the 10 nm grid"), "{err}");
+        let err = size("2u", "3.0001u", 1).unwrap_err().to_string();
+        assert!(err.starts_with("--l: L = 3.0001 um"), "{err}");
+        // W per finger
+        let err = size("4.01u", "3u", 2).unwrap_err().to_string();
+        assert!(err.starts_with("--w: W = 2.005 um"), "{err}");
+        // the model's range comes first
+        let err = size("2u", "50.005u", 1).unwrap_err().to_string();
+        assert!(err.starts_with("--l: L = 50.005 um per device lies outside the model's range"), "{err}");
+    }
+
+    #[test]
     fn sizes_print_to_the_picometre() {
         let length = |text: &str| parse_value(text, "m").unwrap();
         assert_eq!(length("50u") * 1e6, 49.99999999999999);
@@ -361,13 +409,30 @@ mod tests {
         assert!(overdrive(0.3).is_ok());
         assert!(overdrive(300.0 * 1e-3).is_ok());
         assert!(overdrive(0.3 + 0.4e-6).is_ok());
-        for past in [0.1 - 1e-6, 0.3 + 1e-6, 0.0999, 0.3001, 2.0, 0.0, -0.2, f64::NAN, f64::INFINITY] {
+        assert!(overdrive(0.1 - 10e-6).is_ok());
+        assert!(overdrive(0.3 + 10e-6).is_ok());
+        for past in [0.1 - 11e-6, 0.3 + 11e-6, 0.0999, 0.3001, 2.0, 0.0, -0.2, f64::NAN, f64::INFINITY] {
             let err = overdrive(past).unwrap_err().to_string();
             assert!(err.starts_with("--vov: Vov = ") && err.contains("0.1 V to 0.3 V"), "{past}: {err}");
         }
         assert!(check_bias(Given::Overdrive(0.2), None, Some(0.2), (0.15, 0.25)).is_ok());
         assert!(check_bias(Given::Overdrive(0.14), None, Some(0.14), (0.15, 0.25)).is_err());
         assert!(check_bias(Given::Overdrive(0.26), None, Some(0.26), (0.15, 0.25)).is_err());
+    }
+
+    #[test]
+    fn an_overdrive_a_few_microvolts_outside_the_fit_is_taken() {
+        // ngspice gave VGS = 0.318789 V and VT = 0.21879 V for 1.5774 uA, the current printed at --vov 0.1
+        let given = Given::Bias(Bias::Current(1.5774e-6));
+        assert!(check_bias(given, Some(0.318789), Some(0.318789 - 0.21879), FITTED).is_ok());
+        let given = Given::Bias(Bias::Vgs(0.31878));
+        assert!(check_bias(given, Some(0.31878), Some(0.31878 - 0.21879), FITTED).is_ok());
+        assert!(check_bias(given, Some(0.31878), Some(0.31878 - 0.218791), FITTED).is_err());
+        let given = Given::Bias(Bias::Current(20e-6));
+        assert!(check_bias(given, Some(0.51), Some(0.30001), FITTED).is_ok());
+        let err = check_bias(given, Some(0.51), Some(0.300011), FITTED).unwrap_err().to_string();
+        assert!(err.starts_with("--id: 20 uA gives Vov = 0.300011 V") && err.ends_with("give a smaller current"), "{err}");
+        assert!(err.contains("each end widened by 10 uV, the resolution of VGS and VT from ngspice"), "{err}");
     }
 
     #[test]

@@ -125,7 +125,7 @@ The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3
 
 Parallel ngspice runs share one worker pool of `EMESIZER_JOBS` threads (default: the number of cores), each run with one thread and a fixed seed.
 
-Every command answers `--help` with its arguments, their defaults and units, and `emesizer --version` prints the version. `predict` takes lengths and currents with an optional SI prefix and unit (`2u`, `2um`, `2uA`) and refuses a bias whose overdrive lies outside the fit's range or whose |VGS| exceeds the 1.2 V supply. A W or nL outside the fit is only noted as an extrapolation.
+Every command answers `--help` with its arguments, their defaults and units, and `emesizer --version` prints the version. `predict` takes lengths and currents with an optional SI prefix and unit (`2u`, `2um`, `2uA`). It refuses a W or L off the 10 nm grid, and a bias whose |VGS| exceeds the 1.2 V supply or whose overdrive lies outside the fit's range. Each end of that range is widened by 10 uV, because ngspice gives VGS and VT to 6 significant digits (10 uV from 1 V up), so that VGS - VT of a bias at an end can fall a few microvolts outside it. A W or nL outside the fit is only noted as an extrapolation.
 
 | error | exit code | stderr |
 |---|---|---|
