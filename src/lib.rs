@@ -18,6 +18,7 @@ pub mod segment;
 pub mod sizing;
 pub mod spec;
 pub mod spice;
+pub mod staging;
 pub mod views;
 
 use std::fmt;
@@ -52,6 +53,22 @@ impl fmt::Display for Error {
 }
 
 impl std::error::Error for Error {}
+
+impl Error {
+    /// The same kind of error, its message followed by `note`.
+    pub fn noted(self, note: &str) -> Error {
+        match self {
+            Error::Spec(m) => Error::Spec(m + note),
+            Error::Kit(m) => Error::Kit(m + note),
+            Error::Tool(m) => Error::Tool(m + note),
+            Error::Design(m) => Error::Design(m + note),
+            Error::Simulation(m) => Error::Simulation(m + note),
+            Error::Input(m) => Error::Input(m + note),
+            Error::Io(m) => Error::Io(m + note),
+            Error::Argument(name, m) => Error::Argument(name, m + note),
+        }
+    }
+}
 
 /// Moves a finished folder over `to`, replacing what was there.
 pub fn replace_folder(from: &Path, to: &Path) -> Result<(), Error> {
@@ -307,6 +324,14 @@ mod tests {
         assert_eq!(std::fs::read_to_string(aside.join("1-two/file")).unwrap(), "old two");
         assert_eq!(std::fs::read_to_string(out[0].join("file")).unwrap(), "old one");
         assert_eq!(std::fs::read_to_string(&out[2]).unwrap(), "old three");
+    }
+
+    #[test]
+    fn a_note_keeps_the_kind_of_error() {
+        assert_eq!(Error::Simulation("ngspice failed".into()).noted(". Kept.").to_string(), "simulation: ngspice failed. Kept.");
+        assert_eq!(Error::Tool("cannot start ngspice".into()).noted(". Kept.").to_string(), "tool: cannot start ngspice. Kept.");
+        assert_eq!(Error::Io("cannot write".into()).noted(". Kept.").to_string(), "cannot write. Kept.");
+        assert_eq!(Error::Argument("--w", "off the grid".into()).noted(". Kept.").to_string(), "--w: off the grid. Kept.");
     }
 
     #[test]

@@ -106,18 +106,21 @@ fn lookups_agree_with_operating_points_and_the_tables_are_kept() {
 }
 
 #[test]
-fn a_failed_sweep_leaves_no_table_and_no_hash() {
+fn a_failed_sweep_keeps_the_earlier_tables() {
     let _one = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
     let out = Scratch::new("gmid-failure");
     let folder = out.join("gmid");
     for file in ["nmos.csv", "pmos.csv", "inputs.sha256", "report.md"] {
-        emesizer::write_file(&folder.join(file), b"from an earlier sweep\n").unwrap();
+        emesizer::write_file(&folder.join(file), format!("{file} from an earlier sweep\n").as_bytes()).unwrap();
     }
     let nokit = Corner { name: "nokit", section: "mos_nokit", temp: 27.0 };
     let plan = Plan { lengths: vec![(1e-6, 1)], corners: vec![nokit], ..Plan::full() };
     let err = sweep::run(&out, &plan).unwrap_err().to_string();
-    assert!(err.contains("runs/nmos_l1_stack1_nokit"), "{err}");
+    let staging = out.join(format!(".gmid-staging-{}", std::process::id()));
+    assert!(err.contains(&format!("{}/runs/nmos_l1_stack1_nokit", staging.display())), "{err}");
+    assert!(err.contains(&format!("The tables in {} are kept as they were", folder.display())), "{err}");
+    assert!(staging.join("runs/nmos_l1_stack1_nokit/ngspice.out").is_file(), "{err}");
     for file in ["nmos.csv", "pmos.csv", "inputs.sha256", "report.md"] {
-        assert!(!folder.join(file).exists(), "{file} is left behind after: {err}");
+        assert_eq!(std::fs::read_to_string(folder.join(file)).unwrap(), format!("{file} from an earlier sweep\n"), "{err}");
     }
 }

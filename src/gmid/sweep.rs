@@ -6,9 +6,10 @@ use sha2::{Digest, Sha256};
 
 use super::table::Tables;
 use super::{stack_lines, Device, DeviceType};
-use crate::kit::{Kit, KIT_NAME};
 use crate::device::{MODEL_L, MODEL_W, SUPPLY};
+use crate::kit::{Kit, KIT_NAME};
 use crate::ngspice::{self, Corner, CORNERS};
+use crate::staging::Staging;
 use crate::{pool, Error};
 
 /// W of every table. ID/W at a given |VGS| changes with W in this kit's models, so an entry read
@@ -437,59 +438,67 @@ pub enum Outcome {
     Swept { runs: usize, rows: Vec<(PathBuf, usize, u64)> },
 }
 
-fn remove_if_present(file: &Path) -> Result<(), Error> {
-    if file.symlink_metadata().is_ok() {
-        let removed = if file.is_dir() { std::fs::remove_dir_all(file) } else { std::fs::remove_file(file) };
-        removed.map_err(|e| Error::Io(format!("cannot remove {}: {e}", file.display())))?;
-    }
-    Ok(())
-}
-
 /// Sweeps the plan into `out`/gmid, or keeps the tables there when their inputs are unchanged and both
-/// tables read. A sweep that fails leaves neither table nor hash behind. The hash goes last, so that an
-/// interrupted sweep is never taken as done.
+/// tables read. The runs, the tables, the report and the hash are written into a staging folder, which
+/// replaces `out`/gmid whole only when every run succeeded and both tables read back, so a sweep that
+/// fails leaves the earlier folder as it was.
 pub fn run(out: &Path, plan: &Plan) -> Result<Outcome, Error> {
     plan.check()?;
     let (kit, ngspice_path) = ngspice::tools()?;
-    let folder = out.join("gmid");
-    let hash_file = folder.join("inputs.sha256");
-    let report_file = folder.join("report.md");
     let hash = inputs_hash(&kit, &ngspice_path, plan)?;
-    if std::fs::read_to_string(&hash_file).is_ok_and(|stored| stored.trim() == hash) && report_file.is_file() && Tables::read(&folder).is_ok() {
+    let staging = Staging::begin(out, "gmid")?;
+    let folder = staging.place();
+    if std::fs::read_to_string(folder.join("inputs.sha256")).is_ok_and(|stored| stored.trim() == hash)
+        && folder.join("report.md").is_file()
+        && Tables::read(folder).is_ok()
+    {
+        staging.discard()?;
         return Ok(Outcome::Kept);
     }
-    let tables = KINDS.map(|kind| table_file(&folder, kind));
-    for file in [&hash_file, &report_file, &tables[0], &tables[1]] {
-        remove_if_present(file)?;
-    }
-    let runs_folder = folder.join("runs");
-    remove_if_present(&runs_folder)?;
 
     let runs = plan.runs();
-    let jobs: Vec<_> = runs
-        .iter()
-        .map(|run| {
-            let place = runs_folder.join(run.name());
-            let (kit, ngspice_path) = (&kit, &ngspice_path);
-            move || sweep(kit, ngspice_path, &place, plan, run)
-        })
-        .collect();
-    let swept = pool::run(pool::threads()?, jobs)?;
+    let staged = staging.folder();
+    let sweep_all = || -> Result<Vec<(PathBuf, usize, u64)>, Error> {
+        let jobs: Vec<_> = runs
+            .iter()
+            .map(|run| {
+                let place = staged.join("runs").join(run.name());
+                let (kit, ngspice_path) = (&kit, &ngspice_path);
+                move || sweep(kit, ngspice_path, &place, plan, run)
+            })
+            .collect();
+        let swept = pool::run(pool::threads()?, jobs)?;
 
-    let mut written = Vec::new();
-    for (kind, file) in KINDS.into_iter().zip(&tables) {
-        let mut text = csv_header();
-        let mut count = 0;
-        for row in swept.iter().flatten().filter(|row| row.kind == kind) {
-            text.push_str(&csv_line(row));
-            count += 1;
+        let mut written = Vec::new();
+        for kind in KINDS {
+            let mut text = csv_header();
+            let mut count = 0;
+            for row in swept.iter().flatten().filter(|row| row.kind == kind) {
+                text.push_str(&csv_line(row));
+                count += 1;
+            }
+            crate::write_file(&table_file(staged, kind), text.as_bytes())?;
+            written.push((table_file(folder, kind), count, text.len() as u64));
         }
-        crate::write_file(file, text.as_bytes())?;
-        written.push((file.clone(), count, text.len() as u64));
-    }
-    Tables::read(&folder).map_err(|e| Error::Design(format!("the tables just written do not read back: {e}")))?;
-    crate::write_file(&report_file, report(plan, &swept.concat()).as_bytes())?;
-    crate::write_file(&hash_file, format!("{hash}\n").as_bytes())?;
+        Tables::read(staged).map_err(|e| Error::Design(format!("the tables just written do not read back: {e}")))?;
+        crate::write_file(&staged.join("report.md"), report(plan, &swept.concat()).as_bytes())?;
+        crate::write_file(&staged.join("inputs.sha256"), format!("{hash}\n").as_bytes())?;
+        Ok(written)
+    };
+    let earlier = if folder.exists() {
+        format!("The tables in {} are kept as they were", folder.display())
+    } else {
+        format!("Nothing is written to {}", folder.display())
+    };
+    let kept = |error: Error| {
+        error.noted(&format!(
+            ". {earlier}. This run took ngspice from {}, and its folders stay in {} until the next emesizer gmid",
+            ngspice_path.display(),
+            staged.display()
+        ))
+    };
+    let written = sweep_all().map_err(kept)?;
+    staging.publish().map_err(kept)?;
     Ok(Outcome::Swept { runs: runs.len(), rows: written })
 }
 

@@ -7,6 +7,7 @@ use super::*;
 use crate::gmid::{self, Bias};
 use crate::kit::Kit;
 use crate::pool;
+use crate::staging::Staging;
 
 // plans
 
@@ -206,36 +207,67 @@ pub fn write_fit(folder: &Path, fit: &Fit, fits: &[DeviceFit], corner: &Corner, 
     crate::write_file(&hash_file, format!("{hash}\n").as_bytes())
 }
 
-/// Runs the fit into `out`/fit, or keeps the one there when its inputs are unchanged. A fit that fails
-/// leaves no pelgrom.toml and no hash behind, and one that fails on its residuals leaves its report.
+/// Writes a finished fit into the staging folder and moves it into place: whole when every residual holds,
+/// and as its report alone when a residual fails, so that no later run takes the earlier fit, made from
+/// other inputs, for this one. `kept` notes an error that leaves the earlier fit in place.
+fn publish_fit(staging: &Staging, fit: &Fit, fits: &[DeviceFit], corner: &Corner, hash: &str, kept: impl Fn(Error) -> Error) -> Result<(), Error> {
+    let written = write_fit(staging.folder(), fit, fits, corner, hash);
+    let report_staged = staging.folder().join("report.md").is_file();
+    match (written, fit_verdict(fits)) {
+        (Ok(()), _) => staging.publish().map_err(kept),
+        (Err(_), Err(misses)) if report_staged => {
+            staging.publish().map_err(&kept)?;
+            Err(Error::Design(format!("{misses} (see {})", staging.place().join("report.md").display())))
+        }
+        (Err(error), _) => Err(kept(error)),
+    }
+}
+
+/// Runs the fit into `out`/fit, or keeps the one there when its inputs are unchanged. The runs, the report,
+/// the coefficients and the hash are written into a staging folder, so a fit that fails before its
+/// residuals are judged leaves the earlier folder as it was. One that fails on its residuals replaces it
+/// with its report alone.
 pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
     let (kit, ngspice_path) = tools()?;
-    let folder = out.join("fit");
-    let hash_file = folder.join("inputs.sha256");
-    let toml_file = folder.join("pelgrom.toml");
-    let report_file = folder.join("report.md");
     let hash = fit_inputs_hash(&kit, &ngspice_path)?;
-    if std::fs::read_to_string(&hash_file).is_ok_and(|stored| stored.trim() == hash)
-        && report_file.is_file()
-        && let Ok(fit) = Fit::read(&toml_file)
+    let staging = Staging::begin(out, "fit")?;
+    let folder = staging.place();
+    if std::fs::read_to_string(folder.join("inputs.sha256")).is_ok_and(|stored| stored.trim() == hash)
+        && folder.join("report.md").is_file()
+        && let Ok(fit) = Fit::read(&folder.join("pelgrom.toml"))
     {
+        staging.discard()?;
         return Ok(FitOutcome::Cached(fit));
     }
-    for file in [&hash_file, &toml_file, &report_file] {
-        remove_if_present(file)?;
-    }
 
-    let threads = pool::threads()?;
     let corner = corner_named(FIT_CORNER)?;
+    let earlier = if folder.exists() {
+        format!("The fit in {} is kept as it was", folder.display())
+    } else {
+        format!("Nothing is written to {}", folder.display())
+    };
+    let kept = |error: Error| {
+        error.noted(&format!(
+            ". {earlier}. This run took ngspice from {}, and its folders stay in {} until the next emesizer fit",
+            ngspice_path.display(),
+            staging.folder().display()
+        ))
+    };
+    let (fit, fits) = measure(&kit, &ngspice_path, &staging.folder().join("runs"), corner).map_err(kept)?;
+    publish_fit(&staging, &fit, &fits, corner, &hash, kept)?;
+    Ok(FitOutcome::Fresh(fit, fits))
+}
+
+/// Every point of the plan from ngspice runs under `runs_folder`, and the fit of each device type.
+fn measure(kit: &Kit, ngspice_path: &Path, runs_folder: &Path, corner: &Corner) -> Result<(Fit, Vec<DeviceFit>), Error> {
+    let threads = pool::threads()?;
     let geometries = fit_geometries();
-    let runs_folder = folder.join("runs");
 
     // operating points
     let jobs: Vec<_> = geometries
         .iter()
         .map(|planned| {
             let place = runs_folder.join(geometry_name(&planned.device)).join("op");
-            let (kit, ngspice_path) = (&kit, &ngspice_path);
             move || gmid::operating_point(kit, ngspice_path, &place, &planned.device, Bias::Vgs(VT_GATE), VDS, corner)
         })
         .collect();
@@ -253,7 +285,6 @@ pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
         .map(|(point, &vgs)| {
             let device = geometries[point.geometry].device;
             let place = runs_folder.join(geometry_name(&device)).join(format!("vov{}_op", point.vov));
-            let (kit, ngspice_path) = (&kit, &ngspice_path);
             move || usable_gm_over_id(&gmid::operating_point(kit, ngspice_path, &place, &device, Bias::Vgs(vgs), VDS, corner)?)
         })
         .collect();
@@ -265,7 +296,6 @@ pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
         for (run, &seed) in point.seeds.iter().enumerate() {
             let device = geometries[point.geometry].device;
             let place = runs_folder.join(geometry_name(&device)).join(format!("vov{}_run{run}", point.vov));
-            let (kit, ngspice_path) = (&kit, &ngspice_path);
             jobs.push(move || run_pairs(kit, ngspice_path, &place, &device, vgs, VDS, corner, FIT_PAIRS, seed));
         }
     }
@@ -282,7 +312,7 @@ pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
 
     let mut fits = Vec::new();
     for kind in [DeviceType::Nmos, DeviceType::Pmos] {
-        let (sigma_dw, sigma_dl) = kit_sigmas(&kit, kind)?;
+        let (sigma_dw, sigma_dl) = kit_sigmas(kit, kind)?;
         let points: Vec<Point> = measured.iter().filter(|(k, _)| *k == kind).map(|(_, p)| *p).collect();
         let regression = regress(&points, sigma_dw, sigma_dl)
             .map_err(|e| Error::Design(format!("{} fit: {e}", kind.name())))?;
@@ -314,8 +344,7 @@ pub fn run_fit(out: &Path) -> Result<FitOutcome, Error> {
         },
         geometries: sizes,
     };
-    write_fit(&folder, &fit, &fits, corner, &hash)?;
-    Ok(FitOutcome::Fresh(fit, fits))
+    Ok((fit, fits))
 }
 
 /// The planned overdrive nearest to a measured one.
@@ -625,6 +654,78 @@ mod tests {
         let points = synthetic(&KNOWN, &FIT_SIZES, &FIT_OVERDRIVES, 0.0, &mut Random::new(1));
         let regression = regress(&points, KNOWN.sigma_dw, KNOWN.sigma_dl).unwrap();
         DeviceFit { kind, coefficients: KNOWN, regression, points }
+    }
+
+    /// Every file under `folder`, by its path from there.
+    fn listing(folder: &Path) -> Vec<String> {
+        let mut found = Vec::new();
+        let mut pending = vec![folder.to_path_buf()];
+        while let Some(at) = pending.pop() {
+            for entry in std::fs::read_dir(&at).unwrap() {
+                let path = entry.unwrap().path();
+                if path.is_dir() {
+                    pending.push(path);
+                } else {
+                    found.push(path.strip_prefix(folder).unwrap().to_string_lossy().into_owned());
+                }
+            }
+        }
+        found.sort();
+        found
+    }
+
+    /// A staging run over an earlier fit and its run folder.
+    fn staged_over_earlier(out: &Path) -> Staging {
+        crate::write_file(&out.join("fit/pelgrom.toml"), b"earlier fit\n").unwrap();
+        crate::write_file(&out.join("fit/runs/nmos_w0.6_l0.6/op/ngspice.out"), b"earlier run\n").unwrap();
+        let staging = Staging::begin(out, "fit").unwrap();
+        crate::write_file(&staging.folder().join("runs/nmos_w10_l10/op/ngspice.out"), b"this run\n").unwrap();
+        staging
+    }
+
+    fn kept(error: Error) -> Error {
+        error.noted(". The earlier fit is kept")
+    }
+
+    #[test]
+    fn a_fit_that_holds_replaces_the_earlier_folder_whole() {
+        let out = scratch("publish-holds");
+        let staging = staged_over_earlier(&out);
+        let fits = vec![exact_fit(DeviceType::Nmos), exact_fit(DeviceType::Pmos)];
+        publish_fit(&staging, &example_fit(), &fits, corner_named("tt").unwrap(), "inputs", kept).unwrap();
+        assert_eq!(listing(&out.join("fit")), ["inputs.sha256", "pelgrom.toml", "report.md", "runs/nmos_w10_l10/op/ngspice.out"]);
+        assert_eq!(Fit::read(&out.join("fit/pelgrom.toml")).unwrap(), example_fit());
+        drop(staging);
+        assert_eq!(listing(&out), [".fit.lock", "fit/inputs.sha256", "fit/pelgrom.toml", "fit/report.md", "fit/runs/nmos_w10_l10/op/ngspice.out"]);
+    }
+
+    #[test]
+    fn a_fit_that_fails_its_residuals_replaces_the_earlier_one_by_its_report() {
+        let out = scratch("publish-misses");
+        let staging = staged_over_earlier(&out);
+        let mut fits = vec![exact_fit(DeviceType::Nmos), exact_fit(DeviceType::Pmos)];
+        fits[1].points[20].sigma *= 0.85;
+        let err = publish_fit(&staging, &example_fit(), &fits, corner_named("tt").unwrap(), "inputs", kept).unwrap_err().to_string();
+        assert!(err.starts_with("design: fit fails: 1 points") && err.contains("pmos W = 10 um") && err.contains("-15.0 %"), "{err}");
+        assert!(err.ends_with(&format!("(see {})", out.join("fit/report.md").display())) && !err.contains("kept"), "{err}");
+        assert_eq!(listing(&out.join("fit")), ["report.md", "runs/nmos_w10_l10/op/ngspice.out"]);
+    }
+
+    #[test]
+    fn a_fit_that_cannot_be_written_keeps_the_earlier_one() {
+        let out = scratch("publish-unwritten");
+        let staging = staged_over_earlier(&out);
+        std::fs::create_dir(staging.folder().join("report.md")).unwrap();
+        for misses in [false, true] {
+            let mut fits = vec![exact_fit(DeviceType::Nmos), exact_fit(DeviceType::Pmos)];
+            if misses {
+                fits[0].points[3].sigma *= 1.15;
+            }
+            let err = publish_fit(&staging, &example_fit(), &fits, corner_named("tt").unwrap(), "inputs", kept).unwrap_err().to_string();
+            assert!(err.starts_with("cannot write") && err.contains("report.md") && err.ends_with(". The earlier fit is kept"), "{err}");
+            assert_eq!(listing(&out.join("fit")), ["pelgrom.toml", "runs/nmos_w0.6_l0.6/op/ngspice.out"]);
+            assert_eq!(std::fs::read(out.join("fit/pelgrom.toml")).unwrap(), b"earlier fit\n");
+        }
     }
 
     #[test]

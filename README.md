@@ -115,7 +115,9 @@ On 8 cores, `.ci/run` on a clean clone at commit 1d84c33 took 148 s for `make` (
 
 The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
-The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
+`emesizer fit` and `emesizer gmid` write their runs and outputs into a staging folder beside the output folder (`build/.fit-staging-PID`, `build/.gmid-staging-PID`), which replaces `build/fit` or `build/gmid` whole only when the run succeeds. A run that fails, for example on a failing, garbled or non-executable ngspice first on `PATH`, leaves the earlier folder byte-identical, and its message names the ngspice that it took and the staging folder, whose run folders the message points into. That folder stays until the next run of the same command, which removes it together with any staging folder of an interrupted run. A run holds the lock `build/.fit.lock` or `build/.gmid.lock` from start to end, so two runs of one command on one output folder take turns.
+
+The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma. It then replaces `build/fit` with its runs and a `report.md` that lists the failing points, but no `pelgrom.toml`, so that no later run takes the earlier fit, made from other inputs, as a good one.
 
 `emesizer size` tries stacks of one to three 10 um devices, each at overdrives from the fit's floor upwards in 0.02 V steps up to the first point whose cell headroom at ss and 125 C fails, and at each point finds the least current that meets the branch sigma target at every corner. It takes the accepted point of least gate area, whose cell droops at most 0.25 % and whose design draws at most 360 uA (the 400 uA stretch row less 40 uA for the comparator). The chosen unit is then run at ff and -40 C in one Monte Carlo netlist of 1,000 instances, and W is widened at the same overdrive until the measured branch sigma meets the target, for at most four runs, or the sizing fails. `sizing/trace.md` lists every point tried with its verdict and every run of the gate. The headroom of each point is simulated on a unary cell and its bias cell, with the cascode, switch, logic and bias devices that go with that unit. The cascode is read from the gm/ID tables at gm/ID = 18 /V (ss and 125 C), the switch for a drop of at most 5 mV at the cell current, the logic for equal NMOS and PMOS drive with its edge time on the switch gate printed, and the PMOS mirror at gm/ID = 8 /V. The VBC diode starts from the tables and is then set by simulation until the least VDS - VDSsat of the cell's U over the three corners lies within 4 mV of 50 mV.
 
@@ -140,7 +142,7 @@ Every command answers `--help` with its arguments, their defaults and units, and
 
 | path | holds |
 |---|---|
-| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `device`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `extracted`, `random` |
+| `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `staging`, `device`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `extracted`, `random` |
 | `scripts/` | the KLayout script that renders the matrix picture |
 | `examples/` | the benchmarks and the generator of the loop's fixture |
 | `specs/` | typed specifications |
