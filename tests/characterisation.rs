@@ -1,7 +1,3 @@
-//! `emesizer gmid` and `emesizer fit` with a failing, garbled or non-executable ngspice first on PATH must
-//! leave the earlier outputs byte-identical, name ngspice, and keep the folders of the failed run only
-//! until the next run.
-
 mod common;
 
 use std::collections::BTreeMap;
