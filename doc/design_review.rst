@@ -503,3 +503,90 @@ The output connection carries 15 LSB (2.1 uA) from the pin to the tap of bit 3 a
 output node. Nodes 1 to 3 cross from their series unit's lower head to their shunt's upper head on Metal2 with
 15 and 9 Via1 cuts, 6.7 ohm in series with one unit R alone. A ladder that leaves its output plate at the
 far end (A-P and B-N) carries 0.5 ohm more, which moves no weight by more than 0.03%.
+
+Sizing at the drawn size
+------------------------
+
+Findings 19, 20 and 24 of the plan's review (Design review of the first plan, section After the matrix was
+drawn). The figures below come from one ``emesizer gmid`` and one ``emesizer size`` run of the issue "Sizing
+at the drawn width and source-bulk voltage, and characterisation that keeps its outputs" and from
+``tests/sizing_drawn.rs`` on that sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - finding
+     - covered by
+   * - 19
+     - The tables were swept at W = 5 um only, and no operating point at the drawn size confirmed the sizes.
+     - ``emesizer gmid`` sweeps W of 0.5, 1, 2 and 5 um, and every lookup interpolates at the drawn W in 1/W
+       (``gmid::table::tests::a_point_between_widths_and_bulk_voltages_is_interpolated_in_one_over_w_and_in_vsb``).
+       Every table-sized device is run at its drawn W and L with its source and bulk where the cell puts them,
+       and a run more than 5% from the table or off its goal corrects W
+       (``sizing::devices::tests::a_drawn_device_is_corrected_from_its_own_run_until_it_meets_its_goal``).
+       ``tests/sizing_drawn.rs`` simulates each figure of the trace again with decks of its own.
+   * - 20
+     - A broken ngspice deleted the good tables and fit, and a cut table read as a rejected design point.
+     - ``gmid`` and ``fit`` stage their outputs (``tests/characterisation.rs`` with a failing, a garbled and a
+       non-executable ngspice). A table cut short or missing a width, |VSB| or |VDS| is refused when read
+       (``gmid::table::tests::a_table_cut_short_or_missing_a_width_fails_when_read``), a failed lookup is a
+       ``table:`` error with the table and the point, and only a design error rejects a point of the search
+       (``sizing::tests::only_a_design_error_rejects_a_point``).
+   * - 24
+     - The tables kept source and bulk at 0 V, and the drawn switch dropped 24 to 26% more than the table read.
+     - The tables hold |VSB| of 0, 0.25 and 0.5 V, and each lookup is read at the device's own |VSB|: 0.413 V for
+       the cascode (the cell's own source voltage was 0.417 V) and 0.475 V for the switches.
+
+The table-sized devices before and after. "Before" is the sizing of the matrix repairs, read from the W = 5 um
+table at |VSB| = 0 and run here at its drawn size with the source where the cell puts it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 12 16 16
+
+   * - device
+     - goal
+     - W before, after (um)
+     - drawn figure before
+     - drawn figure after
+   * - cascode
+     - 1.12 uA at the table's VGS (ss_hot)
+     - 1.85, 1.76
+     - 0.243 uA (at 0.2443 V)
+     - 1.098 uA (at 0.3206 V)
+   * - switch
+     - drop of at most 5 mV at 2.24 uA (ss_hot)
+     - 2.64, 3.60
+     - 7.21 mV
+     - 4.94 mV
+   * - logic pull-up
+     - two PMOS in series, output at 0 V, drive what the 0.5 um NMOS pulls down (102.3 uA, ss_hot)
+     - 1.09, 1.85
+     - 61.1 uA
+     - 102.5 uA
+   * - mirror
+     - 1.12 uA at the table's VGS (tt)
+     - 1.00, 0.89
+     - 1.277 uA (at 0.5758 V)
+     - 1.134 uA (at 0.5739 V)
+
+The switch's drop after the repair is 4.26 mV at tt and 3.24 mV at ff_cold. The table read it 5.3% low at
+3.42 um, because R_on is extrapolated to the 5 mV drop from the curves at 25 mV and 50 mV, so the first drawn
+run widened it to 3.60 um. The series pull-up read 6.6% below the table's estimate of half a single device and
+was widened from 1.73 um to 1.85 um.
+
+The trace's gate edge had been C VDD / I with the NMOS's current, 14.9 ps. Taken from the drawn NOR with its
+two PMOS in series, as the sum of C dV / I from 10% to 90% of VDD, the old sizes gave 40.0 ps with the model's
+cgg. The model's cgg leaves out the gate's overlap capacitances, which an AC simulation shows to be most of a
+short device's gate (4.43 fF for the 3.6 um switch held off, of which cgg was 0.28 fF), so the tables' Cgg and
+fT and the edge now include them. With them the new sizes give 79.6 ps, and a transient of the drawn unary
+cell at ss_hot gives 91.0 ps from 10% to 90% (``the_gate_edge_agrees_with_a_transient_of_the_drawn_cell``,
+within 20%). The rest of the transient's edge is the Miller charge of SB falling across the NOR's overlaps.
+
+The interpolation at one point between grid values in every axis (sg13_lv_nmos L = 0.13 um at tt, W = 0.67
+um, |VSB| = 0.125 V, |VDS| = 0.175 V, |VGS| = 0.4525 V, the end of ``gmid/report.md``) read ID/W 2.4% high and
+gm/ID 0.5% low against a direct simulation. Mixed linearly, ID/W read 9.6% high there, because it changes
+exponentially with |VSB| in weak inversion, so ID/W and fT are mixed in their logarithms along W, |VSB| and
+|VGS|.

@@ -1185,16 +1185,21 @@ pub(crate) fn cell_netlists(sizes: &crate::cells::Sizes, folder: &Path) -> Resul
     Ok(netlists)
 }
 
+/// A unit whose devices cannot be sized leaves the bias no room, which rejects its point of the search.
+/// A failed table lookup or simulation is an error of the sizing, never a rejected point.
+pub fn rejects_the_point(error: &Error) -> bool {
+    matches!(error, Error::Design(_))
+}
+
 /// Droop of a unary cell built with `unit` on its bias cell, at ss and 125 C,
 /// between VDD and the lowest output voltage less the ladder's budget.
 fn headroom(context: &Context, spec: &Spec, unit: &Unit, tag: &str) -> Result<Headroom, Error> {
     let corner = CORNERS.iter().find(|c| c.name == "ss_hot").expect("ss_hot corner");
     let folder = context.folder.join(tag);
     let levels = Headroom { supply: spec.supply_judged, output_low: spec.output_low, ladder_budget: LADDER_DROP, droop_pct: f64::NAN };
-    // a unit that leaves the bias no room is a rejected point, not a failed sizing
     let chosen = match devices::for_unit(context, spec, unit, &folder.join("devices")) {
         Ok((chosen, _)) => chosen,
-        Err(Error::Design(_)) => return Ok(levels),
+        Err(error) if rejects_the_point(&error) => return Ok(levels),
         Err(other) => return Err(other),
     };
     let sizes = chosen.sizes(unit, &HEADROOM_FILTER);
@@ -1681,6 +1686,14 @@ mod tests {
 
     fn spec() -> Spec {
         crate::spec::parse(include_str!("../specs/dac11.toml"), "dac11").unwrap()
+    }
+
+    #[test]
+    fn only_a_design_error_rejects_a_point() {
+        assert!(rejects_the_point(&Error::Design("switch: W = 12 um is wider than one finger".into())));
+        for error in [Error::Table("nmos.csv: W lies outside".into()), Error::Input("nmos.csv is cut short".into()), Error::Simulation("ngspice failed".into())] {
+            assert!(!rejects_the_point(&error), "{error}");
+        }
     }
 
     #[test]
