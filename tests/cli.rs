@@ -236,6 +236,18 @@ fn check_names_fails_on_a_missing_or_partial_netlist() {
     assert!(stderr(&output).contains("393 of 394 labelled nodes are missing"), "{}", stderr(&output));
 }
 
+#[test]
+fn check_names_counts_a_name_only_as_a_node_of_an_element() {
+    let labelled = emesizer::names::labelled(&emesizer::segment::Segmentation::new(6, 4).unwrap());
+    for case in ["ports-only", "comments-only"] {
+        let path = format!("tests/cases/check-names/{case}.spice");
+        let text = std::fs::read_to_string(root().join(&path)).unwrap();
+        let words: std::collections::BTreeSet<&str> = text.split_whitespace().collect();
+        assert!(labelled.iter().all(|name| words.contains(name.as_str())), "{path} lacks a labelled name");
+        program_error(&emesizer(&["check-names", &path]), &["394 of 394 labelled nodes are missing"]);
+    }
+}
+
 /// The program outside signoff: none of the variables that signoff sets for a command bench.
 fn outside_signoff(args: &[&str]) -> Output {
     let mut command = Command::new(env!("CARGO_BIN_EXE_emesizer"));
