@@ -265,10 +265,10 @@ fn linearity(arguments: &LinearityArguments) -> Result<(), String> {
 fn check_layout(arguments: &CheckLayoutArguments) -> Result<(), String> {
     let report = emesizer::check::check_layout(&arguments.path);
     print!("{report}");
-    match report.faults.len() {
-        0 => Ok(()),
-        1 => Err(format!("{} fails the layout check", report.file)),
-        count => Err(format!("{} fails the layout check for {count} reasons", report.file)),
+    match &report.faults[..] {
+        [] => Ok(()),
+        [fault] => Err(format!("{} fails the layout check: {fault}", report.file)),
+        faults => Err(format!("{} fails the layout check for {} reasons:\n  {}", report.file, faults.len(), faults.join("\n  "))),
     }
 }
 

@@ -33,34 +33,39 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Exit code and standard output of `emesizer check-layout path`.
-fn check_layout(path: &Path) -> (Option<i32>, String) {
+/// Exit code, standard output and standard error of `emesizer check-layout path`.
+fn check_layout(path: &Path) -> (Option<i32>, String, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_emesizer"))
         .current_dir(root())
         .arg("check-layout")
         .arg(path)
         .output()
         .expect("emesizer runs");
-    (output.status.code(), String::from_utf8_lossy(&output.stdout).into_owned())
+    let text = |bytes: &[u8]| String::from_utf8_lossy(bytes).into_owned();
+    (output.status.code(), text(&output.stdout), text(&output.stderr))
 }
 
 fn passes(path: &Path) -> String {
-    let (code, out) = check_layout(path);
-    assert_eq!(code, Some(0), "{out}");
+    let (code, out, err) = check_layout(path);
+    assert_eq!(code, Some(0), "{out}{err}");
     assert!(out.starts_with(&format!("check-layout: PASS {}: ", path.display())), "{out}");
+    assert!(err.is_empty(), "{err}");
     out
 }
 
-/// The FAIL lines, after checking that every line is one.
+/// The FAIL lines, after checking that every line is one and that standard
+/// error gives every reason too.
 fn fails(path: &Path) -> Vec<String> {
-    let (code, out) = check_layout(path);
+    let (code, out, err) = check_layout(path);
     assert_eq!(code, Some(1), "{out}");
     let lines: Vec<String> = out.lines().map(str::to_string).collect();
     assert!(!lines.is_empty());
     let prefix = format!("check-layout: FAIL {}: ", path.display());
     for line in &lines {
-        assert!(line.starts_with(&prefix), "{line}");
+        let reason = line.strip_prefix(&prefix).unwrap_or_else(|| panic!("{line}"));
+        assert!(err.contains(reason), "standard error lacks '{reason}': {err}");
     }
+    assert!(err.starts_with(&format!("emesizer: {} fails the layout check", path.display())), "{err}");
     lines
 }
 
@@ -479,13 +484,88 @@ fn a_missing_an_empty_and_a_garbled_file_fail() {
     fails_with(&cases.join("empty.gds"), &["the file is empty"]);
     fails_with(&cases.join("not-gds.gds"), &["not a GDS file"]);
 
-    // a real layout cut short
+}
+
+/// The offset of every record of a GDS file, and its type.
+fn records(bytes: &[u8]) -> Vec<(usize, u8)> {
+    let mut found = Vec::new();
+    let mut at = 0;
+    while at + 4 <= bytes.len() {
+        let length = u16::from_be_bytes([bytes[at], bytes[at + 1]]) as usize;
+        found.push((at, bytes[at + 2]));
+        if length < 4 {
+            break;
+        }
+        at += length;
+    }
+    found
+}
+
+#[test]
+fn a_file_cut_short_is_called_cut_short() {
     let folder = Scratch::new("check-truncated");
     let whole = Matrix::five().write(&folder, "whole");
     let bytes = std::fs::read(&whole).unwrap();
-    let path = folder.join("truncated.gds");
-    std::fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
-    fails_with(&path, &["not a GDS file"]);
+    let found = records(&bytes);
+    let (end, kind) = *found.last().unwrap();
+    assert_eq!((end + 4, kind), (bytes.len(), 0x04), "the written file ends with ENDLIB");
+    // half way, inside a record, at a record boundary before ENDLIB, and a byte short
+    let inside = found[found.len() / 2].0 + 3;
+    for (name, length) in [("half", bytes.len() / 2), ("inside", inside), ("boundary", end), ("byte", bytes.len() - 1)] {
+        let path = folder.join(format!("cut-{name}.gds"));
+        std::fs::write(&path, &bytes[..length]).unwrap();
+        let lines = fails_with(&path, &["the file is cut short"]);
+        assert_eq!(lines.len(), 1, "{name}: {lines:#?}");
+        assert!(!lines[0].contains("not a GDS file"), "{name}: {}", lines[0]);
+    }
+
+    // padding after the end of the library is no fault
+    let mut padded = bytes.clone();
+    padded.resize(bytes.len().next_multiple_of(2048) + 2048, 0);
+    let path = folder.join("padded.gds");
+    std::fs::write(&path, &padded).unwrap();
+    passes(&path);
+}
+
+#[test]
+fn a_top_structure_of_another_name_fails() {
+    let folder = Scratch::new("check-top-name");
+    let mut library = Matrix::five().library();
+    library.structs.iter_mut().find(|s| s.name == dac_matrix::NAME).unwrap().name = "dac_matrxx".into();
+    let path = folder.join("renamed.gds");
+    library.save(&path).unwrap();
+    let lines = fails_with(&path, &["the top structure is dac_matrxx, not dac_matrix"]);
+    assert_eq!(lines.len(), 1, "{lines:#?}");
+
+    // the drawn matrix under another name
+    let drawn = root().join(DRAWN);
+    assert!(drawn.is_file(), "{} is missing: run make first", drawn.display());
+    let mut library = GdsLibrary::load(&drawn).unwrap();
+    library.structs.iter_mut().find(|s| s.name == dac_matrix::NAME).unwrap().name = "dac_matrxx".into();
+    let path = folder.join("drawn-renamed.gds");
+    library.save(&path).unwrap();
+    fails_with(&path, &["the top structure is dac_matrxx, not dac_matrix"]);
+}
+
+#[test]
+fn a_failure_gives_its_reason_on_standard_error() {
+    let folder = Scratch::new("check-stderr");
+    let mut matrix = Matrix::five();
+    matrix.remove(0, 2);
+    let path = matrix.write(&folder, "no-dummy");
+    let (code, _, err) = check_layout(&path);
+    assert_eq!(code, Some(1));
+    assert!(err.contains("1 lattice point holds no site: column 0 row 2"), "{err}");
+
+    // several reasons, one a line
+    let mut matrix = Matrix::five();
+    matrix.remove(0, 2);
+    matrix.ring_psd = false;
+    let path = matrix.write(&folder, "two-faults");
+    let (code, out, err) = check_layout(&path);
+    assert_eq!(code, Some(1), "{out}");
+    assert!(err.contains("fails the layout check for 2 reasons"), "{err}");
+    assert!(err.contains("\n  1 lattice point holds no site") && err.contains("\n  the guard ring is open"), "{err}");
 }
 
 // the gradient test on drawn sites

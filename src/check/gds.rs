@@ -75,6 +75,7 @@ impl Layout {
         if bytes.is_empty() {
             return Err("the file is empty".into());
         }
+        complete(&bytes)?;
         let library =
             GdsLibrary::from_bytes(&bytes).map_err(|e| format!("not a GDS file: {}", first_line(&format!("{e:?}"))))?;
         Layout::from_library(&library)
@@ -162,6 +163,44 @@ impl Layout {
     pub fn at(&self, point: Point) -> String {
         format!("({}, {}) um", self.um(point.x), self.um(point.y))
     }
+}
+
+/// Length, record type and data type of HEADER, the first record of a library.
+const HEADER: [u8; 4] = [0x00, 0x06, 0x00, 0x02];
+/// Record type of ENDLIB, the last record of a library.
+const END_LIBRARY: u8 = 0x04;
+
+/// Walks the record headers of a GDS stream up to ENDLIB, so that a file cut
+/// short is called so rather than left to the decoder. Writers may pad the
+/// file after ENDLIB, so nothing after it is read.
+pub fn complete(bytes: &[u8]) -> Result<(), String> {
+    if bytes.len() < HEADER.len() && HEADER.starts_with(bytes) {
+        return Err(format!("the file is cut short: its {} bytes end inside the HEADER record", bytes.len()));
+    }
+    if !bytes.starts_with(&HEADER) {
+        return Err("not a GDS file: it does not begin with a HEADER record".into());
+    }
+    let mut at = 0;
+    while at < bytes.len() {
+        if bytes.len() - at < 4 {
+            return Err(format!("the file is cut short: it ends {} bytes into the header of the record at byte {at}", bytes.len() - at));
+        }
+        let length = u16::from_be_bytes([bytes[at], bytes[at + 1]]) as usize;
+        if length < 4 {
+            return Err(format!("not a GDS file: the record at byte {at} gives a length of {length} bytes"));
+        }
+        if length > bytes.len() - at {
+            return Err(format!(
+                "the file is cut short: the record at byte {at} is {length} bytes long, but the file ends {} bytes into it",
+                bytes.len() - at
+            ));
+        }
+        if bytes[at + 2] == END_LIBRARY {
+            return Ok(());
+        }
+        at += length;
+    }
+    Err(format!("the file is cut short: its {} bytes end without the ENDLIB record", bytes.len()))
 }
 
 fn first_line(text: &str) -> &str {
@@ -368,6 +407,24 @@ pub fn strips(points: &[GdsPoint]) -> Result<Vec<Rect>, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_stream_must_run_whole_to_its_end() {
+        let header = [0x00, 0x06, 0x00, 0x02, 0x02, 0x58];
+        let end = [0x00, 0x04, 0x04, 0x00];
+        let whole = [&header[..], &end[..]].concat();
+        assert_eq!(complete(&whole), Ok(()));
+        // padding after ENDLIB is not read
+        assert_eq!(complete(&[&whole[..], &[0u8; 10]].concat()), Ok(()));
+        for length in [1, 3, 5, 6, 9] {
+            let err = complete(&whole[..length]).unwrap_err();
+            assert!(err.starts_with("the file is cut short"), "{length} bytes: {err}");
+        }
+        assert!(complete(&header).unwrap_err().contains("without the ENDLIB record"));
+        let err = complete(&[&header[..], &[0x00, 0x02, 0x04, 0x00]].concat()).unwrap_err();
+        assert!(err.contains("gives a length of 2 bytes"), "{err}");
+        assert!(complete(b"dac_matrix").unwrap_err().starts_with("not a GDS file"));
+    }
 
     fn corners(points: &[(i32, i32)]) -> Vec<GdsPoint> {
         GdsPoint::vec(points)

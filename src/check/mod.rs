@@ -180,6 +180,9 @@ pub fn check_layout(path: &Path) -> Report {
 /// The faults of a layout, and the summary of a passing one.
 pub fn check(layout: &Layout) -> (Vec<String>, String) {
     let (sites, mut faults) = sites(layout);
+    if layout.top != dac_matrix::NAME {
+        faults.push(format!("the top structure is {}, not {}", layout.top, dac_matrix::NAME));
+    }
     if sites.is_empty() {
         let names = Kind::ALL.map(Kind::cell).join(", ");
         faults.push(format!("{} holds no references to {names}", layout.top));
