@@ -17,6 +17,14 @@ use crate::Error;
 /// leaves the cascode and the switch untested and the next stage no room.
 pub const OUTPUT_HEADROOM: f64 = 0.3;
 
+/// Channels that `build` draws: the matrix holds channels A and B.
+pub const CHANNELS: u32 = crate::cells::dac_matrix::CHANNELS.len() as u32;
+/// Binary bits that `build` draws: each channel's ladders have this many branches.
+pub const BINARY_BITS: u32 = crate::cells::dac_binary::BRANCHES as u32;
+/// Unary bits that `build` draws. At 8 unary bits (255 cells a channel) the
+/// top-level router did not finish within 45 minutes, so the range ends at 7.
+pub const UNARY_BITS: (u32, u32) = (1, 7);
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Unit {
     Volt,
@@ -159,9 +167,11 @@ impl Reader {
         }
     }
 
-    fn integer(&mut self, key: &str, value: u32, min: u32, max: u32) -> u32 {
+    /// An integer that must lie in what `build` draws, refused with the supported values and why.
+    fn supported(&mut self, key: &str, value: u32, (min, max): (u32, u32), reason: &str) -> u32 {
         if value < min || value > max {
-            self.errors.push(format!("{key} = {value} is outside {min} to {max}"));
+            let values = if min == max { format!("value {min}") } else { format!("{min} to {max}") };
+            self.errors.push(format!("{key} = {value} is outside the supported {values}, because {reason}"));
         }
         value
     }
@@ -192,13 +202,24 @@ pub fn parse(text: &str, origin: &str) -> Result<Spec, Error> {
     }
     let raw: RawSpec = toml::from_str(text).map_err(|e| toml_error(text, origin, e))?;
     let mut r = Reader { errors: Vec::new() };
-    let bits = r.integer("bits", raw.bits, 4, 16);
-    let unary_bits = r.integer("unary_bits", raw.unary_bits, 1, 8);
-    let binary_bits = r.integer("binary_bits", raw.binary_bits, 1, 6);
+    let bits_range = (1 + UNARY_BITS.0 + BINARY_BITS, 1 + UNARY_BITS.1 + BINARY_BITS);
+    let bits = r.supported("bits", raw.bits, bits_range, "bits is the sign plus unary_bits plus binary_bits");
+    let unary_bits = r.supported(
+        "unary_bits",
+        raw.unary_bits,
+        UNARY_BITS,
+        &format!("the matrix is drawn for at most {} unary cells a channel", (1 << UNARY_BITS.1) - 1),
+    );
+    let binary_bits = r.supported(
+        "binary_bits",
+        raw.binary_bits,
+        (BINARY_BITS, BINARY_BITS),
+        &format!("the R-2R ladders are drawn with {BINARY_BITS} branches"),
+    );
     if unary_bits + binary_bits + 1 != bits {
         r.errors.push(format!("bits = {bits} must be the sign plus unary_bits plus binary_bits ({})", unary_bits + binary_bits + 1));
     }
-    let channels = r.integer("channels", raw.channels, 1, 2);
+    let channels = r.supported("channels", raw.channels, (CHANNELS, CHANNELS), "the matrix is drawn with channels A and B");
     let unit_current = match raw.unit_current.trim() {
         "sized" => None,
         text => Some(r.quantity("unit_current", text, Unit::Ampere, "0.2 uA", "16 uA")),
@@ -426,25 +447,42 @@ mod tests {
                 assert!(parse(&set_in(&base, key, text(edge)), "edge").is_ok(), "{key} = {edge} is refused");
             }
         }
-        let integers = [
-            ("channels", 0, 3, 1, 2),
-        ];
-        for (key, below, above, low, high) in integers {
-            for past in [below, above] {
-                let err = error(&set(key, toml::Value::Integer(past)));
-                assert!(err.contains(&format!("{key} = {past} is outside")), "{key} = {past}: {err}");
-            }
-            for edge in [low, high] {
-                assert!(parse(&set(key, toml::Value::Integer(edge)), "edge").is_ok(), "{key} = {edge} is refused");
-            }
-        }
-        // the bit counts are also tied by the sign plus magnitude rule
-        for (key, past) in [("bits", 3), ("bits", 17), ("unary_bits", 0), ("unary_bits", 9), ("binary_bits", 0), ("binary_bits", 7)] {
-            let err = error(&set(key, toml::Value::Integer(past)));
-            assert!(err.contains(&format!("{key} = {past} is outside")), "{key} = {past}: {err}");
-        }
         let err = error(&set("supply_judged", text("1.3 V")));
         assert!(err.contains("must not exceed supply"), "{err}");
+    }
+
+    /// The release specification with its segmentation set, bits following the sign plus magnitude rule.
+    fn segmented(unary: i64, binary: i64, channels: i64) -> String {
+        let mut text = set("unary_bits", toml::Value::Integer(unary));
+        for (key, value) in [("binary_bits", binary), ("channels", channels), ("bits", 1 + unary + binary)] {
+            text = set_in(&text, key, toml::Value::Integer(value));
+        }
+        text
+    }
+
+    #[test]
+    fn only_a_segmentation_that_build_draws_is_accepted() {
+        for unary in [1, 7] {
+            let spec = parse(&segmented(unary, 4, 2), "edge").unwrap_or_else(|e| panic!("unary_bits = {unary}: {e}"));
+            assert_eq!((spec.unary_bits, spec.bits), (unary as u32, unary as u32 + 5));
+        }
+        for (unary, binary, channels, refusal) in [
+            (6, 4, 1, "channels = 1 is outside the supported value 2"),
+            (6, 4, 3, "channels = 3 is outside the supported value 2"),
+            (6, 4, 0, "channels = 0 is outside the supported value 2"),
+            (6, 3, 2, "binary_bits = 3 is outside the supported value 4"),
+            (6, 5, 2, "binary_bits = 5 is outside the supported value 4"),
+            (0, 4, 2, "unary_bits = 0 is outside the supported 1 to 7"),
+            (8, 4, 2, "unary_bits = 8 is outside the supported 1 to 7"),
+        ] {
+            let err = error(&segmented(unary, binary, channels));
+            assert!(err.contains(refusal), "{refusal}: {err}");
+        }
+        // bits follows the other two, and its own range names them
+        for (bits, refusal) in [(5, "bits = 5 is outside the supported 6 to 12"), (13, "bits = 13 is outside the supported 6 to 12")] {
+            let err = error(&set("bits", toml::Value::Integer(bits)));
+            assert!(err.contains(refusal), "{refusal}: {err}");
+        }
     }
 
     #[test]
@@ -512,7 +550,7 @@ mod tests {
         for (key, value) in [("yield.dnl", "0.49 LSB"), ("output_low", "0.51 V"), ("unit_current", "2 uA"), ("comparator.decision_time", "2 ns")] {
             assert_ne!(parse(&set(key, text(value)), "changed").unwrap().sha256(), release, "{key} = {value}");
         }
-        assert_ne!(parse(&set("channels", toml::Value::Integer(1)), "changed").unwrap().sha256(), release);
+        assert_ne!(parse(&segmented(5, 4, 2), "changed").unwrap().sha256(), release);
     }
 
     #[test]

@@ -179,6 +179,23 @@ fn size_refuses_an_output_window_without_headroom() {
     assert!(entries(&out).is_empty(), "the sizing left {:?}", entries(&out));
 }
 
+// the segmentation
+
+#[test]
+fn size_and_build_refuse_one_channel_before_any_simulation() {
+    let message = "channels = 1 is outside the supported value 2, because the matrix is drawn with channels A and B";
+    let (root, path) = (pdk_root(), path_with("tests/cases/failing-ngspice"));
+    let out = Scratch::new("one-channel-size");
+    let output = run(&["size", "tests/cases/one_channel.toml"], Some(&out), &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "the sizing passed: {stderr}");
+    assert!(stderr.contains(message) && !stderr.contains("ngspice"), "{stderr}");
+    assert!(entries(&out).is_empty(), "the sizing left {:?}", entries(&out));
+
+    let out = sized("one-channel-build");
+    refused("tests/cases/one_channel.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))], message);
+}
+
 // the sources of the sizing
 
 #[test]
@@ -220,9 +237,9 @@ fn a_sizing_from_another_specification_and_fit_names_both() {
     let out = sized("other-both");
     std::fs::write(out.join("fit/pelgrom.toml"), b"# another fit\n").unwrap();
     let text = std::fs::read_to_string(root().join("specs/dac11.toml")).unwrap();
-    assert!(text.contains("channels = 2\n"));
+    assert!(text.contains("gain_mismatch = \"1 %\"\n"));
     let spec = out.join("other.toml");
-    std::fs::write(&spec, text.replacen("channels = 2\n", "channels = 1\n", 1)).unwrap();
+    std::fs::write(&spec, text.replacen("gain_mismatch = \"1 %\"\n", "gain_mismatch = \"2 %\"\n", 1)).unwrap();
     let message = format!(
         "another specification than {} (its parsed values differ) and from another fit than {}",
         spec.display(),

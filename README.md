@@ -68,15 +68,15 @@ Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest o
 
 ## Specification
 
-A specification is a TOML file in which every quantity carries its unit, with an SI prefix where needed ("0.5 V", "2 uA", "0.13 um"). A missing, unknown or out-of-range key stops the program with the key's name before anything is simulated or written. Lengths lie on the 10 nm grid.
+A specification is a TOML file in which every quantity carries its unit, with an SI prefix where needed ("0.5 V", "2 uA", "0.13 um"). A missing, unknown or out-of-range key stops the program with the key's name before anything is simulated or written. Lengths lie on the 10 nm grid. The ranges of `channels`, `unary_bits` and `binary_bits` are those that `emesizer build` draws: the matrix holds two channels, each ladder has four branches, and at 8 unary bits the router of the top level does not finish in reasonable time.
 
 | key | unit | range | meaning and rules |
 |---|---|---|---|
 | `kit` | | `ihp-sg13g2` | the kit under `$PDK_ROOT` |
-| `bits` | | 4 to 16 | sign plus magnitude, so bits = 1 + unary_bits + binary_bits |
-| `unary_bits` | | 1 to 8 | 2^unary_bits - 1 unary cells per channel (63 for 6) |
-| `binary_bits` | | 1 to 6 | binary branches per channel, weighted by the R-2R ladder |
-| `channels` | | 1 to 2 | I and Q |
+| `bits` | | 6 to 12 | sign plus magnitude, so bits = 1 + unary_bits + binary_bits |
+| `unary_bits` | | 1 to 7 | 2^unary_bits - 1 unary cells per channel (63 for 6) |
+| `binary_bits` | | 4 | binary branches per channel, weighted by the R-2R ladder |
+| `channels` | | 2 | I and Q |
 | `unit_current` | A | `"sized"`, or 0.2 uA to 16 uA | current of a binary branch (two U, 8 LSB); `"sized"` lets `emesizer size` choose it |
 | `supply` | V | 1.0 V to 1.5 V | nominal supply |
 | `supply_judged` | V | 1.0 V to 1.5 V | the supply of every binding corner, at most `supply` |
