@@ -324,7 +324,7 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let created_out = !out.exists();
     let staging: PathBuf = out.join(format!(".staging-{}", std::process::id()));
     let result = stage(&spec, &sizes, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
-    let _ = std::fs::remove_dir_all(&staging);
+    let result = crate::end_staging(result, &staging, &out.join("failed/build"));
     if result.is_err() && created_out {
         let _ = std::fs::remove_dir(out);
     }

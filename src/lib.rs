@@ -52,6 +52,58 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
+impl Error {
+    /// The same error with its message rewritten.
+    pub fn map_message(self, rewrite: impl Fn(&str) -> String) -> Error {
+        match self {
+            Error::Spec(m) => Error::Spec(rewrite(&m)),
+            Error::Kit(m) => Error::Kit(rewrite(&m)),
+            Error::Tool(m) => Error::Tool(rewrite(&m)),
+            Error::Design(m) => Error::Design(rewrite(&m)),
+            Error::Simulation(m) => Error::Simulation(rewrite(&m)),
+            Error::Input(m) => Error::Input(rewrite(&m)),
+            Error::Io(m) => Error::Io(rewrite(&m)),
+            Error::Argument(name, m) => Error::Argument(name, rewrite(&m)),
+        }
+    }
+}
+
+/// Ends a command that worked in `staging`. On success the staging folder and
+/// any failed runs kept at `kept` by an earlier call are removed. On a failure
+/// the staging folder is moved to `kept`, replacing the earlier one, and the
+/// error names its files there, because a message must never name a folder
+/// that is gone. When the move fails, the staging folder stays where the
+/// message names it.
+pub fn end_staging<T>(result: Result<T, Error>, staging: &Path, kept: &Path) -> Result<T, Error> {
+    let error = match result {
+        Ok(value) => {
+            let _ = std::fs::remove_dir_all(staging);
+            let _ = std::fs::remove_dir_all(kept);
+            return Ok(value);
+        }
+        Err(error) => error,
+    };
+    if !staging.exists() {
+        return Err(error);
+    }
+    let moved = (|| {
+        if kept.symlink_metadata().is_ok() {
+            std::fs::remove_dir_all(kept)?;
+        }
+        if let Some(parent) = kept.parent() {
+            std::fs::create_dir_all(parent)?;
+        }
+        std::fs::rename(staging, kept)
+    })();
+    match moved {
+        Ok(()) => {
+            let (from, to) = (staging.display().to_string(), kept.display().to_string());
+            Err(error.map_message(|m| format!("{} (the runs of this attempt are kept in {to})", m.replace(&from, &to))))
+        }
+        Err(e) => Err(error.map_message(|m| format!("{m} (the runs of this attempt stay in {}, because they could not be moved to {}: {e})", staging.display(), kept.display()))),
+    }
+}
+
 /// Moves a finished folder over `to`, replacing what was there.
 pub fn replace_folder(from: &Path, to: &Path) -> Result<(), Error> {
     let name = to.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
@@ -306,6 +358,44 @@ mod tests {
         assert_eq!(std::fs::read_to_string(aside.join("1-two/file")).unwrap(), "old two");
         assert_eq!(std::fs::read_to_string(out[0].join("file")).unwrap(), "old one");
         assert_eq!(std::fs::read_to_string(&out[2]).unwrap(), "old three");
+    }
+
+    #[test]
+    fn a_failure_keeps_its_staging_folder_where_the_message_names_it() {
+        let folder = Scratch::new("end-staging");
+        let (staging, kept) = (folder.join(".sizing-7"), folder.join("failed/size"));
+        write_file(&kept.join("earlier/ngspice.out"), b"earlier").unwrap();
+        write_file(&staging.join("runs/tt/ngspice.out"), b"failed").unwrap();
+        let failure = Error::Simulation(format!("ngspice failed in {}", staging.join("runs/tt").display()));
+        let err = end_staging::<()>(Err(failure), &staging, &kept).unwrap_err().to_string();
+        let named = kept.join("runs/tt");
+        assert!(err.contains(&format!("ngspice failed in {}", named.display())) && !err.contains(".sizing-7"), "{err}");
+        assert!(err.starts_with("simulation: "), "{err}");
+        assert_eq!(std::fs::read(named.join("ngspice.out")).unwrap(), b"failed");
+        assert!(!staging.exists() && !kept.join("earlier").exists());
+
+        // a success clears the kept failure
+        write_file(&staging.join("runs/tt/ngspice.out"), b"passed").unwrap();
+        assert_eq!(end_staging(Ok(3), &staging, &kept).unwrap(), 3);
+        assert!(!staging.exists() && !kept.exists());
+    }
+
+    #[test]
+    fn a_failure_that_cannot_be_moved_stays_in_staging() {
+        let folder = Scratch::new("end-staging-stays");
+        let staging = folder.join(".sizing-8");
+        write_file(&staging.join("runs/tt/ngspice.out"), b"failed").unwrap();
+        // a file where the parent of the kept folder must go
+        write_file(&folder.join("failed"), b"a file").unwrap();
+        let failure = Error::Simulation(format!("ngspice failed in {}", staging.join("runs/tt").display()));
+        let err = end_staging::<()>(Err(failure), &staging, &folder.join("failed/size")).unwrap_err().to_string();
+        assert!(err.contains(&format!("ngspice failed in {}", staging.join("runs/tt").display())) && err.contains("stay in"), "{err}");
+        assert_eq!(std::fs::read(staging.join("runs/tt/ngspice.out")).unwrap(), b"failed");
+
+        // a failure before anything was staged names nothing new
+        let err = end_staging::<()>(Err(Error::Spec("bits".into())), &folder.join(".sizing-9"), &folder.join("kept")).unwrap_err();
+        assert_eq!(err.to_string(), "specification: bits");
+        assert!(!folder.join("kept").exists());
     }
 
     #[test]

@@ -1654,8 +1654,7 @@ pub fn size(spec_path: &Path, out: &Path) -> Result<String, Error> {
         crate::replace_folder(&staging, &out.join("sizing"))?;
         Ok(trace)
     });
-    let _ = std::fs::remove_dir_all(&staging);
-    result
+    crate::end_staging(result, &staging, &out.join("failed/size"))
 }
 
 fn choose(context: &Context, spec: &Spec, seg: &Segmentation) -> Result<(Unit, String), Error> {

@@ -72,7 +72,8 @@ fn entries(out: &Path) -> Vec<String> {
     names
 }
 
-/// Runs `emesizer build`, which must fail with `message` and leave `out` exactly as it was.
+/// Runs `emesizer build`, which must fail with `message` and leave `out` exactly as it was, apart
+/// from the runs of a failed attempt under `failed/build`, which the message must then name.
 fn refused(spec: &str, out: &Path, env: &[(&str, Option<&str>)], message: &str) {
     let before = files(out);
     let names = entries(out);
@@ -80,8 +81,15 @@ fn refused(spec: &str, out: &Path, env: &[(&str, Option<&str>)], message: &str) 
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "the build passed: {stderr}");
     assert!(stderr.contains(message), "expected '{message}' in: {stderr}");
-    assert_eq!(entries(out), names, "the build left more behind");
-    assert!(files(out) == before, "the build changed the files under {}", out.display());
+    let kept = out.join("failed/build");
+    let mut after = files(out);
+    if kept.exists() {
+        assert!(stderr.contains(&kept.display().to_string()), "{} is left but not named: {stderr}", kept.display());
+        after.retain(|path, _| !path.starts_with("failed"));
+    }
+    let left: Vec<String> = entries(out).into_iter().filter(|name| !(name == "failed" && kept.exists())).collect();
+    assert_eq!(left, names, "the build left more behind");
+    assert!(after == before, "the build changed the files under {}", out.display());
 }
 
 fn pdk_root() -> String {
@@ -194,6 +202,72 @@ fn size_and_build_refuse_one_channel_before_any_simulation() {
 
     let out = sized("one-channel-build");
     refused("tests/cases/one_channel.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))], message);
+}
+
+// the run folders of a failed sizing
+
+/// An output folder with the test fit and the gm/ID tables that `make` wrote.
+fn characterised(name: &str) -> Scratch {
+    let out = Scratch::new(name);
+    let fit = std::fs::read(root().join("tests/cases/fit/pelgrom.toml")).unwrap();
+    emesizer::write_file(&out.join("fit/pelgrom.toml"), &fit).unwrap();
+    let tables = root().join("build/gmid");
+    assert!(tables.is_dir(), "{} is missing: run make first", tables.display());
+    for entry in std::fs::read_dir(&tables).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_file() {
+            emesizer::write_file(&out.join("gmid").join(path.file_name().unwrap()), &std::fs::read(&path).unwrap()).unwrap();
+        }
+    }
+    out
+}
+
+/// Every path under `out` that a message names, cut at a blank, a colon, a comma or a parenthesis.
+fn named_paths(message: &str, out: &Path) -> Vec<PathBuf> {
+    let prefix = out.display().to_string();
+    message
+        .match_indices(&prefix)
+        .map(|(at, _)| {
+            let rest = &message[at..];
+            let end = rest.find(|c: char| c.is_whitespace() || matches!(c, ':' | ',' | '(' | ')' | ';')).unwrap_or(rest.len());
+            PathBuf::from(&rest[..end])
+        })
+        .collect()
+}
+
+#[test]
+fn a_failed_sizing_names_only_folders_that_exist() {
+    for (fake, words) in [("failing-ngspice", "ngspice failed in"), ("garbled-ngspice", "ngspice printed no figure")] {
+        let out = characterised(&format!("size-{fake}"));
+        let (root, path) = (pdk_root(), path_with(&format!("tests/cases/{fake}")));
+        let output = run(&["size", "specs/dac11.toml"], Some(&out), &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path)), ("EMESIZER_JOBS", Some("3"))]);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "the sizing passed: {stderr}");
+        assert!(stderr.contains(words), "{fake}: {stderr}");
+        let named = named_paths(&stderr, &out);
+        assert!(!named.is_empty(), "{fake}: the message names no run folder: {stderr}");
+        for folder in &named {
+            assert!(folder.exists(), "{fake}: {} is named but gone: {stderr}", folder.display());
+        }
+        assert!(!out.join("sizing").exists(), "{fake}: a failed sizing wrote {:?}", entries(&out.join("sizing")));
+    }
+}
+
+#[test]
+fn a_failed_build_names_only_folders_that_exist() {
+    for (fake, words) in [("failing-ngspice", "ngspice failed in"), ("garbled-ngspice", "figure vbc has no number")] {
+        let out = sized(&format!("build-{fake}"));
+        let (root, path) = (pdk_root(), path_with(&format!("tests/cases/{fake}")));
+        let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "the build passed: {stderr}");
+        assert!(stderr.contains(words), "{fake}: {stderr}");
+        let named = named_paths(&stderr, &out);
+        assert!(!named.is_empty(), "{fake}: the message names no run folder: {stderr}");
+        for folder in &named {
+            assert!(folder.exists(), "{fake}: {} is named but gone: {stderr}", folder.display());
+        }
+    }
 }
 
 // the sources of the sizing

@@ -113,7 +113,7 @@ On 8 cores, `.ci/run` on a clean clone at commit 1d84c33 took 148 s for `make` (
 | generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_bias`, `dac_cell`, `dac_binary`, `dac_matrix`), `benches/` (`dc.sp`, `match.sp`), `bias/bias.md` |
 | picture | `klayout -b -r scripts/render_layout.py` | `pictures/dac_matrix.png` |
 
-The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
+The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The one exception is the folder of the failed attempt, with its decks and ngspice output, which is kept as `failed/size/` or `failed/build/` and named in the message. The next successful run of the same command removes it. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
 The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
 
