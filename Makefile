@@ -5,6 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 MATRIX_GDS ?= build/gds/dac_matrix.gds
 MATRIX_PICTURE ?= build/pictures/dac_matrix.png
+CELLS := dac_bias dac_cell dac_binary dac_matrix
+VIEWS_MANIFEST := build/bias/inputs.sha256
+VIEW_FILES := $(CELLS:%=build/spice/%.spice) $(CELLS:%=build/gds/%.gds) build/benches/dc.sp build/benches/match.sp build/bias/bias.md
 
 .PHONY: all program fit gmid sizing views picture proof test rust-test signoff names warm bench clean
 
@@ -25,10 +28,20 @@ sizing: fit gmid build/sizing/dac11.toml
 build/sizing/dac11.toml: $(SPEC) build/fit/pelgrom.toml build/gmid/nmos.csv build/gmid/pmos.csv $(EMESIZER)
 	$(EMESIZER) size $(SPEC)
 
-views: sizing
-	$(EMESIZER) build $(SPEC)
+views: sizing $(VIEWS_MANIFEST) $(VIEW_FILES)
 
-picture: views
+# emesizer build keeps the views when the hash of its inputs is unchanged, so the manifest is touched to say they are current
+$(VIEWS_MANIFEST): $(SPEC) build/sizing/dac11.toml $(EMESIZER)
+	$(EMESIZER) build $(SPEC)
+	touch $@
+
+# a view file changes only when the views are built again; one that is missing makes the build check them all
+$(VIEW_FILES): $(VIEWS_MANIFEST)
+	@test -f $@ || { echo "$(EMESIZER) build $(SPEC)"; $(EMESIZER) build $(SPEC); }
+
+picture: $(MATRIX_PICTURE)
+
+$(MATRIX_PICTURE): $(MATRIX_GDS) scripts/render_layout.py
 	$(KLAYOUT) -b -r scripts/render_layout.py -rd gds=$(MATRIX_GDS) -rd png=$(MATRIX_PICTURE)
 
 proof: fit

@@ -15,6 +15,8 @@ use crate::spec::{self, Spec};
 use crate::{views, Error};
 
 const VIEWS: [&str; 4] = ["spice", "gds", "benches", "bias"];
+/// Hash of the build's inputs and the digest of every view file, published with the views.
+pub const MANIFEST: &str = "bias/inputs.sha256";
 const CELLS: [&str; 4] = [dac_bias::NAME, dac_cell::NAME, dac_binary::NAME, dac_matrix::NAME];
 /// Copies of the bias cell and a unary cell in the mismatch deck of each corner.
 pub const BIAS_SAMPLES: usize = 100;
@@ -307,6 +309,77 @@ fn stage(spec: &Spec, sizes: &Sizes, kit: &Kit, ngspice_path: &Path, staging: &P
     Ok(report)
 }
 
+/// Every file that a build writes, relative to the output folder, the manifest aside.
+fn view_files() -> Vec<String> {
+    let mut files: Vec<String> = CELLS.iter().flat_map(|cell| [format!("spice/{cell}.spice"), format!("gds/{cell}.gds")]).collect();
+    files.extend(["benches/dc.sp", "benches/match.sp", "bias/bias.md"].map(String::from));
+    files
+}
+
+fn digest(path: &Path) -> Result<String, Error> {
+    let bytes = std::fs::read(path).map_err(|e| Error::Io(format!("cannot read {}: {e}", path.display())))?;
+    Ok(crate::sha256_hex(&bytes))
+}
+
+/// Hash of everything the views depend on: the specification's values, the
+/// sizing, the kit's model, OSDI and .spiceinit files, the ngspice binary and
+/// this program, which holds the cells, the layout and the benches.
+pub fn inputs_hash(spec: &Spec, sizing: &[u8], kit: &Kit, ngspice_path: &Path) -> Result<String, Error> {
+    use sha2::{Digest, Sha256};
+    let mut hasher = Sha256::new();
+    let mut part = |label: &str, bytes: &[u8]| {
+        hasher.update(label.as_bytes());
+        hasher.update((bytes.len() as u64).to_le_bytes());
+        hasher.update(bytes);
+    };
+    part("specification", spec.canonical().as_bytes());
+    part("sizing", sizing);
+    let mut files = Vec::new();
+    for folder in [kit.models(), kit.root.join("libs.tech/ngspice/osdi")] {
+        let entries = std::fs::read_dir(&folder).map_err(|e| Error::Kit(format!("cannot list {} for the build's hash: {e}", folder.display())))?;
+        let mut found: Vec<PathBuf> = entries.filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.is_file()).collect();
+        found.sort();
+        files.extend(found);
+    }
+    files.push(kit.spiceinit());
+    files.push(ngspice_path.to_path_buf());
+    files.push(std::env::current_exe().map_err(|e| Error::Io(format!("cannot find the running program for the build's hash: {e}")))?);
+    for file in files {
+        let bytes = std::fs::read(&file).map_err(|e| Error::Kit(format!("cannot read {} for the build's hash: {e}", file.display())))?;
+        part(&file.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default(), &bytes);
+    }
+    Ok(hasher.finalize().iter().map(|b| format!("{b:02x}")).collect())
+}
+
+/// The manifest of a staged build: its inputs hash, then the digest and path of every view file.
+fn manifest(staging: &Path, hash: &str) -> Result<String, Error> {
+    let mut text = format!("inputs {hash}\n");
+    for file in view_files() {
+        writeln!(text, "{}  {file}", digest(&staging.join(&file))?).unwrap();
+    }
+    Ok(text)
+}
+
+/// Whether the views under `out` were built from inputs of this hash and are
+/// unchanged since. A missing, garbled or short manifest, another hash, or a
+/// view file that is missing or differs from its digest means no.
+pub fn kept(out: &Path, hash: &str) -> bool {
+    let Ok(text) = std::fs::read_to_string(out.join(MANIFEST)) else { return false };
+    let mut lines = text.lines();
+    if lines.next() != Some(format!("inputs {hash}").as_str()) {
+        return false;
+    }
+    let mut listed = Vec::new();
+    for line in lines {
+        let Some((recorded, file)) = line.split_once("  ") else { return false };
+        if digest(&out.join(file)).ok().as_deref() != Some(recorded) {
+            return false;
+        }
+        listed.push(file.to_string());
+    }
+    listed == view_files()
+}
+
 fn publish(staging: &Path, out: &Path) -> Result<(), Error> {
     let staged = VIEWS.map(|view| staging.join(view));
     let places = VIEWS.map(|view| out.join(view));
@@ -318,12 +391,22 @@ pub fn build(spec_path: &Path, out: &Path) -> Result<String, Error> {
     let spec = spec::read(spec_path)?;
     let kit = Kit::from_env(&spec.kit)?;
     let ngspice_path = ngspice::find_ngspice()?;
-    let sizing = crate::sizing::read_matching(&out.join("sizing/dac11.toml"), &spec, spec_path, &out.join("fit/pelgrom.toml"))?;
+    let sizing_path = out.join("sizing/dac11.toml");
+    let sizing = crate::sizing::read_matching(&sizing_path, &spec, spec_path, &out.join("fit/pelgrom.toml"))?;
     let sizes = sizing.sizes();
+    let sizing_bytes = std::fs::read(&sizing_path).map_err(|e| Error::Io(format!("cannot read {}: {e}", sizing_path.display())))?;
+    let hash = inputs_hash(&spec, &sizing_bytes, &kit, &ngspice_path)?;
+    if kept(out, &hash) {
+        let _ = std::fs::remove_dir_all(out.join("failed/build"));
+        return Ok(format!("the build's inputs are unchanged, so the views are kept ({})\n", out.join(MANIFEST).display()));
+    }
 
     let created_out = !out.exists();
     let staging: PathBuf = out.join(format!(".staging-{}", std::process::id()));
-    let result = stage(&spec, &sizes, &kit, &ngspice_path, &staging).and_then(|report| publish(&staging, out).map(|_| report));
+    let result = stage(&spec, &sizes, &kit, &ngspice_path, &staging).and_then(|report| {
+        crate::write_file(&staging.join(MANIFEST), manifest(&staging, &hash)?.as_bytes())?;
+        publish(&staging, out).map(|_| report)
+    });
     let result = crate::end_staging(result, &staging, &out.join("failed/build"));
     if result.is_err() && created_out {
         let _ = std::fs::remove_dir(out);
@@ -402,6 +485,53 @@ mod tests {
         assert_eq!(margins[4], 0.04);
         assert!(parse_mismatch(&output.replace("margin2_3 = 0.05\n", ""), 2).is_err());
         assert!(parse_mismatch(&output.replace("vbc2 = 0.51", "vbc2 = x"), 2).is_err());
+    }
+
+    /// A staged build of text files, published into `out` with the manifest of `hash`.
+    fn built(out: &Path, hash: &str) {
+        let staging = out.join(".staging");
+        for file in view_files() {
+            crate::write_file(&staging.join(&file), file.as_bytes()).unwrap();
+        }
+        crate::write_file(&staging.join(MANIFEST), manifest(&staging, hash).unwrap().as_bytes()).unwrap();
+        publish(&staging, out).unwrap();
+    }
+
+    #[test]
+    fn views_are_kept_only_for_the_same_inputs_and_unchanged_files() {
+        let folder = crate::scratch::Scratch::new("build-kept");
+        built(&folder, "abc");
+        assert!(kept(&folder, "abc"));
+        assert!(!kept(&folder, "abd") && !kept(&folder, "ab") && !kept(&folder, ""));
+
+        // a view file changed, missing or added
+        let gds = folder.join("gds/dac_matrix.gds");
+        std::fs::write(&gds, b"gds/dac_matrix.gdt").unwrap();
+        assert!(!kept(&folder, "abc"));
+        std::fs::remove_file(&gds).unwrap();
+        assert!(!kept(&folder, "abc"));
+        std::fs::write(&gds, b"gds/dac_matrix.gds").unwrap();
+        assert!(kept(&folder, "abc"));
+
+        // a manifest cut short, garbled or missing
+        let path = folder.join(MANIFEST);
+        let text = std::fs::read_to_string(&path).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        for (name, changed) in [
+            ("short", lines[..lines.len() - 1].join("\n")),
+            ("one space", text.replacen("  ", " ", 1)),
+            ("reordered", [&[lines[0], lines[2], lines[1]][..], &lines[3..]].concat().join("\n")),
+            ("no hash", text.replacen("inputs abc", "abc", 1)),
+            ("extra", format!("{text}{}  gds/dac_matrix.gds\n", crate::sha256_hex(b"gds/dac_matrix.gds"))),
+            ("empty", String::new()),
+        ] {
+            std::fs::write(&path, changed).unwrap();
+            assert!(!kept(&folder, "abc"), "{name}");
+        }
+        std::fs::remove_file(&path).unwrap();
+        assert!(!kept(&folder, "abc"));
+        std::fs::write(&path, text).unwrap();
+        assert!(kept(&folder, "abc"));
     }
 
     #[test]

@@ -270,6 +270,54 @@ fn a_failed_build_names_only_folders_that_exist() {
     }
 }
 
+// a build with unchanged inputs
+
+fn runs_counted(file: &Path) -> usize {
+    std::fs::read_to_string(file).map_or(0, |text| text.lines().count())
+}
+
+#[test]
+fn a_second_build_with_unchanged_inputs_keeps_the_views_and_runs_no_ngspice() {
+    let out = sized("kept-views");
+    let counted = out.join("ngspice-runs.txt");
+    let program = emesizer::ngspice::find_ngspice().unwrap();
+    let root = pdk_root();
+    let counting = path_with("tests/cases/counting-ngspice");
+    let env = [
+        ("PDK_ROOT", Some(root.as_str())),
+        ("PATH", Some(counting.as_str())),
+        ("NGSPICE_RUNS", Some(counted.to_str().unwrap())),
+        ("NGSPICE_PROGRAM", Some(program.to_str().unwrap())),
+    ];
+    let output = build("specs/dac11.toml", &out, &env);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let first = runs_counted(&counted);
+    assert_eq!(first, 6, "the bias report runs a nominal and a mismatch deck at each of three corners");
+    let report = std::fs::read(out.join("bias/bias.md")).unwrap();
+    let modified = std::fs::metadata(out.join("bias/bias.md")).unwrap().modified().unwrap();
+    let before = files(&out);
+
+    let output = build("specs/dac11.toml", &out, &env);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.starts_with("the build's inputs are unchanged, so the views are kept"), "{stdout}");
+    assert_eq!(runs_counted(&counted), first, "the second build ran ngspice");
+    assert!(files(&out) == before, "the second build changed the files under {}", out.display());
+    assert_eq!(std::fs::read(out.join("bias/bias.md")).unwrap(), report);
+    assert_eq!(std::fs::metadata(out.join("bias/bias.md")).unwrap().modified().unwrap(), modified);
+
+    // a view removed is built again
+    std::fs::remove_file(out.join("gds/dac_cell.gds")).unwrap();
+    let output = build("specs/dac11.toml", &out, &env);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(runs_counted(&counted), 2 * first);
+    assert!(out.join("gds/dac_cell.gds").is_file());
+
+    // another ngspice is another input: this one fails, and the views stay
+    let failing = path_with("tests/cases/failing-ngspice");
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&failing))], "ngspice failed");
+}
+
 // the sources of the sizing
 
 #[test]
