@@ -14,7 +14,7 @@ Built and signed off so far are the three cells that the matrix will tile, `dac_
 | ngspice | 45, with KLU | every simulation |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` | models and layout rules |
 | `signoff` | on `PATH` | sign-off (DRC, LVS, extraction and the specification's rows) |
-| KLayout | any recent release | viewing the GDS, not needed by the flow |
+| KLayout | any recent release | the picture of the matrix, which `make` renders from its GDS, and viewing the GDS |
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The program sets `PDK=ihp-sg13g2` and places the kit's `.spiceinit` beside every deck, so the machine's default `PDK` does not matter.
 
@@ -48,9 +48,9 @@ The two ladders of each channel stand above its column, one on each side of the 
 
 Every other connection of the top level, among them each pair's source node from its two sites to its cascode, is routed on Metal3 to Metal5 by the grid router `layout::maze`. The source node of each pair is labelled on both of its sites by channel, cell and pair (`SRC_A12_0`, `SRC_B_B3` for a binary branch), and the switch node of each cell at its switch cell (`X_A12`, `X_B_B3`), so that a bench can find the devices on them in the extracted netlist. `make` renders `build/pictures/dac_matrix.png` from the GDS with KLayout.
 
-`emesizer check-layout build/gds/dac_matrix.gds` reads the GDS and fails when the sites do not fill one lattice with dummies on its outer ring, when a dummy site is empty, or when the p+ diffusion does not enclose every site. The placement's tests apply random linear gradients in micrometres, which must cancel exactly in each channel and in A minus B at every code, and quadratic profiles along x, y, r and xy that reach 1.44% at 268.8 um, under which each channel's INL must stay within 0.15 LSB and the full scales of A and B within 0.005% of each other. The same figures are judged on the sites that `tests/check_layout.rs` reads back from the drawn GDS, at their centres measured from the centre of the lattice.
+`emesizer check-layout build/gds/dac_matrix.gds` reads the GDS and fails when the sites do not fill one lattice with dummies on its outer ring, when a dummy site is empty, or when the p+ diffusion does not enclose every site. It also fails when the top structure is not `dac_matrix` and when the file is cut short before its ENDLIB record. Every reason is printed on standard output and on standard error. The placement's tests apply random linear gradients in micrometres, which must cancel exactly in each channel and in A minus B at every code, and quadratic profiles along x, y, r and xy that reach 1.44% at 268.8 um, under which each channel's INL must stay within 0.15 LSB and the full scales of A and B within 0.005% of each other. The same figures are judged on the sites that `tests/check_layout.rs` reads back from the drawn GDS, at their centres measured from the centre of the lattice.
 
-`emesizer check-names NETLIST` fails when the extracted netlist lacks any labelled source or switch node. `make test` runs both, the second on the netlist that `signoff run signoff/dac_matrix.toml` extracted.
+`emesizer check-names NETLIST` fails when the extracted netlist lacks any labelled source or switch node. A name counts only as a node of an element line, never as a port of a `.subckt` line, a model, a value or a parameter, or inside a comment, and an element whose nodes it cannot tell fails the check. `make test` runs both, the second on the netlist that `signoff run signoff/dac_matrix.toml` extracted.
 
 ### Benches of the extracted matrix
 
@@ -103,7 +103,7 @@ On 8 cores, `.ci/run` on a clean clone at commit 1d84c33 took 148 s for `make` (
 
 `make bench` times the behavioural linearity loop on 10,000 virtual chips and compares one Monte Carlo netlist of 40 instances with 40 separate runs. It is a benchmark, not a test.
 
-`make` runs these steps of the program in order, each writing under `build/`:
+`make` runs these steps of the program in order, each writing under `build/`, and skips every step whose inputs are unchanged, so a second `make` with nothing changed runs no simulation:
 
 | step | command | writes |
 |---|---|---|
@@ -113,7 +113,7 @@ On 8 cores, `.ci/run` on a clean clone at commit 1d84c33 took 148 s for `make` (
 | generate | `emesizer build specs/dac11.toml` | `spice/`, `gds/` (`dac_bias`, `dac_cell`, `dac_binary`, `dac_matrix`), `benches/` (`dc.sp`, `match.sp`), `bias/bias.md` |
 | picture | `klayout -b -r scripts/render_layout.py` | `pictures/dac_matrix.png` |
 
-The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The one exception is the folder of the failed attempt, with its decks and ngspice output, which is kept as `failed/size/` or `failed/build/` and named in the message. The next successful run of the same command removes it. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
+The fit and the gm/ID tables cache on the hash of their inputs, and the sizing reruns only when the specification, the fit or the program changed. `emesizer build` keeps its views, and with them the bias report's Monte Carlo, when the hash of its inputs (the specification's values, the sizing, the kit's model, OSDI and `.spiceinit` files, the ngspice binary and the program itself) equals the one in `bias/inputs.sha256` and every view file still has the digest listed there. A view file that is missing or changed makes the build run again. The sizing file records the SHA-256 of the specification's parsed values (comments and the way a value is written do not count) and of the bytes of `fit/pelgrom.toml`. `emesizer build` refuses a sizing made from another specification or fit, a sizing without these hashes and a missing fit, and asks for `emesizer size` to be run again. `emesizer size` and `emesizer build` stop before writing anything when the specification, the kit or ngspice is missing or wrong, and leave their output folders as they were when they fail part way. The one exception is the folder of the failed attempt, with its decks and ngspice output, which is kept as `failed/size/` or `failed/build/` and named in the message. The next successful run of the same command removes it. The new views replace the old ones only after all of them are staged, and when one of the moves fails, every old view is moved back.
 
 The fit runs 9 geometries from 0.6 um to 10 um at overdrives of 0.1, 0.2 and 0.3 V with 400 pairs a point, and two wide geometries (10 by 5 um and 5 by 2.4 um) at 0.5 and 0.8 V with 2,000 pairs a point, where the beta term is a large share of the variance. `emesizer fit` fails when a point's residual exceeds four times the sampling scatter of its own sigma, and then writes `fit/report.md` with the failing points but no `fit/pelgrom.toml`, so that no later run takes it as a good fit.
 
@@ -131,6 +131,20 @@ Every command answers `--help` with its arguments, their defaults and units, and
 |---|---|---|
 | a command line that cannot be parsed (unknown option, missing or malformed value, none or two of `--vov`, `--vgs` and `--id`) | 2 | clap's `error: ...` with the usage |
 | every other error | 1 | `emesizer: ...`, for an argument beginning with its name (`emesizer: --w: W = 0.1 um per finger lies outside ...`) |
+
+After `emesizer: `, a message of exit code 1 begins with a prefix that gives the kind of error.
+
+| prefix | meaning | what to do |
+|---|---|---|
+| `specification:` | the specification cannot be read, or a key is missing, unknown, in the wrong unit or out of range | correct the key that the message names |
+| `kit:` | `PDK_ROOT` is not set, or the kit folder or one of its model files is missing or cannot be read | set `PDK_ROOT` to the folder that holds `ihp-sg13g2` |
+| `tool:` | a program is not on `PATH` or cannot be started, or `EMESIZER_JOBS` is not a positive count | install the program, add its folder to `PATH` or correct `EMESIZER_JOBS` |
+| `design:` | the design misses a rule, or an output it needs is missing or was made from other inputs (no sizing point passes, a sizing from another specification or fit, a fit without its file) | run the command that the message names, usually `emesizer fit` or `emesizer size`, or change the specification |
+| `simulation:` | an ngspice run failed, reported a convergence failure, or printed a figure that is missing or not a number | read `ngspice.out` and `deck.sp` in the run folder that the message names |
+| `input:` | a file that the command reads (a netlist, a linearity sample, a gm/ID table) is garbled, with the line at fault, or a variable of signoff is not set | correct the file or write it again with the command that made it |
+| `--NAME:` | an argument's value lies outside what the command accepts | give a value inside the range that the message names |
+| a file's name | `check-layout` found faults in that GDS, or `check-warm` cannot use that reference, and the reasons or the prefix of the cause follow | repair the layout, or make the reference again with the command that the message gives |
+| none | a file or folder cannot be read, written, moved or removed | check the path, its permissions and the free space |
 
 ## Sign-off
 
