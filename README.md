@@ -68,7 +68,7 @@ Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest o
 
 ## Specification
 
-A specification is a TOML file in which every quantity carries its unit, with an SI prefix where needed ("0.5 V", "2 uA", "0.13 um"). A missing, unknown or out-of-range key stops the program with the key's name before anything is simulated or written. Lengths lie on the 10 nm grid. The ranges of `channels`, `unary_bits` and `binary_bits` are those that `emesizer build` draws: the matrix holds two channels, each ladder has four branches, and at 8 unary bits the router of the top level does not finish in reasonable time.
+A specification is a TOML file in which every quantity carries its unit, with an SI prefix where needed ("0.5 V", "2 uA", "0.13 um"). A missing, unknown or out-of-range key stops the program with the key's name before anything is simulated or written. Lengths lie on the 10 nm grid. The ranges of `channels`, `unary_bits` and `binary_bits` are those that `emesizer build` draws: the matrix holds two channels, each ladder has four branches, and at 8 unary bits the router of the top level did not finish within 45 minutes (7 unary bits took under a minute).
 
 | key | unit | range | meaning and rules |
 |---|---|---|---|
