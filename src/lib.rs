@@ -60,17 +60,58 @@ impl std::error::Error for Error {}
 impl Error {
     /// The same kind of error, its message followed by `note`.
     pub fn noted(self, note: &str) -> Error {
+        self.map_message(|m| format!("{m}{note}"))
+    }
+
+    /// The same error with its message rewritten.
+    pub fn map_message(self, rewrite: impl Fn(&str) -> String) -> Error {
         match self {
-            Error::Spec(m) => Error::Spec(m + note),
-            Error::Kit(m) => Error::Kit(m + note),
-            Error::Tool(m) => Error::Tool(m + note),
-            Error::Design(m) => Error::Design(m + note),
-            Error::Simulation(m) => Error::Simulation(m + note),
-            Error::Input(m) => Error::Input(m + note),
-            Error::Table(m) => Error::Table(m + note),
-            Error::Io(m) => Error::Io(m + note),
-            Error::Argument(name, m) => Error::Argument(name, m + note),
+            Error::Spec(m) => Error::Spec(rewrite(&m)),
+            Error::Kit(m) => Error::Kit(rewrite(&m)),
+            Error::Tool(m) => Error::Tool(rewrite(&m)),
+            Error::Design(m) => Error::Design(rewrite(&m)),
+            Error::Simulation(m) => Error::Simulation(rewrite(&m)),
+            Error::Input(m) => Error::Input(rewrite(&m)),
+            Error::Table(m) => Error::Table(rewrite(&m)),
+            Error::Io(m) => Error::Io(rewrite(&m)),
+            Error::Argument(name, m) => Error::Argument(name, rewrite(&m)),
         }
+    }
+}
+
+/// Ends a command that worked in `staging`. On success the staging folder and
+/// any failed runs kept at `kept` by an earlier call are removed. On a failure
+/// the staging folder is moved to `kept`, replacing the earlier one, and the
+/// error names its files there, because a message must never name a folder
+/// that is gone. When the move fails, the staging folder stays where the
+/// message names it.
+pub fn end_staging<T>(result: Result<T, Error>, staging: &Path, kept: &Path) -> Result<T, Error> {
+    let error = match result {
+        Ok(value) => {
+            let _ = std::fs::remove_dir_all(staging);
+            let _ = std::fs::remove_dir_all(kept);
+            return Ok(value);
+        }
+        Err(error) => error,
+    };
+    if !staging.exists() {
+        return Err(error);
+    }
+    let moved = (|| {
+        if kept.symlink_metadata().is_ok() {
+            std::fs::remove_dir_all(kept)?;
+        }
+        if let Some(parent) = kept.parent() {
+            std::fs::create_dir_all(parent)?;
+        }
+        std::fs::rename(staging, kept)
+    })();
+    match moved {
+        Ok(()) => {
+            let (from, to) = (staging.display().to_string(), kept.display().to_string());
+            Err(error.map_message(|m| format!("{} (the runs of this attempt are kept in {to})", m.replace(&from, &to))))
+        }
+        Err(e) => Err(error.map_message(|m| format!("{m} (the runs of this attempt stay in {}, because they could not be moved to {}: {e})", staging.display(), kept.display()))),
     }
 }
 
@@ -336,6 +377,45 @@ mod tests {
         assert_eq!(Error::Tool("cannot start ngspice".into()).noted(". Kept.").to_string(), "tool: cannot start ngspice. Kept.");
         assert_eq!(Error::Io("cannot write".into()).noted(". Kept.").to_string(), "cannot write. Kept.");
         assert_eq!(Error::Argument("--w", "off the grid".into()).noted(". Kept.").to_string(), "--w: off the grid. Kept.");
+        assert_eq!(Error::Table("nmos.csv: cut".into()).noted(". Kept.").to_string(), "table: nmos.csv: cut. Kept.");
+    }
+
+    #[test]
+    fn a_failure_keeps_its_staging_folder_where_the_message_names_it() {
+        let folder = Scratch::new("end-staging");
+        let (staging, kept) = (folder.join(".sizing-7"), folder.join("failed/size"));
+        write_file(&kept.join("earlier/ngspice.out"), b"earlier").unwrap();
+        write_file(&staging.join("runs/tt/ngspice.out"), b"failed").unwrap();
+        let failure = Error::Simulation(format!("ngspice failed in {}", staging.join("runs/tt").display()));
+        let err = end_staging::<()>(Err(failure), &staging, &kept).unwrap_err().to_string();
+        let named = kept.join("runs/tt");
+        assert!(err.contains(&format!("ngspice failed in {}", named.display())) && !err.contains(".sizing-7"), "{err}");
+        assert!(err.starts_with("simulation: "), "{err}");
+        assert_eq!(std::fs::read(named.join("ngspice.out")).unwrap(), b"failed");
+        assert!(!staging.exists() && !kept.join("earlier").exists());
+
+        // a success clears the kept failure
+        write_file(&staging.join("runs/tt/ngspice.out"), b"passed").unwrap();
+        assert_eq!(end_staging(Ok(3), &staging, &kept).unwrap(), 3);
+        assert!(!staging.exists() && !kept.exists());
+    }
+
+    #[test]
+    fn a_failure_that_cannot_be_moved_stays_in_staging() {
+        let folder = Scratch::new("end-staging-stays");
+        let staging = folder.join(".sizing-8");
+        write_file(&staging.join("runs/tt/ngspice.out"), b"failed").unwrap();
+        // a file where the parent of the kept folder must go
+        write_file(&folder.join("failed"), b"a file").unwrap();
+        let failure = Error::Simulation(format!("ngspice failed in {}", staging.join("runs/tt").display()));
+        let err = end_staging::<()>(Err(failure), &staging, &folder.join("failed/size")).unwrap_err().to_string();
+        assert!(err.contains(&format!("ngspice failed in {}", staging.join("runs/tt").display())) && err.contains("stay in"), "{err}");
+        assert_eq!(std::fs::read(staging.join("runs/tt/ngspice.out")).unwrap(), b"failed");
+
+        // a failure before anything was staged names nothing new
+        let err = end_staging::<()>(Err(Error::Spec("bits".into())), &folder.join(".sizing-9"), &folder.join("kept")).unwrap_err();
+        assert_eq!(err.to_string(), "specification: bits");
+        assert!(!folder.join("kept").exists());
     }
 
     #[test]

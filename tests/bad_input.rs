@@ -72,7 +72,8 @@ fn entries(out: &Path) -> Vec<String> {
     names
 }
 
-/// Runs `emesizer build`, which must fail with `message` and leave `out` exactly as it was.
+/// Runs `emesizer build`, which must fail with `message` and leave `out` exactly as it was, apart
+/// from the runs of a failed attempt under `failed/build`, which the message must then name.
 fn refused(spec: &str, out: &Path, env: &[(&str, Option<&str>)], message: &str) {
     let before = files(out);
     let names = entries(out);
@@ -80,8 +81,15 @@ fn refused(spec: &str, out: &Path, env: &[(&str, Option<&str>)], message: &str) 
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "the build passed: {stderr}");
     assert!(stderr.contains(message), "expected '{message}' in: {stderr}");
-    assert_eq!(entries(out), names, "the build left more behind");
-    assert!(files(out) == before, "the build changed the files under {}", out.display());
+    let kept = out.join("failed/build");
+    let mut after = files(out);
+    if kept.exists() {
+        assert!(stderr.contains(&kept.display().to_string()), "{} is left but not named: {stderr}", kept.display());
+        after.retain(|path, _| !path.starts_with("failed"));
+    }
+    let left: Vec<String> = entries(out).into_iter().filter(|name| !(name == "failed" && kept.exists())).collect();
+    assert_eq!(left, names, "the build left more behind");
+    assert!(after == before, "the build changed the files under {}", out.display());
 }
 
 fn pdk_root() -> String {
@@ -179,6 +187,137 @@ fn size_refuses_an_output_window_without_headroom() {
     assert!(entries(&out).is_empty(), "the sizing left {:?}", entries(&out));
 }
 
+// the segmentation
+
+#[test]
+fn size_and_build_refuse_one_channel_before_any_simulation() {
+    let message = "channels = 1 is outside the supported value 2, because the matrix is drawn with channels A and B";
+    let (root, path) = (pdk_root(), path_with("tests/cases/failing-ngspice"));
+    let out = Scratch::new("one-channel-size");
+    let output = run(&["size", "tests/cases/one_channel.toml"], Some(&out), &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "the sizing passed: {stderr}");
+    assert!(stderr.contains(message) && !stderr.contains("ngspice"), "{stderr}");
+    assert!(entries(&out).is_empty(), "the sizing left {:?}", entries(&out));
+
+    let out = sized("one-channel-build");
+    refused("tests/cases/one_channel.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))], message);
+}
+
+// the run folders of a failed sizing
+
+/// An output folder with the test fit and the gm/ID tables that `make` wrote.
+fn characterised(name: &str) -> Scratch {
+    let out = Scratch::new(name);
+    let fit = std::fs::read(root().join("tests/cases/fit/pelgrom.toml")).unwrap();
+    emesizer::write_file(&out.join("fit/pelgrom.toml"), &fit).unwrap();
+    let tables = root().join("build/gmid");
+    assert!(tables.is_dir(), "{} is missing: run make first", tables.display());
+    for entry in std::fs::read_dir(&tables).unwrap() {
+        let path = entry.unwrap().path();
+        if path.is_file() {
+            emesizer::write_file(&out.join("gmid").join(path.file_name().unwrap()), &std::fs::read(&path).unwrap()).unwrap();
+        }
+    }
+    out
+}
+
+/// Every path under `out` that a message names, cut at a blank, a colon, a comma or a parenthesis.
+fn named_paths(message: &str, out: &Path) -> Vec<PathBuf> {
+    let prefix = out.display().to_string();
+    message
+        .match_indices(&prefix)
+        .map(|(at, _)| {
+            let rest = &message[at..];
+            let end = rest.find(|c: char| c.is_whitespace() || matches!(c, ':' | ',' | '(' | ')' | ';')).unwrap_or(rest.len());
+            PathBuf::from(&rest[..end])
+        })
+        .collect()
+}
+
+#[test]
+fn a_failed_sizing_names_only_folders_that_exist() {
+    for (fake, words) in [("failing-ngspice", "ngspice failed in"), ("garbled-ngspice", "ngspice printed no figure")] {
+        let out = characterised(&format!("size-{fake}"));
+        let (root, path) = (pdk_root(), path_with(&format!("tests/cases/{fake}")));
+        let output = run(&["size", "specs/dac11.toml"], Some(&out), &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path)), ("EMESIZER_JOBS", Some("3"))]);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "the sizing passed: {stderr}");
+        assert!(stderr.contains(words), "{fake}: {stderr}");
+        let named = named_paths(&stderr, &out);
+        assert!(!named.is_empty(), "{fake}: the message names no run folder: {stderr}");
+        for folder in &named {
+            assert!(folder.exists(), "{fake}: {} is named but gone: {stderr}", folder.display());
+        }
+        assert!(!out.join("sizing").exists(), "{fake}: a failed sizing wrote {:?}", entries(&out.join("sizing")));
+    }
+}
+
+#[test]
+fn a_failed_build_names_only_folders_that_exist() {
+    for (fake, words) in [("failing-ngspice", "ngspice failed in"), ("garbled-ngspice", "figure vbc has no number")] {
+        let out = sized(&format!("build-{fake}"));
+        let (root, path) = (pdk_root(), path_with(&format!("tests/cases/{fake}")));
+        let output = build("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&path))]);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success(), "the build passed: {stderr}");
+        assert!(stderr.contains(words), "{fake}: {stderr}");
+        let named = named_paths(&stderr, &out);
+        assert!(!named.is_empty(), "{fake}: the message names no run folder: {stderr}");
+        for folder in &named {
+            assert!(folder.exists(), "{fake}: {} is named but gone: {stderr}", folder.display());
+        }
+    }
+}
+
+// a build with unchanged inputs
+
+fn runs_counted(file: &Path) -> usize {
+    std::fs::read_to_string(file).map_or(0, |text| text.lines().count())
+}
+
+#[test]
+fn a_second_build_with_unchanged_inputs_keeps_the_views_and_runs_no_ngspice() {
+    let out = sized("kept-views");
+    let counted = out.join("ngspice-runs.txt");
+    let program = emesizer::ngspice::find_ngspice().unwrap();
+    let root = pdk_root();
+    let counting = path_with("tests/cases/counting-ngspice");
+    let env = [
+        ("PDK_ROOT", Some(root.as_str())),
+        ("PATH", Some(counting.as_str())),
+        ("NGSPICE_RUNS", Some(counted.to_str().unwrap())),
+        ("NGSPICE_PROGRAM", Some(program.to_str().unwrap())),
+    ];
+    let output = build("specs/dac11.toml", &out, &env);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let first = runs_counted(&counted);
+    assert_eq!(first, 6, "the bias report runs a nominal and a mismatch deck at each of three corners");
+    let report = std::fs::read(out.join("bias/bias.md")).unwrap();
+    let modified = std::fs::metadata(out.join("bias/bias.md")).unwrap().modified().unwrap();
+    let before = files(&out);
+
+    let output = build("specs/dac11.toml", &out, &env);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.starts_with("the build's inputs are unchanged, so the views are kept"), "{stdout}");
+    assert_eq!(runs_counted(&counted), first, "the second build ran ngspice");
+    assert!(files(&out) == before, "the second build changed the files under {}", out.display());
+    assert_eq!(std::fs::read(out.join("bias/bias.md")).unwrap(), report);
+    assert_eq!(std::fs::metadata(out.join("bias/bias.md")).unwrap().modified().unwrap(), modified);
+
+    // a view removed is built again
+    std::fs::remove_file(out.join("gds/dac_cell.gds")).unwrap();
+    let output = build("specs/dac11.toml", &out, &env);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(runs_counted(&counted), 2 * first);
+    assert!(out.join("gds/dac_cell.gds").is_file());
+
+    // another ngspice is another input: this one fails, and the views stay
+    let failing = path_with("tests/cases/failing-ngspice");
+    refused("specs/dac11.toml", &out, &[("PDK_ROOT", Some(&root)), ("PATH", Some(&failing))], "ngspice failed");
+}
+
 // the sources of the sizing
 
 #[test]
@@ -220,9 +359,9 @@ fn a_sizing_from_another_specification_and_fit_names_both() {
     let out = sized("other-both");
     std::fs::write(out.join("fit/pelgrom.toml"), b"# another fit\n").unwrap();
     let text = std::fs::read_to_string(root().join("specs/dac11.toml")).unwrap();
-    assert!(text.contains("channels = 2\n"));
+    assert!(text.contains("gain_mismatch = \"1 %\"\n"));
     let spec = out.join("other.toml");
-    std::fs::write(&spec, text.replacen("channels = 2\n", "channels = 1\n", 1)).unwrap();
+    std::fs::write(&spec, text.replacen("gain_mismatch = \"1 %\"\n", "gain_mismatch = \"2 %\"\n", 1)).unwrap();
     let message = format!(
         "another specification than {} (its parsed values differ) and from another fit than {}",
         spec.display(),
