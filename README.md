@@ -144,7 +144,7 @@ After `emesizer: `, a message of exit code 1 begins with a prefix that gives the
 | `design:` | the design misses a rule, or an output it needs is missing or was made from other inputs (no sizing point passes, a sizing from another specification or fit, a fit without its file) | run the command that the message names, usually `emesizer fit` or `emesizer size`, or change the specification |
 | `simulation:` | an ngspice run failed, reported a convergence failure, or printed a figure that is missing or not a number | read `ngspice.out` and `deck.sp` in the run folder that the message names |
 | `input:` | a file that the command reads (a netlist, a linearity sample, a gm/ID table) is garbled or cut short, with the line at fault, or a variable of signoff is not set | correct the file or write it again with the command that made it |
-| `table:` | a gm/ID table cannot give the point that the sizing asks for (a W, |VSB|, |VDS|, |VGS| or gm/ID outside its sweep, or a length or corner it does not hold), with the table and the point | sweep the tables again with `emesizer gmid` after widening its plan, or change the specification |
+| `table:` | a gm/ID table cannot give the point that the sizing asks for (a W, VSB, VDS, VGS or gm/ID outside its sweep, or a length or corner it does not hold), with the table and the point | sweep the tables again with `emesizer gmid` after widening its plan, or change the specification |
 | `--NAME:` | an argument's value lies outside what the command accepts | give a value inside the range that the message names |
 | a file's name | `check-layout` found faults in that GDS, or `check-warm` cannot use that reference, and the reasons or the prefix of the cause follow | repair the layout, or make the reference again with the command that the message gives |
 | none | a file or folder cannot be read, written, moved or removed | check the path, its permissions and the free space |
