@@ -590,3 +590,8 @@ um, |VSB| = 0.125 V, |VDS| = 0.175 V, |VGS| = 0.4525 V, the end of ``gmid/report
 gm/ID 0.5% low against a direct simulation. Mixed linearly, ID/W read 9.6% high there, because it changes
 exponentially with |VSB| in weak inversion, so ID/W and fT are mixed in their logarithms along W, |VSB| and
 |VGS|.
+
+The wider switches and pull-ups widen every switch cell. In the ``signoff run signoff/dac_matrix.toml`` of
+this issue the matrix's bounding box grew from 211,113 um2 to 228,049 um2, and DRC, LVS and extraction stayed
+clean. ``signoff run signoff/dac_cell.toml`` at the new sizes ended in SIGNOFF PASS with ``compliance`` at
+0.192% (at most 0.5%, ss_hot) and ``cell_match`` at 0.683% (at most 0.76%, ff_cold).
