@@ -170,7 +170,7 @@ pub fn operating_point_at(
             folder.display()
         )));
     }
-    parse(&printed.stdout, vds).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
+    parse(&printed.stdout, vds).map_err(|e| e.in_folder(folder))
 }
 
 #[cfg(test)]

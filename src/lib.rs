@@ -58,6 +58,11 @@ impl fmt::Display for Error {
 impl std::error::Error for Error {}
 
 impl Error {
+    /// The same kind of error, its message led by the folder of the run that made it.
+    pub fn in_folder(self, folder: &Path) -> Error {
+        self.map_message(|m| format!("{}: {m}", folder.display()))
+    }
+
     /// The same kind of error, its message followed by `note`.
     pub fn noted(self, note: &str) -> Error {
         self.map_message(|m| format!("{m}{note}"))
@@ -369,6 +374,14 @@ mod tests {
         assert_eq!(std::fs::read_to_string(aside.join("1-two/file")).unwrap(), "old two");
         assert_eq!(std::fs::read_to_string(out[0].join("file")).unwrap(), "old one");
         assert_eq!(std::fs::read_to_string(&out[2]).unwrap(), "old three");
+    }
+
+    #[test]
+    fn an_error_in_a_run_folder_keeps_one_prefix() {
+        let err = Error::Simulation("ngspice printed no figure id".into()).in_folder(Path::new("build/fit/runs/op"));
+        assert_eq!(err.to_string(), "simulation: build/fit/runs/op: ngspice printed no figure id");
+        let err = Error::Input("vds0.txt is empty".into()).in_folder(Path::new("runs/tt"));
+        assert_eq!(err.to_string(), "input: runs/tt: vds0.txt is empty");
     }
 
     #[test]

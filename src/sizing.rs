@@ -1374,7 +1374,7 @@ fn ladder_deck(ladder: &Ladder, corner: &Corner, current: f64, vref: f64) -> Str
 fn resistance(context: &Context, tag: &str, ladder: &Ladder, corner: &Corner, current: f64, vref: f64) -> Result<f64, Error> {
     let folder = context.folder.join(tag);
     let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &resistor_deck(ladder, corner, current, vref))?;
-    let value = crate::ngspice::figures(&output, &["resistance"]).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))?["resistance"];
+    let value = crate::ngspice::figures(&output, &["resistance"]).map_err(|e| e.in_folder(&folder))?["resistance"];
     if !(value > 0.0) {
         return Err(Error::Simulation(format!("{}: the rppd reads {value} ohm", folder.display())));
     }
@@ -1392,7 +1392,7 @@ fn ladder_point(context: &Context, tag: &str, ladder: &Ladder, corner: &Corner, 
     let folder = context.folder.join(tag);
     let output = crate::ngspice::run(context.kit, context.ngspice, &folder, &ladder_deck(ladder, corner, current, vref))?;
     let f = crate::ngspice::figures(&output, &["drop0", "drop1", "drop2", "drop3", "output"])
-        .map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))?;
+        .map_err(|e| e.in_folder(&folder))?;
     Ok(LadderPoint { drops: [f["drop0"], f["drop1"], f["drop2"], f["drop3"]], output: f["output"] })
 }
 

@@ -254,7 +254,7 @@ impl Setup {
         drop(slot);
         let printed = printed?;
         crate::write_file(&folder.join("ngspice.stderr"), printed.stderr.as_bytes())?;
-        let convergence = judge(&printed.stderr).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))?;
+        let convergence = judge(&printed.stderr).map_err(|e| e.in_folder(folder))?;
         Ok((printed.stdout, convergence, seconds))
     }
 
@@ -318,7 +318,7 @@ impl Setup {
             measure(probes),
         );
         let (stdout, convergence, seconds) = self.run(folder, &deck)?;
-        let (values, iterations) = read_printed(&stdout, probes).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))?;
+        let (values, iterations) = read_printed(&stdout, probes).map_err(|e| e.in_folder(folder))?;
         Ok(Outcome { values, convergence, iterations, seconds })
     }
 

@@ -87,7 +87,7 @@ pub fn sample(
         return Err(Error::Design("a Monte Carlo run needs at least one instance".into()));
     }
     let output = ngspice::run(kit, ngspice, folder, &sample_deck(device, vgs, vds, corner, instances, seed))?;
-    parse_sample(&output, instances).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
+    parse_sample(&output, instances).map_err(|e| e.in_folder(folder))
 }
 
 impl MonteCarlo {

@@ -122,12 +122,12 @@ pub fn edge_time(points: &[EdgePoint], vdd: f64) -> Result<f64, Error> {
 
 pub fn run(kit: &Kit, ngspice_path: &Path, folder: &Path, deck: &str, wanted: &[&str]) -> Result<std::collections::BTreeMap<String, f64>, Error> {
     let output = ngspice::run(kit, ngspice_path, folder, deck)?;
-    ngspice::figures(&output, wanted).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
+    ngspice::figures(&output, wanted).map_err(|e| e.in_folder(folder))
 }
 
 pub fn run_edge(kit: &Kit, ngspice_path: &Path, folder: &Path, deck: &str) -> Result<Vec<EdgePoint>, Error> {
     let output = ngspice::run(kit, ngspice_path, folder, deck)?;
-    parse_edge(&output).map_err(|e| Error::Simulation(format!("{}: {e}", folder.display())))
+    parse_edge(&output).map_err(|e| e.in_folder(folder))
 }
 
 #[cfg(test)]
