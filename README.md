@@ -99,7 +99,7 @@ On a fresh machine:
 | `make` | builds the program and writes every view under `build/` |
 | `make test` | runs the Rust tests, the project's own checks and `signoff run` on every configuration in `signoff/` |
 
-On 8 cores, `.ci/run` on a clean clone at commit 3acb858 took 203 s for `make` (the program, the fit, the gm/ID tables, the sizing, the views and the picture, all from cold) and 1,155 s for `make test`, 1,358 s in all. In that run's `signoff run signoff/dac_cell.toml` the spec check took 41 s and the faults check, with its four faults, 231 s. `signoff run signoff/dac_matrix.toml` took 19 s for DRC, 26 s for LVS, 128 s for the RC extraction, 304 s for the spec check (the ladder bench at three corners) and 392 s for its three faults, and ended in `SIGNOFF OPEN`, its locked rows waiting for the linearity, carry and dc benches. The same first `make` on a clean clone of that commit took 454 s on 2 cores (`taskset -c 0,1` with `EMESIZER_JOBS=2`), and a second `make` there with nothing changed took 4.8 s, most of it reading the two gm/ID tables (176 MB and 163 MB) to confirm that they are whole. `emesizer gmid` alone sweeps its 192 runs in 26 s on 8 cores and 73 s with `EMESIZER_JOBS=2`, and needs about 730 MB of memory.
+On 8 cores, `.ci/run` on a clean clone at commit 3acb858 took 203 s for `make` (the program, the fit, the gm/ID tables, the sizing, the views and the picture, all from cold) and 1,155 s for `make test`, 1,358 s in all. In that run's `signoff run signoff/dac_cell.toml` the spec check took 41 s and the faults check, with its four faults, 231 s. `signoff run signoff/dac_matrix.toml` took 19 s for DRC, 26 s for LVS, 128 s for the RC extraction, 304 s for the spec check (the ladder bench at three corners) and 392 s for its three faults, and ended in `SIGNOFF OPEN`, its locked rows waiting for the linearity, carry and dc benches. The same first `make` on a clean clone of that commit took 454 s on 2 cores (`taskset -c 0,1` with `EMESIZER_JOBS=2`), and a second `make` there with nothing changed took 4.8 s, most of it reading the two gm/ID tables (176 MB and 163 MB) to confirm that they are whole. `emesizer gmid` alone sweeps its 192 runs in 26 s on 8 cores and in 56 s with `EMESIZER_JOBS=3` on the same machine, and needs about 730 MB of memory.
 
 `make bench` times the behavioural linearity loop on 10,000 virtual chips and compares one Monte Carlo netlist of 40 instances with 40 separate runs. It is a benchmark, not a test.
 
