@@ -40,6 +40,10 @@ enum Command {
     CheckNames(CheckNamesArguments),
     /// Ladder bench of the extracted matrix: the weight of every bit of the four ladders and the feed drop at full scale
     Ladder(LadderArguments),
+    /// Linearity bench of the extracted matrix: one sample's cell currents in the behavioural loop
+    MatrixLinearity(SampleArguments),
+    /// Carry bench of the extracted matrix: the DNL at the sign crossing and the major carries against the model of the same sample
+    MatrixCarry(SampleArguments),
     /// Write the cold operating point of one state of the extracted matrix as the reference of check-warm
     ColdReference(ColdReferenceArguments),
     /// Fail when the warm-started operating point of the reference's state differs from its cold op by more than 0.01%
@@ -74,6 +78,15 @@ struct LadderArguments {
     out: Option<PathBuf>,
     #[command(flatten)]
     project: ProjectArguments,
+}
+
+#[derive(Args, Debug)]
+struct SampleArguments {
+    #[command(flatten)]
+    bench: LadderArguments,
+    /// Mismatch sample at the --corner of the program, drawn with this seed [default: signoff's sample, or nominal with --corner]
+    #[arg(long)]
+    seed: Option<u64>,
 }
 
 #[derive(Args, Debug)]
@@ -346,9 +359,22 @@ fn run(command: &Command) -> Result<(), String> {
             print!("{}", emesizer::extracted::ladder_bench(&project, context).map_err(|e| e.to_string())?);
             Ok(())
         }
+        Command::MatrixLinearity(arguments) => sample_bench(arguments, "linearity", emesizer::extracted::linearity_bench),
+        Command::MatrixCarry(arguments) => sample_bench(arguments, "carry", emesizer::extracted::carry_bench),
         Command::ColdReference(arguments) => cold_reference(arguments),
         Command::CheckWarm(arguments) => check_warm(arguments),
     }
+}
+
+fn sample_bench(arguments: &SampleArguments, name: &str, bench: fn(&emesizer::extracted::Project, Context) -> Result<String, emesizer::Error>) -> Result<(), String> {
+    let given = &arguments.bench;
+    let project = given.project.project();
+    let mut context = Context::new(given.corner, given.netlist.clone(), given.out.clone(), name, &project.build).map_err(|e| e.to_string())?;
+    if let Some(seed) = arguments.seed {
+        context = context.with_seed(seed).map_err(|e| e.to_string())?;
+    }
+    print!("{}", bench(&project, context).map_err(|e| e.to_string())?);
+    Ok(())
 }
 
 fn main() -> ExitCode {

@@ -63,6 +63,13 @@ pub fn states(seg: &Segmentation) -> Vec<State> {
 /// What every state prints: the output pin currents, the branch cascode
 /// currents, and the shunt tops and output-node heads of every ladder.
 pub fn probes(netlist: &Netlist, seg: &Segmentation) -> Result<Vec<Probe>, Error> {
+    let (probes, outputs) = weight_probes(netlist, seg)?;
+    shunt_probes(netlist, probes, &outputs)
+}
+
+/// What the weights need alone: the output pin currents and the branch cascode currents, with the
+/// output pins. They hold whatever the ladders' resistors are joined to.
+pub fn weight_probes(netlist: &Netlist, seg: &Segmentation) -> Result<(Vec<Probe>, Vec<String>), Error> {
     let mut probes = Vec::new();
     let mut outputs = Vec::new();
     for channel in 0..CHANNELS.len() {
@@ -76,6 +83,10 @@ pub fn probes(netlist: &Netlist, seg: &Segmentation) -> Result<Vec<Probe>, Error
             probes.push(Probe::device(&format!("cascode_{}_b{bit}", channel_letter(channel)), cascode, "ide"));
         }
     }
+    Ok((probes, outputs))
+}
+
+fn shunt_probes(netlist: &Netlist, mut probes: Vec<Probe>, outputs: &[String]) -> Result<Vec<Probe>, Error> {
     let outputs: Vec<&str> = outputs.iter().map(String::as_str).collect();
     for ladder in netlist.ladders(RPPD, &outputs, "VREF")? {
         let name = ladder.output.to_ascii_lowercase();
@@ -108,21 +119,28 @@ fn value(results: &BTreeMap<String, BTreeMap<String, f64>>, state: &str, probe: 
         .ok_or_else(|| Error::Simulation(format!("state {state} printed no {probe}")))
 }
 
+/// The weight of `bit` of a channel's ladder on `letter` (p or n): the output pin's current above the
+/// zero state over the branch's cascode current.
+pub fn weight(results: &BTreeMap<String, BTreeMap<String, f64>>, channel: usize, letter: &str, bit: usize) -> Result<f64, Error> {
+    let output = OUTPUTS.iter().find(|(l, _)| *l == letter).map(|(_, o)| *o).ok_or_else(|| Error::Input(format!("no output {letter}")))?;
+    let pin = format!("i_{}", output_pin(output, channel).to_ascii_lowercase());
+    let state = bit_state(bit, letter);
+    let branch = value(results, &state, &format!("cascode_{}_b{bit}", channel_letter(channel)))?.abs();
+    if branch == 0.0 {
+        return Err(Error::Simulation(format!("state {state}: the cascode of branch {bit} of channel {} carries no current", CHANNELS[channel])));
+    }
+    Ok((value(results, &state, &pin)? - value(results, ZERO, &pin)?) / branch)
+}
+
 /// The figures from every state's printed values.
 pub fn figures(results: &BTreeMap<String, BTreeMap<String, f64>>, seg: &Segmentation) -> Result<Figures, Error> {
     let branches = seg.binary_branches();
     let mut weights = Vec::new();
     let mut worst: Option<(f64, String)> = None;
-    for (channel, label) in CHANNELS.iter().enumerate() {
-        for (letter, output) in OUTPUTS {
-            let pin = format!("i_{}", output_pin(output, channel).to_ascii_lowercase());
+    for channel in 0..CHANNELS.len() {
+        for (letter, _) in OUTPUTS {
             for bit in 0..branches {
-                let state = bit_state(bit, letter);
-                let branch = value(results, &state, &format!("cascode_{}_b{bit}", channel_letter(channel)))?.abs();
-                if branch == 0.0 {
-                    return Err(Error::Simulation(format!("state {state}: the cascode of branch {bit} of channel {label} carries no current")));
-                }
-                let weight = (value(results, &state, &pin)? - value(results, ZERO, &pin)?) / branch;
+                let weight = weight(results, channel, letter, bit)?;
                 let ideal = 0.5_f64.powi((branches - 1 - bit) as i32);
                 let name = format!("weight_{}_{letter}_b{bit}", channel_letter(channel));
                 let departure = (weight / ideal - 1.0).abs() * 100.0;

@@ -6,10 +6,12 @@
 //! that signoff's runs of each corner and sample share them.
 
 pub mod cache;
+pub mod carry;
 pub mod judge;
 pub mod ladder;
 pub mod netlist;
 pub mod reference;
+pub mod sample;
 pub mod state;
 pub mod warm;
 
@@ -34,6 +36,15 @@ impl Project {
     // ngspice runs in the run folders, so the decks include by absolute paths
     fn absolute_build(&self) -> Result<PathBuf, Error> {
         std::path::absolute(&self.build).map_err(|e| Error::Io(format!("{}: {e}", self.build.display())))
+    }
+
+    /// The placement of the matrix as `emesizer build` drew it, in micrometres.
+    pub fn placement(&self) -> Result<crate::placement::Placement, Error> {
+        let spec = crate::spec::read(&self.spec)?;
+        let seg = Segmentation::from_spec(&spec)?;
+        let sizing = crate::sizing::read_matching(&self.build.join("sizing/dac11.toml"), &spec, &self.spec, &self.build.join("fit/pelgrom.toml"))?;
+        let pitch = crate::placement::Pitch::from_nm(crate::cells::dac_matrix::site_plan(sizing.sizes().unit)?.pitch);
+        crate::placement::Placement::new(&seg, spec.channels as usize, crate::cells::dac_bias::UNITS, pitch)
     }
 
     fn cache(&self) -> Result<PathBuf, Error> {
@@ -98,6 +109,94 @@ pub fn run_states(setup: &Setup, extracted: &Extracted, states: &[State], probes
     Ok(crate::pool::run(crate::pool::threads()?, jobs)?.into_iter().collect())
 }
 
+/// Runs every (setup, state, probes) warm through the shared results, each in `folder`/NAME.
+fn run_shared(extracted: &Extracted, runs: &[(&Setup, State, &[Probe], PathBuf)]) -> Result<BTreeMap<String, Outcome>, Error> {
+    let jobs: Vec<_> = runs
+        .iter()
+        .map(|(setup, state, probes, folder)| {
+            move || -> Result<(String, Outcome), Error> {
+                let run = setup.warm_shared(extracted, state, probes, folder)?;
+                if run.outcome.seconds > 0.0 {
+                    eprintln!("{} {}", setup.models.corner, describe(&state.name, &run));
+                } else {
+                    eprintln!("{} {}: the result of the same deck from the cache", setup.models.corner, state.name);
+                }
+                Ok((state.name.clone(), run.outcome))
+            }
+        })
+        .collect();
+    Ok(crate::pool::run(crate::pool::threads()?, jobs)?.into_iter().collect())
+}
+
+/// What a sample's bench has run: its own states and the nominal ladder states of the corner.
+struct Measured {
+    own: BTreeMap<String, BTreeMap<String, f64>>,
+    sample: crate::linearity::Sample,
+}
+
+/// Runs the sample's states, the nominal ladder states and `extra` states under the sample's own
+/// mismatch, all through the shared results, and the sample that the loop reads.
+fn measure_sample(project: &Project, context: &Context, extra: Vec<State>) -> Result<(Measured, Segmentation), Error> {
+    let extracted = project.extracted(&context.netlist)?;
+    let (setup, seg) = project.setup(context.models.clone(), context.vdd, context.header.clone())?;
+    let (nominal, _) = project.setup(context.models.clone(), context.vdd, None)?;
+    let placement = project.placement()?;
+    let in_netlist = |e: Error| e.in_folder(&context.netlist);
+    let sample_probes = reference::probes(&extracted.netlist, &seg).map_err(in_netlist)?;
+    let ladder_probes = ladder::weight_probes(&extracted.netlist, &seg).map_err(in_netlist)?.0;
+    let mut runs: Vec<(&Setup, State, &[Probe], PathBuf)> = Vec::new();
+    for state in sample::states(&seg).into_iter().chain(extra) {
+        let folder = context.folder.join(&state.name);
+        runs.push((&setup, state, &sample_probes, folder));
+    }
+    for state in sample::ladder_states(&seg) {
+        let folder = context.folder.join("nominal").join(&state.name);
+        runs.push((&nominal, State { name: format!("nominal_{}", state.name), ..state }, &ladder_probes, folder));
+    }
+    let outcomes = run_shared(&extracted, &runs)?;
+    let mut own = BTreeMap::new();
+    let mut ladders = BTreeMap::new();
+    for (name, outcome) in outcomes {
+        match name.strip_prefix("nominal_") {
+            Some(state) => ladders.insert(state.to_string(), outcome.values),
+            None => own.insert(name, outcome.values),
+        };
+    }
+    let weights = sample::weights(&ladders, &seg)?;
+    let sample = sample::sample(&own, &weights, &placement, &seg)?;
+    crate::write_file(&context.folder.join("sample.txt"), sample.to_text().as_bytes())?;
+    Ok((Measured { own, sample }, seg))
+}
+
+/// The linearity bench: one sample's pair currents and full scales under its own mismatch, the
+/// nominal ladder weights of the corner, and the behavioural loop on them. The sample's cell
+/// currents are written to `folder`/sample.txt for `emesizer linearity`.
+pub fn linearity_bench(project: &Project, context: Context) -> Result<String, Error> {
+    let (measured, seg) = measure_sample(project, &context, Vec::new())?;
+    let figures = crate::linearity::evaluate(&seg, &measured.sample, crate::linearity::Settings::default())?;
+    let mut text = figures.report();
+    for channel in &measured.sample.channels {
+        writeln_str(&mut text, &format!("full_scale_{}_ua = {:.6}", channel.name.to_ascii_lowercase(), channel.full_scale * 1e6));
+    }
+    Ok(text)
+}
+
+/// The carry bench: the DNL at the codes of `carry::STEPS` at transistor level against the model of
+/// the same sample.
+pub fn carry_bench(project: &Project, context: Context) -> Result<String, Error> {
+    let seg = Segmentation::from_spec(&crate::spec::read(&project.spec)?)?;
+    let (measured, seg) = measure_sample(project, &context, carry::states(&seg)?)?;
+    let steps = carry::steps(&measured.own, &measured.sample, &seg)?;
+    let worst = carry::worst(&steps)?;
+    eprintln!("{}: the worst step is {} {} to {}", context.models.corner, worst.channel, worst.from, worst.to);
+    carry::report(&steps)
+}
+
+fn writeln_str(text: &mut String, line: &str) {
+    text.push_str(line);
+    text.push('\n');
+}
+
 fn variable(name: &str) -> Option<String> {
     std::env::var(name).ok().filter(|v| !v.trim().is_empty())
 }
@@ -114,6 +213,18 @@ pub struct Context {
 impl Context {
     /// `corner` where given, with the program's nominal models and the
     /// specification's supply; signoff's corner, header and supply otherwise.
+    /// A mismatch sample drawn with `seed` at the program's corner: its header is written into the folder.
+    pub fn with_seed(mut self, seed: u64) -> Result<Context, Error> {
+        if self.header.is_some() {
+            return Err(Error::Input("--seed draws a sample at a corner of the program: give --corner as well".to_string()));
+        }
+        let kit = Kit::from_env(crate::kit::KIT_NAME)?;
+        let path = std::path::absolute(self.folder.join(format!("header-seed{seed}.spice"))).map_err(|e| Error::Io(format!("{}: {e}", self.folder.display())))?;
+        crate::write_file(&path, self.models.mismatch_header(&kit, seed).as_bytes())?;
+        self.header = Some(path);
+        Ok(self)
+    }
+
     pub fn new(corner: Option<&crate::ngspice::Corner>, netlist: Option<PathBuf>, folder: Option<PathBuf>, bench: &str, build: &Path) -> Result<Context, Error> {
         let netlist = netlist.or_else(|| variable("SIGNOFF_NETLIST").map(PathBuf::from)).ok_or_else(|| Error::Input("give the extracted NETLIST or run from signoff ($SIGNOFF_NETLIST)".to_string()))?;
         let (models, vdd, header) = match corner {

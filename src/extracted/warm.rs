@@ -50,6 +50,20 @@ impl Models {
         })
     }
 
+    /// The model lines of one mismatch sample, drawn with `seed` from the kit's mismatch sections, as
+    /// signoff's header of a sample draws it.
+    pub fn mismatch_header(&self, kit: &Kit, seed: u64) -> String {
+        let models = kit.models();
+        format!(
+            ".lib {} mos_{}_mismatch\n.lib {} res_{}_mismatch\n.option seed={seed}\n.temp {}\n",
+            models.join("cornerMOSlv.lib").display(),
+            self.process,
+            models.join("cornerRES.lib").display(),
+            self.res,
+            self.temp
+        )
+    }
+
     /// The model lines of an ngspice deck, without mismatch.
     pub fn header(&self, kit: &Kit) -> String {
         let models = kit.models();
@@ -237,6 +251,56 @@ pub fn read_printed(stdout: &str, probes: &[Probe]) -> Result<(BTreeMap<String, 
     Ok((values, iterations))
 }
 
+/// The text of an outcome in the result cache.
+pub fn write_outcome(outcome: &Outcome) -> String {
+    let mut text = format!("* iterations {}\n* seconds {}\n", outcome.iterations, outcome.seconds);
+    match outcome.convergence {
+        Convergence::Direct => text.push_str("* convergence direct\n"),
+        Convergence::GminStepping { singular } => writeln!(text, "* convergence gmin {singular}").unwrap(),
+    }
+    for (name, value) in &outcome.values {
+        writeln!(text, "* value {value:e} {name}").unwrap();
+    }
+    text
+}
+
+/// An outcome from the result cache, which must hold every probe once.
+pub fn read_outcome(text: &str, probes: &[Probe]) -> Result<Outcome, Error> {
+    let garbled = |line: &str| Error::Input(format!("the cached result line '{line}' cannot be read"));
+    let (mut iterations, mut seconds, mut convergence) = (None, None, None);
+    let mut values = BTreeMap::new();
+    for line in text.lines() {
+        let rest = line.strip_prefix("* ").ok_or_else(|| garbled(line))?;
+        let (kind, rest) = rest.split_once(' ').ok_or_else(|| garbled(line))?;
+        match kind {
+            "iterations" => iterations = Some(rest.parse::<u64>().map_err(|_| garbled(line))?),
+            "seconds" => seconds = Some(rest.parse::<f64>().map_err(|_| garbled(line))?),
+            "convergence" => {
+                convergence = Some(match rest.split_once(' ') {
+                    None if rest == "direct" => Convergence::Direct,
+                    Some(("gmin", count)) => Convergence::GminStepping { singular: count.parse().map_err(|_| garbled(line))? },
+                    _ => return Err(garbled(line)),
+                })
+            }
+            "value" => {
+                let (number, name) = rest.split_once(' ').ok_or_else(|| garbled(line))?;
+                let number = number.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| garbled(line))?;
+                if values.insert(name.to_string(), number).is_some() {
+                    return Err(garbled(line));
+                }
+            }
+            _ => return Err(garbled(line)),
+        }
+    }
+    if let Some(probe) = probes.iter().find(|p| !values.contains_key(&p.name)) {
+        return Err(Error::Input(format!("the cached result holds no {}", probe.name)));
+    }
+    match (iterations, seconds, convergence) {
+        (Some(iterations), Some(seconds), Some(convergence)) => Ok(Outcome { values, convergence, iterations, seconds }),
+        _ => Err(Error::Input("the cached result lacks its iterations, seconds or convergence".to_string())),
+    }
+}
+
 fn measure(probes: &[Probe]) -> String {
     let mut text = String::new();
     for (index, probe) in probes.iter().enumerate() {
@@ -296,30 +360,65 @@ impl Setup {
         Ok((body.lines().map(str::to_string).collect(), source, seconds))
     }
 
-    /// One operating point of the extracted netlist in `folder`, from
-    /// `nodesets` or cold, printing `probes`.
-    pub fn operating_point(&self, extracted: &Extracted, state: &State, nodesets: Option<&[String]>, probes: &[Probe], folder: &Path) -> Result<Outcome, Error> {
-        let header = match &self.header {
+    /// The model lines of a run: signoff's header, included, or the nominal models.
+    fn header_line(&self) -> String {
+        match &self.header {
             Some(path) => format!(".include {}\n", path.display()),
             None => self.models.header(&self.kit),
-        };
+        }
+    }
+
+    /// The deck of one operating point from `nodesets` or cold, printing `probes`.
+    fn deck(&self, extracted: &Extracted, state: &State, nodesets: Option<&[String]>, probes: &[Probe]) -> Result<String, Error> {
         let start = match nodesets {
             Some(lines) => lines.join("\n") + "\n",
             None => String::new(),
         };
-        let deck = format!(
-            "* extracted {}, state {} at {}, {}\n{header}.include {}\n{}{start}.options klu reltol={RELTOL:e}\n.control\nset num_threads=1\nset numdgt=12\nop\n{}rusage totiter\n.endc\n.end\n",
+        Ok(format!(
+            "* extracted {}, state {} at {}, {}\n{}.include {}\n{}{start}.options klu reltol={RELTOL:e}\n.control\nset num_threads=1\nset numdgt=12\nop\n{}rusage totiter\n.endc\n.end\n",
             extracted.netlist.cell,
             state.name,
             self.models.corner,
             if nodesets.is_some() { "warm" } else { "cold" },
+            self.header_line(),
             extracted.copy.display(),
             state.stimulus(&extracted.netlist.ports, &extracted.netlist.cell, self.bias)?,
             measure(probes),
-        );
+        ))
+    }
+
+    /// One operating point of the extracted netlist in `folder`, from
+    /// `nodesets` or cold, printing `probes`.
+    pub fn operating_point(&self, extracted: &Extracted, state: &State, nodesets: Option<&[String]>, probes: &[Probe], folder: &Path) -> Result<Outcome, Error> {
+        let deck = self.deck(extracted, state, nodesets, probes)?;
         let (stdout, convergence, seconds) = self.run(folder, &deck)?;
         let (values, iterations) = read_printed(&stdout, probes).map_err(|e| e.in_folder(folder))?;
         Ok(Outcome { values, convergence, iterations, seconds })
+    }
+
+    /// A state's warm operating point, kept in the cache under the netlist's hash, the corner and a key
+    /// of the whole deck with the header's text in place of its path, so that the benches and samples
+    /// that run the same deck (the linearity and carry benches share their samples' seeds) run it once.
+    pub fn warm_shared(&self, extracted: &Extracted, state: &State, probes: &[Probe], folder: &Path) -> Result<Warm, Error> {
+        let (nodesets, source, nodeset_seconds) = self.nodesets(extracted, state, &folder.join("schematic"))?;
+        let deck = self.deck(extracted, state, Some(&nodesets), probes)?;
+        let header = match &self.header {
+            Some(path) => std::fs::read_to_string(path).map_err(|e| Error::Io(format!("cannot read the header {}: {e}", path.display())))?,
+            None => self.models.header(&self.kit),
+        };
+        let key = crate::sha256_hex(format!("{}\n{header}\n{}", extracted.hash, deck.replace(&self.header_line(), "")).as_bytes());
+        let path = self.cache.join(&extracted.hash).join(&self.models.corner).join("results").join(format!("{}-{}.values", state.name, &key[..16]));
+        let mut ran = false;
+        let (body, _) = Entry::new(path, &key).fetch(|| {
+            ran = true;
+            let outcome = self.operating_point(extracted, state, Some(&nodesets), probes, &folder.join("extracted"))?;
+            Ok(write_outcome(&outcome))
+        })?;
+        let mut outcome = read_outcome(&body, probes)?;
+        if !ran {
+            outcome.seconds = 0.0;
+        }
+        Ok(Warm { outcome, nodesets: if ran { source } else { Source::Found }, nodeset_seconds: if ran { nodeset_seconds } else { 0.0 } })
     }
 
     /// A state's operating point started from its nodesets, in `folder`/schematic and `folder`/extracted.
@@ -385,6 +484,33 @@ mod tests {
     }
 
     #[test]
+    fn a_cached_outcome_reads_back_and_a_garbled_one_fails() {
+        let probes = [Probe::new("cascode SRC_A0_0", "@n.xdut.x1.nsg13_lv_nmos[ide]".into()), Probe::new("pin OUTP_A", "-i(voutp_a)".into())];
+        let outcome = Outcome {
+            values: [("cascode SRC_A0_0".to_string(), 1.12e-6), ("pin OUTP_A".to_string(), -3.5e-12)].into_iter().collect(),
+            convergence: Convergence::GminStepping { singular: 3 },
+            iterations: 18,
+            seconds: 21.5,
+        };
+        let text = write_outcome(&outcome);
+        let back = read_outcome(&text, &probes).unwrap();
+        assert_eq!((back.values, back.convergence, back.iterations, back.seconds), (outcome.values.clone(), outcome.convergence, 18, 21.5));
+        let direct = write_outcome(&Outcome { convergence: Convergence::Direct, ..outcome.clone() });
+        assert_eq!(read_outcome(&direct, &probes).unwrap().convergence, Convergence::Direct);
+        for bad in [
+            text.replace("* value 1.12e-6 cascode SRC_A0_0\n", ""),
+            text.replace("1.12e-6", "1.12x-6"),
+            text.replace("1.12e-6", "NaN"),
+            text.replace("* iterations 18\n", ""),
+            text.replace("* convergence gmin 3", "* convergence slow"),
+            format!("{text}* value 1 pin OUTP_A\n"),
+            format!("{text}stray\n"),
+        ] {
+            assert!(read_outcome(&bad, &probes).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
     fn the_corner_comes_from_signoff_or_the_program() {
         let env = |name: &str| match name {
             "SIGNOFF_CORNER" => Some("ss_hot".to_string()),
@@ -395,6 +521,9 @@ mod tests {
         };
         let models = Models::from_signoff(env).unwrap();
         assert_eq!(models, Models::of(&crate::ngspice::CORNERS[1]));
+        let kit = Kit { root: PathBuf::from("/kit") };
+        let header = models.mismatch_header(&kit, 4);
+        assert!(header.contains("cornerMOSlv.lib mos_ss_mismatch\n") && header.contains("cornerRES.lib res_wcs_mismatch\n") && header.contains(".option seed=4\n.temp 125\n"), "{header}");
         let err = Models::from_signoff(|name| if name == "SIGNOFF_TEMP" { Some("hot".into()) } else { env(name) }).unwrap_err().to_string();
         assert!(err.contains("SIGNOFF_TEMP"), "{err}");
         let err = Models::from_signoff(|name| if name == "SIGNOFF_RES" { None } else { env(name) }).unwrap_err().to_string();

@@ -61,8 +61,12 @@ The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the
 | bench | command | states | figures |
 |---|---|---|---|
 | `ladder` | `emesizer ladder` | zero, bit k of both channels into OUTP and into OUTN for each k, full scale into each output | `weight_a_p_b0` to `weight_b_n_b3`, `ladder_weight_pct`, `feed_uv` |
+| `linearity` | `emesizer matrix-linearity` | the sample's zero state and full scale into OUTP; the nominal ladder states of the corner | `dnl_p99_lsb`, `inl_p95_lsb`, `gain_mismatch_pct`, `sigma_cell_pct`, `full_scale_a_ua`, `full_scale_b_ua` |
+| `carry` | `emesizer matrix-carry` | those of `linearity`, and both channels at the codes -1, +1, 255, 256, 511, 512, 767, 768, 1007 and 1008 | `dnl_sim_*`, `dnl_model_*`, `error_lsb` |
 
 Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads, which the `ladder_feed` row holds to 20 uV, because a resistance Rc that the shunts share moves the 1/8 weight by about 7 Rc/R. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
+
+The linearity and carry benches run once for each mismatch sample and corner. A sample's pair currents are its cascodes' drain currents in the zero state, where every cell and branch is steered to DUMP and every output is held at 0.5 V, and the full scale of each channel is its OUTP pin's current with everything steered there. The ladder weights come from the nominal ladder states of the corner, which every sample shares, so the rppd mismatch of the ladders is left out of the loop. The currents, with each pair's site in micrometres from the placement, go to `sample.txt` in the run's folder, in the format that `emesizer linearity` reads, and the behavioural loop runs on them in the same process. Every state's result is kept in the cache under `build/warm/HASH/CORNER/results/`, keyed by the whole deck with the header's text in place of its path, so a deck that two benches or two samples share (the carry bench's samples are the first two of the linearity bench's, with the same seeds) runs once. The carry bench takes the DNL of each step of `carry::STEPS` as the difference of the two codes' differential outputs (OUTP less OUTN) in the LSB of the behavioural transfer of the same sample, and `error_lsb` is the largest departure from the model's DNL over both channels. `emesizer matrix-linearity NETLIST --corner tt --seed 1` runs one sample outside signoff with the kit's mismatch sections drawn with that seed.
 
 `make test` ends with `emesizer check-warm tests/cases/warm/reference.txt NETLIST` on the netlist that signoff extracted. It runs one state warm at tt and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
 
