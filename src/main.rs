@@ -40,6 +40,8 @@ enum Command {
     CheckNames(CheckNamesArguments),
     /// Ladder bench of the extracted matrix: the weight of every bit of the four ladders and the feed drop at full scale
     Ladder(LadderArguments),
+    /// Dc bench of the extracted matrix: the droop of every cell and branch between VDD and the lowest output voltage, the supply current and the full scales
+    Dc(DcArguments),
     /// Write the cold operating point of one state of the extracted matrix as the reference of check-warm
     ColdReference(ColdReferenceArguments),
     /// Fail when the warm-started operating point of the reference's state differs from its cold op by more than 0.01%
@@ -70,6 +72,20 @@ struct LadderArguments {
     #[arg(long, value_parser = PossibleValuesParser::new(CORNERS.map(|c| c.name)).map(|name| corner(&name)))]
     corner: Option<&'static Corner>,
     /// Folder of the runs, one subfolder for each state [default: $SIGNOFF_DIR, or BUILD/ladder/CORNER with --corner]
+    #[arg(long, value_name = "DIR")]
+    out: Option<PathBuf>,
+    #[command(flatten)]
+    project: ProjectArguments,
+}
+
+#[derive(Args, Debug)]
+struct DcArguments {
+    /// Extracted netlist of dac_matrix [default: $SIGNOFF_NETLIST]
+    netlist: Option<PathBuf>,
+    /// Corner with the program's nominal models and the specification's supply [default: signoff's corner, header and supply]
+    #[arg(long, value_parser = PossibleValuesParser::new(CORNERS.map(|c| c.name)).map(|name| corner(&name)))]
+    corner: Option<&'static Corner>,
+    /// Folder of the runs, one subfolder for each state [default: $SIGNOFF_DIR, or BUILD/dc/CORNER with --corner]
     #[arg(long, value_name = "DIR")]
     out: Option<PathBuf>,
     #[command(flatten)]
@@ -344,6 +360,12 @@ fn run(command: &Command) -> Result<(), String> {
             let project = arguments.project.project();
             let context = Context::new(arguments.corner, arguments.netlist.clone(), arguments.out.clone(), "ladder", &project.build).map_err(|e| e.to_string())?;
             print!("{}", emesizer::extracted::ladder_bench(&project, context).map_err(|e| e.to_string())?);
+            Ok(())
+        }
+        Command::Dc(arguments) => {
+            let project = arguments.project.project();
+            let context = Context::new(arguments.corner, arguments.netlist.clone(), arguments.out.clone(), "dc", &project.build).map_err(|e| e.to_string())?;
+            print!("{}", emesizer::extracted::dc_bench(&project, context).map_err(|e| e.to_string())?);
             Ok(())
         }
         Command::ColdReference(arguments) => cold_reference(arguments),

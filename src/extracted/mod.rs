@@ -6,6 +6,7 @@
 //! that signoff's runs of each corner and sample share them.
 
 pub mod cache;
+pub mod dc;
 pub mod judge;
 pub mod ladder;
 pub mod netlist;
@@ -143,6 +144,20 @@ pub fn ladder_bench(project: &Project, context: Context) -> Result<String, Error
     let results: BTreeMap<String, BTreeMap<String, f64>> = outcomes.into_iter().map(|(name, outcome)| (name, outcome.values)).collect();
     let figures = ladder::figures(&results, &seg)?;
     eprintln!("{}: the worst weight is {}", setup.models.corner, figures.worst);
+    Ok(figures.report())
+}
+
+/// The dc bench: the worst droop of any cell or branch, the voltage of the
+/// low points, the supply current and the full scales.
+pub fn dc_bench(project: &Project, context: Context) -> Result<String, Error> {
+    let extracted = project.extracted(&context.netlist)?;
+    let (setup, seg) = project.setup(context.models, context.vdd, context.header)?;
+    let probes = dc::probes(&extracted.netlist, &seg).map_err(|e| Error::Input(format!("{}: {e}", context.netlist.display())))?;
+    let outcomes = run_states(&setup, &extracted, &dc::states(&seg), &probes, &context.folder)?;
+    let results: dc::Results = outcomes.into_iter().map(|(name, outcome)| (name, outcome.values)).collect();
+    let figures = dc::figures(&results, &seg)?;
+    let corner = &setup.models.corner;
+    eprintln!("{corner}: the worst droop is {} ({:.5}%); of the unary cells {} ({:.5}%), of the binary branches {} ({:.5}%)", figures.worst(), figures.droop_pct(), figures.worst_cell, figures.droop_cell_pct, figures.worst_branch, figures.droop_binary_pct);
     Ok(figures.report())
 }
 

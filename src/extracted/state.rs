@@ -1,14 +1,15 @@
 //! Steering states of the matrix and the sources that hold its pins. Every
-//! output, VREF and DUMP is held at the lowest output voltage, VDD at the
-//! supply and IREF fed with the reference current, and each control line
-//! (T, B and S) is either at VDD or at 0 V.
+//! output, VREF and DUMP is held at one voltage, the lowest output voltage
+//! unless the state holds them at the supply, VDD at the supply and IREF fed
+//! with the reference current, and each control line (T, B and S) is either
+//! at VDD or at 0 V.
 
 use std::collections::BTreeSet;
 use std::fmt::Write;
 
 use crate::Error;
 
-/// Pins held at the lowest output voltage.
+/// Pins held at the state's output voltage.
 pub const HELD: [&str; 6] = ["OUTP_A", "OUTN_A", "OUTP_B", "OUTN_B", "VREF", "DUMP"];
 
 /// The bench's node of the matrix pin `port` is the pin's own name.
@@ -22,11 +23,22 @@ pub struct Bias {
     pub iref: f64,
 }
 
-/// A steering state: its name and the control lines at VDD.
+/// The voltage of the held pins in a state.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum Level {
+    /// the lowest output voltage of the bias
+    #[default]
+    Low,
+    /// the supply
+    Supply,
+}
+
+/// A steering state: its name, the control lines at VDD and the level of the held pins.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct State {
     pub name: String,
     pub high: BTreeSet<String>,
+    pub level: Level,
 }
 
 /// The voltage source that holds a pin.
@@ -45,7 +57,20 @@ fn control(port: &str) -> bool {
 
 impl State {
     pub fn new(name: &str, high: impl IntoIterator<Item = String>) -> State {
-        State { name: name.to_string(), high: high.into_iter().collect() }
+        State { name: name.to_string(), high: high.into_iter().collect(), level: Level::Low }
+    }
+
+    /// The same lines under another name, with the held pins at `level`.
+    pub fn renamed_at(&self, name: &str, level: Level) -> State {
+        State { name: name.to_string(), high: self.high.clone(), level }
+    }
+
+    /// The voltage of the held pins.
+    pub fn held_voltage(&self, bias: Bias) -> f64 {
+        match self.level {
+            Level::Low => bias.vout,
+            Level::Supply => bias.vdd,
+        }
     }
 
     /// The sources and the matrix instance for `ports`, the pins of the
@@ -67,7 +92,7 @@ impl State {
                 "VDD" => format!("{} VDD 0 {}", source(port), bias.vdd),
                 "VSS" => format!("{} VSS 0 0", source(port)),
                 "IREF" => format!("iref VDD IREF {:e}", bias.iref),
-                held if HELD.contains(&held) => format!("{} {held} 0 {}", source(port), bias.vout),
+                held if HELD.contains(&held) => format!("{} {held} 0 {}", source(port), self.held_voltage(bias)),
                 line if self.high.contains(line) => format!("{} {line} 0 {}", source(port), bias.vdd),
                 line => format!("{} {line} 0 0", source(port)),
             };
@@ -76,7 +101,6 @@ impl State {
         writeln!(text, "{INSTANCE} {} {cell}", ports.join(" ")).unwrap();
         Ok(text)
     }
-
 }
 
 /// The pins that a voltage source holds: all but IREF.
@@ -113,6 +137,19 @@ mod tests {
         }
         assert!(text.ends_with("xdut T_A[0] T_A[1] B_A[0] S_A OUTP_A OUTN_A OUTP_B OUTN_B VREF DUMP IREF VDD VSS dac_matrix\n"), "{text}");
         assert_eq!(held_pins(&ports()).len(), 12);
+    }
+
+    #[test]
+    fn a_state_at_the_supply_holds_the_outputs_vref_and_dump_at_vdd() {
+        let low = State::new("full_p", ["T_A[0]".to_string(), "S_A".to_string()]);
+        let supply = low.renamed_at("full_p_vdd", Level::Supply);
+        assert_eq!((supply.high.clone(), supply.level, low.level), (low.high.clone(), Level::Supply, Level::Low));
+        let text = supply.stimulus(&ports(), "dac_matrix", BIAS).unwrap();
+        for line in ["voutp_a OUTP_A 0 1.08\n", "voutn_b OUTN_B 0 1.08\n", "vvref VREF 0 1.08\n", "vdump DUMP 0 1.08\n", "vt_a_0 T_A[0] 0 1.08\n", "vt_a_1 T_A[1] 0 0\n", "vvdd VDD 0 1.08\n"] {
+            assert!(text.contains(line), "{line}{text}");
+        }
+        assert!(!text.contains(" 0.5\n"), "{text}");
+        assert_eq!(supply.renamed_at("back", Level::Low).stimulus(&ports(), "dac_matrix", BIAS).unwrap(), low.stimulus(&ports(), "dac_matrix", BIAS).unwrap());
     }
 
     #[test]
