@@ -4,7 +4,7 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 
 ## Status
 
-Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults. Its ladder bench runs on the extracted netlist, and the project's own rows `ladder_weights` and `ladder_feed` hold at all three corners (the fault `vref_bus_narrow`, a VREF bus 0.3 um tall instead of 8 um, must fail `ladder_weights`), while its locked rows wait for the linearity, carry and dc benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults. Its ladder and dc benches run on the extracted netlist. The project's own rows `ladder_weights` and `ladder_feed` and the locked rows `compliance` and `compliance_floor` hold at all three corners (the fault `vref_bus_narrow`, a VREF bus 0.3 um tall instead of 8 um, must fail `ladder_weights`), while the other locked rows wait for the linearity and carry benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
 
 ## Prerequisites
 
@@ -61,8 +61,11 @@ The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the
 | bench | command | states | figures |
 |---|---|---|---|
 | `ladder` | `emesizer ladder` | zero, bit k of both channels into OUTP and into OUTN for each k, full scale into each output | `weight_a_p_b0` to `weight_b_n_b3`, `ladder_weight_pct`, `feed_uv` |
+| `dc` | `emesizer dc` | full scale of both channels into OUTP and into OUTN, each with the outputs, VREF and DUMP at VDD and at the lowest output voltage | `droop_cell_pct`, `droop_binary_pct`, `droop_pct`, `vout_low_v`, `supply_ua`, `full_scale_a_p_ua` to `full_scale_b_n_ua` |
 
 Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads, which the `ladder_feed` row holds to 20 uV, because a resistance Rc that the shunts share moves the 1/8 weight by about 7 Rc/R. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
+
+The dc bench reads every unary cell and binary branch at both output voltages into each output, with all four branches of its ladder on, in four states. Its two states at the lowest output voltage are the ladder bench's full-scale states under the same names, so the two benches start them from the same nodesets. The current of a cell is the sum of the magnitudes of its pairs' cascode `ide`. `droop_pct` is the worst 100 |I(low) / I(VDD) - 1| over the 126 unary cells and 8 branches in both outputs, which the `compliance` row holds to 0.5%, and `droop_cell_pct` and `droop_binary_pct` are the worst of each kind, whose cell and output the bench names on standard error. With every cell on, the output buses drop the most and every ladder node lies deepest below VREF, so a cell or branch that is on alone droops less than it does here. `vout_low_v` is the highest voltage of the outputs and VREF in the low states, judged by the `compliance_floor` row, and the bench fails when a state at VDD holds any of them more than 1 uV away from VDD. `supply_ua` is the largest current out of the VSS pin in the four states, bias included, and `full_scale_a_p_ua` to `full_scale_b_n_ua` are the currents into each output pin at full scale and the lowest output voltage. `emesizer dc NETLIST --corner tt` runs the bench outside signoff.
 
 `make test` ends with `emesizer check-warm tests/cases/warm/reference.txt NETLIST` on the netlist that signoff extracted. It runs one state warm at tt and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
 
