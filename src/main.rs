@@ -448,6 +448,24 @@ mod tests {
     }
 
     #[test]
+    fn the_dc_bench_takes_a_netlist_and_a_corner() {
+        match parse("dc netlists/dac_matrix.spice --corner ss_hot").unwrap().command {
+            Command::Dc(arguments) => {
+                assert_eq!((arguments.netlist, arguments.out), (Some(PathBuf::from("netlists/dac_matrix.spice")), None));
+                assert_eq!(arguments.corner.map(|c| c.name), Some("ss_hot"));
+                assert_eq!((arguments.project.spec, arguments.project.build), (PathBuf::from("specs/dac11.toml"), PathBuf::from("build")));
+            }
+            other => panic!("{other:?}"),
+        }
+        match parse("dc").unwrap().command {
+            Command::Dc(arguments) => assert!(arguments.netlist.is_none() && arguments.corner.is_none()),
+            other => panic!("{other:?}"),
+        }
+        assert!(parse("dc --corner typical").is_err());
+        assert!(parse("dc a.spice b.spice").is_err());
+    }
+
+    #[test]
     fn the_other_commands_take_their_defaults() {
         match parse("size specs/dac11.toml").unwrap().command {
             Command::Size(arguments) => assert_eq!((arguments.spec, arguments.out), ("specs/dac11.toml".into(), "build".into())),
