@@ -24,6 +24,11 @@ pub type Results = BTreeMap<String, BTreeMap<String, f64>>;
 /// Largest difference between a held pin and VDD in a state at the supply.
 pub const SUPPLY_TOLERANCE: f64 = 1e-6;
 
+/// Largest current into DUMP or the output that no cell is steered to, as a
+/// share of the least branch current. A branch steered there would bring at
+/// least 1/8 of its current, and the off switches leak well under 1% of it.
+pub const STRAY_SHARE: f64 = 0.01;
+
 /// The state at the supply that goes with a full-scale state at the lowest output voltage.
 pub fn supply_state(low: &str) -> String {
     format!("{low}_vdd")
@@ -86,8 +91,8 @@ fn taken_at() -> impl Iterator<Item = &'static str> {
     HELD.into_iter().filter(|pin| *pin != "DUMP")
 }
 
-/// What every state prints: the output and VSS currents, the voltages of
-/// the outputs, VREF and VDD, and the cascode current of every pair.
+/// What every state prints: the output, VSS and DUMP currents, the voltages
+/// of the outputs, VREF and VDD, and the cascode current of every pair.
 pub fn probes(netlist: &Netlist, seg: &Segmentation) -> Result<Vec<Probe>, Error> {
     let mut probes = Vec::new();
     for channel in 0..CHANNELS.len() {
@@ -97,6 +102,7 @@ pub fn probes(netlist: &Netlist, seg: &Segmentation) -> Result<Vec<Probe>, Error
         }
     }
     probes.push(Probe::pin(&current("VSS"), &source("VSS")));
+    probes.push(Probe::pin(&current("DUMP"), &source("DUMP")));
     for pin in taken_at().chain(["VDD"]) {
         probes.push(Probe::voltage(&voltage(pin), netlist, pin));
     }
@@ -166,21 +172,20 @@ pub fn figures(results: &Results, seg: &Segmentation) -> Result<Figures, Error> 
     let (droop_cell_pct, worst_cell) = worst_cell.ok_or_else(|| Error::Input("the segmentation has no unary cell".to_string()))?;
     let (droop_binary_pct, worst_branch) = worst_branch.ok_or_else(|| Error::Input("the segmentation has no binary branch".to_string()))?;
 
-    let mut vout_low: Option<(f64, String)> = None;
+    let mut vout_low_v = f64::NEG_INFINITY;
     for low in FULL_SCALE {
         let high = supply_state(low);
         let vdd = value(results, &high, &voltage("VDD"))?;
         for pin in taken_at() {
-            keep_largest(&mut vout_low, value(results, low, &voltage(pin))?, pin.to_string());
+            vout_low_v = vout_low_v.max(value(results, low, &voltage(pin))?);
             let held = value(results, &high, &voltage(pin))?;
             if (held - vdd).abs() > SUPPLY_TOLERANCE {
                 return Err(Error::Simulation(format!("state {high} holds {pin} at {held} V, not at VDD ({vdd} V)")));
             }
         }
     }
-    let (vout_low_v, _) = vout_low.expect("the outputs and VREF are held pins");
 
-    let mut supply: Option<(f64, String)> = None;
+    let mut supply_ua = f64::NEG_INFINITY;
     for low in FULL_SCALE {
         for state in [supply_state(low), low.to_string()] {
             // the matrix returns its current through VSS, so the current into the pin is negative
@@ -188,10 +193,27 @@ pub fn figures(results: &Results, seg: &Segmentation) -> Result<Figures, Error> 
             if into >= 0.0 {
                 return Err(Error::Simulation(format!("state {state}: {into:e} A flows into the VSS pin, none out of it")));
             }
-            keep_largest(&mut supply, -into * 1e6, state);
+            supply_ua = supply_ua.max(-into * 1e6);
         }
     }
-    let (supply_ua, _) = supply.expect("there are full-scale states");
+
+    for (low, (_, output)) in FULL_SCALE.iter().zip(OUTPUTS) {
+        for state in [supply_state(low), low.to_string()] {
+            let branches: Vec<f64> = cells.iter().filter(|cell| cell.branch).map(|cell| value(results, &state, &cascode(&cell.nets[0])).map(f64::abs)).collect::<Result<_, _>>()?;
+            let least = branches.into_iter().fold(f64::INFINITY, f64::min);
+            let mut off = vec!["DUMP".to_string()];
+            off.extend(OUTPUTS.iter().filter(|(_, other)| *other != output).flat_map(|(_, other)| (0..CHANNELS.len()).map(|channel| output_pin(other, channel))));
+            for pin in off {
+                let stray = value(results, &state, &current(&pin))?;
+                if stray.abs() > STRAY_SHARE * least {
+                    return Err(Error::Design(format!(
+                        "state {state}: {stray:e} A flows into {pin}, more than {}% of the least branch current ({least:e} A), so a cell or branch is not steered into {output}",
+                        STRAY_SHARE * 100.0
+                    )));
+                }
+            }
+        }
+    }
 
     let mut full_scale_ua = Vec::new();
     for channel in 0..CHANNELS.len() {
@@ -263,6 +285,7 @@ mod tests {
                 printed.insert(format!("i_outp_{channel}"), if into_p { full_scale } else { 3e-12 });
                 printed.insert(format!("i_outn_{channel}"), if into_p { 3e-12 } else { full_scale });
             }
+            printed.insert("i_dump".to_string(), 2e-12);
             printed.insert("i_vss".to_string(), -(2.0 * (63.0 * CELL + 4.0 * BRANCH) + 3.4e-6));
             for pin in ["outp_a", "outn_a", "outp_b", "outn_b", "vref"] {
                 printed.insert(format!("v_{pin}"), held);
@@ -399,13 +422,46 @@ mod tests {
     }
 
     #[test]
+    fn a_current_into_dump_or_the_other_output_fails() {
+        for (state, pin, share, fails) in [
+            ("full_p", "i_dump", 0.0099, false),
+            ("full_p", "i_dump", 0.0101, true),
+            ("full_p_vdd", "i_outn_b", 0.0101, true),
+            ("full_n", "i_outp_a", -0.0101, true),
+            ("full_n_vdd", "i_dump", 0.0099, false),
+            ("full_n_vdd", "i_dump", 2.0, true),
+        ] {
+            let mut results = ideal();
+            results.get_mut(state).unwrap().insert(pin.into(), share * BRANCH);
+            let outcome = figures(&results, &seg());
+            assert_eq!(outcome.is_err(), fails, "{state} {pin} {share}: {outcome:?}");
+            if fails {
+                let err = outcome.unwrap_err().to_string();
+                assert!(err.contains(&format!("state {state}:")) && err.contains("not steered"), "{err}");
+            }
+        }
+        // against the least branch, whichever it is
+        for (small, large) in [("cascode_src_a_b0", "cascode_src_b_b3"), ("cascode_src_b_b3", "cascode_src_a_b0")] {
+            let mut results = ideal();
+            for state in ["full_p", "full_p_vdd"] {
+                scale(&mut results, state, small, 0.5);
+                scale(&mut results, state, large, 1.5);
+            }
+            results.get_mut("full_p").unwrap().insert("i_dump".into(), 0.0051 * BRANCH);
+            assert!(figures(&results, &seg()).unwrap_err().to_string().contains("into DUMP"));
+            results.get_mut("full_p").unwrap().insert("i_dump".into(), 0.0049 * BRANCH);
+            assert!(figures(&results, &seg()).is_ok());
+        }
+    }
+
+    #[test]
     fn a_missing_state_or_value_fails() {
         for state in ["full_p", "full_p_vdd", "full_n", "full_n_vdd"] {
             let mut results = ideal();
             results.remove(state);
             assert!(figures(&results, &seg()).unwrap_err().to_string().contains(&format!("state {state} has no result")));
         }
-        for (state, probe) in [("full_n", "cascode_src_a62_1"), ("full_p_vdd", "cascode_src_b_b0"), ("full_p", "v_vref"), ("full_n_vdd", "v_vdd"), ("full_n", "i_vss"), ("full_p", "i_outp_b")] {
+        for (state, probe) in [("full_n", "cascode_src_a62_1"), ("full_p_vdd", "cascode_src_b_b0"), ("full_p", "v_vref"), ("full_n_vdd", "v_vdd"), ("full_n", "i_vss"), ("full_p", "i_outp_b"), ("full_p_vdd", "i_dump"), ("full_n", "i_outp_a")] {
             let mut results = ideal();
             results.get_mut(state).unwrap().remove(probe);
             assert!(figures(&results, &seg()).unwrap_err().to_string().contains(&format!("printed no {probe}")), "{state} {probe}");
@@ -427,11 +483,12 @@ mod tests {
     #[test]
     fn every_pair_is_probed_by_its_cascode_and_a_missing_one_fails() {
         let probes = probes(&netlist(""), &seg()).unwrap();
-        assert_eq!(probes.len(), 4 + 1 + 5 + 1 + 2 * (2 * 63 + 4));
+        assert_eq!(probes.len(), 4 + 2 + 5 + 1 + 2 * (2 * 63 + 4));
         assert_eq!(probes[0], Probe::new("i_outp_a", "-i(voutp_a)".into()));
         assert_eq!(probes[4], Probe::new("i_vss", "-i(vvss)".into()));
-        assert_eq!(probes[9], Probe::new("v_vref", "v(VREF)".into()));
-        assert_eq!(probes[11], Probe::new("cascode_src_a0_0", "@n.xdut.x0.nsg13_lv_nmos[ide]".into()));
+        assert_eq!(probes[5], Probe::new("i_dump", "-i(vdump)".into()));
+        assert_eq!(probes[10], Probe::new("v_vref", "v(VREF)".into()));
+        assert_eq!(probes[12], Probe::new("cascode_src_a0_0", "@n.xdut.x0.nsg13_lv_nmos[ide]".into()));
         let err = super::probes(&netlist("SRC_B_B2"), &seg()).unwrap_err().to_string();
         assert!(err.contains("SRC_B_B2"), "{err}");
     }

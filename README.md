@@ -65,7 +65,7 @@ The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the
 
 Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads, which the `ladder_feed` row holds to 20 uV, because a resistance Rc that the shunts share moves the 1/8 weight by about 7 Rc/R. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
 
-The dc bench reads every unary cell and binary branch at both output voltages into each output, with all four branches of its ladder on, in four states. Its two states at the lowest output voltage are the ladder bench's full-scale states under the same names, so the two benches start them from the same nodesets. The current of a cell is the sum of the magnitudes of its pairs' cascode `ide`. `droop_pct` is the worst 100 |I(low) / I(VDD) - 1| over the 126 unary cells and 8 branches in both outputs, which the `compliance` row holds to 0.5%, and `droop_cell_pct` and `droop_binary_pct` are the worst of each kind, whose cell and output the bench names on standard error. With every cell on, the output buses drop the most and every ladder node lies deepest below VREF, so a cell or branch that is on alone droops less than it does here. `vout_low_v` is the highest voltage of the outputs and VREF in the low states, judged by the `compliance_floor` row, and the bench fails when a state at VDD holds any of them more than 1 uV away from VDD. `supply_ua` is the largest current out of the VSS pin in the four states, bias included, and `full_scale_a_p_ua` to `full_scale_b_n_ua` are the currents into each output pin at full scale and the lowest output voltage. `emesizer dc NETLIST --corner tt` runs the bench outside signoff.
+The dc bench reads every unary cell and binary branch at both output voltages into each output, with all four branches of its ladder on, in four states. Its two states at the lowest output voltage are the ladder bench's full-scale states under the same names, so the two benches start them from the same nodesets. The current of a cell is the sum of the magnitudes of its pairs' cascode `ide`. `droop_pct` is the worst 100 |I(low) / I(VDD) - 1| over the 126 unary cells and 8 branches in both outputs, which the `compliance` row holds to 0.5%, and `droop_cell_pct` and `droop_binary_pct` are the worst of each kind, whose cell and output the bench names on standard error. With every cell on, the output buses drop the most and every ladder node lies deepest below VREF, so a cell or branch that is on alone droops less than it does here. `vout_low_v` is the highest voltage of the outputs and VREF in the low states, judged by the `compliance_floor` row, and the bench fails when a state at VDD holds any of them more than 1 uV away from VDD. It also fails when DUMP or an output that no cell is steered to carries more than 1% of the least branch current, because a branch steered there would bring at least 1/8 of its current. `supply_ua` is the largest current out of the VSS pin in the four states, bias included, and `full_scale_a_p_ua` to `full_scale_b_n_ua` are the currents into each output pin at full scale and the lowest output voltage. `emesizer dc NETLIST --corner tt` runs the bench outside signoff.
 
 `make test` ends with `emesizer check-warm tests/cases/warm/reference.txt NETLIST` on the netlist that signoff extracted. It runs one state warm at tt and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
 
