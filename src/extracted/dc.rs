@@ -216,14 +216,14 @@ pub fn figures(results: &Results, seg: &Segmentation) -> Result<Figures, Error> 
     }
 
     let mut full_scale_ua = Vec::new();
-    for channel in 0..CHANNELS.len() {
+    for (channel, label) in CHANNELS.iter().enumerate() {
         for (low, (letter, output)) in FULL_SCALE.iter().zip(OUTPUTS) {
             let pin = output_pin(output, channel);
             let into = value(results, low, &current(&pin))?;
             if into <= 0.0 {
                 return Err(Error::Simulation(format!("state {low}: {into:e} A flows into {pin} at full scale")));
             }
-            full_scale_ua.push((format!("full_scale_{}_{letter}_ua", CHANNELS[channel].to_ascii_lowercase()), into * 1e6));
+            full_scale_ua.push((format!("full_scale_{}_{letter}_ua", label.to_ascii_lowercase()), into * 1e6));
         }
     }
     Ok(Figures { droop_cell_pct, worst_cell, droop_binary_pct, worst_branch, vout_low_v, supply_ua, full_scale_ua })
