@@ -1,6 +1,6 @@
 //! Steering states of the matrix and the sources that hold its pins. Every
 //! output, VREF and DUMP is held at one voltage, the lowest output voltage
-//! unless the state holds them at the supply, VDD at the supply and IREF fed
+//! or, in a state at the supply, VDD. VDD is held at the supply and IREF fed
 //! with the reference current, and each control line (T, B and S) is either
 //! at VDD or at 0 V.
 
