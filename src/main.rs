@@ -44,6 +44,8 @@ enum Command {
     MatrixLinearity(SampleArguments),
     /// Carry bench of the extracted matrix: the DNL at the sign crossing and the major carries against the model of the same sample
     MatrixCarry(SampleArguments),
+    /// Dc bench of the extracted matrix: the droop of every cell and branch between VDD and the lowest output voltage, the supply current and the full scales
+    Dc(DcArguments),
     /// Write the cold operating point of one state of the extracted matrix as the reference of check-warm
     ColdReference(ColdReferenceArguments),
     /// Fail when the warm-started operating point of the reference's state differs from its cold op by more than 0.01%
@@ -87,6 +89,20 @@ struct SampleArguments {
     /// Mismatch sample at the --corner of the program, drawn with this seed [default: signoff's sample, or nominal with --corner]
     #[arg(long)]
     seed: Option<u64>,
+}
+
+#[derive(Args, Debug)]
+struct DcArguments {
+    /// Extracted netlist of dac_matrix [default: $SIGNOFF_NETLIST]
+    netlist: Option<PathBuf>,
+    /// Corner with the program's nominal models and the specification's supply [default: signoff's corner, header and supply]
+    #[arg(long, value_parser = PossibleValuesParser::new(CORNERS.map(|c| c.name)).map(|name| corner(&name)))]
+    corner: Option<&'static Corner>,
+    /// Folder of the runs, one subfolder for each state [default: $SIGNOFF_DIR, or BUILD/dc/CORNER with --corner]
+    #[arg(long, value_name = "DIR")]
+    out: Option<PathBuf>,
+    #[command(flatten)]
+    project: ProjectArguments,
 }
 
 #[derive(Args, Debug)]
@@ -361,6 +377,12 @@ fn run(command: &Command) -> Result<(), String> {
         }
         Command::MatrixLinearity(arguments) => sample_bench(arguments, "linearity", emesizer::extracted::linearity_bench),
         Command::MatrixCarry(arguments) => sample_bench(arguments, "carry", emesizer::extracted::carry_bench),
+        Command::Dc(arguments) => {
+            let project = arguments.project.project();
+            let context = Context::new(arguments.corner, arguments.netlist.clone(), arguments.out.clone(), "dc", &project.build).map_err(|e| e.to_string())?;
+            print!("{}", emesizer::extracted::dc_bench(&project, context).map_err(|e| e.to_string())?);
+            Ok(())
+        }
         Command::ColdReference(arguments) => cold_reference(arguments),
         Command::CheckWarm(arguments) => check_warm(arguments),
     }
@@ -449,6 +471,24 @@ mod tests {
             let err = parse(&format!("predict {line}")).unwrap_err().to_string();
             assert!(err.contains(argument), "{line}: {err}");
         }
+    }
+
+    #[test]
+    fn the_dc_bench_takes_a_netlist_and_a_corner() {
+        match parse("dc netlists/dac_matrix.spice --corner ss_hot").unwrap().command {
+            Command::Dc(arguments) => {
+                assert_eq!((arguments.netlist, arguments.out), (Some(PathBuf::from("netlists/dac_matrix.spice")), None));
+                assert_eq!(arguments.corner.map(|c| c.name), Some("ss_hot"));
+                assert_eq!((arguments.project.spec, arguments.project.build), (PathBuf::from("specs/dac11.toml"), PathBuf::from("build")));
+            }
+            other => panic!("{other:?}"),
+        }
+        match parse("dc").unwrap().command {
+            Command::Dc(arguments) => assert!(arguments.netlist.is_none() && arguments.corner.is_none()),
+            other => panic!("{other:?}"),
+        }
+        assert!(parse("dc --corner typical").is_err());
+        assert!(parse("dc a.spice b.spice").is_err());
     }
 
     #[test]
