@@ -143,8 +143,12 @@ fn measure_sample(project: &Project, context: &Context, extra: Vec<State>) -> Re
     let (nominal, _) = project.setup(context.models.clone(), context.vdd, None)?;
     let placement = project.placement()?;
     let in_netlist = |e: Error| e.in_folder(&context.netlist);
-    let sample_probes = reference::probes(&extracted.netlist, &seg).map_err(in_netlist)?;
-    let ladder_probes = ladder::weight_probes(&extracted.netlist, &seg).map_err(in_netlist)?.0;
+    let networks = sample::networks(&extracted.netlist, &seg).map_err(in_netlist)?;
+    let resistance_probes = sample::resistance_probes(&networks);
+    let mut sample_probes = reference::probes(&extracted.netlist, &seg).map_err(in_netlist)?;
+    sample_probes.extend(resistance_probes.iter().cloned());
+    let mut ladder_probes = ladder::weight_probes(&extracted.netlist, &seg).map_err(in_netlist)?.0;
+    ladder_probes.extend(resistance_probes);
     let mut runs: Vec<(&Setup, State, &[Probe], PathBuf)> = Vec::new();
     for state in sample::states(&seg).into_iter().chain(extra) {
         let folder = context.folder.join(&state.name);
@@ -163,7 +167,9 @@ fn measure_sample(project: &Project, context: &Context, extra: Vec<State>) -> Re
             None => own.insert(name, outcome.values),
         };
     }
-    let weights = sample::weights(&ladders, &seg)?;
+    let nominal_weights = sample::weights(&ladders, &seg)?;
+    let none = || Error::Simulation("the zero state has no result".to_string());
+    let weights = sample::scaled(&nominal_weights, &networks, own.get(ladder::ZERO).ok_or_else(none)?, ladders.get(ladder::ZERO).ok_or_else(none)?)?;
     let sample = sample::sample(&own, &weights, &placement, &seg)?;
     crate::write_file(&context.folder.join("sample.txt"), sample.to_text().as_bytes())?;
     Ok((Measured { own, sample }, seg))

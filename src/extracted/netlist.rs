@@ -271,6 +271,117 @@ impl Netlist {
     }
 }
 
+/// The resistors of `model` of the ladder that hangs from `output`, each as its device and its two
+/// nets (pieces folded, lower case), leaving out those with both ends on `reference` (the dummies),
+/// and the net of the ladder that the switch on `switch_nets[k]` feeds, for every k.
+#[derive(Clone, Debug)]
+pub struct LadderNetwork {
+    pub output: String,
+    pub reference: String,
+    pub resistors: Vec<(Device, String, String)>,
+    pub injections: Vec<String>,
+}
+
+impl Netlist {
+    pub fn ladder_network(&self, model: &str, output: &str, reference: &str, switch_model: &str, switch_nets: &[String]) -> Result<LadderNetwork, Error> {
+        let resistors: Vec<(&Device, String, String)> = self
+            .devices
+            .iter()
+            .filter(|device| same(&device.model, model))
+            .map(|device| match device.terminals.as_slice() {
+                [one, two, _body] => Ok((device, base(one).to_ascii_lowercase(), base(two).to_ascii_lowercase())),
+                _ => Err(Error::Input(format!("{} of {model} has {} terminals, three were expected", device.name, device.terminals.len()))),
+            })
+            .collect::<Result<_, _>>()?;
+        let reference = reference.to_ascii_lowercase();
+        let mut joined = Components::default();
+        for (_, a, b) in &resistors {
+            if *a != reference && *b != reference {
+                joined.join(a, b);
+            }
+        }
+        let root = joined.root(&output.to_ascii_lowercase());
+        let on_ladder = |net: &str| net != reference && joined.root(net) == root;
+        let own: Vec<(Device, String, String)> = resistors
+            .iter()
+            .filter(|(_, a, b)| (on_ladder(a) || on_ladder(b)) && !(*a == reference && *b == reference))
+            .map(|(device, a, b)| ((*device).clone(), a.clone(), b.clone()))
+            .collect();
+        if own.is_empty() {
+            return Err(Error::Input(format!("no {model} resistor hangs from {output}")));
+        }
+        let mut injections = Vec::new();
+        for net in switch_nets {
+            let fed: BTreeSet<String> = self
+                .devices
+                .iter()
+                .filter(|device| same(&device.model, switch_model))
+                .filter_map(|device| device.mos())
+                .filter_map(|(_, [one, two])| {
+                    let (one, two) = (base(one).to_ascii_lowercase(), base(two).to_ascii_lowercase());
+                    if same(&one, net) { Some(two) } else if same(&two, net) { Some(one) } else { None }
+                })
+                .filter(|far| on_ladder(far) || same(far, output))
+                .collect();
+            match fed.len() {
+                1 => injections.push(fed.into_iter().next().unwrap()),
+                count => return Err(Error::Input(format!("the switches on {net} feed {count} nets of the ladder of {output}, one was expected"))),
+            }
+        }
+        Ok(LadderNetwork { output: output.to_ascii_lowercase(), reference, resistors: own, injections })
+    }
+}
+
+impl LadderNetwork {
+    /// The share of a unit current injected into `node` that reaches the output, with the output and
+    /// the reference held at one voltage and each resistor at `ohms`, by nodal analysis.
+    pub fn weight(&self, ohms: &[f64], node: &str) -> Result<f64, Error> {
+        if ohms.len() != self.resistors.len() || ohms.iter().any(|r| !(r.is_finite() && *r > 0.0)) {
+            return Err(Error::Input(format!("the ladder of {} needs {} positive resistances, not {:?}", self.output, self.resistors.len(), ohms)));
+        }
+        if node == self.output {
+            return Ok(1.0);
+        }
+        let held = |net: &str| net == self.output || net == self.reference;
+        let mut free: Vec<&str> = self.resistors.iter().flat_map(|(_, a, b)| [a.as_str(), b.as_str()]).filter(|n| !held(n)).collect();
+        free.sort();
+        free.dedup();
+        let at = |net: &str| free.iter().position(|f| *f == net);
+        let size = free.len();
+        let index = at(node).ok_or_else(|| Error::Input(format!("{node} is no free node of the ladder of {}", self.output)))?;
+        let mut matrix = vec![vec![0.0; size + 1]; size];
+        for ((_, a, b), r) in self.resistors.iter().zip(ohms) {
+            let g = 1.0 / r;
+            for (here, there) in [(a, b), (b, a)] {
+                if let Some(i) = at(here) {
+                    matrix[i][i] += g;
+                    if let Some(j) = at(there) {
+                        matrix[i][j] -= g;
+                    }
+                }
+            }
+        }
+        matrix[index][size] = 1.0;
+        for column in 0..size {
+            let pivot = (column..size).max_by(|&p, &q| matrix[p][column].abs().total_cmp(&matrix[q][column].abs())).expect("a row");
+            matrix.swap(column, pivot);
+            if matrix[column][column] == 0.0 {
+                return Err(Error::Input(format!("the ladder of {} has a node that no resistor holds", self.output)));
+            }
+            for row in 0..size {
+                if row != column {
+                    let factor = matrix[row][column] / matrix[column][column];
+                    for k in column..=size {
+                        matrix[row][k] -= factor * matrix[column][k];
+                    }
+                }
+            }
+        }
+        let voltage = |net: &str| at(net).map(|i| matrix[i][size] / matrix[i][i]).unwrap_or(0.0);
+        Ok(self.resistors.iter().zip(ohms).filter(|((_, a, b), _)| (*a == self.output) != (*b == self.output)).map(|((_, a, b), r)| voltage(if *a == self.output { b } else { a }) / r).sum())
+    }
+}
+
 /// One ladder: its output net, the pieces of that net at resistor heads, and
 /// the reference-side pieces of its shunts and termination.
 #[derive(Clone, Debug, PartialEq)]
@@ -328,6 +439,74 @@ Cw0 OUTP__t0 VSS 1e-15
 Rw1 VREF VREF__t7 1.5
 .ends top
 ";
+
+    /// An R-2R ladder of four nodes hanging from OUTP, its units R between the nodes and 2R (two
+    /// units) from each node to VREF with a 2R termination, a dummy across VREF, and the switches of
+    /// four branches from X_A_B0 to X_A_B3 into nodes 3 to 0, with a switch of each into DUMP.
+    fn ladder_netlist() -> String {
+        let mut text = String::from(".subckt top OUTP VREF DUMP VSS\n");
+        let node = |k: usize| if k == 0 { "OUTP__t1".to_string() } else { format!("p{k}__t{k}") };
+        let mut n = 0;
+        let mut r = |a: &str, b: &str| {
+            n += 1;
+            format!("X{n} {a} {b} VSS rppd l=20u w=0.5u\n")
+        };
+        for k in 0..4 {
+            text.push_str(&r(&node(k), &format!("h{k}")));
+            text.push_str(&r(&format!("h{k}__t9"), "VREF__t3"));
+            if k < 3 {
+                text.push_str(&r(&node(k), &node(k + 1)));
+            }
+        }
+        text.push_str(&r(&node(3), "t"));
+        text.push_str(&r("t", "VREF"));
+        text.push_str(&r("VREF__t5", "VREF__t5"));
+        for bit in 0..4 {
+            text.push_str(&format!("XM{bit} {} gp{bit} x_a_b{bit}__t1 VSS sg13_lv_nmos w=3.6u l=0.13u\n", node(3 - bit)));
+            text.push_str(&format!("XD{bit} DUMP gd{bit} x_a_b{bit} VSS sg13_lv_nmos w=3.6u l=0.13u\n"));
+        }
+        text.push_str(".ends top\n");
+        text
+    }
+
+    fn network() -> LadderNetwork {
+        let netlist = Netlist::parse(&ladder_netlist()).unwrap();
+        let switches: Vec<String> = (0..4).map(|bit| format!("X_A_B{bit}")).collect();
+        netlist.ladder_network("rppd", "OUTP", "VREF", "sg13_lv_nmos", &switches).unwrap()
+    }
+
+    #[test]
+    fn an_r_2r_ladder_divides_by_two_at_each_node() {
+        let network = network();
+        assert_eq!(network.resistors.len(), 13);
+        assert_eq!(network.injections, ["p3", "p2", "p1", "outp"]);
+        let equal = vec![14e3; 13];
+        for (bit, node) in network.injections.iter().enumerate() {
+            let weight = network.weight(&equal, node).unwrap();
+            assert!((weight - 0.5_f64.powi(3 - bit as i32)).abs() < 1e-12, "bit {bit}: {weight}");
+        }
+        // a longer shunt at node 1 sends more of bits 0 to 2 on, and leaves bit 3 alone
+        let mut ohms = equal.clone();
+        let shunt = network.resistors.iter().position(|(_, a, b)| (a, b) == (&"h1".to_string(), &"vref".to_string())).unwrap();
+        ohms[shunt] *= 1.01;
+        for bit in 0..3 {
+            assert!(network.weight(&ohms, &network.injections[bit]).unwrap() > 0.5_f64.powi(3 - bit as i32), "bit {bit}");
+        }
+        assert_eq!(network.weight(&ohms, "outp").unwrap(), 1.0);
+    }
+
+    #[test]
+    fn a_bad_resistance_or_node_fails() {
+        let network = network();
+        for ohms in [vec![14e3; 12], vec![0.0; 13], vec![f64::NAN; 13]] {
+            assert!(network.weight(&ohms, "p1").is_err(), "{ohms:?}");
+        }
+        assert!(network.weight(&vec![14e3; 13], "nowhere").is_err());
+        let netlist = Netlist::parse(&ladder_netlist()).unwrap();
+        let err = netlist.ladder_network("rppd", "OUTP", "VREF", "sg13_lv_nmos", &["X_A_B7".to_string()]).unwrap_err().to_string();
+        assert!(err.contains("the switches on X_A_B7 feed 0 nets"), "{err}");
+        assert!(netlist.ladder_network("rppd", "OUTN", "VREF", "sg13_lv_nmos", &[]).is_err());
+    }
 
     #[test]
     fn a_net_is_found_by_its_pieces() {

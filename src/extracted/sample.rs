@@ -4,15 +4,22 @@
 //! VREF and DUMP is held at the lowest output voltage. The full scale of each
 //! channel is its OUTP pin's current with everything steered there. The
 //! ladder weights, ladder output over branch current, come from the nominal
-//! ladder states of the same corner, which every sample shares: the rppd
-//! mismatch that they leave out moves a weight by far less than the loop
-//! resolves (design review, section The matrix's benches).
+//! ladder states of the same corner, which every sample shares, each scaled
+//! by the ratio of the ladder's nodal weight from the sample's own rppd
+//! resistances (the kit's r_dc, printed in the zero state) to the one from
+//! the nominal resistances. The nodal solution sees the rppd alone, and the
+//! ratio carries the sample's resistor mismatch onto the extracted weight,
+//! wiring and all (Ladder mismatch, section Reading the weights in the zero
+//! state).
 
 use std::collections::BTreeMap;
 
-use super::ladder::{self, FULL_SCALE, ZERO};
+use super::ladder::{self, FULL_SCALE, OUTPUTS, ZERO};
+use super::netlist::{LadderNetwork, Netlist};
 use super::state::State;
-use crate::cells::dac_matrix::{binary_source, unary_source, CHANNELS};
+use super::warm::Probe;
+use crate::cells::dac_matrix::{binary_source, binary_switch, unary_source, CHANNELS};
+use crate::kit::models::{NMOS_LV, RPPD};
 use crate::linearity::{Branch, Channel, Sample, UnaryCell};
 use crate::placement::Placement;
 use crate::segment::Segmentation;
@@ -73,6 +80,61 @@ pub fn sample(results: &BTreeMap<String, BTreeMap<String, f64>>, weights: &[Vec<
 /// The nominal weights of every channel and bit, OUTP and OUTN, from the ladder states.
 pub fn weights(results: &BTreeMap<String, BTreeMap<String, f64>>, seg: &Segmentation) -> Result<Vec<Vec<(f64, f64)>>, Error> {
     (0..CHANNELS.len()).map(|channel| (0..seg.binary_branches()).map(|bit| Ok((ladder::weight(results, channel, "p", bit)?, ladder::weight(results, channel, "n", bit)?))).collect()).collect()
+}
+
+/// The ladder networks of every channel, OUTP then OUTN, with the node that each bit's switch feeds.
+pub fn networks(netlist: &Netlist, seg: &Segmentation) -> Result<Vec<[LadderNetwork; 2]>, Error> {
+    (0..CHANNELS.len())
+        .map(|channel| {
+            let switches: Vec<String> = (0..seg.binary_branches()).map(|bit| binary_switch(channel, bit)).collect();
+            let network = |output: &str| netlist.ladder_network(RPPD, &format!("{output}_{}", CHANNELS[channel]), "VREF", NMOS_LV, &switches);
+            Ok([network(OUTPUTS[0].1)?, network(OUTPUTS[1].1)?])
+        })
+        .collect()
+}
+
+fn resistance_name(network: &LadderNetwork, k: usize) -> String {
+    format!("r {} {}", network.output, network.resistors[k].0.name)
+}
+
+/// The resistance of every rppd of the networks, as the kit's r3_cmc reports it.
+pub fn resistance_probes(networks: &[[LadderNetwork; 2]]) -> Vec<Probe> {
+    networks
+        .iter()
+        .flatten()
+        .flat_map(|network| (0..network.resistors.len()).map(move |k| Probe::new(&resistance_name(network, k), format!("@n.xdut.{}.nr1[r_dc]", network.resistors[k].0.name.to_ascii_lowercase()))))
+        .collect()
+}
+
+fn resistances(printed: &BTreeMap<String, f64>, network: &LadderNetwork) -> Result<Vec<f64>, Error> {
+    (0..network.resistors.len())
+        .map(|k| printed.get(&resistance_name(network, k)).copied().ok_or_else(|| Error::Simulation(format!("no resistance {} was printed", resistance_name(network, k)))))
+        .collect()
+}
+
+/// The nominal weights scaled, for every ladder and bit, by the nodal weight from the sample's
+/// resistances (`sample`, printed in its zero state) over the nodal weight from the nominal ones.
+pub fn scaled(nominal: &[Vec<(f64, f64)>], networks: &[[LadderNetwork; 2]], sample: &BTreeMap<String, f64>, reference: &BTreeMap<String, f64>) -> Result<Vec<Vec<(f64, f64)>>, Error> {
+    let mut found = Vec::new();
+    for (weights, pair) in nominal.iter().zip(networks) {
+        let mut channel = Vec::new();
+        let ratios: Vec<Vec<f64>> = pair
+            .iter()
+            .map(|network| {
+                let (own, base) = (resistances(sample, network)?, resistances(reference, network)?);
+                network.injections.iter().map(|node| Ok(network.weight(&own, node)? / network.weight(&base, node)?)).collect::<Result<Vec<f64>, Error>>()
+            })
+            .collect::<Result<_, _>>()?;
+        for (bit, &(p, n)) in weights.iter().enumerate() {
+            let ratio = |k: usize| ratios[k].get(bit).copied().ok_or_else(|| Error::Simulation(format!("no switch feeds bit {bit} of the ladder of {}", pair[k].output)));
+            channel.push((p * ratio(0)?, n * ratio(1)?));
+        }
+        found.push(channel);
+    }
+    if found.len() != nominal.len() {
+        return Err(Error::Simulation(format!("{} ladder pairs for {} channels of weights", networks.len(), nominal.len())));
+    }
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -136,6 +198,53 @@ mod tests {
         reversed.get_mut(FULL_SCALE[0]).unwrap().insert("pin OUTP_B".into(), -4.9e-4);
         assert!(sample(&reversed, &ideal(), &placement(), &seg()).is_err());
         assert!(sample(&results(), &ideal()[..1], &placement(), &seg()).unwrap_err().to_string().contains("channel B"));
+    }
+
+    /// An R-2R ladder of four nodes from `output` with its units named by position.
+    fn network(output: &str) -> LadderNetwork {
+        let node = |k: usize| if k == 0 { output.to_string() } else { format!("{output}{k}") };
+        let mut resistors = Vec::new();
+        let mut add = |a: String, b: String| {
+            let name = format!("X{}{}", output, resistors.len());
+            resistors.push((super::super::netlist::Device { name, model: "rppd".into(), terminals: vec![a.clone(), b.clone(), "vss".into()] }, a, b));
+        };
+        for k in 0..4 {
+            add(node(k), format!("{output}h{k}"));
+            add(format!("{output}h{k}"), "vref".into());
+            if k < 3 {
+                add(node(k), node(k + 1));
+            }
+        }
+        add(node(3), format!("{output}t"));
+        add(format!("{output}t"), "vref".into());
+        LadderNetwork { output: output.into(), reference: "vref".into(), resistors, injections: (0..4).map(|bit| node(3 - bit)).collect() }
+    }
+
+    fn printed(networks: &[[LadderNetwork; 2]], ohms: impl Fn(&str) -> f64) -> BTreeMap<String, f64> {
+        networks.iter().flatten().flat_map(|n| (0..n.resistors.len()).map(move |k| (resistance_name(n, k), n.resistors[k].0.name.clone()))).map(|(key, name)| (key, ohms(&name))).collect()
+    }
+
+    #[test]
+    fn a_sample_ladder_scales_the_nominal_weights_by_its_own_resistances() {
+        let networks = vec![[network("outp_a"), network("outn_a")], [network("outp_b"), network("outn_b")]];
+        let nominal = ideal();
+        let reference = printed(&networks, |_| 14e3);
+        let same = scaled(&nominal, &networks, &reference, &reference).unwrap();
+        assert_eq!(same, nominal);
+        // the shunt of node 1 of channel B's OUTN ladder 1% long: bits 0 to 2 of that ladder alone move
+        let long = network("outn_b").resistors.iter().find(|(_, a, b)| a == "outn_bh1" && b == "vref").unwrap().0.name.clone();
+        let sample = printed(&networks, |name| if name == long { 14.14e3 } else { 14e3 });
+        let moved = scaled(&nominal, &networks, &sample, &reference).unwrap();
+        let ohms: Vec<f64> = network("outn_b").resistors.iter().map(|(d, _, _)| if d.name == long { 14.14e3 } else { 14e3 }).collect();
+        for bit in 0..4 {
+            let exact = network("outn_b").weight(&ohms, &network("outn_b").injections[bit]).unwrap();
+            assert!((moved[1][bit].1 - exact).abs() < 1e-12, "bit {bit}: {} against {exact}", moved[1][bit].1);
+            assert_eq!((moved[0][bit], moved[1][bit].0), (nominal[0][bit], nominal[1][bit].0));
+        }
+        assert!(moved[1][2].1 > 0.5 && moved[1][3].1 == 1.0);
+        let mut missing = sample.clone();
+        missing.remove(&resistance_name(&networks[0][0], 3));
+        assert!(scaled(&nominal, &networks, &missing, &reference).unwrap_err().to_string().contains("no resistance r outp_a"));
     }
 
     #[test]
