@@ -60,9 +60,10 @@ signoff: views
 names: signoff
 	$(EMESIZER) check-names build/signoff/dac_matrix/netlists/dac_matrix.spice
 
-# the warm-started op of the reference's state must reproduce its cold op on the netlist that signoff extracted
+# the warm-started op of each reference's state must reproduce its cold op on the netlist that signoff extracted
 warm: signoff
 	$(EMESIZER) check-warm tests/cases/warm/reference.txt build/signoff/dac_matrix/netlists/dac_matrix.spice
+	$(EMESIZER) check-warm tests/cases/warm/sample.txt build/signoff/dac_matrix/netlists/dac_matrix.spice
 
 test: views rust-test proof signoff names warm
 

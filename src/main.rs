@@ -83,9 +83,12 @@ struct ColdReferenceArguments {
     /// Steering state of the ladder bench
     #[arg(long, default_value = "b0_p")]
     state: String,
-    /// Corner, with the program's nominal models and the specification's supply
+    /// Corner, with the program's models and the specification's supply
     #[arg(long, default_value = "tt", value_parser = PossibleValuesParser::new(CORNERS.map(|c| c.name)).map(|name| corner(&name)))]
     corner: &'static Corner,
+    /// Mismatch sample, drawn with the kit's mismatch sections and this seed [default: nominal models]
+    #[arg(long, value_name = "N")]
+    seed: Option<u64>,
     /// GDS that the netlist was extracted from
     #[arg(long, value_name = "FILE", default_value = "build/gds/dac_matrix.gds")]
     gds: PathBuf,
@@ -279,22 +282,25 @@ fn cold_reference(arguments: &ColdReferenceArguments) -> Result<(), String> {
         gds: arguments.gds.clone(),
         corner: arguments.corner,
         state: arguments.state.clone(),
+        seed: arguments.seed,
     };
     let generator = format!(
-        "emesizer cold-reference {} --state {} --corner {} --gds {} --to {}",
+        "emesizer cold-reference {} --state {} --corner {}{} --gds {} --to {}",
         arguments.netlist.display(),
         arguments.state,
         arguments.corner.name,
+        arguments.seed.map(|seed| format!(" --seed {seed}")).unwrap_or_default(),
         arguments.gds.display(),
         arguments.to.display()
     );
     let (reference, outcome) = check.cold_reference(&generator).map_err(|e| e.to_string())?;
     emesizer::write_file(&arguments.to, reference.write().as_bytes()).map_err(|e| e.to_string())?;
     println!(
-        "cold-reference: {} currents of state {} at {}, cold op in {} iterations, {:.1} s, written to {}",
+        "cold-reference: {} currents of state {} at {}{}, cold op in {} iterations, {:.1} s, written to {}",
         reference.currents.len(),
         reference.state,
         reference.corner,
+        reference.seed.map(|seed| format!(" with mismatch seed {seed}")).unwrap_or_default(),
         outcome.iterations,
         outcome.seconds,
         arguments.to.display()
@@ -312,6 +318,7 @@ fn check_warm(arguments: &CheckWarmArguments) -> Result<(), String> {
         gds: arguments.gds.clone(),
         corner,
         state: reference.state.clone(),
+        seed: reference.seed,
     };
     let report = check.warm_against(&reference).map_err(|e| format!("{}: {e}", arguments.reference.display()))?;
     println!("{report}");

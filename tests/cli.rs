@@ -65,7 +65,7 @@ fn every_command_answers_help() {
         ("check-layout", &["<PATH>"]),
         ("check-names", &["<NETLIST>", "--spec", "specs/dac11.toml"]),
         ("ladder", &["[NETLIST]", "$SIGNOFF_NETLIST", "--corner", "tt, ss_hot, ff_cold", "--out <DIR>", "$SIGNOFF_DIR", "--spec", "--build"]),
-        ("cold-reference", &["<NETLIST>", "--state", "b0_p", "--corner", "--gds", "build/gds/dac_matrix.gds", "--to <FILE>"]),
+        ("cold-reference", &["<NETLIST>", "--state", "b0_p", "--corner", "--seed <N>", "nominal models", "--gds", "build/gds/dac_matrix.gds", "--to <FILE>"]),
         ("check-warm", &["<REFERENCE>", "<NETLIST>", "--gds", "build/gds/dac_matrix.gds", "--build"]),
         (
             "predict",
@@ -126,6 +126,8 @@ fn bad_options_name_the_argument() {
     usage_error(&emesizer(&["build", "specs/dac11.toml", "--out"]), &["--out <DIR>", "a value is required"]);
     usage_error(&emesizer(&["fit", "--jobs", "2"]), &["unexpected argument '--jobs'"]);
     usage_error(&emesizer(&["linearity", "--chips", "many"]), &["'many' for '--chips <COUNT>'", "whole number"]);
+    usage_error(&emesizer(&["cold-reference", "x.spice", "--seed", "one"]), &["'one' for '--seed <N>'"]);
+    usage_error(&emesizer(&["cold-reference", "x.spice", "--seed=-1"]), &["'-1' for '--seed <N>'"]);
     assert!(std::fs::read_dir(&*out).unwrap().next().is_none(), "a refused command line wrote into {}", out.display());
 }
 

@@ -159,12 +159,33 @@ pub struct Check {
     pub gds: PathBuf,
     pub corner: &'static crate::ngspice::Corner,
     pub state: String,
+    /// the mismatch sample; nominal models where there is none
+    pub seed: Option<u64>,
 }
 
 impl Check {
-    fn prepare(&self) -> Result<(Setup, Extracted, State, Vec<Probe>), Error> {
+    /// The run folder of `kind` (cold or warm) under the build folder.
+    fn folder(&self, kind: &str) -> PathBuf {
+        let sample = self.seed.map(|seed| format!("-seed{seed}")).unwrap_or_default();
+        self.project.build.join("warm-check").join(format!("{kind}-{}-{}{sample}", self.corner.name, self.state))
+    }
+
+    /// The nodesets come from the schematic at nominal models, so a sample
+    /// shares them with the nominal runs and only the extracted op reads the
+    /// mismatch header, which is written into `folder` as signoff writes its own.
+    fn prepare(&self, folder: &Path) -> Result<(Setup, Extracted, State, Vec<Probe>), Error> {
         let extracted = self.project.extracted(&self.netlist)?;
-        let (setup, seg) = self.project.setup(Models::of(self.corner), None, None)?;
+        let models = Models::of(self.corner);
+        let header = match self.seed {
+            Some(seed) => {
+                let kit = Kit::from_env(&crate::spec::read(&self.project.spec)?.kit)?;
+                let path = std::path::absolute(folder.join("header.spice")).map_err(|e| Error::Io(format!("{}: {e}", folder.display())))?;
+                crate::write_file(&path, models.mismatch_header(&kit, seed).as_bytes())?;
+                Some(path)
+            }
+            None => None,
+        };
+        let (setup, seg) = self.project.setup(models, None, header)?;
         let state = ladder::states(&seg)
             .into_iter()
             .find(|s| s.name == self.state)
@@ -173,11 +194,18 @@ impl Check {
         Ok((setup, extracted, state, probes))
     }
 
+    fn sample(&self) -> String {
+        match self.seed {
+            Some(seed) => format!(", mismatch seed {seed}"),
+            None => ", nominal".to_string(),
+        }
+    }
+
     /// Runs the cold op and returns the reference that `generator` made.
     pub fn cold_reference(&self, generator: &str) -> Result<(Reference, Outcome), Error> {
-        let (setup, extracted, state, probes) = self.prepare()?;
+        let folder = self.folder("cold");
+        let (setup, extracted, state, probes) = self.prepare(&folder)?;
         let (gds, devices, hash) = layout_digests(&self.gds, &self.netlist)?;
-        let folder = self.project.build.join("warm-check").join(format!("cold-{}-{}", self.corner.name, state.name));
         let outcome = setup.operating_point(&extracted, &state, None, &probes, &folder)?;
         let reference = Reference {
             generator: generator.to_string(),
@@ -186,6 +214,7 @@ impl Check {
             netlist: hash,
             corner: self.corner.name.to_string(),
             state: state.name.clone(),
+            seed: self.seed,
             iterations: outcome.iterations,
             currents: outcome.values.clone(),
         };
@@ -196,15 +225,16 @@ impl Check {
     pub fn warm_against(&self, reference: &Reference) -> Result<String, Error> {
         let (gds, devices, _) = layout_digests(&self.gds, &self.netlist)?;
         reference.same_layout(&gds, &devices)?;
-        let (setup, extracted, state, probes) = self.prepare()?;
-        let folder = self.project.build.join("warm-check").join(format!("warm-{}-{}", self.corner.name, state.name));
+        let folder = self.folder("warm");
+        let (setup, extracted, state, probes) = self.prepare(&folder)?;
         let run = setup.warm(&extracted, &state, &probes, &folder)?;
         let (worst, name) = reference::compare(&reference.currents, &run.outcome.values)?;
         Ok(format!(
-            "check-warm: PASS {} currents of state {} at {} within {}% of the cold op (worst {name}, {worst:.1e}); {}; cold op {} iterations",
+            "check-warm: PASS {} currents of state {} at {}{} within {}% of the cold op (worst {name}, {worst:.1e}); {}; cold op {} iterations",
             reference.currents.len(),
             state.name,
             self.corner.name,
+            self.sample(),
             reference::TOLERANCE * 100.0,
             describe(&state.name, &run),
             reference.iterations

@@ -52,9 +52,19 @@ impl Models {
 
     /// The model lines of an ngspice deck, without mismatch.
     pub fn header(&self, kit: &Kit) -> String {
+        self.lines(kit, "", "")
+    }
+
+    /// The model lines of one mismatch sample, drawn as signoff draws its
+    /// samples: the kit's `_mismatch` sections and the seed.
+    pub fn mismatch_header(&self, kit: &Kit, seed: u64) -> String {
+        self.lines(kit, "_mismatch", &format!(".option seed={seed}\n"))
+    }
+
+    fn lines(&self, kit: &Kit, suffix: &str, seed: &str) -> String {
         let models = kit.models();
         format!(
-            ".lib {} mos_{}\n.lib {} res_{}\n.temp {}\n",
+            ".lib {} mos_{}{suffix}\n.lib {} res_{}{suffix}\n{seed}.temp {}\n",
             models.join("cornerMOSlv.lib").display(),
             self.process,
             models.join("cornerRES.lib").display(),
@@ -382,6 +392,20 @@ mod tests {
         assert!(read_printed(&stdout.replace("Total iterations = 20\n", ""), &probes).is_err());
         assert!(read_printed(&format!("{stdout}probe_0 = 1\n"), &probes).unwrap_err().to_string().contains("twice"));
         assert!(read_printed(&format!("{stdout}probe_7 = 1\n"), &probes).is_err());
+    }
+
+    #[test]
+    fn a_sample_draws_from_the_mismatch_sections_with_its_seed() {
+        let kit = Kit { root: PathBuf::from("/pdk/ihp-sg13g2") };
+        let models = Models::of(&crate::ngspice::CORNERS[2]);
+        let models_folder = "/pdk/ihp-sg13g2/libs.tech/ngspice/models";
+        assert_eq!(
+            models.mismatch_header(&kit, 7),
+            format!(".lib {models_folder}/cornerMOSlv.lib mos_ff_mismatch\n.lib {models_folder}/cornerRES.lib res_bcs_mismatch\n.option seed=7\n.temp -40\n")
+        );
+        let nominal = models.header(&kit);
+        assert!(!nominal.contains("_mismatch") && !nominal.contains("seed"), "{nominal}");
+        assert!(nominal.contains("cornerMOSlv.lib mos_ff\n") && nominal.contains("cornerRES.lib res_bcs\n"), "{nominal}");
     }
 
     #[test]

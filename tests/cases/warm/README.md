@@ -1,6 +1,6 @@
 # Warm-start cases
 
-`reference.txt` is the cold operating point of state `b0_p` at tt on the extracted matrix, written by the `emesizer cold-reference` command named in its first lines. `make warm` compares the warm-started op of the same state with it. It must be made again whenever the matrix layout changes, and the check names the command when the GDS or the device lines differ.
+`reference.txt` is the cold operating point of state `b0_p` at tt on the extracted matrix with nominal models, and `sample.txt` that of state `zero` at tt in the mismatch sample of seed 1, each written by the `emesizer cold-reference` command named in its first lines. `make warm` compares the warm-started op of each state with its reference. Both must be made again whenever the matrix layout changes, and the check names the command when the GDS or the device lines differ.
 
 The `.stderr` files are what ngspice 45 wrote on stderr in runs of an earlier extraction of the matrix, before the repair of the ladders' VREF feed, which is all that the judge of the extracted benches reads.
 
