@@ -64,7 +64,7 @@ The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the
 
 Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads, which the `ladder_feed` row holds to 20 uV, because a resistance Rc that the shunts share moves the 1/8 weight by about 7 Rc/R. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
 
-`make test` ends with `emesizer check-warm` of two references on the netlist that signoff extracted: `tests/cases/warm/reference.txt`, the state `b0_p` at tt with nominal models, and `tests/cases/warm/sample.txt`, the state `zero` (every unary cell and branch at DUMP, the state in which every pair's current is read) at tt in the mismatch sample of seed 1. Each check runs its reference's state warm and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. A sample is drawn as signoff draws one, from the kit's `_mismatch` sections with `.option seed=N`, while its nodesets come from the nominal schematic op that the nominal runs share. A reference without a `seed` line is nominal. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
+`make test` ends with `emesizer check-warm` of two references on the netlist that signoff extracted: `tests/cases/warm/reference.txt`, the state `b0_p` at tt with nominal models, and `tests/cases/warm/sample.txt`, the state `zero` (every unary cell and branch at DUMP, the state in which every pair's current is read) at tt in the mismatch sample of seed 1. Each check runs its reference's state warm and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. A sample is drawn as signoff draws one, from the kit's `_mismatch` sections with `.option seed=N`, while its nodesets come from the nominal schematic op that the nominal runs share. The warm op of the sample of seed 1 printed the same 404 currents, to all 12 digits, under the header that signoff writes for its samples, which names every section of the kit. A reference without a `seed` line is nominal. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
 
 ## Specification
 
