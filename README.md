@@ -159,7 +159,7 @@ After `emesizer: `, a message of exit code 1 begins with a prefix that gives the
 |---|---|
 | `src/` | the program: `spec`, `kit`, `cells`, `layout`, `spice`, `views`, `ngspice`, `pool`, `staging`, `device`, `gmid`, `mismatch`, `sizing`, `benches`, `build`, `segment`, `placement`, `linearity`, `check`, `names`, `extracted`, `random` |
 | `scripts/` | the KLayout script that renders the matrix picture |
-| `examples/` | the benchmarks and the generator of the loop's fixture |
+| `examples/` | the benchmarks, the generator of the loop's fixture and the study of ladder mismatch, whose tests `cargo test` runs |
 | `specs/` | typed specifications |
 | `benches/` | testbench sources, rendered into `build/benches/` |
 | `signoff/` | sign-off configurations, the locked limits (copied with `rsync -rl --exclude pending ../shared/lock/ .`, never edited) and `pending` |
