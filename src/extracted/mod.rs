@@ -192,8 +192,9 @@ pub fn linearity_bench(project: &Project, context: Context) -> Result<String, Er
 /// the same sample.
 pub fn carry_bench(project: &Project, context: Context) -> Result<String, Error> {
     let seg = Segmentation::from_spec(&crate::spec::read(&project.spec)?)?;
-    let (measured, seg) = measure_sample(project, &context, carry::states(&seg)?)?;
-    let steps = carry::steps(&measured.own, &measured.sample, &seg)?;
+    let plan = carry::plan(context.seed.unwrap_or(1));
+    let (measured, seg) = measure_sample(project, &context, carry::states(&seg, &plan)?)?;
+    let steps = carry::steps(&measured.own, &measured.sample, &seg, &plan)?;
     let worst = carry::worst(&steps)?;
     eprintln!("{}: the worst step is {} {} to {}", context.models.corner, worst.channel, worst.from, worst.to);
     carry::report(&steps)
@@ -213,6 +214,8 @@ pub struct Context {
     pub models: Models,
     pub vdd: Option<f64>,
     pub header: Option<PathBuf>,
+    /// the mismatch sample's seed, from signoff or --seed; none at nominal models
+    pub seed: Option<u64>,
     pub netlist: PathBuf,
     pub folder: PathBuf,
 }
@@ -229,6 +232,7 @@ impl Context {
         let path = std::path::absolute(self.folder.join(format!("header-seed{seed}.spice"))).map_err(|e| Error::Io(format!("{}: {e}", self.folder.display())))?;
         crate::write_file(&path, self.models.mismatch_header(&kit, seed).as_bytes())?;
         self.header = Some(path);
+        self.seed = Some(seed);
         Ok(self)
     }
 
@@ -247,7 +251,11 @@ impl Context {
         let folder = folder
             .or_else(|| if corner.is_none() { variable("SIGNOFF_DIR").map(PathBuf::from) } else { None })
             .unwrap_or_else(|| build.join(bench).join(&models.corner));
-        Ok(Context { models, vdd, header, netlist, folder })
+        let seed = match (corner, variable("SIGNOFF_SEED")) {
+            (None, Some(text)) => Some(text.trim().parse::<u64>().map_err(|_| Error::Input(format!("SIGNOFF_SEED is '{text}', not a seed")))?),
+            _ => None,
+        };
+        Ok(Context { models, vdd, header, seed, netlist, folder })
     }
 }
 

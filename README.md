@@ -63,13 +63,13 @@ The copies and the nodesets are kept under `build/warm/HASH/`, where HASH is the
 | `ladder` | `emesizer ladder` | zero, bit k of both channels into OUTP and into OUTN for each k, full scale into each output | `weight_a_p_b0` to `weight_b_n_b3`, `ladder_weight_pct`, `feed_uv` |
 | `dc` | `emesizer dc` | full scale of both channels into OUTP and into OUTN, each with the outputs, VREF and DUMP at VDD and at the lowest output voltage | `droop_cell_pct`, `droop_binary_pct`, `droop_pct`, `vout_low_v`, `supply_ua`, `full_scale_a_p_ua` to `full_scale_b_n_ua` |
 | `linearity` | `emesizer matrix-linearity` | the sample's zero state and full scale into OUTP; the nominal ladder states of the corner | `dnl_p99_lsb`, `inl_p95_lsb`, `gain_mismatch_pct`, `sigma_cell_pct`, `full_scale_a_ua`, `full_scale_b_ua` |
-| `carry` | `emesizer matrix-carry` | those of `linearity`, and both channels at the codes -1, +1, 255, 256, 511, 512, 767, 768, 1007 and 1008 | `dnl_sim_*`, `dnl_model_*`, `error_lsb` |
+| `carry` | `emesizer matrix-carry` | those of `linearity`, and six code states: A at -1 with B at +1 and the reverse, then each channel at the two codes of two of the major carries 255/256, 511/512, 767/768 and 1007/1008, A's and B's at once | `dnl_sim_*`, `dnl_model_*`, `error_lsb` |
 
 Every state of the ladder bench holds the outputs, VREF and DUMP at the lowest output voltage, VDD at the corner's supply and IREF at twice the unit current of the sizing, with every unary cell at DUMP. The weight of a bit is the current of the ladder's output pin above the zero state over the branch's cascode current (the magnitude of its `ide`). `ladder_weight_pct` is the worst |weight / ideal - 1| x 100 over the four ladders and four bits, which the `ladder_weights` row holds to 0.5%. `feed_uv` is the largest difference at full scale between a shunt top (the VREF end of the rppd of a 2R shunt or of the termination) and its ladder's output node at the rppd heads, which the `ladder_feed` row holds to 20 uV, because a resistance Rc that the shunts share moves the 1/8 weight by about 7 Rc/R. The ladders, their shunt tops and the branch cascodes are found from the rppd and MOS devices on the labelled nets, never by device number. `emesizer ladder NETLIST --corner tt` runs the bench outside signoff on the program's nominal models.
 
 The dc bench reads every unary cell and binary branch at both output voltages into each output, with all four branches of its ladder on, in four states. Its two states at the lowest output voltage are the ladder bench's full-scale states under the same names, so the two benches start them from the same nodesets. The current of a cell is the sum of the magnitudes of its pairs' cascode `ide`. `droop_pct` is the worst 100 |I(low) / I(VDD) - 1| over the 126 unary cells and 8 branches in both outputs, which the `compliance` row holds to 0.5%, and `droop_cell_pct` and `droop_binary_pct` are the worst of each kind, whose cell and output the bench names on standard error. With every cell on, the output buses drop the most and every ladder node lies deepest below VREF, so a cell or branch that is on alone droops less than it does here. `vout_low_v` is the highest voltage of the outputs and VREF in the low states, judged by the `compliance_floor` row, and the bench fails when a state at VDD holds any of them more than 1 uV away from VDD. It also fails when DUMP or an output that no cell is steered to carries more than 1% of the least branch current, because a branch steered there would bring at least 1/8 of its current. `supply_ua` is the largest current out of the VSS pin in the four states, bias included, and `full_scale_a_p_ua` to `full_scale_b_n_ua` are the currents into each output pin at full scale and the lowest output voltage. `emesizer dc NETLIST --corner tt` runs the bench outside signoff.
 
-The linearity and carry benches run once for each mismatch sample and corner. A sample's pair currents are its cascodes' drain currents in the zero state, where every cell and branch is steered to DUMP and every output is held at 0.5 V, and the full scale of each channel is its OUTP pin's current with everything steered there. The ladder weights come from the nominal ladder states of the corner, which every sample shares, so the rppd mismatch of the ladders is left out of the loop. The currents, with each pair's site in micrometres from the placement, go to `sample.txt` in the run's folder, in the format that `emesizer linearity` reads, and the behavioural loop runs on them in the same process. Every state's result is kept in the cache under `build/warm/HASH/CORNER/results/`, keyed by the whole deck with the header's text in place of its path, so a deck that two benches or two samples share (the carry bench's samples are the first two of the linearity bench's, with the same seeds) runs once. The carry bench takes the DNL of each step of `carry::STEPS` as the difference of the two codes' differential outputs (OUTP less OUTN) in the LSB of the behavioural transfer of the same sample, and `error_lsb` is the largest departure from the model's DNL over both channels. `emesizer matrix-linearity NETLIST --corner tt --seed 1` runs one sample outside signoff with the kit's mismatch sections drawn with that seed.
+The linearity and carry benches run once for each mismatch sample and corner. A sample's pair currents are its cascodes' drain currents in the zero state, where every cell and branch is steered to DUMP and every output is held at 0.5 V, and the full scale of each channel is its OUTP pin's current with everything steered there. The ladder weights come from the nominal ladder states of the corner, which every sample shares, each scaled by the sample's own rppd mismatch: the zero state also prints the resistance of every unit of the four ladders (the kit's `r_dc`), and a weight is multiplied by the ratio of the ladder's nodal weight from those resistances to the nodal weight from the nominal ones. The nodal solution holds the rppd alone, and the ratio carries the sample's resistor mismatch onto the extracted weight with its wiring. Left out, that mismatch read `dnl_p99_lsb` 0.030 LSB and `inl_p95_lsb` 0.012 LSB low on the sample of seed 1 at tt (the note Ladder mismatch, section Weights under mismatch, gives its size over 1,000 ladders). The currents, with each pair's site in micrometres from the placement, go to `sample.txt` in the run's folder, in the format that `emesizer linearity` reads, and the behavioural loop runs on them in the same process. Every state's result is kept in the cache under `build/warm/HASH/CORNER/results/`, keyed by the whole deck with the header's text in place of its path, so a deck that two benches or two samples share (the carry bench's samples are the first two of the linearity bench's, with the same seeds) runs once. The carry bench takes the DNL of each step (the sign crossing -1/0 and 0/+1, and the major carries) as the difference of the two codes' differential outputs (OUTP less OUTN) in the LSB of the behavioural transfer of the same sample, and `error_lsb` is the largest departure from the model's DNL over both channels. In a sample of odd seed channel A checks the carries 255/256 and 767/768 and channel B 511/512 and 1007/1008, and an even seed swaps them, so the two samples of a corner check every carry of both channels and each sample runs six code states instead of ten. `emesizer matrix-linearity NETLIST --corner tt --seed 1` runs one sample outside signoff with the kit's mismatch sections drawn with that seed.
 
 `make test` ends with `emesizer check-warm` of two references on the netlist that signoff extracted: `tests/cases/warm/reference.txt`, the state `b0_p` at tt with nominal models, and `tests/cases/warm/sample.txt`, the state `zero` (every unary cell and branch at DUMP, the state in which every pair's current is read) at tt in the mismatch sample of seed 1. Each check runs its reference's state warm and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. A sample is drawn as signoff draws one, from the kit's `_mismatch` sections with `.option seed=N`, while its nodesets come from the nominal schematic op that the nominal runs share. The warm op of the sample of seed 1 printed the same 404 currents, to all 12 digits, under the header that signoff writes for its samples, which names every section of the kit. A reference without a `seed` line is nominal. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
 
