@@ -273,13 +273,15 @@ impl Netlist {
 
 /// The resistors of `model` of the ladder that hangs from `output`, each as its device and its two
 /// nets (pieces folded, lower case), leaving out those with both ends on `reference` (the dummies),
-/// and the net of the ladder that the switch on `switch_nets[k]` feeds, for every k.
+/// and the net of the ladder that the switch on `switch_nets[k]` feeds, for every k. A switch that
+/// feeds no net of the ladder (its node shorted to the reference, or cut off from the output but
+/// through the reference) has none, and its current reaches the output through no resistor.
 #[derive(Clone, Debug)]
 pub struct LadderNetwork {
     pub output: String,
     pub reference: String,
     pub resistors: Vec<(Device, String, String)>,
-    pub injections: Vec<String>,
+    pub injections: Vec<Option<String>>,
 }
 
 impl Netlist {
@@ -324,8 +326,9 @@ impl Netlist {
                 .filter(|far| on_ladder(far) || same(far, output))
                 .collect();
             match fed.len() {
-                1 => injections.push(fed.into_iter().next().unwrap()),
-                count => return Err(Error::Input(format!("the switches on {net} feed {count} nets of the ladder of {output}, one was expected"))),
+                0 => injections.push(None),
+                1 => injections.push(fed.into_iter().next()),
+                count => return Err(Error::Input(format!("the switches on {net} feed {count} nets of the ladder of {output}, at most one was expected"))),
             }
         }
         Ok(LadderNetwork { output: output.to_ascii_lowercase(), reference, resistors: own, injections })
@@ -479,9 +482,9 @@ Rw1 VREF VREF__t7 1.5
     fn an_r_2r_ladder_divides_by_two_at_each_node() {
         let network = network();
         assert_eq!(network.resistors.len(), 13);
-        assert_eq!(network.injections, ["p3", "p2", "p1", "outp"]);
+        assert_eq!(network.injections, [Some("p3".to_string()), Some("p2".into()), Some("p1".into()), Some("outp".into())]);
         let equal = vec![14e3; 13];
-        for (bit, node) in network.injections.iter().enumerate() {
+        for (bit, node) in network.injections.iter().flatten().enumerate() {
             let weight = network.weight(&equal, node).unwrap();
             assert!((weight - 0.5_f64.powi(3 - bit as i32)).abs() < 1e-12, "bit {bit}: {weight}");
         }
@@ -490,9 +493,19 @@ Rw1 VREF VREF__t7 1.5
         let shunt = network.resistors.iter().position(|(_, a, b)| (a, b) == (&"h1".to_string(), &"vref".to_string())).unwrap();
         ohms[shunt] *= 1.01;
         for bit in 0..3 {
-            assert!(network.weight(&ohms, &network.injections[bit]).unwrap() > 0.5_f64.powi(3 - bit as i32), "bit {bit}");
+            assert!(network.weight(&ohms, network.injections[bit].as_deref().unwrap()).unwrap() > 0.5_f64.powi(3 - bit as i32), "bit {bit}");
         }
         assert_eq!(network.weight(&ohms, "outp").unwrap(), 1.0);
+    }
+
+    #[test]
+    fn a_node_shorted_to_the_reference_cuts_the_bits_behind_it_off() {
+        // node 1 joined to VREF, as a shorted 2R shunt does: bits 0 to 2 feed no net of the ladder
+        let shorted = ladder_netlist().replace("p1__t1", "VREF__t4").replace("p1__t2", "VREF__t5").replace("p1__t3", "VREF__t6");
+        let netlist = Netlist::parse(&shorted).unwrap();
+        let switches: Vec<String> = (0..4).map(|bit| format!("X_A_B{bit}")).collect();
+        let network = netlist.ladder_network("rppd", "OUTP", "VREF", "sg13_lv_nmos", &switches).unwrap();
+        assert_eq!(network.injections, [None, None, None, Some("outp".to_string())]);
     }
 
     #[test]
@@ -503,8 +516,8 @@ Rw1 VREF VREF__t7 1.5
         }
         assert!(network.weight(&vec![14e3; 13], "nowhere").is_err());
         let netlist = Netlist::parse(&ladder_netlist()).unwrap();
-        let err = netlist.ladder_network("rppd", "OUTP", "VREF", "sg13_lv_nmos", &["X_A_B7".to_string()]).unwrap_err().to_string();
-        assert!(err.contains("the switches on X_A_B7 feed 0 nets"), "{err}");
+        let absent = netlist.ladder_network("rppd", "OUTP", "VREF", "sg13_lv_nmos", &["X_A_B7".to_string()]).unwrap();
+        assert_eq!(absent.injections, [None]);
         assert!(netlist.ladder_network("rppd", "OUTN", "VREF", "sg13_lv_nmos", &[]).is_err());
     }
 

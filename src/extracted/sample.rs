@@ -122,7 +122,15 @@ pub fn scaled(nominal: &[Vec<(f64, f64)>], networks: &[[LadderNetwork; 2]], samp
             .iter()
             .map(|network| {
                 let (own, base) = (resistances(sample, network)?, resistances(reference, network)?);
-                network.injections.iter().map(|node| Ok(network.weight(&own, node)? / network.weight(&base, node)?)).collect::<Result<Vec<f64>, Error>>()
+                network
+                    .injections
+                    .iter()
+                    .map(|node| match node {
+                        Some(node) => Ok(network.weight(&own, node)? / network.weight(&base, node)?),
+                        // no resistor carries the bit to the output, so its nominal weight stands
+                        None => Ok(1.0),
+                    })
+                    .collect::<Result<Vec<f64>, Error>>()
             })
             .collect::<Result<_, _>>()?;
         for (bit, &(p, n)) in weights.iter().enumerate() {
@@ -217,7 +225,7 @@ mod tests {
         }
         add(node(3), format!("{output}t"));
         add(format!("{output}t"), "vref".into());
-        LadderNetwork { output: output.into(), reference: "vref".into(), resistors, injections: (0..4).map(|bit| node(3 - bit)).collect() }
+        LadderNetwork { output: output.into(), reference: "vref".into(), resistors, injections: (0..4).map(|bit| Some(node(3 - bit))).collect() }
     }
 
     fn printed(networks: &[[LadderNetwork; 2]], ohms: impl Fn(&str) -> f64) -> BTreeMap<String, f64> {
@@ -237,7 +245,7 @@ mod tests {
         let moved = scaled(&nominal, &networks, &sample, &reference).unwrap();
         let ohms: Vec<f64> = network("outn_b").resistors.iter().map(|(d, _, _)| if d.name == long { 14.14e3 } else { 14e3 }).collect();
         for bit in 0..4 {
-            let exact = network("outn_b").weight(&ohms, &network("outn_b").injections[bit]).unwrap();
+            let exact = network("outn_b").weight(&ohms, network("outn_b").injections[bit].as_deref().unwrap()).unwrap();
             assert!((moved[1][bit].1 - exact).abs() < 1e-12, "bit {bit}: {} against {exact}", moved[1][bit].1);
             assert_eq!((moved[0][bit], moved[1][bit].0), (nominal[0][bit], nominal[1][bit].0));
         }
@@ -245,6 +253,19 @@ mod tests {
         let mut missing = sample.clone();
         missing.remove(&resistance_name(&networks[0][0], 3));
         assert!(scaled(&nominal, &networks, &missing, &reference).unwrap_err().to_string().contains("no resistance r outp_a"));
+    }
+
+    #[test]
+    fn a_bit_that_reaches_its_ladder_through_no_resistor_keeps_its_nominal_weight() {
+        let mut cut = network("outp_a");
+        cut.injections[0] = None;
+        let networks = vec![[cut, network("outn_a")], [network("outp_b"), network("outn_b")]];
+        let mut nominal = ideal();
+        nominal[0][0].0 = 2e-6;
+        let reference = printed(&networks, |_| 14e3);
+        let sample = printed(&networks, |_| 14.1e3);
+        let scaled = scaled(&nominal, &networks, &sample, &reference).unwrap();
+        assert_eq!(scaled[0][0].0, 2e-6);
     }
 
     #[test]
