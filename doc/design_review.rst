@@ -595,3 +595,177 @@ The wider switches and pull-ups widen every switch cell. In the ``signoff run si
 this issue the matrix's bounding box grew from 211,113 um2 to 228,049 um2, and DRC, LVS and extraction stayed
 clean. ``signoff run signoff/dac_cell.toml`` at the new sizes ended in SIGNOFF PASS with ``compliance`` at
 0.192% (at most 0.5%, ss_hot) and ``cell_match`` at 0.683% (at most 0.76%, ff_cold).
+
+The matrix's benches
+--------------------
+
+Findings 13, 18 and 22 of the plan's review (Design review of the first plan, sections Later reviews and After
+the matrix was drawn), and the rows dnl, inl, gain_mismatch, carry_agreement, compliance and compliance_floor of
+``dac_matrix``. The figures below come from one ``signoff run signoff/dac_matrix.toml`` at commit 129b3f2, whose
+DRC, LVS, extraction and specification table finished on a machine that ran one short bench beside it, and from
+single runs of ``emesizer matrix-linearity`` and ``emesizer matrix-carry`` named where they are used. That run was
+stopped in its faults check (see below), and the faults of the CI run give the rest of the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 40
+
+   * - #
+     - finding
+     - covered by
+   * - 13
+     - Reading cell currents after extraction needed about 76 points a sample.
+     - Every pair's current is its cascode's drain current in one operating point, the zero state, with the
+       full scale in a second. The ladder weights come from nine nominal states a corner that every sample shares,
+       each scaled by the sample's own rppd resistances printed in the zero state (Ladder mismatch, section
+       Reading the weights in the zero state). A sample adds two states to the linearity bench.
+   * - 18
+     - A cold op took 95 to 150 s and every op after ``alter`` started cold.
+     - Every state starts from the schematic's nodesets of the same state and corner. The warm check of the
+       sample of seed 1 (state zero at tt, ``tests/cases/warm/sample.txt``) reproduced the cold op's 404
+       currents within 3.7e-10 (19 iterations against 149).
+   * - 22
+     - The carry bench could not afford every carry, and samples repeated the same nominal solutions.
+     - The carry bench runs the sign crossing and the major carries, with the channels sharing their code states
+       (six a sample), and the full scan is left to ``make mc`` under the locked row ``emesizer:proof:mc``. Every
+       state's result is cached by the whole deck, so the ladder states of a corner run once for all its samples
+       and the carry bench reuses the linearity bench's first two samples.
+
+Figures of the rows at each corner (linearity and carry: the worst of the samples, gain_mismatch: the row's 3 sigma
+about the mean of six samples):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 14
+
+   * - row (limit)
+     - tt
+     - ss_hot
+     - ff_cold
+     - samples
+   * - dnl (at most 0.5 LSB)
+     - 0.349
+     - 0.280
+     - 0.426
+     - 6 a corner
+   * - inl (at most 1.0 LSB)
+     - 0.741
+     - 0.588
+     - 0.907
+     - 6 a corner
+   * - gain_mismatch (within 1%, 3 sigma)
+     - -0.357 to +0.292%
+     - -0.292 to +0.255%
+     - -0.424 to +0.331%
+     - 6 a corner
+   * - carry_agreement (at most 0.05 LSB)
+     - 0.0008
+     - 0.0050
+     - 0.0009
+     - 2 a corner
+   * - compliance (at most 0.5%)
+     - 0.118%
+     - 0.207%
+     - 0.113%
+     - nominal
+   * - compliance_floor (at most 0.5 V)
+     - 0.5 V
+     - 0.5 V
+     - 0.5 V
+     - nominal
+   * - supply_current (stretch, at most 400 uA)
+     - 290.3 uA
+     - 292.4 uA
+     - 287.4 uA
+     - nominal
+
+The dc bench gave a worst droop of 0.118% at tt, 0.207% at ss_hot (cell A0 into OUTN_A) and 0.113% at ff_cold, a supply current of at most 292.4 uA (ss_hot) and full scales of 140.964 uA at tt, 141.788 uA at ss_hot and 139.509 uA at ff_cold in each channel and output, alike within 0.1 nA.
+
+Checks of the figures, at tt on the sample of seed 1 (``emesizer matrix-linearity`` and ``matrix-carry`` with
+``--corner tt --seed 1`` on the extracted netlist of the CI run at 0e4a85d):
+
+- The sum of the sample's cell currents and ladder outputs gave full scales of 140.4806 uA (A) and 140.7298 uA
+  (B), against 140.4795 uA and 140.7465 uA at transistor level, and a gain mismatch of -0.177% against the
+  bench's -0.190%.
+- The sample's cell currents spread by 0.351% (0.353% after the loop's even fit), against the ``cell_match``
+  row's 0.564% at tt over the square root of 2, 0.399%, for one sample of 126 cells.
+- Without mismatch the systematic part at tt gave dnl_p99 0.0067 LSB, inl_p95 0.0135 LSB, a gain mismatch of
+  -0.00003% and full scales of 140.964 uA in both channels. The first drawn matrix, before the repairs, had a
+  systematic gain mismatch of -0.013% at tt and its carry DNL agreed with the behavioural model within 2e-5 LSB
+  at 511/512 (Design review of the first plan, After the matrix was drawn).
+- Left out, the ladders' rppd mismatch read dnl_p99 0.030 LSB and inl_p95 0.012 LSB low on this sample
+  (0.2946 and 0.6636 LSB against 0.3246 and 0.6752 LSB).
+- The loop's model of the sample against the carry bench at the steps that the sample's plan checks (from the
+  signoff run above; with the nominal ladder weights the worst difference had been 0.015 LSB):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14
+
+   * - channel, step
+     - carry bench (LSB)
+     - model (LSB)
+   * - A, -1 to 0
+     - +0.0021
+     - +0.0026
+   * - A, 0 to +1
+     - -0.0044
+     - -0.0039
+   * - A, 255 to 256
+     - -0.0506
+     - -0.0514
+   * - A, 767 to 768
+     - +0.1570
+     - +0.1575
+   * - B, -1 to 0
+     - +0.0125
+     - +0.0129
+   * - B, 0 to +1
+     - +0.0059
+     - +0.0063
+   * - B, 511 to 512
+     - -0.0659
+     - -0.0659
+   * - B, 1007 to 1008
+     - -0.0678
+     - -0.0682
+
+Budget. The stages of the signoff run, each at its own wall clock:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 40
+
+   * - stage
+     - time (s)
+     - what runs
+   * - DRC, LVS, extraction
+     - 19, 24, 130
+     - one each
+   * - specification table
+     - 787
+     - the ladder (11 states a corner), dc (4, two shared with the ladder), linearity (9 nominal states a corner
+       and 2 a sample, 6 samples) and carry (6 code states a sample, 2 samples) benches at three corners, 144 warm
+       ops and 82 schematic ops in all, at most 8 ngspice runs at once
+   * - faults guard_ring, dummy_removed, vref_bus_narrow
+     - 392
+     - in the CI run at 0e4a85d, before the benches of this issue
+
+A warm op of the extracted matrix took 17.4 to 45.7 s, 27.3 s the median of 144 runs,, a schematic op for the nodesets 6.6 to 14.6 s (82 runs), and the cold op of
+the sample's zero state 69 s (149 iterations). The ladder weights of the samples were first planned as eight
+states a sample, about 150 states more a signoff run and as many again for each of the two analog faults; the
+study of ladder mismatch showed them to be needed (Ladder mismatch, section Effect on the loop) and the resistances
+of the zero state to give them, so they cost no state. The carry bench's channels share their code states, which
+took it from ten code states a sample to six. No sample count was lowered.
+
+The faults. ``unary_w_halved`` (every U of cell 17 of channel A at half W, the cell whose pairs sit on the top
+row, where the even fit bends most towards one cell's error) and ``short_2r`` (node 1 of channel B's OUTN ladder
+joined to VREF) are planted in ``tests/faults/`` but not caught yet, and both stay listed under their locked
+pending rows. In the first signoff run the linearity bench of ``unary_w_halved`` ran every state of its first
+sample except full scale, whose warm op had not converged after 17 minutes of ngspice. ``short_2r`` was drawn
+first as a Metal4 strip from the node's access to the VREF bus and then as a Metal1 bridge from the node's bar to
+the ladder's VREF strap. Both extractions lost the names VBC and VBN (the cascode gates read as
+``net_n28_44_n192_28``), so the bench found no cascode on the labelled source nets and ended in an error, which
+the faults check does not count as a failed row. Before that, the bench had refused the shorted ladder itself,
+because the switch of bit 0 fed no node of the ladder any more; such a bit now keeps its nominal weight,
+and ``netlist::tests::a_node_shorted_to_the_reference_cuts_the_bits_behind_it_off`` holds it.

@@ -4,7 +4,7 @@ emesizer sizes and generates current-steering DACs on IHP SG13G2 at 1.2 V, with 
 
 ## Status
 
-Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults. Its ladder and dc benches run on the extracted netlist. The project's own rows `ladder_weights` and `ladder_feed` and the locked rows `compliance` and `compliance_floor` hold at all three corners (the fault `vref_bus_narrow`, a VREF bus 0.3 um tall instead of 8 um, must fail `ladder_weights`), while the other locked rows wait for the linearity and carry benches, so its sign-off ends in `SIGNOFF OPEN`. Still to come are those benches, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
+Built and signed off so far are the three cells that the matrix will tile, `dac_bias`, `dac_cell` and `dac_binary`, with the `compliance`, `compliance_floor` and `cell_match` rows, together with the Pelgrom fit, the gm/ID tables, the sizing of the unit device, its cascode, switch, logic, bias devices and the ladder resistor, the segmentation arithmetic, the placement sequence and the behavioural linearity loop. The matrix of both channels, `dac_matrix`, is drawn and passes DRC, LVS and RC extraction with its layout check and two layout faults. Its ladder, dc, linearity and carry benches run on the extracted netlist, and every row of its specification holds at all three corners with mismatch where the row asks for it: the project's own `ladder_weights` and `ladder_feed`, and the locked `dnl`, `inl`, `gain_mismatch`, `carry_agreement`, `compliance` and `compliance_floor` (the fault `vref_bus_narrow`, a VREF bus 0.3 um tall instead of 8 um, must fail `ladder_weights`). The faults `unary_w_halved` and `short_2r` are planted but not yet caught, and they stay listed. Still to come are those two faults, the comparator, the self-test path, the LEF and Verilog-A views, the datasheet and the larger Monte Carlo. `signoff/pending` lists every row, cell, fault and feature that is not built or not met yet, one per line with its reason, and CI prints it at the end of every run.
 
 ## Prerequisites
 
