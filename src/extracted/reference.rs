@@ -23,6 +23,11 @@ const FIELDS: [&str; 8] = ["generator", "gds", "devices", "netlist", "corner", "
 /// Largest relative difference between a warm current and its cold reference.
 pub const TOLERANCE: f64 = 1e-4;
 
+/// Largest difference of a current below FLOOR / TOLERANCE (0.1 nA). The leakage into a pin in the zero
+/// state is about 1 pA, below ngspice's abstol, and two extractions of one GDS moved the VREF pin's
+/// 1.13 pA by 0.8 fA (0.07%).
+pub const FLOOR: f64 = 1e-14;
+
 /// SHA-256 of the device lines, sorted, with their names left out and every
 /// piece folded into its net.
 pub fn device_digest(text: &str) -> String {
@@ -164,20 +169,23 @@ pub fn compare(reference: &BTreeMap<String, f64>, warm: &BTreeMap<String, f64>) 
     let mut worst = (0.0, String::new());
     let mut beyond = Vec::new();
     for (name, cold) in reference {
-        let difference = (warm[name] - cold).abs() / cold.abs();
-        if difference.is_nan() || difference > TOLERANCE {
+        let off = (warm[name] - cold).abs();
+        if off.is_nan() || off > (TOLERANCE * cold.abs()).max(FLOOR) {
             beyond.push(format!("{name} {:e} against {cold:e}", warm[name]));
         }
-        if difference.is_nan() || difference > worst.0 {
+        let difference = off / cold.abs();
+        if difference.is_nan() || (cold.abs() >= FLOOR / TOLERANCE && difference > worst.0) {
             worst = (difference, name.clone());
         }
     }
     if !beyond.is_empty() {
         return Err(Error::Design(format!(
-            "{} of {} currents differ from the cold op by more than {}%: {}",
+            "{} of {} currents differ from the cold op by more than {}% (below {} nA, by more than {} fA): {}",
             beyond.len(),
             reference.len(),
             TOLERANCE * 100.0,
+            FLOOR / TOLERANCE * 1e9,
+            FLOOR * 1e15,
             beyond.iter().take(4).cloned().collect::<Vec<_>>().join(", ")
         )));
     }
@@ -277,6 +285,26 @@ mod tests {
             let warm: BTreeMap<String, f64> = cold.iter().map(|(n, v)| (n.clone(), if n == "pin OUTP_A" { v * factor } else { *v })).collect();
             assert!(compare(&cold, &warm).unwrap_err().to_string().contains("pin OUTP_A"));
         }
+    }
+
+    #[test]
+    fn a_leakage_current_is_held_to_the_floor() {
+        let mut cold = reference().currents;
+        cold.insert("pin VREF".into(), 1.13e-12);
+        for (off, passes) in [(0.99 * FLOOR, true), (-0.99 * FLOOR, true), (1.01 * FLOOR, false), (-1.01 * FLOOR, false)] {
+            let mut warm = cold.clone();
+            warm.insert("pin VREF".into(), 1.13e-12 + off);
+            let result = compare(&cold, &warm);
+            assert_eq!(result.is_ok(), passes, "{off:e}: {result:?}");
+            if let Ok((_, name)) = result {
+                assert_ne!(name, "pin VREF", "a leakage current is not the worst of the relative differences");
+            }
+        }
+        // a current of 0.1 nA and more is held to its relative tolerance alone
+        cold.insert("pin VREF".into(), 1e-9);
+        let mut warm = cold.clone();
+        warm.insert("pin VREF".into(), 1e-9 * (1.0 + 1.01 * TOLERANCE));
+        assert!(compare(&cold, &warm).is_err());
     }
 
     #[test]

@@ -71,7 +71,7 @@ The dc bench reads every unary cell and binary branch at both output voltages in
 
 The linearity and carry benches run once for each mismatch sample and corner. A sample's pair currents are its cascodes' drain currents in the zero state, where every cell and branch is steered to DUMP and every output is held at 0.5 V, and the full scale of each channel is its OUTP pin's current with everything steered there. The ladder weights come from the nominal ladder states of the corner, which every sample shares, each scaled by the sample's own rppd mismatch: the zero state also prints the resistance of every unit of the four ladders (the kit's `r_dc`), and a weight is multiplied by the ratio of the ladder's nodal weight from those resistances to the nodal weight from the nominal ones. The nodal solution holds the rppd alone, and the ratio carries the sample's resistor mismatch onto the extracted weight with its wiring. Left out, that mismatch read `dnl_p99_lsb` 0.030 LSB and `inl_p95_lsb` 0.012 LSB low on the sample of seed 1 at tt (the note Ladder mismatch, section Weights under mismatch, gives its size over 1,000 ladders). The currents, with each pair's site in micrometres from the placement, go to `sample.txt` in the run's folder, in the format that `emesizer linearity` reads, and the behavioural loop runs on them in the same process. Every state's result is kept in the cache under `build/warm/HASH/CORNER/results/`, keyed by the whole deck with the header's text in place of its path, so a deck that two benches or two samples share (the carry bench's samples are the first two of the linearity bench's, with the same seeds) runs once. The carry bench takes the DNL of each step (the sign crossing -1/0 and 0/+1, and the major carries) as the difference of the two codes' differential outputs (OUTP less OUTN) in the LSB of the behavioural transfer of the same sample, and `error_lsb` is the largest departure from the model's DNL over both channels. In a sample of odd seed channel A checks the carries 255/256 and 767/768 and channel B 511/512 and 1007/1008, and an even seed swaps them, so the two samples of a corner check every carry of both channels and each sample runs six code states instead of ten. `emesizer matrix-linearity NETLIST --corner tt --seed 1` runs one sample outside signoff with the kit's mismatch sections drawn with that seed.
 
-`make test` ends with `emesizer check-warm` of two references on the netlist that signoff extracted: `tests/cases/warm/reference.txt`, the state `b0_p` at tt with nominal models, and `tests/cases/warm/sample.txt`, the state `zero` (every unary cell and branch at DUMP, the state in which every pair's current is read) at tt in the mismatch sample of seed 1. Each check runs its reference's state warm and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%. A sample is drawn as signoff draws one, from the kit's `_mismatch` sections with `.option seed=N`, while its nodesets come from the nominal schematic op that the nominal runs share. The warm op of the sample of seed 1 printed the same 404 currents, to all 12 digits, under the header that signoff writes for its samples, which names every section of the kit. A reference without a `seed` line is nominal. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
+`make test` ends with `emesizer check-warm` of two references on the netlist that signoff extracted: `tests/cases/warm/reference.txt`, the state `b0_p` at tt with nominal models, and `tests/cases/warm/sample.txt`, the state `zero` (every unary cell and branch at DUMP, the state in which every pair's current is read) at tt in the mismatch sample of seed 1. Each check runs its reference's state warm and fails when any pin current or any pair's cascode current differs from the cold operating point in the reference by more than 0.01%, or a current below 0.1 nA (the leakage into a held pin, below ngspice's abstol) by more than 10 fA. A sample is drawn as signoff draws one, from the kit's `_mismatch` sections with `.option seed=N`, while its nodesets come from the nominal schematic op that the nominal runs share. The warm op of the sample of seed 1 printed the same 404 currents, to all 12 digits, under the header that signoff writes for its samples, which names every section of the kit. A reference without a `seed` line is nominal. Two extractions of one GDS are not byte-identical, because Magic numbers the pieces of every net afresh and splits the resistance of some switch-gate nets differently. The reference therefore names the SHA-256 of the GDS and a digest of the device lines with their pieces folded into nets, both of which every extraction of that GDS shares, and the check fails when either differs, naming the `emesizer cold-reference` command that makes the reference again.
 
 ## Specification
 
